@@ -1,0 +1,67 @@
+fosgami core loop gain by double injection at vbp
+.include cells/fosgami_core.spice
+.include cells/fosgami_out.spice
+.include cells/fosgami_ready.spice
+.include benches/harness.spice
+.param code=16
+
+Vdd vdd 0 {vdd}
+Vio vio 0 {vdd}
+Vload vload 0 {vdd}
+Bbit0 in0 0 v=v(vio)*({code}-2*floor({code}/2))
+Bbit1 in1 0 v=v(vio)*(floor({code}/2)-2*floor({code}/4))
+Bbit2 in2 0 v=v(vio)*(floor({code}/4)-2*floor({code}/8))
+Bbit3 in3 0 v=v(vio)*(floor({code}/8)-2*floor({code}/16))
+Bbit4 in4 0 v=v(vio)*(floor({code}/16)-2*floor({code}/32))
+Vpd pdin 0 0
+Xdrvpd vio 0 pdin pd fosgami_pin_driver
+Xdrv0 vio 0 in0 trim0 fosgami_pin_driver
+Xdrv1 vio 0 in1 trim1 fosgami_pin_driver
+Xdrv2 vio 0 in2 trim2 fosgami_pin_driver
+Xdrv3 vio 0 in3 trim3 fosgami_pin_driver
+Xdrv4 vio 0 in4 trim4 fosgami_pin_driver
+
+* the macro's blocks wired as in fosgami, with the loop opened between the
+* pmos diode (vbp) and the gate of the m1 branch mirror (vbpm)
+Xcore vdd 0 pd trim0 trim1 trim2 trim3 trim4 vbn vbnc vbp vbpm vbpc tg td fosgami_core
+Xout vdd 0 pd vbp vbpc vbn vbnc src0 src1 src2 src3 snk0 snk1 fosgami_out
+Xready vdd 0 pd vbp vbpc bias_ok fosgami_ready
+Cvbp vbp 0 40f
+Cvbpc vbpc 0 40f
+Cvbn vbn 0 30f
+Cvbnc vbnc 0 30f
+Xld0 src0 0 fosgami_source_load
+Xld1 src1 0 fosgami_source_load
+Xld2 src2 0 fosgami_source_load
+Xld3 src3 0 fosgami_source_load
+Xlk0 snk0 vload 0 fosgami_sink_load
+Xlk1 snk1 vload 0 fosgami_sink_load
+Xflag bias_ok vio 0 fosgami_flag_load
+
+* series voltage and shunt current injection at the break
+Vinj vbp vbpm dc 0 ac 1
+Iinj 0 vbpm dc 0 ac 0
+
+* start the operating point near the running state, then check that it is there
+.nodeset v(vbn)=0.75 v(vbp)={vdd-1.3}
+
+.control
+op
+let running_ua = 1e6*abs(i(vdd))
+echo "running_ua = $&running_ua"
+ac dec 20 1 10g
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 1 10g
+
+* middlebrook: gv from the voltage run, gi from the current run
+let gv = ac1.v(vbp)/ac1.v(vbpm)
+let iret = ac2.vinj#branch
+let gi = iret/(iret + 1)
+let loop = (gv*gi - 1)/(gv + gi - 2)
+let gain_dc = real(loop[0])
+let gain_peak = vecmax(mag(loop))
+echo "gain_dc = $&gain_dc"
+echo "gain_peak = $&gain_peak"
+.endc
+.end

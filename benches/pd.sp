@@ -1,0 +1,20 @@
+fosgami supply current in power-down
+.include cells/fosgami.spice
+.include benches/harness.spice
+.param code=16
+
+Vdd vdd 0 {vdd}
+Vio vio 0 {vdd}
+Vload vload 0 {vdd}
+Vpd pdin 0 {vdd}
+Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
+
+* taken from a transient, because a failed operating point would pass unseen
+.option method=gear reltol=1e-4
+.control
+tran 10n 20u 0 100n
+meas tran ivdd avg i(vdd) from=15u to=20u
+let ivdd_na = -1e9*ivdd
+echo "ivdd_na = $&ivdd_na"
+.endc
+.end

@@ -1,0 +1,47 @@
+fosgami power-down pulses of 20 ns, 200 ns and 5 us while running
+.include cells/fosgami.spice
+.include benches/harness.spice
+.param code=16
+
+Vdd vdd 0 {vdd}
+Vio vio 0 {vdd}
+Vload vload 0 {vdd}
+Vpd pdin 0 PWL(0 {vdd} 1u {vdd} 1.01u 0
++ 20u 0 20.01u {vdd} 20.02u {vdd} 20.03u 0
++ 35u 0 35.01u {vdd} 35.2u {vdd} 35.21u 0
++ 50u 0 50.01u {vdd} 55u {vdd} 55.01u 0)
+Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
+
+.option method=gear reltol=1e-4
+.control
+tran 2n 75u 0 10n
+let vmid = v(vdd)[0]/2
+
+* count the flag's rising edges, one per release
+let high = v(bias_ok) gt vmid
+let points = length(high)
+let last = points - 1
+let before = points - 2
+let now = high[1,$&last]
+let earlier = high[0,$&before]
+let rises = mean((now - earlier) gt 0.5)*(points - 1)
+
+* worst output error at every rise against the final current
+let errmax = 0
+foreach out vsrc0 vsrc1 vsrc2 vsrc3 vsnk0 vsnk1
+  meas tran fin avg i(v.xtb.$out) from=73u to=75u
+  foreach edge 1 2 3 4
+    if $edge <= rises
+      meas tran tok when v(bias_ok)=$&vmid rise=$edge
+      meas tran iok find i(v.xtb.$out) at=$&tok
+      let err = 100*abs(iok/fin - 1)
+      if err > errmax
+        let errmax = err
+      end
+    end
+  end
+end
+echo "rises = $&rises"
+echo "error_pct = $&errmax"
+.endc
+.end

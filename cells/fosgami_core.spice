@@ -1,0 +1,67 @@
+.include fosgami_kick.spice
+.include fosgami_ladder.spice
+
+.subckt fosgami_core vdd vss pd trim0 trim1 trim2 trim3 trim4 vbn vbnc vbp vbpm vbpc tg td
+
+* pmos mirrors
+Xmp1a p1 vbpm vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; output slice, 5 ua
+Xmp1b p1 vbpm vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmpc1a vbn vbpc p1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; output cascode slice
+Xmpc1b vbn vbpc p1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmp2a p2 vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmp2b p2 vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmpc2a vbp vbpc p2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmpc2b vbp vbpc p2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* m1 branch
+* m1 is diode-connected through its cascode and the pmos diode sits on the m2
+* side, which keeps the positive loop gain below one
+Xmnc1a vbn vbnc n1 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; output cascode slice
+Xmnc1b vbn vbnc n1 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xm1 n1 vbn vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; unit, gm/id near 11 at 9 ua
+
+* m2 branch
+* four separate units, so that each has its own mismatch
+Xmnc2a vbp vbnc n2 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xmnc2b vbp vbnc n2 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xm2a n2 vbn src vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+Xm2b n2 vbn src vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+Xm2c n2 vbn src vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+Xm2d n2 vbn src vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+Xladder src vss vdd vss trim0 trim1 trim2 trim3 trim4 fosgami_ladder
+
+* cascode bias
+Xbpc_sink vbpc vbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; quarter unit, 2.5 ua
+Xbpc_diode vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 20, about 150 mv on the mirrors at ss_cold
+Xbnc_source vbnc vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half slice, 2.5 ua
+Xbnc_diode vbnc vbnc vss vss sg13_hv_nmos w=1u l=4.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 36, covers the cascodes' body effect
+
+* dominant pole on vbp, returned to vdd so that supply steps do not reach the gates
+Xcomp vbp vdd cap_cmim w=36u l=36u ; 1.9 pf, makes the vbp pole dominant
+
+* replica unit for trim
+Xreplica td tg vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; equal to m1
+Xisolate vbn tg vss rppd w=0.5u l=197u b=0 ; 100 kohm
+
+* power-down
+Xpd_p pdb pd vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpd_n pdb pd vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xclamp_bp vbp pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xclamp_bpc vbpc pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xclamp_bn vbn pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xclamp_bnc vbnc pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+Xkick vdd vss pd vbp vbn vbnc fosgami_kick
+
+* wire estimates
+Cw_vbp vbp vss 30f
+Cw_vbn vbn vss 30f
+Cw_vbpc vbpc vss 20f
+Cw_vbnc vbnc vss 20f
+Cw_src src vss 20f
+Cw_p1 p1 vss 5f
+Cw_p2 p2 vss 5f
+Cw_n1 n1 vss 5f
+Cw_n2 n2 vss 5f
+Cw_pdb pdb vss 5f
+.ends fosgami_core

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn,
+and again in a second pass that worked cases through the plan by reading only.
+Each finding below names its failing case, its severity, the fix taken into the
+plan or the circuits, and the testbench, test or run that covers it. Where the
+covering part has not been built yet, the finding says so and the part stands
+in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A cascode bias diode at the unit's own current density sets vbpc equal
+       to vbp, so every PMOS mirror device has a few mV of Vsd.
+     - Each cascode bias diode runs at four or more times the unit's current
+       density, sized in simulation for 50 mV of Vds - Vdsat.
+     - headroom testbench (project row headroom) at every corner.
+   * - R2
+     - high
+     - Without a cascode, the drain of M2 follows vdd and its channel-length
+       modulation moves the core current by 2 to 4 %/V.
+     - NMOS cascodes on M1 and M2 from vbnc, cascoded sinks.
+     - line testbench at every corner, gm_trimmed at 2.7 and 3.6 V.
+   * - R3
+     - high
+     - A trim that reads vbn once at code 16 reads the same gm at every code
+       and ships about 118 uS at ss with high resistors.
+     - vbn is read afresh at every code, and the procedure stops when it does
+       not move.
+     - stale-vbn case in tests/cases, trim testbench at every corner.
+   * - R4
+     - high
+     - After a 200 ns pd pulse bias_ok was released high with every output at
+       0 uA, because pd reset neither the delay nor the comparator nor the
+       kick-start.
+     - pd discharges the delay capacitor, clamps the comparator node to not
+       ready and resets the kick-start's sense node.
+     - pd_toggle testbench (project rows pd_toggle_error and pd_toggle_rises)
+       at every corner.
+   * - R5
+     - high
+     - The number of closed switches in series depended on the code, so the
+       step from 15 to 16 was 2.2 % of Rs where mismatch samples cluster.
+     - An always-on series switch in every segment keeps one on-resistance per
+       bit at every code. Switches are sized at ss, 105 C and 2.7 V.
+     - make codes (gm at all 32 codes, largest step) at each corner,
+       gm_trimmed_mismatch at 2.7 V.
+   * - R6
+     - medium
+     - The ready delay runs beside the core's settling, and at ff_hot it ended
+       with the outputs 13 % off.
+     - The shortest delay outlasts settling from the threshold crossing to 2 %
+       at the fastest corner.
+     - wake testbench prints the flag time, the settling time and the error
+       at the flag edge (function_typical, function_corners).
+   * - R7
+     - medium
+     - Comparing the model's trim with the transistors' trim compares two
+       codes, so a model 0.3 % high missed by 1.3 %.
+     - The model is compared with the transistors at the transistors' trimmed
+       code, and both codes are printed.
+     - Not built yet: the model and its testbench come with a later part and
+       stand in signoff/pending.
+   * - R8
+     - medium
+     - One reading 3.4 % high at code 20 steered the search to 97.7 uS, and a
+       die still at 104 uS at code 31 was kept.
+     - Reads of k - 1, k twice and k + 1 after the search, with checks of
+       repeatability, the fitted code law and a 1 % final bound.
+     - recorded dice in tests/cases.
+   * - R9
+     - medium
+     - A planted fault that moved only the PMOS diode left no positive loop to
+       measure.
+     - The fault swaps both diode connections, and the loop testbench reports
+       the signed gain.
+     - Not built yet: the planted faults stand in signoff/pending. The loop
+       testbench already prints the signed gain.
+   * - R10
+     - medium
+     - The temperature budget left out the trim residual, the supply term and
+       the hot switches, and summed to -8.7 %.
+     - Every term is budgeted, and the M2 cascode removes the supply term.
+     - gm_temperature at every corner.
+   * - R11
+     - medium
+     - One ngspice start per reading made the trim runs cost 22 to 35 CPU
+       minutes.
+     - One ngspice session for a whole trim search, with alterparam and reset
+       between readings.
+     - trim testbench, its time recorded in the README.
+   * - R12
+     - low
+     - The ladder's switches put 0.5 to 3 pF on the M2 source, so the zero of
+       Rs lifts the loop gain towards 2 at high frequency.
+     - A MIM capacitor on vbp makes the gate pole dominant.
+     - loop testbench (loop_peak) at every corner.
+   * - R13
+     - low
+     - A 10 Mohm meter on tg reads vbn 9 mV low and moves the measured gm by
+       about 5 %.
+     - tg is read at zero current, and a read that draws current is refused.
+     - finite-meter case in tests/cases.
