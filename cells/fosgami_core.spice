@@ -18,20 +18,20 @@ Xmpc2b vbp vbpc p2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * side, which keeps the positive loop gain below one
 Xmnc1a vbn vbnc n1 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; output cascode slice
 Xmnc1b vbn vbnc n1 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xm1 n1 vbn vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; unit, gm/id near 11 at 9 ua
+Xm1 n1 vbn vss vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u ; unit, gm/id near 10 at 10 ua
 
 * m2 branch
 * four separate units, so that each has its own mismatch
 Xmnc2a vbp vbnc n2 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xmnc2b vbp vbnc n2 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xm2a n2 vbn src vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-Xm2b n2 vbn src vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-Xm2c n2 vbn src vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-Xm2d n2 vbn src vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+Xm2a n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
+Xm2b n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
+Xm2c n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
+Xm2d n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
 Xladder src vss vdd vss trim0 trim1 trim2 trim3 trim4 fosgami_ladder
 
 * cascode bias
-Xbpc_sink vbpc vbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; quarter unit, 2.5 ua
+Xbpc_sink vbpc vbn vss vss sg13_hv_nmos w=3.4u l=2u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u ; quarter unit, 2.5 ua
 Xbpc_diode vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 20, about 150 mv on the mirrors at ss_cold
 Xbnc_source vbnc vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half slice, 2.5 ua
 Xbnc_diode vbnc vbnc vss vss sg13_hv_nmos w=1u l=4.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 36, covers the cascodes' body effect
@@ -40,7 +40,7 @@ Xbnc_diode vbnc vbnc vss vss sg13_hv_nmos w=1u l=4.5u ng=1 as=0.34p ad=0.34p ps=
 Xcomp vbp vdd cap_cmim w=36u l=36u ; 1.9 pf, makes the vbp pole dominant
 
 * replica unit for trim
-Xreplica td tg vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; equal to m1
+Xreplica td tg vss vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u ; equal to m1
 Xisolate vbn tg vss rppd w=0.5u l=197u b=0 ; 100 kohm
 
 * power-down

@@ -13,9 +13,9 @@ XMS3 src3 vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMC3 isrc3 vbpc src3 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * nmos sinks, half a core unit each (5 uA)
-XMK0 snk0 vbn vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one core mirror half-unit, 5 ua
+XMK0 snk0 vbn vss vss sg13_hv_nmos w=6.75u l=2u ng=1 as=2.295p ad=2.295p ps=14.18u pd=14.18u ; one core mirror half-unit, 5 ua
 XMD0 isnk0 vbnc snk0 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one core cascode slice
-XMK1 snk1 vbn vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMK1 snk1 vbn vss vss sg13_hv_nmos w=6.75u l=2u ng=1 as=2.295p ad=2.295p ps=14.18u pd=14.18u
 XMD1 isnk1 vbnc snk1 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * pd is not used here, because the core clamps vbp and vbpc to vdd and vbn

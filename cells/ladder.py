@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-UNIT = "rppd w=2u l=0.81u b=0"
+UNIT = "rppd w=2u l=0.80u b=0"
 FIXED_UNITS = 46
 SWITCH = "sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u"
 INVERTER = "w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
