@@ -37,7 +37,7 @@ Vpd pdin 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
 Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 
 * operating point from a transient, so the kick-start has run
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 10n 25u 0 50n
 let margin = 1

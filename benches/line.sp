@@ -12,7 +12,7 @@ Vload vload 0 PWL(0 {vlow} 30u {vlow} 35u {vhigh})
 Vpd pdin 0 PWL(0 {vlow} 1u {vlow} 1.01u 0)
 Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 10n 60u 0 50n
 let worst = 0

@@ -10,7 +10,7 @@ Vpd pdin 0 {vdd}
 Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 
 * taken from a transient, because a failed operating point would pass unseen
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 10n 20u 0 100n
 meas tran ivdd avg i(vdd) from=15u to=20u

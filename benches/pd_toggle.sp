@@ -12,7 +12,7 @@ Vpd pdin 0 PWL(0 {vdd} 1u {vdd} 1.01u 0
 + 50u 0 50.01u {vdd} 55u {vdd} 55.01u 0)
 Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 2n 75u 0 10n
 let vmid = v(vdd)[0]/2

@@ -13,7 +13,7 @@ Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 Vtramp ramp 0 {tramp}
 Rtramp ramp 0 1meg
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 op
 let tramp = v(ramp)

@@ -11,7 +11,7 @@ Vload vload 0 {vdd}
 Vpd pdin 0 PWL(0 {vdd} {trelease} {vdd} {trelease+10n} 0)
 Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 5n 32u 0 20n
 let vmid = v(vdd)[0]/2

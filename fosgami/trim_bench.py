@@ -1,0 +1,73 @@
+import os
+import sys
+import time
+
+from .instrument import TRIM_TEMP, TRIM_VDD, expected_probe_change
+from .runs import from_arguments, from_environment, open_instrument, standalone_parser
+from .trim import NOMINAL_CODE, TARGET, read, trim
+
+
+def report(result, instrument, gm, gm_untrimmed, run, seconds):
+    lines = [
+        f"corner {run.corner}, seed {run.seed or 'none'}, trimmed at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, read at {run.temp:g} C and {run.vdd:g} V",
+        f"search code {result.search_code}, kept code {result.code}, gm {result.gm * 1e6:.4f} uS at trim",
+        f"fitted law G = {result.gain * 1e6:.4f} uS, p = {result.exponent:.4f}",
+        f"settles that needed a transient: {instrument.transient_settles}",
+        f"rppd probe {instrument.probe_at_trim:.3f} ohm at {TRIM_TEMP:g} C, {instrument.probe:.3f} ohm at {run.temp:g} C "
+        f"({(instrument.probe / instrument.probe_at_trim - 1) * 100:+.3f}%, {expected_probe_change(run.temp) * 100:+.3f}% from TC1 and TC2)",
+        f"wall time {seconds[0]:.2f} s, cpu time {seconds[1]:.2f} s",
+        "",
+        "code  phase   vbn (V)    gm (uS)",
+    ]
+    lines += [f"{reading.code:4d}  {reading.phase:6s}  {reading.vbn:.6f}  {reading.gm * 1e6:.4f}" for reading in result.readings]
+    lines += ["", f"final gm {gm * 1e6:.4f} uS at code {result.code}, untrimmed gm {gm_untrimmed * 1e6:.4f} uS at code {NOMINAL_CODE}"]
+    (run.folder / "trim_report.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_trim(run):
+    started, cpu = time.monotonic(), time.process_time()
+    instrument = open_instrument(run)
+    try:
+        # trim conditions of the tester, whatever the corner
+        instrument.set_conditions(TRIM_TEMP, TRIM_VDD)
+        result = trim(instrument)
+
+        # same session, so the same mismatch draws, at the run's conditions
+        instrument.set_conditions(run.temp, run.vdd)
+        gm = read(instrument, result.code, "run").gm
+        gm_untrimmed = read(instrument, NOMINAL_CODE, "run").gm
+    finally:
+        instrument.close()
+    seconds = (time.monotonic() - started, time.process_time() - cpu)
+    report(result, instrument, gm, gm_untrimmed, run, seconds)
+    return {
+        "gm_us": gm * 1e6,
+        "gm_untrimmed_us": gm_untrimmed * 1e6,
+        "gm_dev_pct": 100 * (gm - TARGET) / TARGET,
+        "code": result.code,
+    }, seconds
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv or "SIGNOFF_DIR" not in os.environ:
+            arguments = standalone_parser("Trim one fosgami die in ngspice and read its gm.").parse_args(argv)
+            run = from_arguments(arguments, "trim")
+        else:
+            run = from_environment()
+        values, seconds = run_trim(run)
+    except Exception as error:
+        print(f"trim bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values.items():
+        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.6g}")
+    sys.stdout.flush()
+    if argv:
+        print(f"trim took {seconds[0]:.1f} s ({seconds[1]:.1f} s of cpu), see {run.folder / 'trim_report.txt'}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,196 @@
+import math
+
+import pytest
+
+from fosgami import trim
+from fosgami.trim import Reading, TrimError
+from recorded import RecordedInstrument
+
+
+def run(name):
+    return trim.trim(RecordedInstrument(name))
+
+
+def reading(code, gm, phase="final"):
+    return Reading(code, phase, 0.8, 0.0, (0.795, 0.8, 0.805), (9.5e-6, 10e-6, 10.5e-6), gm)
+
+
+# known answers
+
+def test_clean_die_keeps_code_19():
+    instrument = RecordedInstrument("clean_die")
+    result = trim.trim(instrument)
+    assert result.code == 19
+    assert result.search_code == 19
+    assert result.gm == pytest.approx(100.3e-6, rel=1e-3)
+    assert result.exponent == pytest.approx(1.0, abs=0.01)
+    assert instrument.codes == [16, 24, 20, 18, 19, 18, 19, 19, 20]
+
+
+def test_clean_die_rounds_up_to_code_19():
+    result = run("clean_die_rounds_up")
+    assert result.search_code == 18
+    assert result.code == 19
+    assert result.gm == pytest.approx(99.8e-6, rel=1e-3)
+
+
+def test_vbn_is_read_at_every_code():
+    instrument = RecordedInstrument("clean_die")
+    result = trim.trim(instrument)
+    vbn = {reading.code: reading.vbn for reading in result.readings}
+    assert vbn[18] - vbn[19] == pytest.approx(100.3e-6 / 500e-6 * (1.05645 / 1.04032 - 1), rel=2e-3)
+
+
+# design review cases
+
+def test_stale_vbn_raises():
+    with pytest.raises(TrimError, match=r"code 8 \(search\): vbn of 0\.81000 V is within 0\.2 mV of vbn at code 16"):
+        run("stale_vbn")
+
+
+def test_glitch_at_code_20_raises():
+    # the search's high reading at code 20 is checked against the final reading at code 19, so the die is refused instead of kept at 19
+    with pytest.raises(TrimError, match=r"not monotonic.*code 20 \(search\) reads 101\.02\d uS, not below code 19 \(final\) at 99\.19\d uS"):
+        run("glitch_code20")
+
+
+def test_die_above_range_raises():
+    with pytest.raises(TrimError, match=r"code 31 \(final\): kept gm of 104\.0\d\d uS .* outside the trim range"):
+        run("high_die")
+
+
+def test_die_below_range_raises():
+    instrument = RecordedInstrument("low_die")
+    with pytest.raises(TrimError, match=r"code 0 \(final\): kept gm of 96\.0\d\d uS"):
+        trim.trim(instrument)
+    assert instrument.codes[-3:] == [0, 0, 1]
+
+
+def test_finite_meter_is_refused():
+    with pytest.raises(TrimError, match=r"code 16 \(search\): reading vbn drew 75 nA"):
+        run("finite_meter")
+
+
+def test_finite_meter_would_read_gm_low(monkeypatch):
+    monkeypatch.setattr(trim, "READ_CURRENT_LIMIT", math.inf)
+    loaded = trim.read(RecordedInstrument("finite_meter"), 19)
+    clean = trim.read(RecordedInstrument("clean_die"), 19)
+    assert loaded.gm / clean.gm - 1 == pytest.approx(-500e-6 * 9e-3 / 100.3e-6, rel=1e-3)
+
+
+# garbled and failing readings
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_nan", r"code 24 \(search\): td current at tg = 0\.8113\d V is not finite"),
+    ("garbled_negative", r"code 20 \(search\): td current at tg = 0\.8125\d V is not positive"),
+    ("garbled_missing", r"code 18 \(search\): td current holds 2 readings, 3 expected"),
+    ("garbled_missing_code", r"code 20 \(search\): reading vbn failed: no recorded reading for code 20"),
+    ("garbled_order", r"not monotonic.*code 19 \(search\) reads 101\.85\d uS, not below code 18 \(search\) at 100\.300 uS"),
+    ("garbled_step", r"code 24 \(search\): the tg step from 0\.8063\d to 0\.8113\d V did not raise the td current"),
+    ("low_gm", r"code 16 \(search\): gm of 40\.000 uS lies outside 50 to 200 uS"),
+    ("repeat_spread", r"code 19: the two final gm readings \(100\.300 and 100\.80\d uS\) differ by 0\.50%"),
+    ("law_departure", r"code 18 \(final\): gm of 102\.87\d uS departs \+0\.8\d% from the fitted law"),
+])
+def test_bad_readings_raise(name, message):
+    with pytest.raises(TrimError, match=message):
+        run(name)
+
+
+def test_force_read_back_far_from_request_raises():
+    class Drifting(RecordedInstrument):
+        def force_tg(self, volts):
+            tg, td = super().force_tg(volts)
+            return [tg[0], tg[1] + 2e-3, tg[2]], td
+
+    with pytest.raises(TrimError, match=r"code 16 \(search\): tg read back 0\.8\d+ V when forced to"):
+        trim.trim(Drifting("clean_die"))
+
+
+def test_reading_that_is_not_a_number_raises():
+    class Text(RecordedInstrument):
+        def read_vbn(self):
+            return "0.81", 0.0
+
+    with pytest.raises(TrimError, match=r"code 16 \(search\): vbn is not a number \(got '0\.81'\)"):
+        trim.trim(Text("clean_die"))
+
+
+# formulas
+
+def test_gm_of_linear_device():
+    conductance, offset = 123.4e-6, 0.7
+    volts = [0.795, 0.8003, 0.8051]
+    amps = [conductance * (value - offset) for value in volts]
+    assert trim.transconductance(volts, amps) == pytest.approx(conductance, rel=1e-12)
+    assert trim.transconductance(volts[::-1], amps[::-1]) == pytest.approx(conductance, rel=1e-12)
+
+
+def test_gm_uses_read_back_voltages():
+    instrument = RecordedInstrument("clean_die")
+    result = trim.read(instrument, 19)
+    assert result.tg[2] - result.tg[0] == pytest.approx(9.9e-3, rel=1e-6)
+    assert result.gm == pytest.approx(100.3e-6, rel=1e-6)
+
+
+def test_law_fit_on_exact_data():
+    codes = list(range(3, 30, 2))
+    gms = [trim.law(code, 101.2e-6, 1.07) for code in codes]
+    gain, exponent = trim.fit_law(codes, gms)
+    assert gain == pytest.approx(101.2e-6, rel=1e-9)
+    assert exponent == pytest.approx(1.07, rel=1e-9)
+
+
+def test_law_fit_needs_two_codes():
+    with pytest.raises(TrimError, match="two codes"):
+        trim.fit_law([19, 19], [100e-6, 100e-6])
+
+
+def test_ladder_law():
+    assert trim.resistance(31) / trim.resistance(0) == pytest.approx(1.25 / 0.75, rel=1e-12)
+    assert trim.resistance(16) - trim.resistance(15) == pytest.approx(trim.resistance(1) - trim.resistance(0), rel=1e-12)
+    assert trim.resistance(17) / trim.resistance(16) - 1 == pytest.approx(0.016, abs=0.0005)
+    assert trim.law(16, 100e-6, 1.3) == pytest.approx(100e-6, rel=1e-12)
+    assert trim.law(31, 100e-6, 1.0) == pytest.approx(100e-6 * trim.resistance(16) / trim.resistance(31), rel=1e-12)
+
+
+# choices in both orders
+
+@pytest.mark.parametrize("candidates, code", [
+    ([(18, 101.0e-6), (19, 99.5e-6)], 19),
+    ([(18, 100.4e-6), (19, 99.5e-6)], 18),
+    ([(18, 100.5e-6), (19, 99.5e-6)], 18),
+])
+def test_nearest_in_both_orders(candidates, code):
+    assert trim.nearest(candidates)[0] == code
+    assert trim.nearest(candidates[::-1])[0] == code
+
+
+def test_monotonic_check_names_the_pair_in_both_orders():
+    readings = [reading(17, 101.6e-6), reading(18, 100.0e-6), reading(19, 100.2e-6)]
+    for ordered in (readings, readings[::-1]):
+        with pytest.raises(TrimError, match=r"code 19 \(final\) reads 100\.200 uS, not below code 18 \(final\) at 100\.000 uS"):
+            trim.check_monotonic(ordered)
+    trim.check_monotonic([reading(17, 101.6e-6), reading(18, 100.0e-6), reading(19, 98.4e-6)])
+
+
+def test_law_check_names_the_worst_reading_in_both_orders():
+    codes = [14, 15, 16, 17, 18, 19, 20]
+    gms = {code: trim.law(code, 100e-6, 1.0) for code in codes}
+    gms[15] *= 1.006
+    gms[19] *= 0.990
+    readings = [reading(code, gm) for code, gm in gms.items()]
+    for ordered in (readings, readings[::-1]):
+        with pytest.raises(TrimError, match=r"code 19 \(final\).*departs -0\.\d\d%"):
+            trim.check_law(ordered)
+
+
+def test_repeat_check_in_both_orders():
+    for first, second in ((100.0e-6, 100.35e-6), (100.35e-6, 100.0e-6)):
+        with pytest.raises(TrimError, match=r"code 19: .* differ by 0\.35%"):
+            trim.check_repeat(reading(19, first), reading(19, second))
+    trim.check_repeat(reading(19, 100.0e-6), reading(19, 100.25e-6))
+
+
+def test_code_outside_range_raises():
+    with pytest.raises(TrimError, match="code 32 lies outside 0 to 31"):
+        trim.read(RecordedInstrument("clean_die"), 32)

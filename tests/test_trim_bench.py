@@ -1,0 +1,110 @@
+import pytest
+
+from fosgami import codes, instrument, ngspice, runs, trim_bench
+from fosgami.instrument import MacroInstrument
+from fosgami.ngspice import SimulationError
+
+
+def test_standalone_header_for_a_mismatch_sample():
+    text = runs.header_text("ss_cold", -40.0, 2.7, "7", "/kit")
+    assert text.splitlines() == [
+        ".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss_mismatch",
+        ".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs_mismatch",
+        ".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs_mismatch",
+        ".option seed=7",
+        ".temp -40",
+        ".param vdd=2.7",
+    ]
+
+
+def test_standalone_header_without_mismatch():
+    lines = runs.header_text("ff_hot", 105.0, 3.6, "", "/kit").splitlines()
+    assert lines[0].endswith("cornerMOShv.lib mos_ff")
+    assert lines[1].endswith("cornerRES.lib res_bcs")
+    assert lines[2].endswith("cornerCAP.lib cap_bcs")
+    assert lines[4:] == [".temp 105", ".param vdd=3.6"]
+
+
+def test_deck_includes_header_netlist_and_top_in_order():
+    lines = instrument.deck_text("/run/header.spice", "/run/cells.spice", "/project/cells/fosgami.spice").splitlines()
+    assert lines[0] == "* fosgami trim instrument"
+    assert lines[1:4] == ['.include "/run/header.spice"', '.include "/run/cells.spice"', '.include "/project/cells/fosgami.spice"']
+    assert "Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami" in lines
+    assert "Vtd td 0 1.0" in lines
+    assert "Rtg tg_force tg 1e+15" in lines
+    assert "Vtrim4 trim4_in 0 {supply*(1-bit4)}" in lines
+    assert ".param supply=3.3 bit0=0 bit1=0 bit2=0 bit3=0 bit4=1" in lines
+    assert lines[-1] == ".end"
+
+
+def probe(temp, reference=10000.0):
+    bench = MacroInstrument.__new__(MacroInstrument)
+    bench.temp = temp
+    bench.probe_at_trim = reference
+    return bench
+
+
+@pytest.mark.parametrize("temp, change", [(105.0, 0.0145), (-40.0, -0.0086), (27.0, 0.0)])
+def test_probe_accepts_a_temperature_change(temp, change):
+    probe(temp)._check_probe(1 / (10000.0 * (1 + change)))
+
+
+@pytest.mark.parametrize("temp, change", [(105.0, 0.0), (105.0, -0.0145), (-40.0, 0.0086), (-40.0, -0.02), (27.0, 1e-4)])
+def test_probe_refuses_a_temperature_that_did_not_take_effect(temp, change):
+    with pytest.raises(SimulationError):
+        probe(temp)._check_probe(1 / (10000.0 * (1 + change)))
+
+
+def test_expected_probe_change():
+    assert instrument.expected_probe_change(105.0) == pytest.approx(170e-6 * 78 + 0.4e-6 * 78 ** 2, rel=1e-12)
+    assert instrument.expected_probe_change(27.0) == 0
+
+
+def test_largest_step_in_both_orders():
+    assert codes.largest({0: 1.6, 1: -2.0, 2: 1.9}) == (1, -2.0)
+    assert codes.largest({2: 1.9, 1: -2.0, 0: 1.6}) == (1, -2.0)
+    assert codes.largest({15: 2.2, 16: 1.6}) == (15, 2.2)
+    assert codes.largest({16: 1.6, 15: 2.2}) == (15, 2.2)
+
+
+def test_steps_are_falls_relative_to_the_next_code():
+    assert codes.steps([102e-6, 100e-6, 99e-6]) == pytest.approx({0: 2.0, 1: 100 / 99 * 100 - 100}, rel=1e-12)
+
+
+def test_bench_fails_without_signoff_variables(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim_bench.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "SIGNOFF_HEADER" in captured.err
+
+
+def test_standalone_fails_without_kit_root(monkeypatch, capsys, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert trim_bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 1
+    assert "PDK_ROOT" in capsys.readouterr().err
+
+
+def test_start_file_copies_the_signoff_one(monkeypatch, tmp_path):
+    told = tmp_path / "signoff"
+    told.mkdir()
+    (told / ".spiceinit").write_text("set num_threads=1\nosdi /kit/psp103.osdi\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(told))
+    path = ngspice.start_file(tmp_path / "run")
+    assert path == tmp_path / "run" / ".spiceinit"
+    assert path.read_text() == "set num_threads=1\nosdi /kit/psp103.osdi\n"
+
+
+def test_start_file_written_from_kit_root(monkeypatch, tmp_path):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    lines = ngspice.start_file(tmp_path, "/kit").read_text().splitlines()
+    assert lines[0] == "set num_threads=1"
+    assert lines[4:] == [f"osdi /kit/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+
+
+def test_session_refuses_a_start_file_without_models(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    with pytest.raises(SimulationError, match="loads no OSDI model"):
+        ngspice.Session(tmp_path)
