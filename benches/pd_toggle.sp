@@ -24,7 +24,7 @@ let last = points - 1
 let before = points - 2
 let now = high[1,$&last]
 let earlier = high[0,$&before]
-let rises = mean((now - earlier) gt 0.5)*(points - 1)
+let rises = floor(mean((now - earlier) gt 0.5)*(points - 1) + 0.5)
 
 * worst output error at every rise against the final current
 let errmax = 0

@@ -17,6 +17,7 @@ tran 5n 32u 0 20n
 let vmid = v(vdd)[0]/2
 meas tran t_release when v(xtb.pd)=$&vmid fall=1
 meas tran tok when v(bias_ok)=$&vmid rise=1
+meas tran tcross when v(xtb.xdut.xready.cmp)=$&vmid rise=1
 
 * worst output: error at the flag edge, and the last time outside 2 %
 let errmax = 0
@@ -44,11 +45,13 @@ end
 let t_us = 1e6*(tdone - t_release)
 let ok_us = 1e6*(tok - t_release)
 let settle_us = 1e6*(tsettle - t_release)
+let cross_us = 1e6*(tcross - t_release)
 let iout_ua = 1e6*ifinal
 echo "ok_error_pct = $&errmax"
 echo "t_us = $&t_us"
 echo "ok_us = $&ok_us"
 echo "settle_us = $&settle_us"
+echo "cross_us = $&cross_us"
 echo "iout_ua = $&iout_ua"
 .endc
 .end

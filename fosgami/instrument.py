@@ -98,6 +98,7 @@ class MacroInstrument:
         self.probe_at_trim = None
         self.probe = None
         self.transient_settles = 0
+        self.failed_sweeps = 0
 
     def close(self):
         self.session.close()
@@ -183,9 +184,14 @@ class MacroInstrument:
                 tg, td = self._force_in_transients(volts)
             else:
                 # the stop sits half a step beyond the last point so that rounding neither drops nor adds a point
-                self._analysis(f"dc vtg {volts[0]:.9f} {volts[-1] + steps[0] / 2:.9f} {steps[0]:.9f}")
-                tg = self.session.vector("tg")
-                td = [-value for value in self.session.vector("vtd#branch")]
+                # a sweep whose first point does not converge is done again in transients
+                try:
+                    self._analysis(f"dc vtg {volts[0]:.9f} {volts[-1] + steps[0] / 2:.9f} {steps[0]:.9f}")
+                    tg = self.session.vector("tg")
+                    td = [-value for value in self.session.vector("vtd#branch")]
+                except SimulationError:
+                    self.failed_sweeps += 1
+                    tg, td = [], []
                 if len(tg) != len(volts) or not all(self._running(value) for value in td):
                     tg, td = self._force_in_transients(volts)
         finally:
