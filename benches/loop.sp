@@ -1,7 +1,4 @@
 fosgami core loop gain by double injection at vbp
-.include cells/fosgami_core.spice
-.include cells/fosgami_out.spice
-.include cells/fosgami_ready.spice
 .include benches/harness.spice
 .param code=16
 
@@ -39,16 +36,24 @@ Xlk1 snk1 vload 0 fosgami_sink_load
 Xflag bias_ok vio 0 fosgami_flag_load
 
 * series voltage and shunt current injection at the break
-Vinj vbp vbpm dc 0 ac 1
+Vinj vbp vclose dc 0 ac 1
+Rclose vclose vbpm 1m
 Iinj 0 vbpm dc 0 ac 0
 
-* start the operating point near the running state, then check that it is there
+* a driver that holds vbpm once the loop is opened at dc
+Vdrive drive 0 {vdd-1.2}
+Rdrive drive vbpm 1e12
+
 .nodeset v(vbn)=0.75 v(vbp)={vdd-1.3}
 
 .control
 op
 let running_ua = 1e6*abs(i(vdd))
 echo "running_ua = $&running_ua"
+let vtop = v(vdd) - 0.75
+let vbottom = v(vdd) - 2.0
+set vtop = $&vtop
+set vbottom = $&vbottom
 ac dec 20 1 10g
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
@@ -59,9 +64,21 @@ let gv = ac1.v(vbp)/ac1.v(vbpm)
 let iret = ac2.vinj#branch
 let gi = iret/(iret + 1)
 let loop = (gv*gi - 1)/(gv + gi - 2)
-let gain_dc = real(loop[0])
+let gain_ac = real(loop[0])
 let gain_peak = vecmax(mag(loop))
-echo "gain_dc = $&gain_dc"
+echo "gain_ac = $&gain_ac"
 echo "gain_peak = $&gain_peak"
+
+* dc gain with the loop opened and vbpm swept: the slope of vbp at the
+* point where vbp returns vbpm, which is found even where that point is
+* unstable and the closed loop would latch away from it
+alter rclose resistance = 1e12
+alter rdrive resistance = 1m
+dc vdrive $vbottom $vtop 1m
+let error = v(vbp) - v(vbpm)
+let slope = deriv(v(vbp))
+meas dc vfixed when error=0 cross=last
+meas dc gain_dc find slope at=vfixed
+echo "gain_dc = $&gain_dc"
 .endc
 .end

@@ -86,8 +86,10 @@ First review
        measure.
      - The fault swaps both diode connections, and the loop testbench reports
        the signed gain.
-     - Not built yet: the planted faults stand in signoff/pending. The loop
-       testbench already prints the signed gain.
+     - Planted fault diode_swap (tests/faults/diode_swap.patch), which reads
+       a DC loop gain of 1.72 at tt on the loop testbench and fails
+       loop_gain. The loop testbench finds the DC gain on the opened loop at
+       its fixed point, so a loop that latches when closed is still read.
    * - R10
      - medium
      - The temperature budget left out the trim residual, the supply term and
