@@ -115,3 +115,63 @@ First review
        about 5 %.
      - tg is read at zero current, and a read that draws current is refused.
      - finite-meter case in tests/cases.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - Only the core's own loop-gain row runs on the extracted core, so 2 pF
+       of drawn wiring at the M2 source, or coupling from vbn to a switching
+       net, could make the core settle after bias_ok rises while every
+       schematic row passes.
+     - The wake, startup and trim testbenches instantiate the extracted
+       fosgami_core at every corner once it is drawn, with the outputs and the
+       detector as schematics, and their figures are then labelled extracted.
+     - Not built yet: the drawn core stands in signoff/pending
+       (extracted_core_benches). Until then these figures are from the
+       schematic.
+   * - S2
+     - high
+     - At constant gm the core current follows 1/mobility, so on a fast, cold
+       die at 3.6 V with low resistors and a high trim code the detector's
+       copy falls to about 1.6 uA. A threshold near half the typical copy that
+       rises with vdd could keep bias_ok low for good.
+     - The threshold is near a quarter of the typical copy (0.59 uA at tt)
+       and comes from a weak-inversion beta multiplier of its own, so it
+       tracks temperature like the copy and hardly moves with vdd. The delay
+       is sized for the earlier crossing.
+     - Project rows wake_fast_cold and wake_fast_cold_time (ff, res bcs,
+       -40 C, 3.6 V, code 31).
+   * - S3
+     - medium
+     - M2 M2 M1 R M2 M2 centres the M2 units on M1 and the replica together,
+       which leaves M1 half a pitch from the M2 centroid. A linear gradient
+       then adds an offset directly in the 0.1 V across Rs, and no simulated
+       row sees it.
+     - The NMOS row is M2 M2 M1 M2 M2 with the replica beside it, inside
+       the end dummies (Core layout plan).
+     - Not built yet: the drawn core stands in signoff/pending
+       (fosgami_core_layout), with this rule in its description.
+
+Checks the sign-off tool does not make
+--------------------------------------
+
+The configuration is of kind models, which does not check that the corners are
+present, that every block is transistors, or that a command testbench's figure
+comes from a simulation. These were checked here instead. The three corners
+come from the locked limits file and every testbench ran at each of them. The
+three listed cells hold only sg13_hv transistors and the kit's rppd and
+cap_cmim, with plain capacitors only for wire estimates. The trim testbench
+exits non-zero when a simulation fails, and it confirms the simulation
+temperature of every analysis against ngspice's own report and an rppd probe
+resistor.
