@@ -78,7 +78,8 @@ dc vdrive $vbottom $vtop 1m
 let error = v(vbp) - v(vbpm)
 let slope = deriv(v(vbp))
 meas dc vfixed when error=0 cross=last
-meas dc gain_dc find slope at=vfixed
+meas dc fixed_slope find slope at=vfixed
+let gain_dc = fixed_slope
 echo "gain_dc = $&gain_dc"
 .endc
 .end

@@ -1,0 +1,140 @@
+# fosgami
+
+fosgami is a constant-gm bias hard macro for the analog domain of an IHP SG13G2 microcontroller. A degenerated beta multiplier with a 1:4 pair of sg13_hv NMOS units holds the transconductance of one unit at 100 uS. Its source resistor Rs is an rppd ladder that five static trim pins set over ±25 %, so a production tester trims each die to within 2 % at 27 C and 3.3 V. Cascoded mirrors copy the core current to four 5 uA sources and two 5 uA sinks, and a current comparator raises bias_ok once the outputs have settled. The macro runs from one supply of 2.7 to 3.6 V over -40 to 105 C, and every device is thick-oxide (sg13_hv).
+
+```
+ vdd ──┬──────────────┬──────────────────┬───────────────┐
+       │              │                  │               │
+ pd ──►│ kick-start   │ core             │ outputs       │ ready detector
+       │ fosgami_kick │ fosgami_core     │ fosgami_out   │ fosgami_ready
+       │  inject ────►│  PMOS cascoded   │  4 x 5 uA src ├─► isrc0..3
+       │  until core  │  mirror          │  2 x 5 uA snk ├─► isnk0..1
+       │  current ◄───┤  M1 : M2 = 1 : 4 │               │
+       │  flows       │  NMOS cascodes   │               │  copy of core I
+       │              │  replica unit ───┼─► tg, td      │  vs own threshold,
+       │              │  Rs ladder ◄─────┼── trim0..4    │  delay ──► bias_ok
+ vss ──┴──────────────┴─ vbn vbnc vbp vbpc ──────────────┘
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from the sign-off run recorded in the last column. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+
+| Row | Limit | tt | Worst, where | Source |
+|---|---|---|---|---|
+| function_typical: output error at the bias_ok edge | at most 2 % | 0.010 % | 0.010 %, tt | schematic |
+| function_corners: output error at the bias_ok edge | at most 2 % | 0.010 % | 0.010 %, tt | schematic |
+| gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 99.90 / 100.04 / 100.12 uS | 99.62 uS, ff_hot at 2.7 V | schematic |
+| gm_trimmed_mismatch: 30 samples, each trimmed, three supplies | 98 to 102 uS | 99.12 to 100.89 uS | 100.89 uS, sample 21 at 3.6 V | schematic |
+| gm_untrimmed: gm at code 16, 27 C (stretch, no limit) | | 100.04 uS | 92.50 to 108.74 uS over the corners | schematic |
+| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | +1.42 / -2.60 % | -2.89 %, ss_cold at 105 C | schematic |
+| gm_temperature_stretch | ±5 % | +1.42 / -2.60 % | -2.89 %, ss_cold at 105 C | schematic |
+| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 3.31 us | 4.00 us, ss_cold | schematic |
+| wake_time_stretch | at most 3 us | 3.31 us (missed) | 4.00 us, ss_cold (missed) | schematic |
+| startup: smallest output after a 1 us or 1 ms supply ramp | at least 2.5 uA | 5.04 uA | 3.90 uA, ss_cold | schematic |
+| pd_current: supply current in power-down | at most 100 nA | | 1.29 nA, ff_hot | schematic |
+| supply_current: outputs loaded | at most 120 uA | 47.1 uA | 47.1 uA, tt | schematic |
+| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | LINE_TT %/V | LINE_WORST | schematic |
+| loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.586, ff_hot | schematic |
+| loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.586, ff_hot | schematic |
+| model_agreement | at most 1 % | | not built yet (pending) | |
+| core_area (stretch) | | | not drawn yet | |
+| headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.0 mV | 82.6 mV, ss_cold | schematic |
+| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.010 % | 0.010 %, tt | schematic |
+| pd_toggle_rises (project): bias_ok rises, one per release | exactly 4 | 4 | 4 | schematic |
+| wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % | | 0.022 % | schematic |
+| wake_fast_cold_time (project) | at most 10 us | | 4.27 us | schematic |
+| loop_running (project): supply current at the loop testbench's operating point | at least 10 uA | 47.1 uA | 36.4 uA, ss_cold | schematic |
+
+Run time of the whole `signoff run` on 8 cores: RUN_TIME.
+
+The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.04 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p = 0.93. These figures come from the schematic, from the run that wrote the plots below (`doc/plots.py`).
+
+![Wake-up at tt](doc/wake_tt.png)
+
+![gm against trim code](doc/gm_codes.png)
+
+## Setting up and running
+
+The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), python3 with venv, GNU make and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+The main job simulates the whole macro at the typical corner, one testbench after another, and prints every figure:
+
+```
+make typical
+```
+
+The tests of the trim procedure:
+
+```
+make test
+```
+
+Both set up the Python environment in `build/venv` first. `bash .ci/run` is what CI runs: the tests, then `signoff run signoff/fosgami.toml` whole, then the open items.
+
+`make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 2.7 to 3.6 V | analog supply |
+| vss | ground | 0 V | analog ground and substrate |
+| pd | input | VDD CMOS | power-down, active high; every branch is cut while it is high |
+| trim0 .. trim4 | input | VDD CMOS | static binary trim code, trim4 the most significant bit; code 16 is nominal |
+| bias_ok | output | VDD CMOS | high once the output currents are settled; low at once when pd rises |
+| isrc0 .. isrc3 | output | analog | 5 uA sourced from vdd, compliance up to vdd - 0.7 V |
+| isnk0 .. isnk1 | output | analog | 5 uA sunk to vss, compliance down to 0.5 V |
+| tg | test | analog | gate of the replica unit, joined to vbn through 100 kΩ of rppd; left open in use |
+| td | test | analog | drain of the replica unit; left open in use |
+
+The pins are VDD-level CMOS inputs, so the integrator level-shifts them from the 1.2 V core.
+
+## Design
+
+**Core (fosgami_core).** M1 is one NMOS unit (W = 13.5 um in two fingers, L = 2 um), diode-connected through its NMOS cascode. M2 is four such units, each its own instance, with Rs from their joined source to vss. The PMOS diode sits on the M2 side, which closes the loop with a positive-feedback gain of (gm2/gm1)/(1 + gm2·Rs), below 1. NMOS cascodes hold the drains of M1 and M2 at one voltage, so the supply does not reach the core current through M2's channel-length modulation. The PMOS mirrors are wide-swing cascodes whose gate bias comes from 2.5 uA branches into long diodes, sized for at least 50 mV of Vds - Vdsat on every mirror device. A 2 pF MIM capacitor on vbp makes the gate pole dominant over the zero of Rs with the ladder's switch capacitance. While pd is high, clamps pull vbp and vbpc to vdd and vbn and vbnc to vss. The replica unit equals M1 and shares its gate through the isolation resistor. The gate of the M1 branch mirror is a pin of its own (vbpm) that the top level joins to vbp, so a testbench can open the loop there.
+
+**Kick-start (fosgami_kick).** Two long PMOS devices inject current into vbn and vbnc while a sense node is low. A small copy of the core current charges that node, which turns the injectors fully off once the core runs, and pd discharges it so the kick fires again on every release.
+
+**Trim ladder (fosgami_ladder).** Rs is 77 equal rppd units in series. Code k gives Rs(k) = Rmin + k·Rlsb with Rmax/Rmin = 1.25/0.75. Each binary segment of 1, 2, 4, 8 and 16 units is shorted by an NMOS switch that a set bit opens, and carries an always-on switch of the same size in series. Every bit therefore adds exactly one on-resistance, whatever its state, and the step from code 15 to 16 is no larger than the others. The ladder netlist is written by `cells/ladder.py`.
+
+**Outputs (fosgami_out).** Four PMOS sources mirror vbp with cascodes on vbpc, and two NMOS sinks mirror vbn with cascodes on vbnc, each at half the unit current.
+
+**Ready detector (fosgami_ready).** A cascoded PMOS copy of the core current (2.5 uA at tt) is compared with a threshold of about 0.6 uA from a small weak-inversion beta multiplier of its own, so a core that carries no current reads as not ready. The threshold is a quarter of the typical copy and tracks it over temperature. A Schmitt trigger follows, then a delay that charges a 2.2 pF MIM capacitor from a core-current copy, a second Schmitt trigger and a NOR with pd that drives bias_ok. pd forces bias_ok low at once, discharges the delay capacitor, clamps the comparison node and cuts the threshold loop.
+
+## Trim procedure
+
+The tester powers the die at 27 C and 3.3 V with pd low and holds td at 1.0 V. At each code it reads tg with the force-measure unit at zero current (this is vbn at that code), then forces tg to vbn ± 5 mV and takes gm from the two td currents and the read-back tg voltages. vbn is read afresh at every code. A binary search over the five bits picks k, then k - 1, k twice and k + 1 are read and the code whose gm is nearest 100 uS is kept. The procedure stops with an error that names the reading when a reading is not finite, a current is not positive, a step does not raise the current, gm lies outside 50 to 200 uS, vbn does not move between codes, the readings are not monotonic, the two readings of k differ by more than 0.3 %, a reading departs by more than 0.5 % from the fitted law gm = G·(Rs(16)/Rs(k))^p, a vbn read draws more than 1 nA, or the kept gm lies more than 1 % from 100 uS.
+
+The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro for the whole search, with alterparam and reset between readings, which also keeps a mismatch sample's draws. It trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session. The tests give it recorded readings from `tests/cases/`.
+
+## Testbenches
+
+| Testbench | What it does | Rows |
+|---|---|---|
+| wake | whole macro with loads, pd falls; prints the threshold crossing, the time to 2 %, the bias_ok edge and the error at that edge | function_typical, function_corners, wake_time, wake_fast_cold |
+| startup | supply ramps of 1 us and 1 ms with pd low | startup |
+| pd | transient with pd high | pd_current |
+| supply | transient, outputs loaded | supply_current |
+| line | supply stepped from 2.7 to 3.6 V, outputs loaded | line_regulation |
+| loop | loop opened at vbp: double injection for the frequency response, and the DC slope at the opened loop's fixed point | loop_gain, loop_peak, loop_running |
+| headroom | Vds - Vdsat of every mirror and cascode device after a transient | headroom |
+| pd_toggle | pd pulses of 20 ns, 200 ns and 5 us while running | pd_toggle_error, pd_toggle_rises |
+| trim | the trim procedure on the whole macro, then gm at the run's conditions | gm_trimmed, gm_trimmed_mismatch, gm_untrimmed, gm_temperature |
+
+Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each sink a diode-connected sg13_hv PMOS on a separate supply with 1 pF, and bias_ok a next-stage inverter. pd and the trim pins are driven by sg13_hv inverters on their own supply, so the current into vdd is the macro's own. Loads and drivers are in `benches/harness.spice`. `benches/headroom.sp` is written by `benches/headroom_gen.py`.
+
+## Open items
+
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, the drawn core with its own configuration and extracted netlist, the margin report, the planted faults in the model and the layout, and the runs at the corner crossings. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout plan is `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells | one subcircuit a file, `fosgami.spice` at the top |
+| benches | testbench decks and the shared harness |
+| fosgami | the trim procedure, its ngspice instrument and the code sweep |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| tests | pytest suite, recorded readings in `tests/cases`, planted faults in `tests/faults` |
+| doc | design review, layout plan and design failure notes |
