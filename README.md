@@ -18,9 +18,9 @@ fosgami is a constant-gm bias hard macro for the analog domain of an IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from the sign-off run recorded in the last column. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from one whole `signoff run signoff/fosgami.toml` made by `.ci/run` on a clean clone of commit 7e0a0b8, whose verdict was SIGNOFF OPEN with only the model's row open. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
-| Row | Limit | tt | Worst, where | Source |
+| Row | Limit | tt | Worst, where | From |
 |---|---|---|---|---|
 | function_typical: output error at the bias_ok edge | at most 2 % | 0.010 % | 0.010 %, tt | schematic |
 | function_corners: output error at the bias_ok edge | at most 2 % | 0.010 % | 0.010 %, tt | schematic |
@@ -34,7 +34,7 @@ Every figure below comes from the schematic (transistor level, with junction are
 | startup: smallest output after a 1 us or 1 ms supply ramp | at least 2.5 uA | 5.04 uA | 3.90 uA, ss_cold | schematic |
 | pd_current: supply current in power-down | at most 100 nA | | 1.29 nA, ff_hot | schematic |
 | supply_current: outputs loaded | at most 120 uA | 47.1 uA | 47.1 uA, tt | schematic |
-| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | LINE_TT %/V | LINE_WORST | schematic |
+| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.55 %/V | 0.56 %/V, ss_cold | schematic |
 | loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.586, ff_hot | schematic |
 | loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.586, ff_hot | schematic |
 | model_agreement | at most 1 % | | not built yet (pending) | |
@@ -46,7 +46,7 @@ Every figure below comes from the schematic (transistor level, with junction are
 | wake_fast_cold_time (project) | at most 10 us | | 4.27 us | schematic |
 | loop_running (project): supply current at the loop testbench's operating point | at least 10 uA | 47.1 uA | 36.4 uA, ss_cold | schematic |
 
-Run time of the whole `signoff run` on 8 cores: RUN_TIME.
+The whole `signoff run` took 533 s on 8 cores, about 45 CPU minutes of which go to the 108 trim searches.
 
 The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.04 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p = 0.93. These figures come from the schematic, from the run that wrote the plots below (`doc/plots.py`).
 
@@ -126,7 +126,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, the drawn core with its own configuration and extracted netlist, the margin report, the planted faults in the model and the layout, and the runs at the corner crossings. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout plan is `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, the drawn core with its own configuration and extracted netlist, the margin report, the planted faults in the model and the layout, and the runs at the corner crossings. At -40 C, with pd high at the start, ngspice reaches the operating point of the wake, line, headroom and pd_toggle testbenches only through its transient fallback, after gmin and source stepping fail, and the sign-off run notes this. The node that holds the solver back has not been found yet. Every figure of those testbenches is taken microseconds after pd falls, once the macro has run from that starting point. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout plan is `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
 
