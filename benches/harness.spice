@@ -10,7 +10,7 @@ Cwire out vss 20f
 
 * a source output feeds a diode nmos unit with 1 pf of mim
 .subckt fosgami_source_load node vss
-XMN node node vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=18.68u pd=9.52u
+XMN node node vss vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
 XC node vss cap_cmim w=25.8u l=25.8u
 .ends fosgami_source_load
 

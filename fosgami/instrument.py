@@ -55,7 +55,7 @@ def deck_text(header, netlist, top):
         "* loads",
     ]
     for index in range(4):
-        lines += [f"XLsrc{index} isrc{index} isrc{index} 0 0 sg13_hv_nmos w=16u l=2u ng=2 as=3.04p ad=1.52p ps=18.1u pd=9.04u",
+        lines += [f"XLsrc{index} isrc{index} isrc{index} 0 0 sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u",
                   f"XCsrc{index} isrc{index} 0 cap_cmim w=25.8u l=25.8u"]
     for index in range(2):
         lines += [f"XLsnk{index} isnk{index} isnk{index} sink_supply sink_supply sg13_hv_pmos w=8u l=2u ng=2 as=1.52p ad=0.76p ps=10.1u pd=5.04u",
