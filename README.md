@@ -18,7 +18,7 @@ fosgami is a constant-gm bias hard macro for the analog domain of an IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from one whole `signoff run signoff/fosgami.toml` made by `.ci/run` on a clean clone of commit 7e0a0b8, whose verdict was SIGNOFF OPEN with only the model's row open. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from one whole `signoff run signoff/fosgami.toml` made by `.ci/run` on a clean clone of commit 818d92a, whose verdict was SIGNOFF OPEN with only the model's row open. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
 | Row | Limit | tt | Worst, where | From |
 |---|---|---|---|---|
@@ -29,8 +29,8 @@ Every figure below comes from the schematic (transistor level, with junction are
 | gm_untrimmed: gm at code 16, 27 C (stretch, no limit) | | 100.04 uS | 92.50 to 108.74 uS over the corners | schematic |
 | gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | +1.42 / -2.60 % | -2.89 %, ss_cold at 105 C | schematic |
 | gm_temperature_stretch | ±5 % | +1.42 / -2.60 % | -2.89 %, ss_cold at 105 C | schematic |
-| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 3.31 us | 4.00 us, ss_cold | schematic |
-| wake_time_stretch | at most 3 us | 3.31 us (missed) | 4.00 us, ss_cold (missed) | schematic |
+| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 3.31 us | 4.01 us, ss_cold | schematic |
+| wake_time_stretch | at most 3 us | 3.31 us (missed) | 4.01 us, ss_cold (missed) | schematic |
 | startup: smallest output after a 1 us or 1 ms supply ramp | at least 2.5 uA | 5.04 uA | 3.90 uA, ss_cold | schematic |
 | pd_current: supply current in power-down | at most 100 nA | | 1.29 nA, ff_hot | schematic |
 | supply_current: outputs loaded | at most 120 uA | 47.1 uA | 47.1 uA, tt | schematic |
@@ -46,7 +46,7 @@ Every figure below comes from the schematic (transistor level, with junction are
 | wake_fast_cold_time (project) | at most 10 us | | 4.27 us | schematic |
 | loop_running (project): supply current at the loop testbench's operating point | at least 10 uA | 47.1 uA | 36.4 uA, ss_cold | schematic |
 
-The whole `signoff run` took 533 s on 8 cores, about 45 CPU minutes of which go to the 108 trim searches.
+The whole `signoff run` took 513 s on 8 cores, about 45 CPU minutes of which go to the 108 trim searches.
 
 The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.04 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p = 0.93. These figures come from the schematic, from the run that wrote the plots below (`doc/plots.py`).
 
