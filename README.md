@@ -126,7 +126,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, the drawn core with its own configuration and extracted netlist, the margin report, the planted faults in the model and the layout, and the runs at the corner crossings. At -40 C, with pd high at the start, ngspice reaches the operating point of the wake, line, headroom and pd_toggle testbenches only through its transient fallback, after gmin and source stepping fail, and the sign-off run notes this. The node that holds the solver back has not been found yet. Every figure of those testbenches is taken microseconds after pd falls, once the macro has run from that starting point. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout plan is `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, the drawn core with its own configuration and extracted netlist, the margin report, the planted faults in the model and the layout, and the runs at the corner crossings. The wake, supply, line, headroom and pd_toggle testbenches start with pd high, and ngspice reaches their first operating point only through its transient fallback, after gmin and source stepping fail. The sign-off run notes this at tt and at the fast, cold wake row. The nodes behind it are the output pins. While pd is high every output is cut off, so each pin and its diode-connected load carry only leakage, and the sink pins settle about 0.5 V below the load supply at tt. In a copy of the supply testbench at tt, a 1 TΩ resistor to vss on either the four source pins or the two sink pins lets gmin stepping converge, and in a copy of the fast, cold wake testbench one on the two sink pins does. The circuit is left as it is, because the floating pins are the cut-off that power-down asks for. Every figure of those testbenches is taken microseconds after pd falls, once the outputs drive their loads. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout plan is `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
 
