@@ -1,5 +1,3 @@
-* fosgami output sources and sinks
-
 .subckt fosgami_out vdd vss pd vbp vbpc vbn vbnc isrc0 isrc1 isrc2 isrc3 isnk0 isnk1
 
 * pmos sources, one core slice each (5 uA)

@@ -1,5 +1,3 @@
-* fosgami bias-ready detector
-
 .subckt fosgami_ready vdd vss pd vbp vbpc bias_ok
 
 * pd inverter
