@@ -16,7 +16,7 @@ XC node vss cap_cmim w=25.8u l=25.8u
 
 * a sink output pulls from a diode pmos on the load supply with 1 pf of mim
 .subckt fosgami_sink_load node vload vss
-XMP node node vload vload sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=10.68u pd=5.52u
+XMP node node vload vload sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XC node vss cap_cmim w=25.8u l=25.8u
 .ends fosgami_sink_load
 
@@ -27,10 +27,9 @@ XMP out node vio vio sg13_hv_pmos w=2u l=0.45u as=1.36p ad=1.36p ps=5.36u pd=5.3
 Cwire node vss 30f
 .ends fosgami_flag_load
 
-* the macro with its pins driven from the io supply and every output loaded
-* vdd feeds the macro alone, so its current is the macro's own
+* pd and the trim pins driven from the io supply
 * the trim bits follow the io supply, so a supply ramp keeps the code
-.subckt fosgami_loaded vdd vio vload pdin bias_ok tg td code=16
+.subckt fosgami_pins vio pdin pd trim0 trim1 trim2 trim3 trim4 code=16
 Bbit0 in0 0 v=v(vio)*({code}-2*floor({code}/2))
 Bbit1 in1 0 v=v(vio)*(floor({code}/2)-2*floor({code}/4))
 Bbit2 in2 0 v=v(vio)*(floor({code}/4)-2*floor({code}/8))
@@ -42,7 +41,23 @@ Xdrv1 vio 0 in1 trim1 fosgami_pin_driver
 Xdrv2 vio 0 in2 trim2 fosgami_pin_driver
 Xdrv3 vio 0 in3 trim3 fosgami_pin_driver
 Xdrv4 vio 0 in4 trim4 fosgami_pin_driver
+.ends fosgami_pins
 
+* next-stage loads on the six outputs and on bias_ok
+.subckt fosgami_loads vio vload bias_ok src0 src1 src2 src3 snk0 snk1
+Xld0 src0 0 fosgami_source_load
+Xld1 src1 0 fosgami_source_load
+Xld2 src2 0 fosgami_source_load
+Xld3 src3 0 fosgami_source_load
+Xlk0 snk0 vload 0 fosgami_sink_load
+Xlk1 snk1 vload 0 fosgami_sink_load
+Xflag bias_ok vio 0 fosgami_flag_load
+.ends fosgami_loads
+
+* the macro with its pins driven and every output loaded
+* vdd feeds the macro alone, so its current is the macro's own
+.subckt fosgami_loaded vdd vio vload pdin bias_ok tg td code=16
+Xpins vio pdin pd trim0 trim1 trim2 trim3 trim4 fosgami_pins code={code}
 Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 bias_ok src0 src1 src2 src3 snk0 snk1 tg td fosgami
 
 * output ammeters, read as i(v.xtb.vsrc0) and so on
@@ -52,11 +67,5 @@ Vsrc2 src2 ld2 0
 Vsrc3 src3 ld3 0
 Vsnk0 lk0 snk0 0
 Vsnk1 lk1 snk1 0
-Xld0 ld0 0 fosgami_source_load
-Xld1 ld1 0 fosgami_source_load
-Xld2 ld2 0 fosgami_source_load
-Xld3 ld3 0 fosgami_source_load
-Xlk0 lk0 vload 0 fosgami_sink_load
-Xlk1 lk1 vload 0 fosgami_sink_load
-Xflag bias_ok vio 0 fosgami_flag_load
+Xloads vio vload bias_ok ld0 ld1 ld2 ld3 lk0 lk1 fosgami_loads
 .ends fosgami_loaded

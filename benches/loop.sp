@@ -5,18 +5,8 @@ fosgami core loop gain by double injection at vbp
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 Vload vload 0 {vdd}
-Bbit0 in0 0 v=v(vio)*({code}-2*floor({code}/2))
-Bbit1 in1 0 v=v(vio)*(floor({code}/2)-2*floor({code}/4))
-Bbit2 in2 0 v=v(vio)*(floor({code}/4)-2*floor({code}/8))
-Bbit3 in3 0 v=v(vio)*(floor({code}/8)-2*floor({code}/16))
-Bbit4 in4 0 v=v(vio)*(floor({code}/16)-2*floor({code}/32))
 Vpd pdin 0 0
-Xdrvpd vio 0 pdin pd fosgami_pin_driver
-Xdrv0 vio 0 in0 trim0 fosgami_pin_driver
-Xdrv1 vio 0 in1 trim1 fosgami_pin_driver
-Xdrv2 vio 0 in2 trim2 fosgami_pin_driver
-Xdrv3 vio 0 in3 trim3 fosgami_pin_driver
-Xdrv4 vio 0 in4 trim4 fosgami_pin_driver
+Xpins vio pdin pd trim0 trim1 trim2 trim3 trim4 fosgami_pins code={code}
 
 * the macro's blocks wired as in fosgami, with the loop opened between the
 * pmos diode (vbp) and the gate of the m1 branch mirror (vbpm)
@@ -27,13 +17,7 @@ Cvbp vbp 0 40f
 Cvbpc vbpc 0 40f
 Cvbn vbn 0 30f
 Cvbnc vbnc 0 30f
-Xld0 src0 0 fosgami_source_load
-Xld1 src1 0 fosgami_source_load
-Xld2 src2 0 fosgami_source_load
-Xld3 src3 0 fosgami_source_load
-Xlk0 snk0 vload 0 fosgami_sink_load
-Xlk1 snk1 vload 0 fosgami_sink_load
-Xflag bias_ok vio 0 fosgami_flag_load
+Xloads vio vload bias_ok src0 src1 src2 src3 snk0 snk1 fosgami_loads
 
 * series voltage and shunt current injection at the break
 Vinj vbp vclose dc 0 ac 1
