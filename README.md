@@ -18,7 +18,7 @@ fosgami is a constant-gm bias hard macro for the analog domain of an IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from one whole `signoff run signoff/fosgami.toml` made by `.ci/run` on a clean clone of commit 603a97f, whose verdict was SIGNOFF OPEN with only the model's row open. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from one whole `signoff run signoff/fosgami.toml` made by `.ci/run` on a clean clone of commit 5d2aaac, whose verdict was SIGNOFF OPEN with only the model's row open. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
 | Row | Limit | tt | Worst, where | From |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ Every figure below comes from the schematic (transistor level, with junction are
 | wake_fast_cold_time (project) | at most 10 us | | 4.27 us | schematic |
 | loop_running (project): supply current at the loop testbench's operating point | at least 10 uA | 47.1 uA | 36.4 uA, ss_cold | schematic |
 
-The whole `signoff run` took 160 s on 8 cores. Most of it goes to the 108 trim searches, each 6 to 14 s in its own ngspice session.
+The whole `signoff run` took 161 s on 8 cores. Most of it goes to the 108 trim searches, each 6 to 14 s in its own ngspice session.
 
 The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.04 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p = 0.93. These figures come from the schematic, from the run that wrote the plots below (`doc/plots.py`).
 
