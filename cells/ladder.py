@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-UNIT = "rppd w=2u l=0.80u b=0"
+UNIT = "rppd w=5.2u l=2.5u b=0"
 FIXED_UNITS = 46
 SWITCH = "sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u"
 INVERTER = "w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
@@ -22,7 +22,7 @@ def ladder():
     for index in range(1, FIXED_UNITS + 1):
         left = "top" if index == 1 else f"f{index - 1}"
         right = "a0" if index == FIXED_UNITS else f"f{index}"
-        note = " ; one step, 140 ohm, length set for 100 us at code 16" if index == 1 else ""
+        note = " ; one step, 138 ohm; l keeps the heads under 10 %, w set for 100 us at code 16" if index == 1 else ""
         lines.append(f"Xfixed{index} {left} {right} vss {UNIT}{note}")
 
     for bit in range(5):
