@@ -2,8 +2,9 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/fosgami.toml
 BENCHES := wake startup pd supply line pd_toggle headroom loop trim
 CORNERS := tt ss_cold ff_hot
+JOBS ?= 4
 
-.PHONY: venv test typical signoff codes
+.PHONY: venv test typical signoff codes crossings
 
 venv: $(PYTHON)
 
@@ -23,3 +24,6 @@ signoff: venv
 
 codes: venv
 	@for corner in $(CORNERS); do $(PYTHON) -m fosgami.codes --corner $$corner || exit 1; done
+
+crossings: venv
+	$(PYTHON) -m fosgami.crossings --jobs $(JOBS)

@@ -1,0 +1,287 @@
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CONFIG = Path("signoff/fosgami.toml")
+FOLDER = Path("build/crossings")
+RECORD = Path("doc/crossings.rst")
+BENCHES = ["wake", "startup", "loop", "headroom", "trim"]
+
+# each crossing puts one corner's process against another's temperature,
+# supply or passives, which the three sign-off corners never combine
+CROSSINGS = [
+    {"name": "ss_hot", "process": "ss", "vdd": 2.7, "temp": 105, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "about": "slow devices, high resistors and capacitors, 2.7 V, 105 C"},
+    {"name": "ff_cold", "process": "ff", "vdd": 3.6, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "about": "fast devices, low resistors and capacitors, 3.6 V, -40 C"},
+    {"name": "ff_low_hot", "process": "ff", "vdd": 2.7, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "about": "fast devices, low resistors and capacitors, 2.7 V, 105 C"},
+    {"name": "ss_passives_low", "process": "ss", "vdd": 2.7, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "about": "slow devices against low resistors and capacitors, 2.7 V, -40 C"},
+    {"name": "ff_passives_high", "process": "ff", "vdd": 3.6, "temp": 105, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "about": "fast devices against high resistors and capacitors, 3.6 V, 105 C"},
+]
+
+# conditions a bench needs besides the corner's own
+EXTRA_AT = {"startup": "tramp=1u,1m"}
+
+
+class CrossingError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    bench: str
+    corner: str
+    at: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+
+
+@dataclass
+class Judgement:
+    row: str
+    figure: str
+    corner: str
+    where: str
+    value: float
+    limit: str
+    status: str
+    stretch: bool
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
+def parse_output(text, bench, corner):
+    results = []
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}((?: \S+=\S+)*): (.*)$")
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        at = dict(item.split("=", 1) for item in match.group(1).split())
+        figures = {}
+        for item in match.group(2).split(", "):
+            if "=" not in item:
+                raise CrossingError(f"unreadable figure '{item}' in: {line}")
+            name, value = item.split("=", 1)
+            figures[name.strip()] = value.strip()
+        results.append(Result(bench, corner, at, figures))
+    if not results:
+        raise CrossingError(f"no figures for {bench} at {corner}")
+    return results
+
+
+def load_rows(config):
+    rows = []
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        if not path.exists():
+            raise CrossingError(f"missing configuration {path}")
+        data = tomllib.loads(path.read_text())
+        include = data.get("include", [])
+        pending += [Path(item) for item in ([include] if isinstance(include, str) else include)]
+        rows += data.get("spec", [])
+    return rows
+
+
+def as_list(value):
+    return value if isinstance(value, list) else [value]
+
+
+def applies(row, crossing, result):
+    if "samples" in row:
+        return False
+    at = row.get("at", {})
+    for key in ("temp", "vdd"):
+        if key in at and not any(abs(float(value) - crossing[key]) < 1e-9 for value in as_list(at[key])):
+            return False
+    return all(key in ("temp", "vdd") or key in result.at for key in at)
+
+
+def judge(rows, crossing, results):
+    judgements = []
+    for row in rows:
+        bench, _, name = row["figure"].partition(".")
+        for result in results:
+            if result.bench != bench or not applies(row, crossing, result):
+                continue
+            where = " ".join(f"{key}={value}" for key, value in result.at.items())
+            limit = " to ".join(filter(None, [
+                f"at least {row['min']:g}" if "min" in row else "",
+                f"at most {row['max']:g}" if "max" in row else ""]))
+            value = number(result.figures.get(name, ""))
+            if value is None:
+                status = "not measured"
+                value = float("nan")
+            elif ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+                status = "missed"
+            else:
+                status = "met"
+            judgements.append(Judgement(row["name"], row["figure"], crossing["name"], where, value, limit,
+                                        status, bool(row.get("stretch"))))
+    return judgements
+
+
+def worst(judgements, row):
+    """the judgement of a row that lies nearest its limit, or past it furthest"""
+    chosen = [judgement for judgement in judgements if judgement.row == row["name"]]
+    if not chosen:
+        raise CrossingError(f"row {row['name']} has no judgement")
+
+    def slack(judgement):
+        if judgement.status == "not measured":
+            return float("-inf")
+        slacks = []
+        if "min" in row:
+            slacks.append(judgement.value - row["min"])
+        if "max" in row:
+            slacks.append(row["max"] - judgement.value)
+        return min(slacks)
+
+    return min(chosen, key=slack)
+
+
+def configuration(config, crossings):
+    text = Path(config).read_text()
+    for crossing in crossings:
+        text += f"\n[[corner]]\nname = \"{crossing['name']}\"\nprocess = \"{crossing['process']}\"\n"
+        text += f"vdd = {crossing['vdd']}\ntemp = {crossing['temp']}\n"
+        text += "".join(f"{key} = \"{crossing[key]}\"\n" for key in ("res", "cap", "hbt"))
+    return text
+
+
+def run_bench(bench, crossing, config, folder):
+    name = f"{crossing['name']}.{bench}"
+    command = ["signoff", "sim", str(config), bench, "--corner", crossing["name"], "-j", "1", "--samples", "0",
+               "--out", str(folder / name), "--at", f"temp={crossing['temp']}", "--at", f"vdd={crossing['vdd']}"]
+    if bench in EXTRA_AT:
+        command += ["--at", EXTRA_AT[bench]]
+    process = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(process.stdout + process.stderr)
+    return (bench, crossing["name"]), process.stdout
+
+
+def netlist_note(text):
+    for line in text.splitlines():
+        if line.startswith("Not a sign-off."):
+            return line.removeprefix("Not a sign-off.").split(";")[0].strip()
+    return "netlist not stated"
+
+
+def write_record(path, crossings, rows, tables, failures, notes):
+    lines = [
+        ".. generated by `make crossings` (fosgami/crossings.py); do not edit",
+        "",
+        "Crossings",
+        "=========",
+        "",
+        "Each crossing combines one corner's process with another's temperature, supply or passives.",
+        "The wake, startup, loop, headroom and trim testbenches run once at each crossing, at its own",
+        "temperature and supply, and every row that reads their figures is judged against its limit.",
+        "Rows tied to other conditions (trim at 27 C, a fixed code, mismatch samples) are not judged here.",
+        "",
+        "Netlists: " + "; ".join(sorted(set(notes))) + ".",
+        "",
+        "+------------------+-------------------------------------------------------------------+",
+        "| Crossing         | Conditions                                                        |",
+        "+==================+===================================================================+",
+    ]
+    for crossing in crossings:
+        lines.append(f"| {crossing['name']:<16} | {crossing['about']:<65} |")
+        lines.append("+------------------+-------------------------------------------------------------------+")
+    lines.append("")
+
+    header = ["Row", "Figure", "Where", "Value", "Limit", "Status"]
+    for crossing in crossings:
+        rows = [[judgement.row + (" (stretch)" if judgement.stretch else ""), judgement.figure,
+                 judgement.where or "-", f"{judgement.value:.4g}", judgement.limit, judgement.status]
+                for judgement in tables[crossing["name"]]]
+        lines += [crossing["name"], "-" * len(crossing["name"]), ""]
+        lines += grid(header, rows) if rows else ["No figure was read."]
+        lines.append("")
+
+    judged = [judgement for table in tables.values() for judgement in table]
+    summary = []
+    for row in rows:
+        if any(judgement.row == row["name"] for judgement in judged):
+            chosen = worst(judged, row)
+            summary.append([row["name"] + (" (stretch)" if chosen.stretch else ""), chosen.limit,
+                            f"{chosen.value:.4g}", f"{chosen.corner} {chosen.where}".strip(), chosen.status])
+    binding = [judgement for judgement in judged if not judgement.stretch]
+    missed = [judgement for judgement in binding if judgement.status != "met"]
+    stretch = [judgement for table in tables.values() for judgement in table
+               if judgement.stretch and judgement.status != "met"]
+    lines += ["Summary", "-------", ""]
+    lines += grid(["Row", "Limit", "Worst", "Where", "Status"], summary) + [""]
+    lines.append(f"{len(binding) - len(missed)} of {len(binding)} binding figures are met.")
+    for judgement in missed:
+        lines.append(f"Row {judgement.row} is {judgement.status} at {judgement.corner} "
+                     f"{judgement.where}: {judgement.value:.4g} against {judgement.limit}.".replace("  ", " "))
+    for judgement in stretch:
+        lines.append(f"Stretch row {judgement.row} is {judgement.status} at {judgement.corner}: "
+                     f"{judgement.value:.4g} against {judgement.limit}.")
+    for failure in failures:
+        lines.append(f"Not run: {failure}.")
+    lines.append("")
+    Path(path).write_text("\n".join(lines))
+    return missed
+
+
+def grid(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+
+    def line(cells):
+        return "| " + " | ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)) + " |"
+
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    return [rule, line(header), rule.replace("-", "=")] + [part for row in rows for part in (line(row), rule)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the crossings and write their record.")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--record", default=str(RECORD))
+    arguments = parser.parse_args(argv)
+
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    config = FOLDER / "crossings.toml"
+    config.write_text(configuration(CONFIG, CROSSINGS))
+    rows = load_rows(CONFIG)
+
+    pairs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        outputs = dict(pool.map(lambda pair: run_bench(*pair, config, FOLDER), pairs))
+
+    tables = {crossing["name"]: [] for crossing in CROSSINGS}
+    failures, notes = [], []
+    for bench in BENCHES:
+        for crossing in CROSSINGS:
+            text = outputs[bench, crossing["name"]]
+            try:
+                results = parse_output(text, bench, crossing["name"])
+            except CrossingError as error:
+                failures.append(f"{error} (see {FOLDER / (crossing['name'] + '.' + bench + '.log')})")
+                continue
+            notes.append(netlist_note(text))
+            tables[crossing["name"]] += judge(rows, crossing, results)
+
+    missed = write_record(arguments.record, CROSSINGS, rows, tables, failures, notes)
+    print(f"crossings: {len(missed)} binding figures missed or not measured, {len(failures)} runs without figures; "
+          f"record in {arguments.record}")
+    return 1 if missed or failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
