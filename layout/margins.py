@@ -53,6 +53,7 @@ def read_top(path, cell_name):
     layout = db.Layout()
     layout.read(str(path))
 
+    # top cell
     if cell_name:
         cell = layout.cell(cell_name)
         if cell is None:
