@@ -62,7 +62,8 @@ def number(text):
         return None
 
 
-def parse_output(text, bench, corner):
+def parse_output(text, bench, corner, errors=None):
+    """figures of every run in a bench's output; a run that printed an error goes to errors"""
     results = []
     pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}((?: \S+=\S+)*): (.*)$")
     for line in text.splitlines():
@@ -73,10 +74,14 @@ def parse_output(text, bench, corner):
         figures = {}
         for item in match.group(2).split(", "):
             if "=" not in item:
-                raise CrossingError(f"unreadable figure '{item}' in: {line}")
+                if errors is None:
+                    raise CrossingError(f"unreadable figure '{item}' in: {line}")
+                errors.append(line[:300])
+                break
             name, value = item.split("=", 1)
             figures[name.strip()] = value.strip()
-        results.append(Result(bench, corner, at, figures))
+        else:
+            results.append(Result(bench, corner, at, figures))
     if not results:
         raise CrossingError(f"no figures for {bench} at {corner}")
     return results
@@ -173,6 +178,12 @@ def run_bench(bench, crossing, config, folder):
     return (bench, crossing["name"]), process.stdout
 
 
+def read_log(path):
+    if not path.exists():
+        raise CrossingError(f"missing log {path}")
+    return path.read_text()
+
+
 def netlist_note(text):
     for line in text.splitlines():
         if line.startswith("Not a sign-off."):
@@ -205,11 +216,11 @@ def write_record(path, crossings, rows, tables, failures, notes):
 
     header = ["Row", "Figure", "Where", "Value", "Limit", "Status"]
     for crossing in crossings:
-        rows = [[judgement.row + (" (stretch)" if judgement.stretch else ""), judgement.figure,
-                 judgement.where or "-", f"{judgement.value:.4g}", judgement.limit, judgement.status]
-                for judgement in tables[crossing["name"]]]
+        cells = [[judgement.row + (" (stretch)" if judgement.stretch else ""), judgement.figure,
+                  judgement.where or "-", f"{judgement.value:.4g}", judgement.limit, judgement.status]
+                 for judgement in tables[crossing["name"]]]
         lines += [crossing["name"], "-" * len(crossing["name"]), ""]
-        lines += grid(header, rows) if rows else ["No figure was read."]
+        lines += grid(header, cells) if cells else ["No figure was read."]
         lines.append("")
 
     judged = [judgement for table in tables.values() for judgement in table]
@@ -230,7 +241,7 @@ def write_record(path, crossings, rows, tables, failures, notes):
         lines.append(f"Row {judgement.row} is {judgement.status} at {judgement.corner} "
                      f"{judgement.where}: {judgement.value:.4g} against {judgement.limit}.".replace("  ", " "))
     for judgement in stretch:
-        lines.append(f"Stretch row {judgement.row} is {judgement.status} at {judgement.corner}: "
+        lines.append(f"Stretch row {judgement.row} is {judgement.status} at {judgement.corner} {judgement.where}: "
                      f"{judgement.value:.4g} against {judgement.limit}.")
     for failure in failures:
         lines.append(f"Not run: {failure}.")
@@ -253,6 +264,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the crossings and write their record.")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--record", default=str(RECORD))
+    parser.add_argument("--from-logs", action="store_true", help="judge the logs of the last run again")
     arguments = parser.parse_args(argv)
 
     FOLDER.mkdir(parents=True, exist_ok=True)
@@ -261,8 +273,12 @@ def main(argv=None):
     rows = load_rows(CONFIG)
 
     pairs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        outputs = dict(pool.map(lambda pair: run_bench(*pair, config, FOLDER), pairs))
+    if arguments.from_logs:
+        outputs = {(bench, crossing["name"]): read_log(FOLDER / f"{crossing['name']}.{bench}.log")
+                   for bench, crossing in pairs}
+    else:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            outputs = dict(pool.map(lambda pair: run_bench(*pair, config, FOLDER), pairs))
 
     tables = {crossing["name"]: [] for crossing in CROSSINGS}
     failures, notes = [], []
@@ -270,7 +286,9 @@ def main(argv=None):
         for crossing in CROSSINGS:
             text = outputs[bench, crossing["name"]]
             try:
-                results = parse_output(text, bench, crossing["name"])
+                errors = []
+                results = parse_output(text, bench, crossing["name"], errors)
+                failures += [f"{error} (see {FOLDER / (crossing['name'] + '.' + bench + '.log')})" for error in errors]
             except CrossingError as error:
                 failures.append(f"{error} (see {FOLDER / (crossing['name'] + '.' + bench + '.log')})")
                 continue
