@@ -175,3 +175,93 @@ cap_cmim, with plain capacitors only for wire estimates. The trim testbench
 exits non-zero when a simulation fails, and it confirms the simulation
 temperature of every analysis against ngspice's own report and an rppd probe
 resistor.
+
+Review at the first landing
+---------------------------
+
+The whole macro was read at transistor level once every block met its rows on
+the schematic, and a set of cases with no testbench of their own was
+simulated, the five crossings among them. The plan's later parts (drawn core,
+model, datasheet, ladder units) were then reviewed by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - medium
+     - The ladder's units were 0.8 um long, so their contact heads carried a
+       quarter of Rs with a temperature coefficient that no corner or
+       mismatch of the kit's model moves.
+     - Units of 5.2 um by 2.5 um, heads about 9.7 % of each unit
+       (doc/failures/ladder-contact-heads.rst).
+     - make codes and gm_temperature at every corner (schematic, figures in
+       the failure note), and the crossings record (doc/crossings.rst).
+   * - V2
+     - high
+     - A model law without a drain term gives M1's gm at about 0.33 V of Vds,
+       while the trim reads the replica at 1.0 V, 1.3 to 2.7 % higher.
+     - The unit's law gets a drain term fitted at two drain voltages, and the
+       model reports the replica's gm at 1.0 V.
+     - Not built yet: the model and its testbench (model_agreement), listed
+       in signoff/pending.
+   * - V3
+     - medium
+     - The headroom testbench read core devices by instance name, which the
+       flat, renumbered extracted netlist does not have, so its run would be
+       void once the core is drawn.
+     - The testbench reads the core only through its labelled nets (p1, p2,
+       n1, n2, src and the ports) and takes each device's Vdsat from a shadow
+       copy driven by those voltages.
+     - headroom row on the extracted core at every corner, and at every
+       crossing.
+   * - V4
+     - medium
+     - diode_swap patched only the schematic, so with the layout key set the
+       extracted core hid it or failed LVS.
+     - The patch changes layout/fosgami_core.tcl as well, and the fault is
+       built with make layout.
+     - faults check of signoff/fosgami.toml on the extracted core.
+   * - V5
+     - medium
+     - A model solved from zero by Newton can settle at zero current.
+     - Closed-form vbn(I) and a fixed-count bisection started above the
+       solution.
+     - Not built yet: the model (signoff/pending).
+   * - V6
+     - medium
+     - A crossing given as an at key re-measures a sign-off corner under the
+       crossing's name, because resistor and capacitor sections come only
+       from a corner.
+     - make crossings writes its own configuration with one corner for each
+       crossing.
+     - doc/crossings.rst, generated, on the schematic and on the extracted
+       core.
+   * - V7
+     - low
+     - bias_ok's delay is charged by a core copy, so wake-up reaches 4.0 us at
+       ss_cold and 5.4 us at code 31 against the 3 us stretch goal.
+     - A delay current that varies less with code and corner.
+     - Not built yet: taken up with the model, and wake_time_stretch stands
+       in signoff/pending with its best figure.
+   * - V8
+     - low
+     - A 0.9 V supply step in 1 us moves the outputs by 3.6 to 5.4 % while
+       bias_ok stays high, and below the supply range bias_ok is not valid.
+     - The datasheet gives the step response and the range in which bias_ok
+       is valid.
+     - Not built yet: the datasheet (signoff/pending).
+   * - V9
+     - medium
+     - Of 300 trimmed mismatch samples at tt, 2 could not be trimmed and 19
+       lost the wake testbench's first operating point at pd high.
+     - Benches that begin with pd high start from zero supply, as the die
+       does, and the trim instrument settles each new code from the running
+       state and starts from zero once.
+     - make montecarlo (300 samples of trim and wake at tt), recorded in
+       doc/montecarlo.rst.
