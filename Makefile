@@ -3,7 +3,9 @@ CONFIG := signoff/fosgami.toml
 BENCHES := wake startup pd supply line pd_toggle headroom loop trim
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: venv test typical signoff codes
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: venv test typical signoff codes layout
 
 venv: $(PYTHON)
 
@@ -23,3 +25,14 @@ signoff: venv
 
 codes: venv
 	@for corner in $(CORNERS); do $(PYTHON) -m fosgami.codes --corner $$corner || exit 1; done
+
+# magic exits 0 after a tcl error or a missing rcfile, so its log decides
+layout: venv
+	@test -f $(MAGICRC) || { echo "no magic rcfile at $(MAGICRC)" >&2; exit 1; }
+	mkdir -p build/layout
+	rm -f build/layout/fosgami_core_raw.gds build/layout/fosgami_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fosgami_core.tcl > magic.log 2>&1
+	@if grep -q 'Error parsing\|Using technology "minimum"\|^Error\|invalid command name\|can.t read' build/layout/magic.log \
+		|| ! test -s build/layout/fosgami_core_raw.gds; then \
+		grep -m 5 'Error\|minimum\|invalid command\|can.t read' build/layout/magic.log >&2; exit 1; fi
+	$(PYTHON) layout/extblock.py build/layout/fosgami_core_raw.gds build/layout/fosgami_core.gds

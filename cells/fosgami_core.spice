@@ -53,15 +53,4 @@ Xclamp_bnc vbnc pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 
 Xkick vdd vss pd vbp vbn vbnc fosgami_kick
 
-* wire estimates
-Cw_vbp vbp vss 30f
-Cw_vbn vbn vss 30f
-Cw_vbpc vbpc vss 20f
-Cw_vbnc vbnc vss 20f
-Cw_src src vss 20f
-Cw_p1 p1 vss 5f
-Cw_p2 p2 vss 5f
-Cw_n1 n1 vss 5f
-Cw_n2 n2 vss 5f
-Cw_pdb pdb vss 5f
 .ends fosgami_core

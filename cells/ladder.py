@@ -8,7 +8,6 @@ UNIT = "rppd w=5.2u l=2.5u b=0"
 FIXED_UNITS = 46
 SWITCH = "sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u"
 INVERTER = "w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
-GATE_WIRE_FF = [5, 5, 5, 10, 10]
 
 
 def ladder():
@@ -43,9 +42,6 @@ def ladder():
         lines.append(f"Xinv_p{bit} gate{bit} trim{bit} vdd vdd sg13_hv_pmos {INVERTER}")
         lines.append(f"Xinv_n{bit} gate{bit} trim{bit} vss vss sg13_hv_nmos {INVERTER}")
 
-    lines += ["", "* wire estimates"]
-    for bit, wire in enumerate(GATE_WIRE_FF):
-        lines.append(f"Cw_gate{bit} gate{bit} vss {wire}f")
     lines.append(".ends fosgami_ladder")
     return "\n".join(lines) + "\n"
 
