@@ -16,13 +16,16 @@ def mark_resistors(source, target):
 
     # magic writes rppd without EXTBlock, so cover each body and its heads as the kit's PCell does
     margin = int(round(0.2 / layout.dbu))
+    # neighbouring segments of one resistor share a block, closing gaps below EXTB.b (0.31 um)
+    bridge = int(round(0.16 / layout.dbu))
     marked = 0
     for cell in layout.each_cell():
         body = db.Region(cell.shapes(poly_resistor))
         if body.is_empty():
             continue
         heads = db.Region(cell.shapes(gate_poly)).interacting(body)
-        cell.shapes(ext_block).insert((body + heads).merged().sized(margin))
+        block = (body + heads).sized(margin).sized(bridge).sized(-bridge)
+        cell.shapes(ext_block).insert(block)
         marked += 1
     if marked == 0:
         sys.exit(f"{source}: no rppd found")

@@ -72,8 +72,12 @@ proc channel {name y nets} {
 
 proc tie {type x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
-    set inset [expr {(($y2 - $y1 < $x2 - $x1) ? ($y2 - $y1) : ($x2 - $x1)) / 2.0 - 0.18}]
-    rect $type [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    rect [string map {cont ""} $type] $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect $type [expr {$x1 + 0.25}] [expr {$y1 + 0.07}] [expr {$x2 - 0.25}] [expr {$y2 - 0.07}]
+    } else {
+        rect $type [expr {$x1 + 0.07}] [expr {$y1 + 0.25}] [expr {$x2 - 0.07}] [expr {$y2 - 0.25}]
+    }
 }
 
 proc rail {channel net type y x1 x2} {
@@ -143,15 +147,25 @@ proc plate_stack {x y x2} {
 proc mos {name generator cx cy w l nf side nets} {
     lassign $nets drain gate source
     set sign [expr {$side eq "up" ? 1 : -1}]
-    place $generator $name $cx $cy w $w l $l nf $nf topc [expr {$sign > 0}] botc [expr {$sign < 0}] conn_gates 1
-    lassign [expr {$sign > 0 ? [list $::below $::above] : [list $::above $::below]}] strips gates
     set pitch [expr {$l + 0.38}]
+    set gate_y [expr {$cy + $sign * ($w / 2.0 + 0.125)}]
+    set gate_x $cx
+    set options [list topc [expr {$sign > 0}] botc [expr {$sign < 0}]]
+    if {$nf > 1} {
+        # the kit's gate strap on metal2 comes within 0.15 um of the outer strips (M2.b),
+        # so the fingers are joined on metal1 only and the gate is picked up between two strips
+        lappend options conn_gates 1 viagate 0
+        set gate_x [expr {$cx - $pitch / 2.0}]
+        rect via1 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.105}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.105}]
+    }
+    place $generator $name $cx $cy w $w l $l nf $nf {*}$options
+    lassign [expr {$sign > 0 ? [list $::below $::above] : [list $::above $::below]}] strips gates
     set strip_end [expr {$cy - $sign * ($w / 2.0 - 0.05)}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $drain : $source}]
         tap $strips $net [expr {$cx + ($k - $nf / 2.0) * $pitch}] $strip_end
     }
-    tap $gates $gate $cx [expr {$cy + $sign * ($w / 2.0 + 0.125)}]
+    tap $gates $gate $gate_x $gate_y
 }
 
 proc row {below above} {
@@ -274,7 +288,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 # switch drive
 channel trim 48.5 {trim0 trim1 trim2 trim3 trim4}
 channel drive 53.8 {gate0 gate1 gate2 gate3 gate4}
-rect nwell 14.0 51.0 134.0 58.2
+rect nwell 14.0 51.0 134.0 58.3
 rail drive vdd hvnsubdiffcont 57.4 14.8 133.2
 for {set bit 0} {$bit < 5} {incr bit} {
     set x [expr {45.2 + 20.8 * $bit}]
@@ -338,7 +352,7 @@ tap array_ds vbn [expr {86.0 - 4.5 * 0.98}] [expr {74.7 - 10.0925}]
 tap array_ds tg [expr {86.0 + 4.5 * 0.98}] [expr {74.7 - 10.0925}]
 
 # pmos well
-rect nwell 14.5 91.5 98.0 115.9
+rect nwell 14.4 91.4 98.1 116.0
 tie hvnsubdiffcont 15.05 92.05 97.45 92.55
 tie hvnsubdiffcont 15.05 114.85 97.45 115.35
 tie hvnsubdiffcont 15.05 92.05 15.55 115.35
@@ -390,7 +404,7 @@ foreach {name w l nets} {
 # capacitors
 # the vbp capacitor returns to vdd; neither has anything drawn below it
 place cap_cmim compensate 122.0 80.0 w 36 l 36 wmax 40 lmax 40
-place cap_cmim hold 110.0 108.0 w 6 l 6
+place cap_cmim hold 110.0 107.2 w 6 l 6
 top_stack 99.0 [lindex $track(array_gates,vbp) 0] 104.5
 lappend span(array_gates,vbp) 99.0
 top_stack 99.0 [lindex $track(mirror_gates,sense) 0] 107.5
@@ -411,7 +425,8 @@ foreach net $spine {
 foreach key [array names span] {
     set xs [lsort -real $span($key)]
     set y [lindex $track($key) 0]
-    rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
+    set left [expr {min([lindex $xs 0] - 0.15, [lindex $xs end] - 0.45)}]
+    rect metal3 $left [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
 }
 
 # ports in the schematic's order, then probe labels
