@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: venv test typical signoff codes layout
+.PHONY: venv test typical signoff codes layout layout-plot
 
 venv: $(PYTHON)
 
@@ -36,3 +36,6 @@ layout: venv
 		|| ! test -s build/layout/fosgami_core_raw.gds; then \
 		grep -m 5 'Error\|minimum\|invalid command\|can.t read' build/layout/magic.log >&2; exit 1; fi
 	$(PYTHON) layout/extblock.py build/layout/fosgami_core_raw.gds build/layout/fosgami_core.gds
+
+layout-plot: layout
+	$(PYTHON) doc/layout_plot.py
