@@ -1,41 +1,173 @@
-Core layout plan
-================
+Core layout
+===========
 
 The core, its kick-start and its trim ladder form one drawn cell,
-fosgami_core. It is not drawn yet. The rules below are the ones the drawing
-script must follow, and the layout key in signoff/fosgami.toml and the drawn
-block configuration signoff/fosgami_core.toml come with it.
+fosgami_core, of 144.0 um by 117.5 um (16,930 um²). The Magic script
+layout/fosgami_core.tcl places every device from the kit's generators and
+draws the wiring as explicit rectangles and vias. ``make layout`` runs it in
+batch and writes build/layout/fosgami_core.gds, which is not committed.
+The picture below is written by doc/layout_plot.py (``make layout-plot``).
+
+.. image:: layout.png
+
+Floorplan
+---------
+
+The cell is built in horizontal bands, each a row of devices with its
+wiring channels above and below.
+
+=============================== ========== ==================================================
+Band                            y (um)     Contents
+=============================== ========== ==================================================
+Ladder                          0 to 22    77 rppd units and 8 dummies in four rows
+Trim switches                   22 to 46   ten switches of W = 100 um, one row
+Switch drive                    46 to 59   five inverters, NMOS row and PMOS row in a strip of n-well
+NMOS array and cascodes         59 to 91   unit row, cascode row, cascode bias, power-down, isolation resistor
+PMOS well                       91 to 116  mirror row, cascode row, cascode bias, clamps, kick-start
+Capacitors                      61 to 111  right-hand side, x from 103 um
+=============================== ========== ==================================================
 
 NMOS array
 ----------
 
 M1, the four M2 units and the replica are equal units of W = 13.5 um (two
-fingers) and L = 2 um, drawn in one row with a dummy unit at each end. The
-row is placed as M2 M2 M1 M2 M2 R, with the replica (R) outside the
-common-centroid group and inside the end dummies, so that the centroid of the
-four M2 units falls exactly on M1. A placement that centres the M2 units on
-M1 and the replica together puts M1 half a pitch off the M2 centroid, and a
-linear threshold gradient then adds an offset between M1 and M2 directly in
-the 0.1 V across Rs. Mismatch runs contain no gradients, so that fault would
-pass every simulated row.
+fingers of 6.75 um) and L = 2 um at a pitch of 6 um, in the order dummy, M2,
+M2, M1, M2, M2, replica, dummy. The centroid of the four M2 units falls
+exactly on M1, and the replica sits outside that group. A placement that
+centres the M2 units on M1 and the replica together puts M1 half a pitch off
+the M2 centroid, and a linear threshold gradient then adds an offset between
+M1 and M2 directly in the 0.1 V across Rs. Mismatch runs contain no
+gradients, so that fault would pass every simulated row. Each unit has its
+source on the two outer strips and its drain on the middle one, as the
+junction areas of the schematic assume. The dummies have gate, source and
+drain on vss.
 
-The NMOS cascodes sit in a second row above the array in the same order.
-Substrate ties surround both rows, and every part of an N+ area outside a well
-lies within 20 um of a tie (LU.b).
+The four NMOS cascodes (W = 8 um, L = 1 um) sit in a row above the array,
+placed symmetrically about M1 (M1 branch at ±1.19 um, M2 branch at
+±7.19 um), with a dummy at each end at ±13.19 um. These offsets keep the
+cascode strips clear of the array's strips where both reach the channel
+between the rows. The cascode bias devices, the power-down inverter, the
+vbn and vbnc clamps and the kick-start reset follow in the same row. The
+isolation resistor (100 kΩ between vbn and tg) is ten rppd segments of
+0.5 um by 19.7 um in series to the right of the array.
 
 PMOS mirrors
 ------------
 
-The mirror slices of the M1 and M2 branches and their cascodes are
-interdigitated in one well, with dummies at the ends.
+The mirror slices of the M1 and M2 branches are interdigitated as M1, M2,
+M2, M1 between two dummies at a pitch of 4.6 um, and their cascodes sit in
+the same columns in the row above. The cascode bias diode and source, the
+power-down inverter, the vbp and vbpc clamps and the kick-start devices
+follow in the cascode row. Every PMOS lies in one n-well with an n-well tie
+ring at its edge and a tie rail between the two rows. The dummies have gate,
+source and drain on vdd.
 
 Ladder
 ------
 
-The ladder is 77 equal rppd units (W = 2 um, L = 0.80 um) laid side by side
-with a dummy unit at each end, each unit drawn with 'bar 0'. The ten
-switches of W = 100 um sit beside the ladder, so that their wiring to the
-segment taps is short.
+The 77 rppd units (W = 5.2 um, L = 2.5 um, drawn with 'bar 0') stand side by
+side at a pitch of 6.4 um in four rows of 20, 20, 20 and 17, with a dummy
+unit at each end of every row. Both heads of each dummy are strapped to the
+substrate ring on Metal1, so the dummies are shorted and drop out of LVS.
+The chain runs as a serpentine, with Metal2 straps joining neighbouring heads
+and a Metal2 climb beside the end unit where it changes row. It opens at the
+four places where an always-on switch sits. The ten segment taps (a0 to a4
+and m0 to m4) rise on Metal4 to the switch channel, and the top node (src)
+rises to the sources of the M2 units. The switches stand in one row above the ladder in the order on0,
+short0, on1, short1 and so on, each beside its inverter pair in the band
+above.
+
+Capacitors
+----------
+
+The vbp capacitor (36 um by 36 um, 1.9 pF) and the kick-start's hold
+capacitor (6 um by 6 um) are cap_cmim between Metal5 and TopMetal1, with
+nothing drawn below them. The vbp capacitor's top plate is vbp and its
+bottom plate vdd, and the hold capacitor's top plate is the sense node and
+its bottom plate vss. The kit's generator limits cap_cmim to 30 um a side,
+so the script raises that limit for the 36 um capacitor.
+
+Wiring
+------
+
+Devices carry their own Metal1 and Metal2. Each source, drain and gate
+leaves its device on a vertical Metal2 stub to a horizontal Metal3 track in
+the channel beside its row, one track for each net in each channel. Nets
+that span several channels are joined by vertical Metal4 risers, most of
+them in a column at the left edge (src, n1, n2, tg, vbn, vbp, vbpc, vbnc,
+pd, pdb, sense, p1, p2). vss and vdd run on the Metal1 of the tie rails.
+The extracted wiring adds 1030 fF in total.
+
+Ties
+----
+
+A substrate tie ring runs round the whole cell, and substrate tie rails
+cross it below and above the switch row and below, between and above the
+NMOS rows. The rails are at most 16.5 um apart, so no part of an N+ area
+outside a well lies more than about 8 um from a tie, well inside the 20 um
+of LU.b. Each n-well has its own tie rail to vdd, and the PMOS well has a
+tie ring as well.
+
+Labels
+------
+
+Every port of fosgami_core is labelled in the top cell in the schematic's
+order.
+
+============== ====== =========================================
+Port           Layer  Place
+============== ====== =========================================
+vdd            Metal1 PMOS well tie ring
+vss            Metal1 substrate tie ring
+pd             Metal4 riser in the left column
+trim0 to trim4 Metal3 gate tracks of the switch drive inverters
+vbn            Metal4 riser in the left column
+vbnc           Metal4 riser in the left column
+vbp            Metal4 riser in the left column
+vbpm           Metal3 gate track of the M1 branch mirror
+vbpc           Metal4 riser in the left column
+tg             Metal4 riser in the left column
+td             Metal3 drain track of the replica
+============== ====== =========================================
+
+The internal nets p1, p2, n1, n2, src and pdb carry labels on their risers
+but are not ports, so testbenches can probe them by name in the extracted
+netlist (for instance v(xdut.xcore.p1)).
+
+Sign-off of the drawn core
+--------------------------
+
+signoff/fosgami_core.toml holds the core alone. Its run checks DRC with the
+kit's KLayout deck, LVS against cells/fosgami_core.spice, and core_loop_gain
+on the extracted netlist at the three corners.
+
+=================================== ==============================
+Check                               Result
+=================================== ==============================
+DRC                                 no violation
+LVS                                 133 devices and 15 ports match
+core_loop_gain at tt                0.582
+core_loop_gain at ss_cold           0.584
+core_loop_gain at ff_hot            0.586
+=================================== ==============================
+
+The whole run, including the planted layout fault, took 19 s.
+
+Magic writes rppd without EXTBlock (111/0), so ``make layout`` adds it with
+layout/extblock.py over each resistor body and its heads, grown by 0.2 um.
+The blocks of neighbouring isolation resistor segments are merged, because
+they would otherwise lie 0.08 um apart (EXTB.b asks for 0.31 um). The
+configuration therefore reads the patched GDS, not a .mag.
+
+Planted faults
+--------------
+
+tests/faults/m2_source_on_vss.patch puts the source strips of one M2 unit on
+the vss rail instead of the ladder's top node, and LVS must fail.
+tests/faults/diode_swap.patch swaps both diode connections in the schematic
+and in the layout script together, so the swapped core still passes LVS and
+its extracted loop gain reads 1.717 at tt, 0.214 at ss_cold and 1.705 at
+ff_hot.
 
 Margin report
 -------------

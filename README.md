@@ -38,7 +38,7 @@ Every figure below comes from the schematic (transistor level, with junction are
 | loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.586, ff_hot | schematic |
 | loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.586, ff_hot | schematic |
 | model_agreement | at most 1 % | | not built yet (pending) | |
-| core_area (stretch) | | | not drawn yet | |
+| core_area (stretch): drawn core, kick-start and ladder | | 144.0 um x 117.5 um, 16,930 um² | | layout |
 | headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.0 mV | 82.6 mV, ss_cold | schematic |
 | pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.010 % | 0.010 %, tt | schematic |
 | pd_toggle_rises (project): bias_ok rises, one per release | exactly 4 | 4 | 4 | schematic |
@@ -73,6 +73,15 @@ make test
 Both set up the Python environment in `build/venv` first. `bash .ci/run` is what CI runs: the tests, then `signoff run signoff/fosgami.toml` whole, then the open items.
 
 `make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
+
+The drawn core is built from its Magic script and signed off alone, with DRC, LVS and the core's loop gain on the extracted netlist:
+
+```
+make layout
+signoff run signoff/fosgami_core.toml
+```
+
+`make layout-plot` redraws `doc/layout.png` from the built GDS.
 
 ## Pins
 
@@ -126,7 +135,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, the drawn core with its own configuration and extracted netlist, the margin report, the planted faults in the model and the layout, and the runs at the corner crossings. The wake, supply, line, headroom and pd_toggle testbenches start with pd high, and ngspice reaches their first operating point only through its transient fallback, after gmin and source stepping fail. The sign-off run notes this at tt and at the fast, cold wake row. The nodes behind it are the output pins. While pd is high every output is cut off, so each pin and its diode-connected load carry only leakage, and the sink pins settle about 0.5 V below the load supply at tt. In a copy of the supply testbench at tt, a 1 TΩ resistor to vss on either the four source pins or the two sink pins lets gmin stepping converge, and in a copy of the fast, cold wake testbench one on the two sink pins does. The circuit is left as it is, because the floating pins are the cut-off that power-down asks for. Every figure of those testbenches is taken microseconds after pd falls, once the outputs drive their loads. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout plan is `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, the margin report, the planted fault in the model, and the runs at the corner crossings. The drawn core passes its own configuration (`signoff/fosgami_core.toml`), but the macro's testbenches still simulate the core's schematic until the core has its layout key in `signoff/fosgami.toml`. The wake, supply, line, headroom and pd_toggle testbenches start with pd high, and ngspice reaches their first operating point only through its transient fallback, after gmin and source stepping fail. The sign-off run notes this at tt and at the fast, cold wake row. The nodes behind it are the output pins. While pd is high every output is cut off, so each pin and its diode-connected load carry only leakage, and the sink pins settle about 0.5 V below the load supply at tt. In a copy of the supply testbench at tt, a 1 TΩ resistor to vss on either the four source pins or the two sink pins lets gmin stepping converge, and in a copy of the fast, cold wake testbench one on the two sink pins does. The circuit is left as it is, because the floating pins are the cut-off that power-down asks for. Every figure of those testbenches is taken microseconds after pd falls, once the outputs drive their loads. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
 
@@ -135,6 +144,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 | cells | one subcircuit a file, `fosgami.spice` at the top |
 | benches | testbench decks and the shared harness |
 | fosgami | the trim procedure, its ngspice instrument and the code sweep |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| layout | the Magic script that draws the core and the EXTBlock patch for its GDS |
+| signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest suite, recorded readings in `tests/cases`, planted faults in `tests/faults` |
-| doc | design review, layout plan and design failure notes |
+| doc | design review, core layout with its picture, and design failure notes |
