@@ -3,6 +3,7 @@ CONFIG := signoff/fosgami.toml
 BENCHES := wake startup pd supply line pd_toggle headroom loop trim
 CORNERS := tt ss_cold ff_hot
 
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: venv test typical signoff codes layout layout-plot

@@ -14,7 +14,7 @@ Rule      Count Place
 ========= ===== ===========================================================
 M2.b      257   gate strap of every MOS against its own outer strips
 EXTB.b    9     between the segments of the isolation resistor
-M3.d      6     tracks with a single tap (the five trim gate tracks)
+M3.d      6     tracks with a single tap, the five trim gate tracks among them
 Cnt.c     4     free ends of substrate and n-well tie rails
 Cnt.g2    2     free ends of substrate tie rails
 TM1.a     2     where the sense strap met the hold capacitor's top plate
