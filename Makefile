@@ -4,7 +4,10 @@ BENCHES := wake startup pd supply line pd_toggle headroom loop trim
 CORNERS := tt ss_cold ff_hot
 JOBS ?= 4
 
-.PHONY: venv test typical signoff codes crossings
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: venv test typical signoff codes crossings layout layout-plot
 
 venv: $(PYTHON)
 
@@ -27,3 +30,17 @@ codes: venv
 
 crossings: venv
 	$(PYTHON) -m fosgami.crossings --jobs $(JOBS)
+
+# magic exits 0 after a tcl error or a missing rcfile, so its log decides
+layout: venv
+	@test -f $(MAGICRC) || { echo "no magic rcfile at $(MAGICRC)" >&2; exit 1; }
+	mkdir -p build/layout
+	rm -f build/layout/fosgami_core_raw.gds build/layout/fosgami_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fosgami_core.tcl > magic.log 2>&1
+	@if grep -q 'Error parsing\|Using technology "minimum"\|^Error\|invalid command name\|can.t read' build/layout/magic.log \
+		|| ! test -s build/layout/fosgami_core_raw.gds; then \
+		grep -m 5 'Error\|minimum\|invalid command\|can.t read' build/layout/magic.log >&2; exit 1; fi
+	$(PYTHON) layout/extblock.py build/layout/fosgami_core_raw.gds build/layout/fosgami_core.gds
+
+layout-plot: layout
+	$(PYTHON) doc/layout_plot.py
