@@ -9,12 +9,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: venv test typical signoff codes crossings layout layout-plot
 
-venv: $(PYTHON)
+venv: build/venv/installed
 
-$(PYTHON): requirements.txt
+# a stamp of its own, because the venv's python is a link that touch would follow
+build/venv/installed: requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet -r requirements.txt
-	touch $(PYTHON)
+	touch $@
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -184,14 +185,28 @@ def wide_space_margin(layout, cell):
     return best
 
 
+def match_netlist(path, cell_name):
+    """the simulated netlist must be of the cell whose geometry is measured"""
+    if not path.is_file():
+        raise ValueError(f"cannot read netlist {path}")
+    names = [line.split()[1].lower() for line in path.read_text(errors="replace").splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if cell_name.lower() not in names:
+        raise ValueError(f"netlist {path} holds no subcircuit {cell_name}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing margins of a layout")
     parser.add_argument("gds", nargs="?", default=str(DEFAULT_GDS))
     parser.add_argument("--cell", help="top cell, if the file has more than one")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist that must hold the measured cell (default: $SIGNOFF_NETLIST)")
     arguments = parser.parse_args(argv)
 
     try:
         layout, cell = read_top(Path(arguments.gds), arguments.cell)
+        if arguments.netlist:
+            match_netlist(Path(arguments.netlist), cell.name)
         distance, lub_place = lub_distance(layout, cell)
         wide = wide_space_margin(layout, cell)
     except Exception as error:

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -49,8 +50,9 @@ class Drawing:
 
 
 def run(path, *options):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_NETLIST"}
     return subprocess.run([sys.executable, str(SCRIPT), str(path), *options],
-                          capture_output=True, text=True, cwd=ROOT, timeout=120)
+                          capture_output=True, text=True, cwd=ROOT, timeout=120, env=environment)
 
 
 def figures(result):
@@ -221,3 +223,23 @@ def test_two_top_cells_need_a_name(tmp_path):
     path = drawing.write(tmp_path)
     assert_fails(run(path))
     assert figures(run(path, "--cell", "first"))["lub_margin_um"] == pytest.approx(16.0, abs=0.01)
+
+
+# netlist of the measured cell
+
+def test_netlist_of_the_measured_cell_passes(tmp_path):
+    drawing = Drawing()
+    drawing.latchup_pass()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt other a b\n.ends\n.SUBCKT top vdd vss\n.ends\n")
+    values = figures(run(drawing.write(tmp_path), "--netlist", str(netlist)))
+    assert values["lub_margin_um"] == pytest.approx(16.0, abs=0.01)
+
+
+def test_netlist_of_another_cell_fails(tmp_path):
+    drawing = Drawing()
+    drawing.latchup_pass()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n")
+    assert_fails(run(drawing.write(tmp_path), "--netlist", str(netlist)))
+    assert_fails(run(drawing.write(tmp_path), "--netlist", str(tmp_path / "absent.spice")))
