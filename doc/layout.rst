@@ -172,9 +172,49 @@ ff_hot.
 Margin report
 -------------
 
-A short KLayout script reports the layout's margins to two kit rules, the
-largest N+ to substrate-tie distance (LU.b, 20 um) and the smallest space beside
-wide metal (0.22 um on Metal1 wider than 0.3 um, 0.24 um on Metal2 to Metal5
-wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass
-10 um, 5 um on TopMetal2 wider than 5 um over a run above 50 um). It reports
-margins and does not replace DRC.
+layout/margins.py reads the drawn core with the klayout Python package and
+prints two margins, each with the place where it occurs. It runs as the
+command testbench margin of signoff/fosgami_core.toml, with the rows
+lub_margin and wide_metal_margin (at least 0 um each). It reports margins and
+does not replace DRC.
+
+The LU.b margin is 20 um less the largest distance from any point of N+
+active outside a well to the nearest substrate tie. The regions follow the
+kit deck. N+ active is Activ without pSD or nSD block, outside NWell,
+PWellBlock and the DigiSub outline. A substrate tie is P+ Activ outside those
+wells that holds a contact under Metal1. The ties are grown by a polygon
+inscribed in a circle and the radius is bisected until every N+ point is
+covered, so the distance is exact to 0.005 um and never reported low. Note
+that the kit deck flags only N+ shapes that lie wholly beyond 20 um, so a
+long N+ strip tied only at its ends can pass DRC and still show a negative
+margin here.
+
+The wide-metal margin is the smallest space beside a wide line less the space
+required for it. A space counts where its two sides run in parallel past the
+run limit and one side runs along the wide part of the layer for that long.
+Notches count as spaces.
+
+================  ==============  ============  ==========
+Layer             Width above     Run above     Space
+================  ==============  ============  ==========
+Metal1            0.3 um          1 um          0.22 um
+Metal2 to Metal5  0.39 um         1 um          0.24 um
+Metal1 to Metal5  10 um           10 um         0.6 um
+TopMetal2         5 um            50 um         5 um
+================  ==============  ============  ==========
+
+Spaces are searched up to 5 um beyond the required value. A layout in which
+no wide line has a neighbour that close reports 5 um, which is then a lower
+bound.
+
+The script exits with an error and prints no figure when the file is missing
+or unreadable, the top cell is empty or not unique, there is no N+ active
+outside a well or no substrate tie, or the netlist that signoff simulates
+holds no subcircuit of the measured cell. Its tests (tests/test_margins.py)
+hold it to known answers on small layouts that they write themselves.
+
+On the drawn core (``build/venv/bin/python layout/margins.py``, after
+``make layout``) the largest distance to a tie is 8.0 um, a margin of
+12.0 um, at x = 55.6 um, y = 82.0 um in the NMOS array. The smallest space
+beside wide metal is 1.40 um on Metal1 against 0.22 um, a margin of 1.18 um,
+at x = 56.3 um, y = 116.1 um on the vdd ring.
