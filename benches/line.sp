@@ -4,12 +4,14 @@ fosgami output line regulation from 2.7 to 3.6 V
 .param code=16
 .param vlow=2.7
 .param vhigh=3.6
+.param tpower=1u
 
-* every supply steps together: the corner's own supply, then 2.7 V, then 3.6 V
-Vdd vdd 0 PWL(0 {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
-Vio vio 0 PWL(0 {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
-Vload vload 0 PWL(0 {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
-Vpd pdin 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
+* powered from zero with pd high, as the die is, so the first operating point is all zeros
+* every supply then steps together: the corner's own supply, then 2.7 V, then 3.6 V
+Vdd vdd 0 PWL(0 0 {tpower} {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
+Vio vio 0 PWL(0 0 {tpower} {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
+Vload vload 0 PWL(0 0 {tpower} {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
+Vpd pdin 0 PWL(0 0 {tpower} {vdd} 2u {vdd} 2.01u 0)
 Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16

@@ -2,11 +2,13 @@ fosgami supply current in power-down
 .include cells/fosgami.spice
 .include benches/harness.spice
 .param code=16
+.param tpower=1u
 
-Vdd vdd 0 {vdd}
-Vio vio 0 {vdd}
-Vload vload 0 {vdd}
-Vpd pdin 0 {vdd}
+* powered from zero with pd high, as the die is, so the first operating point is all zeros
+Vdd vdd 0 PWL(0 0 {tpower} {vdd})
+Vio vio 0 PWL(0 0 {tpower} {vdd})
+Vload vload 0 PWL(0 0 {tpower} {vdd})
+Vpd pdin 0 PWL(0 0 {tpower} {vdd})
 Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 
 * taken from a transient, because a failed operating point would pass unseen

@@ -2,11 +2,13 @@ fosgami power-down pulses of 20 ns, 200 ns and 5 us while running
 .include cells/fosgami.spice
 .include benches/harness.spice
 .param code=16
+.param tpower=1u
 
-Vdd vdd 0 {vdd}
-Vio vio 0 {vdd}
-Vload vload 0 {vdd}
-Vpd pdin 0 PWL(0 {vdd} 1u {vdd} 1.01u 0
+* powered from zero with pd high, as the die is, so the first operating point is all zeros
+Vdd vdd 0 PWL(0 0 {tpower} {vdd})
+Vio vio 0 PWL(0 0 {tpower} {vdd})
+Vload vload 0 PWL(0 0 {tpower} {vdd})
+Vpd pdin 0 PWL(0 0 {tpower} {vdd} 2u {vdd} 2.01u 0
 + 20u 0 20.01u {vdd} 20.02u {vdd} 20.03u 0
 + 35u 0 35.01u {vdd} 35.2u {vdd} 35.21u 0
 + 50u 0 50.01u {vdd} 55u {vdd} 55.01u 0)
@@ -15,7 +17,8 @@ Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 2n 75u 0 10n
-let vmid = v(vdd)[0]/2
+let last = length(v(vdd)) - 1
+let vmid = v(vdd)[$&last]/2
 
 * count the flag's rising edges, one per release
 let high = v(bias_ok) gt vmid

@@ -2,11 +2,13 @@ fosgami supply current with every output loaded
 .include cells/fosgami.spice
 .include benches/harness.spice
 .param code=16
+.param tpower=1u
 
-Vdd vdd 0 {vdd}
-Vio vio 0 {vdd}
-Vload vload 0 {vdd}
-Vpd pdin 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
+* powered from zero with pd high, as the die is, so the first operating point is all zeros
+Vdd vdd 0 PWL(0 0 {tpower} {vdd})
+Vio vio 0 PWL(0 0 {tpower} {vdd})
+Vload vload 0 PWL(0 0 {tpower} {vdd})
+Vpd pdin 0 PWL(0 0 {tpower} {vdd} 2u {vdd} 2.01u 0)
 Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16

@@ -4,17 +4,20 @@ fosgami wake-up from power-down with every output loaded
 .param code=16
 .param trelease=2u
 .param tstop=32u
+.param tpower=1u
 
-Vdd vdd 0 {vdd}
-Vio vio 0 {vdd}
-Vload vload 0 {vdd}
-Vpd pdin 0 PWL(0 {vdd} {trelease} {vdd} {trelease+10n} 0)
+* powered from zero with pd high, as the die is, so the first operating point is all zeros
+Vdd vdd 0 PWL(0 0 {tpower} {vdd})
+Vio vio 0 PWL(0 0 {tpower} {vdd})
+Vload vload 0 PWL(0 0 {tpower} {vdd})
+Vpd pdin 0 PWL(0 0 {tpower} {vdd} {trelease} {vdd} {trelease+10n} 0)
 Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 5n 32u 0 20n
-let vmid = v(vdd)[0]/2
+let last = length(v(vdd)) - 1
+let vmid = v(vdd)[$&last]/2
 meas tran t_release when v(xtb.pd)=$&vmid fall=1
 meas tran tok when v(bias_ok)=$&vmid rise=1
 meas tran tcross when v(xtb.xdut.xready.cmp)=$&vmid rise=1
