@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -5,6 +6,7 @@ from .ngspice import Session, SimulationError
 
 PORTS = "vdd vss pd trim0 trim1 trim2 trim3 trim4 bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td"
 BLOCKS = ("fosgami_core.spice", "fosgami_out.spice", "fosgami_ready.spice")
+HARNESS = Path(__file__).resolve().parents[1] / "benches" / "harness.spice"
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
@@ -19,49 +21,70 @@ PROBE_SPREAD = 0.3
 
 # a running core carries some uA in the replica; a stalled one carries leakage only
 REPLICA_RANGE = (3e-6, 50e-6)
-SETTLE_TIME = "40u"
+
+# transient segments, in seconds
+POWER_RAMP = 2e-6
+SETTLE_STEP = 1e-6
+SETTLE_STEPS = 40
+SETTLE_DRIFT = 2e-6
+FORCE_TIME = 0.5e-6
+MAX_STEP = 20e-9
+STOP_TIME = 10e-3
+
+SAVED = ("tg", "vtg#branch", "vtd#branch", "vprobe#branch")
 
 
-def deck_text(header, netlist, top):
+def bits(code):
+    """Levels of trim0 to trim4 for a code, trim0 the least significant."""
+    if not 0 <= code < 32:
+        raise ValueError(f"code {code} lies outside 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def settled(values, tolerance=SETTLE_DRIFT):
+    """True once the last two samples of a settling series, one step apart, differ by less than the tolerance."""
+    values = [float(value) for value in values]
+    if not all(math.isfinite(value) for value in values):
+        raise SimulationError(f"a settling series holds a value that is not finite: {values}")
+    return len(values) >= 2 and abs(values[-1] - values[-2]) < tolerance
+
+
+def deck_text(header, netlist, top, harness=HARNESS):
     lines = [
         "* fosgami trim instrument",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{top}"',
+        f'.include "{harness}"',
         "",
-        f".param supply={TRIM_VDD} bit0=0 bit1=0 bit2=0 bit3=0 bit4=1",
+        f".param supply={TRIM_VDD}",
         ".option method=gear reltol=1e-4",
         "",
-        ".subckt bench_inverter in out vdd vss",
-        "XMP out in vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-        "XMN out in vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        ".ends bench_inverter",
+        "* supplies rise from zero, so the first operating point has every node at zero",
+        f"Vdd vdd 0 PWL(0 0 {POWER_RAMP:g} {{supply}})",
+        f"Vsink sink_supply 0 PWL(0 0 {POWER_RAMP:g} {{supply}})",
         "",
-        "* supplies",
-        "Vdd vdd 0 {supply}",
-        "Vsink sink_supply 0 {supply}",
+        "* pins through the testbenches' own drivers, pd low",
+        "Vpd pd_in 0 0",
+        "Xdrvpd vdd 0 pd_in pd fosgami_pin_driver",
         "",
-        "* pins from bench sources through inverters",
-        "Vpd pd_in 0 {supply}",
-        "XIpd pd_in pd vdd 0 bench_inverter",
+        "* code bits are altered between transient segments and reach the drivers through 10 ns edges",
     ]
     for bit in range(5):
-        lines += [f"Vtrim{bit} trim{bit}_in 0 {{supply*(1-bit{bit})}}", f"XItrim{bit} trim{bit}_in trim{bit} vdd 0 bench_inverter"]
+        lines += [f"Vbit{bit} bit{bit}_set 0 0",
+                  f"Rbit{bit} bit{bit}_set bit{bit} 10k",
+                  f"Cbit{bit} bit{bit} 0 1p",
+                  f"Btrim{bit} trim{bit}_in 0 V=v(vdd)*v(bit{bit})",
+                  f"Xdrv{bit} vdd 0 trim{bit}_in trim{bit} fosgami_pin_driver"]
     lines += [
         "",
-        "* macro",
+        "* macro and its next-stage loads",
         f"Xdut {PORTS.replace('vss', '0')} fosgami",
-        "",
-        "* loads",
     ]
-    for index in range(4):
-        lines += [f"XLsrc{index} isrc{index} isrc{index} 0 0 sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u",
-                  f"XCsrc{index} isrc{index} 0 cap_cmim w=25.8u l=25.8u"]
-    for index in range(2):
-        lines += [f"XLsnk{index} isnk{index} isnk{index} sink_supply sink_supply sg13_hv_pmos w=8u l=2u ng=2 as=1.52p ad=0.76p ps=10.1u pd=5.04u",
-                  f"XCsnk{index} isnk{index} 0 cap_cmim w=25.8u l=25.8u"]
+    lines += [f"Xld{index} isrc{index} 0 fosgami_source_load" for index in range(4)]
+    lines += [f"Xlk{index} isnk{index} sink_supply 0 fosgami_sink_load" for index in range(2)]
     lines += [
-        "XIok bias_ok bias_ok_load vdd 0 bench_inverter",
+        "Xflag bias_ok vdd 0 fosgami_flag_load",
         "",
         "* tester: force-measure unit on tg, td held at 1 V",
         "Vtg tg_force 0 0",
@@ -83,7 +106,12 @@ def expected_probe_change(temp):
 
 
 class MacroInstrument:
-    """The trim instrument on one ngspice session of the whole macro."""
+    """The trim instrument on one ngspice session of the whole macro, in one running transient.
+
+    The die is powered from zero once for each set of conditions. Each new code is then
+    altered into the running transient and settles from the state that the last code left,
+    as on a tester, because a fresh operating point at a new code can fail to converge.
+    """
 
     def __init__(self, folder, header, netlist, top):
         self.folder = Path(folder)
@@ -94,11 +122,13 @@ class MacroInstrument:
         self.temp = TRIM_TEMP
         self.vdd = TRIM_VDD
         self.code = None
+        self.running = None
+        self.time = 0.0
         self.settled = None
         self.probe_at_trim = None
         self.probe = None
-        self.transient_settles = 0
-        self.failed_sweeps = 0
+        self.starts = 0
+        self.settle_steps = 0
 
     def close(self):
         self.session.close()
@@ -106,18 +136,45 @@ class MacroInstrument:
     def set_conditions(self, temp, vdd):
         self.temp = float(temp)
         self.vdd = float(vdd)
-        self.code = None
 
     def set_code(self, code):
+        levels = bits(code)
+        if self.running != (self.temp, self.vdd):
+            self._power_up(levels)
+        else:
+            for bit, level in enumerate(levels):
+                self.session.command(f"alter vbit{bit} dc = {level}")
         self.code = code
-        self.session.command(f"alterparam supply={self.vdd:g}")
-        for bit in range(5):
-            self.session.command(f"alterparam bit{bit}={(code >> bit) & 1}")
+        self.settled = self._settle()
 
+    def _power_up(self, levels):
         # reset re-reads the deck, which puts back the header's .temp, so the temperature is set after it
+        self.session.command(f"alterparam supply={self.vdd:g}")
         self.session.command("reset")
         self.session.command(f"option temp={self.temp:g}")
-        self.settled = self._settle()
+        for bit, level in enumerate(levels):
+            self.session.command(f"alter vbit{bit} dc = {level}")
+        self.running = None
+        self.time = 0.0
+        self.starts += 1
+        self._advance(POWER_RAMP, start=True)
+        self.running = (self.temp, self.vdd)
+
+    def _advance(self, duration, start=False):
+        """Run the transient on by the duration from where it stopped, or from zero supply if told to start."""
+        target = self.time + duration
+
+        # delete all clears the save list as well as the stop, so the saves are given again at each start
+        self.session.command("delete all")
+        if start:
+            self.session.command("save " + " ".join(SAVED))
+        self.session.command(f"stop when time > {target:.9g}")
+        self._analysis(f"tran {MAX_STEP:g} {STOP_TIME:g} 0 {MAX_STEP:g}" if start else "resume")
+
+        reached = self.session.value("time")
+        if reached < target:
+            raise SimulationError(f"the transient stopped at {reached:.4g} s, short of {target:.4g} s")
+        self.time = reached
 
     def _analysis(self, text):
         lines = self.session.command(text)
@@ -138,19 +195,19 @@ class MacroInstrument:
         }
 
     def _settle(self):
-        """Operating point with the meter open; if it missed the running state, start the core in a transient instead."""
-        self._analysis("op")
-        state = self._state()
-        if not self._running(state["replica"]):
-            self.transient_settles += 1
-            self._analysis(f"tran 20n {SETTLE_TIME} uic")
+        """Run on in steps until vbn holds still with the core running."""
+        series = []
+        for _ in range(SETTLE_STEPS):
+            self._advance(SETTLE_STEP)
+            self.settle_steps += 1
             state = self._state()
-            if not self._running(state["replica"]):
-                raise SimulationError(f"code {self.code}: the core is not running after a {SETTLE_TIME}s start "
-                                      f"(replica current {state['replica']:.3g} A at tg = {state['tg']:.4f} V)")
-            state["transient"] = True
-        self._check_probe(state["probe"])
-        return state
+            series.append(state["tg"])
+            if self._running(state["replica"]) and settled(series):
+                self._check_probe(state["probe"])
+                return state
+        raise SimulationError(f"code {self.code}: the core has not settled {SETTLE_STEPS * SETTLE_STEP * 1e6:g} us after the code was set "
+                              f"(replica current {state['replica']:.3g} A, tg moved {1e6 * (series[-1] - series[-2]):.3g} uV "
+                              f"in the last {SETTLE_STEP * 1e6:g} us)")
 
     def _check_probe(self, current):
         resistance = 1 / current
@@ -178,33 +235,15 @@ class MacroInstrument:
         if len(volts) < 2 or any(abs(step - steps[0]) > 1e-9 or step <= 0 for step in steps):
             raise ValueError(f"force_tg needs rising, evenly spaced voltages, got {volts}")
 
+        tg, td = [], []
         self.session.command(f"alter rtg = {FORCE_OHMS:g}")
         try:
-            if self.settled.get("transient"):
-                tg, td = self._force_in_transients(volts)
-            else:
-                # the stop sits half a step beyond the last point so that rounding neither drops nor adds a point
-                # a sweep whose first point does not converge is done again in transients
-                try:
-                    self._analysis(f"dc vtg {volts[0]:.9f} {volts[-1] + steps[0] / 2:.9f} {steps[0]:.9f}")
-                    tg = self.session.vector("tg")
-                    td = [-value for value in self.session.vector("vtd#branch")]
-                except SimulationError:
-                    self.failed_sweeps += 1
-                    tg, td = [], []
-                if len(tg) != len(volts) or not all(self._running(value) for value in td):
-                    tg, td = self._force_in_transients(volts)
+            for value in volts:
+                self.session.command(f"alter vtg dc = {value:.9f}")
+                self._advance(FORCE_TIME)
+                tg.append(self.session.value("tg"))
+                td.append(-self.session.value("vtd#branch"))
         finally:
             self.session.command(f"alter rtg = {OPEN_OHMS:g}")
-        return tg, td
-
-    def _force_in_transients(self, volts):
-        self.transient_settles += 1
-        tg, td = [], []
-        for value in volts:
-            self.session.command(f"alter vtg dc = {value:.9f}")
-            self._analysis(f"tran 20n {SETTLE_TIME} uic")
-            tg.append(self.session.value("tg"))
-            td.append(-self.session.value("vtd#branch"))
-        self.session.command("alter vtg dc = 0")
+            self.session.command("alter vtg dc = 0")
         return tg, td

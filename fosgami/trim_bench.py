@@ -2,7 +2,7 @@ import os
 import sys
 import time
 
-from .instrument import TRIM_TEMP, TRIM_VDD, expected_probe_change
+from .instrument import SETTLE_STEP, TRIM_TEMP, TRIM_VDD, expected_probe_change
 from .runs import from_arguments, from_environment, open_instrument, standalone_parser
 from .trim import NOMINAL_CODE, TARGET, read, trim
 
@@ -12,7 +12,8 @@ def report(result, instrument, gm, gm_untrimmed, run, seconds):
         f"corner {run.corner}, seed {run.seed or 'none'}, trimmed at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, read at {run.temp:g} C and {run.vdd:g} V",
         f"search code {result.search_code}, kept code {result.code}, gm {result.gm * 1e6:.4f} uS at trim",
         f"fitted law G = {result.gain * 1e6:.4f} uS, p = {result.exponent:.4f}",
-        f"settles that needed a transient: {instrument.transient_settles}, dc sweeps that failed: {instrument.failed_sweeps}",
+        f"starts from zero supply: {instrument.starts}, settling steps of {SETTLE_STEP * 1e6:g} us: {instrument.settle_steps}, "
+        f"transient time {instrument.time * 1e6:.1f} us since the last start",
         f"rppd probe {instrument.probe_at_trim:.3f} ohm at {TRIM_TEMP:g} C, {instrument.probe:.3f} ohm at {run.temp:g} C "
         f"({(instrument.probe / instrument.probe_at_trim - 1) * 100:+.3f}%, {expected_probe_change(run.temp) * 100:+.3f}% from TC1 and TC2)",
         f"wall time {seconds[0]:.2f} s, cpu time {seconds[1]:.2f} s",

@@ -29,11 +29,13 @@ def test_deck_includes_header_netlist_and_top_in_order():
     lines = instrument.deck_text("/run/header.spice", "/run/cells.spice", "/project/cells/fosgami.spice").splitlines()
     assert lines[0] == "* fosgami trim instrument"
     assert lines[1:4] == ['.include "/run/header.spice"', '.include "/run/cells.spice"', '.include "/project/cells/fosgami.spice"']
+    assert lines[4] == f'.include "{instrument.HARNESS}"'
+    assert instrument.HARNESS.exists()
     assert "Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami" in lines
     assert "Vtd td 0 1.0" in lines
     assert "Rtg tg_force tg 1e+15" in lines
-    assert "Vtrim4 trim4_in 0 {supply*(1-bit4)}" in lines
-    assert ".param supply=3.3 bit0=0 bit1=0 bit2=0 bit3=0 bit4=1" in lines
+    assert "Xdrv4 vdd 0 trim4_in trim4 fosgami_pin_driver" in lines
+    assert ".param supply=3.3" in lines
     assert lines[-1] == ".end"
 
 

@@ -1,0 +1,218 @@
+import math
+import os
+import re
+
+import pytest
+
+from fosgami import instrument, ngspice, trim
+from fosgami.instrument import MacroInstrument
+from fosgami.ngspice import SimulationError
+
+BETA = 500e-6
+THRESHOLD = 0.62
+CORE_TAU = 0.3e-6
+FORCE_TAU = 5e-9
+
+
+def vbn_of(code, gm_at_19=100.3e-6):
+    gm = gm_at_19 * trim.resistance(19) / trim.resistance(code)
+    return THRESHOLD + gm / BETA
+
+
+class FakeSession:
+    """Stands in for ngspice: tg relaxes towards vbn of the present code, or to the forced voltage."""
+
+    def __init__(self, folder, vbn=vbn_of, replica_scale=1.0):
+        self.vbn = vbn
+        self.replica_scale = replica_scale
+        self.commands = []
+        self.levels = [0] * 5
+        self.temp = 27.0
+        self.time = 0.0
+        self.tg = 0.0
+        self.stop = None
+        self.forced = False
+        self.force_volts = 0.0
+
+    def command(self, text):
+        self.commands.append(text)
+        if match := re.fullmatch(r"alter vbit(\d) dc = (\d)", text):
+            self.levels[int(match[1])] = int(match[2])
+        elif match := re.fullmatch(r"alter rtg = (\S+)", text):
+            self.forced = float(match[1]) < 1e3
+        elif match := re.fullmatch(r"alter vtg dc = (\S+)", text):
+            self.force_volts = float(match[1])
+        elif match := re.fullmatch(r"option temp=(\S+)", text):
+            self.temp = float(match[1])
+        elif match := re.fullmatch(r"stop when time > (\S+)", text):
+            self.stop = float(match[1])
+        elif text.startswith("tran "):
+            self.time, self.tg = 0.0, 0.0
+            return self._run()
+        elif text == "resume":
+            return self._run()
+        return []
+
+    def _run(self):
+        step = self.stop + 1e-9 - self.time
+        code = sum(level << bit for bit, level in enumerate(self.levels))
+        target, tau = (self.force_volts, FORCE_TAU) if self.forced else (self.vbn(code), CORE_TAU)
+        self.tg = target + (self.tg - target) * math.exp(-step / tau)
+        self.time += step
+        return [f"Doing analysis at TEMP = {self.temp:f} and TNOM = 27.000000"]
+
+    def value(self, name):
+        if name == "time":
+            return self.time
+        if name == "tg":
+            return self.tg
+        if name == "vtg#branch":
+            return (self.force_volts - self.tg) / 1.0 if self.forced else (0 - self.tg) / instrument.OPEN_OHMS
+        if name == "vtd#branch":
+            return -self.replica_scale * 0.5 * BETA * max(self.tg - THRESHOLD, 0) ** 2
+        if name == "vprobe#branch":
+            return -1 / (10000 * (1 + instrument.expected_probe_change(self.temp)))
+        raise SimulationError(f"no vector {name}")
+
+    def close(self):
+        pass
+
+
+@pytest.fixture
+def fake(monkeypatch, tmp_path):
+    def make(**options):
+        monkeypatch.setattr(instrument, "Session", lambda folder: FakeSession(folder, **options))
+        return MacroInstrument(tmp_path, "/run/header.spice", "/run/cells.spice", "/project/cells/fosgami.spice")
+    return make
+
+
+# deck
+
+def test_deck_powers_up_from_zero_with_pd_low():
+    lines = instrument.deck_text("/run/header.spice", "/run/cells.spice", "/project/cells/fosgami.spice").splitlines()
+    assert "Vdd vdd 0 PWL(0 0 2e-06 {supply})" in lines
+    assert "Vsink sink_supply 0 PWL(0 0 2e-06 {supply})" in lines
+    assert "Vpd pd_in 0 0" in lines
+    assert "Xdrvpd vdd 0 pd_in pd fosgami_pin_driver" in lines
+    assert "Btrim3 trim3_in 0 V=v(vdd)*v(bit3)" in lines
+    assert "Vbit3 bit3_set 0 0" in lines
+    assert "Xlk1 isnk1 sink_supply 0 fosgami_sink_load" in lines
+
+
+# code bits and settling
+
+@pytest.mark.parametrize("code, levels", [(1, [1, 0, 0, 0, 0]), (16, [0, 0, 0, 0, 1]), (19, [1, 1, 0, 0, 1]), (6, [0, 1, 1, 0, 0])])
+def test_bits_are_least_significant_first(code, levels):
+    assert instrument.bits(code) == levels
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_bits_outside_the_range_raise(code):
+    with pytest.raises(ValueError, match="outside 0 to 31"):
+        instrument.bits(code)
+
+
+def test_settled_on_a_known_exponential():
+    # 3 mV step with a 0.3 us time constant, sampled every 1 us: successive drifts are 103, 3.7 and 0.13 uV
+    series = [0.8 + 3e-3 * (1 - math.exp(-step / 0.3)) for step in range(1, 6)]
+    falling = [1.6 - value for value in series]
+    for values in (series, falling):
+        assert not instrument.settled(values[:2], 20e-6)
+        assert instrument.settled(values[:3], 20e-6)
+        assert not instrument.settled(values[:3], 2e-6)
+        assert instrument.settled(values[:4], 2e-6)
+    assert instrument.settled(series[:4]) and not instrument.settled(series[:3])
+
+
+def test_settled_needs_two_samples_and_finite_values():
+    assert not instrument.settled([0.8])
+    assert not instrument.settled([])
+    with pytest.raises(SimulationError, match="not finite"):
+        instrument.settled([0.8, float("nan")])
+
+
+# sequence on a stand-in simulator
+
+def test_trim_powers_up_once_and_settles_each_code_from_the_running_state(fake):
+    bench = fake()
+    result = trim.trim(bench)
+    commands = bench.session.commands
+    assert result.code == 19
+    assert result.gm == pytest.approx(100.3e-6, rel=2e-3)
+    assert sum(command.startswith("tran ") for command in commands) == 1
+    assert commands.count("reset") == 1
+    assert not any(command == "op" or "uic" in command or command.startswith("dc ") for command in commands)
+    assert bench.starts == 1
+    assert commands.count("resume") >= 2 * len(result.readings)
+
+
+def test_each_code_is_altered_into_the_running_transient(fake):
+    bench = fake()
+    bench.set_code(16)
+    bench.set_code(19)
+    commands = bench.session.commands
+    after = commands[commands.index("tran 2e-08 0.01 0 2e-08"):]
+    assert [command for command in after if command.startswith("alter vbit")] == [
+        "alter vbit0 dc = 1", "alter vbit1 dc = 1", "alter vbit2 dc = 0", "alter vbit3 dc = 0", "alter vbit4 dc = 1"]
+    assert bench.read_vbn()[0] == pytest.approx(vbn_of(19), abs=20e-6)
+
+
+def test_new_conditions_power_up_again_and_only_then(fake):
+    bench = fake()
+    bench.set_code(16)
+    bench.set_code(17)
+    bench.set_conditions(105.0, 3.6)
+    bench.set_code(17)
+    bench.set_code(16)
+    commands = bench.session.commands
+    assert bench.starts == 2
+    assert commands.count("reset") == 2
+    assert commands.count("alterparam supply=3.6") == 1
+    assert sum(command.startswith("tran ") for command in commands) == 2
+
+
+def test_forced_readings_follow_the_force_and_reopen_the_meter(fake):
+    bench = fake()
+    bench.set_code(19)
+    vbn = bench.read_vbn()[0]
+    tg, td = bench.force_tg([vbn - 5e-3, vbn, vbn + 5e-3])
+    assert tg == pytest.approx([vbn - 5e-3, vbn, vbn + 5e-3], abs=1e-9)
+    assert (td[2] - td[0]) / (tg[2] - tg[0]) == pytest.approx(BETA * (vbn - THRESHOLD), rel=1e-6)
+    assert bench.session.commands[-2:] == ["alter rtg = 1e+15", "alter vtg dc = 0"]
+
+
+def test_core_that_never_settles_raises(fake):
+    bench = fake(vbn=lambda code: 0.8 + 50.0 * bench.session.time)
+    with pytest.raises(SimulationError, match=r"code 16: the core has not settled 40 us after the code was set"):
+        bench.set_code(16)
+
+
+def test_stalled_core_raises(fake):
+    bench = fake(replica_scale=1e-4)
+    with pytest.raises(SimulationError, match=r"code 16: the core has not settled.*replica current 1\.\d+e-09 A"):
+        bench.set_code(16)
+
+
+# ngspice itself
+
+def test_resume_after_alter_continues_from_the_state(tmp_path):
+    # an RC of 1 us charged to 1 V, then driven to 2 V for one time constant: 2 - e^-1 from the state, 2*(1 - e^-1) from zero
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    ngspice.write_spiceinit(tmp_path, root)
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc\nVtg drive 0 1\nR1 drive tg 1meg\nC1 tg 0 1p\n.ic v(tg)=0\n.end\n")
+    bench = MacroInstrument.__new__(MacroInstrument)
+    bench.session = ngspice.Session(tmp_path)
+    bench.temp, bench.time = 27.0, 0.0
+    try:
+        bench.session.command(f"source {deck}")
+        bench._advance(20e-6, start=True)
+        assert bench.session.value("tg") == pytest.approx(1.0, abs=1e-4)
+        bench.session.command("alter vtg dc = 2")
+        start = bench.time
+        bench._advance(1e-6)
+        assert bench.time == pytest.approx(start + 1e-6, abs=2 * instrument.MAX_STEP)
+        assert bench.session.value("tg") == pytest.approx(2 - math.exp(-(bench.time - start) / 1e-6), abs=2e-3)
+    finally:
+        bench.session.close()
