@@ -2,8 +2,11 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/fosgami.toml
 BENCHES := wake startup pd supply line pd_toggle headroom loop trim
 CORNERS := tt ss_cold ff_hot
+SAMPLES := 300
+JOBS := 8
+DRAW := 1
 
-.PHONY: venv test typical signoff codes
+.PHONY: venv test typical signoff codes montecarlo
 
 venv: $(PYTHON)
 
@@ -23,3 +26,6 @@ signoff: venv
 
 codes: venv
 	@for corner in $(CORNERS); do $(PYTHON) -m fosgami.codes --corner $$corner || exit 1; done
+
+montecarlo: venv
+	$(PYTHON) -m fosgami.montecarlo --samples $(SAMPLES) --jobs $(JOBS) --draw $(DRAW)
