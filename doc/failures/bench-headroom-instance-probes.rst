@@ -35,8 +35,8 @@ stay schematic, keep their instance probes.
 
 ``signoff sim signoff/fosgami.toml headroom --corner CORNER`` on the
 schematic gave the same margin and worst device before and after. At tt the
-shadow and the instance readings of every core device differ by less than
-1e-12 mV.
+shadow and the instance readings of every core device differ by at most
+1.2e-12 mV.
 
 ======= ============== ============== ==============
 Corner  Before (mV)    After (mV)     Worst device

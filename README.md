@@ -74,6 +74,8 @@ Both set up the Python environment in `build/venv` first. `bash .ci/run` is what
 
 `make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
 
+`make montecarlo` trims and wakes 300 mismatch samples at tt through `signoff sim` (seeds 10001 to 10300, outside CI's 1 to 30) and writes the generated record `doc/montecarlo.rst` with every sample's code, gm before and after trim, wake-up time and output error, the failures with their cause, and a summary against the specification's limits. SAMPLES, JOBS and DRAW set the sample count, the parallel simulations (8 by default) and signoff's `--seed`, which gives sample n the seed DRAW·10000 + n. The whole record takes about 10 minutes on 8 cores.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -106,7 +108,7 @@ The pins are VDD-level CMOS inputs, so the integrator level-shifts them from the
 
 The tester powers the die at 27 C and 3.3 V with pd low and holds td at 1.0 V. At each code it reads tg with the force-measure unit at zero current (this is vbn at that code), then forces tg to vbn ± 5 mV and takes gm from the two td currents and the read-back tg voltages. vbn is read afresh at every code. A binary search over the five bits picks k, then k - 1, k twice and k + 1 are read and the code whose gm is nearest 100 uS is kept. The procedure stops with an error that names the reading when a reading is not finite, a current is not positive, a step does not raise the current, gm lies outside 50 to 200 uS, vbn does not move between codes, the readings are not monotonic, the two readings of k differ by more than 0.3 %, a reading departs by more than 0.5 % from the fitted law gm = G·(Rs(16)/Rs(k))^p, a vbn read draws more than 1 nA, or the kept gm lies more than 1 % from 100 uS.
 
-The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro for the whole search, with alterparam and reset between readings, which also keeps a mismatch sample's draws. It trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session. The tests give it recorded readings from `tests/cases/`.
+The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro, with the testbenches' pin drivers and loads, which also keeps a mismatch sample's draws. Like a tester, it powers the die up from zero once and then holds one transient running. Each new code is altered into that transient and settles from the state that the last code left, in steps of 1 us until tg moves by less than 2 uV in a step, and tg is forced in the same transient. No operating point is solved at a new code. The instrument trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session, after a second start from zero if those differ. The tests give the procedure recorded readings from `tests/cases/`, and give the instrument a stand-in simulator.
 
 ## Testbenches
 
@@ -118,15 +120,17 @@ The procedure is `fosgami/trim.py` and talks to an instrument object. The trim t
 | supply | transient, outputs loaded | supply_current |
 | line | supply stepped from 2.7 to 3.6 V, outputs loaded | line_regulation |
 | loop | loop opened at vbp: double injection for the frequency response, and the DC slope at the opened loop's fixed point | loop_gain, loop_peak, loop_running |
-| headroom | Vds - Vdsat of every mirror and cascode device after a transient | headroom |
+| headroom | Vds - Vdsat of every mirror and cascode device after a transient, the core's read from shadow copies on its labelled nets | headroom |
 | pd_toggle | pd pulses of 20 ns, 200 ns and 5 us while running | pd_toggle_error, pd_toggle_rises |
 | trim | the trim procedure on the whole macro, then gm at the run's conditions | gm_trimmed, gm_trimmed_mismatch, gm_untrimmed, gm_temperature |
 
-Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each sink a diode-connected sg13_hv PMOS on a separate supply with 1 pF, and bias_ok a next-stage inverter. pd and the trim pins are driven by sg13_hv inverters on their own supply, so the current into vdd is the macro's own. Loads and drivers are in `benches/harness.spice`. `benches/headroom.sp` is written by `benches/headroom_gen.py`.
+Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each sink a diode-connected sg13_hv PMOS on a separate supply with 1 pF, and bias_ok a next-stage inverter. pd and the trim pins are driven by sg13_hv inverters on their own supply, so the current into vdd is the macro's own. Loads and drivers are in `benches/harness.spice`. Every testbench that begins in power-down (wake, pd, supply, line, headroom, pd_toggle) powers the macro up as a die is powered, with every supply and pd rising from 0 V in 1 us, and releases pd at 2 us. Its first operating point then has every node at zero.
+
+`benches/headroom.sp` is written by `benches/headroom_gen.py`. The extracted core keeps only its ports and labelled nets (p1, p2, n1, n2, src, pdb) by name, so the testbench reads each core device from a shadow copy of the same size whose terminals follow those nets through unity VCVS and draw nothing from the macro. The generator stops on a core device with a net that is neither a port nor labelled. The devices of fosgami_out and fosgami_ready are read by instance.
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, the drawn core with its own configuration and extracted netlist, the margin report, the planted faults in the model and the layout, and the runs at the corner crossings. The wake, supply, line, headroom and pd_toggle testbenches start with pd high, and ngspice reaches their first operating point only through its transient fallback, after gmin and source stepping fail. The sign-off run notes this at tt and at the fast, cold wake row. The nodes behind it are the output pins. While pd is high every output is cut off, so each pin and its diode-connected load carry only leakage, and the sink pins settle about 0.5 V below the load supply at tt. In a copy of the supply testbench at tt, a 1 TΩ resistor to vss on either the four source pins or the two sink pins lets gmin stepping converge, and in a copy of the fast, cold wake testbench one on the two sink pins does. The circuit is left as it is, because the floating pins are the cut-off that power-down asks for. Every figure of those testbenches is taken microseconds after pd falls, once the outputs drive their loads. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout plan is `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, the drawn core with its own configuration and extracted netlist, the margin report, the planted faults in the model and the layout, and the runs at the corner crossings. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout plan is `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
 
@@ -134,7 +138,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 |---|---|
 | cells | one subcircuit a file, `fosgami.spice` at the top |
 | benches | testbench decks and the shared harness |
-| fosgami | the trim procedure, its ngspice instrument and the code sweep |
+| fosgami | the trim procedure, its ngspice instrument, the code sweep and the mismatch record |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest suite, recorded readings in `tests/cases`, planted faults in `tests/faults` |
-| doc | design review, layout plan and design failure notes |
+| doc | design review, layout plan, mismatch record and design failure notes |
