@@ -85,12 +85,13 @@ def printed(path):
 
 
 def failure_cause(folder):
-    """The last line of a run's logs that names a failure, or why there is none."""
+    """The first line of a run's logs that names a failure, since later ones follow from it, or why there is none."""
     lines = []
     for log in sorted(folder.glob("*.log")):
-        lines += [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE_LINE.search(line)]
+        lines += [line.strip() for line in log.read_text(errors="replace").splitlines()
+                  if FAILURE_LINE.search(line) and not PRINTED.match(line)]
     lines = [line for line in lines if not line.startswith(("OSDI(debug)", "Note:", "Warning:"))]
-    return lines[-1] if lines else "no figure printed and no failure line in the logs"
+    return lines[0] if lines else "no figure printed and no failure line in the logs"
 
 
 def run_folder(runs, bench, seed):

@@ -39,6 +39,8 @@ def runs(tmp_path):
         10002: wake_log(3.74, 0.011),
         10003: wake_log(3.52, 0.010),
         10004: wake_log("nan", 0.010),
+        10006: "Warning: source stepping failed\ndoAnalyses: TRAN:  Timestep too small; trouble with node \"xtb.pd\"\n"
+               "Error: RHS \"v(vdd)[0]/2\" invalid\nok_error_pct = 0\n",
     })
 
 
@@ -65,6 +67,13 @@ def test_failures_keep_their_cause(runs):
     assert samples[10004].causes == {"wake": "t_us printed as 'nan'"}
     assert "wake_us" not in samples[10004].values
     assert samples[10005].causes == {"wake": "no run folder"}
+
+
+def test_failure_cause_is_the_first_failure_line(runs):
+    (runs / "spec" / "trim" / "tt_temp_27.0_vdd_3.3_sample_10006").mkdir()
+    (runs / "spec" / "trim" / "tt_temp_27.0_vdd_3.3_sample_10006" / "command.log").write_text(trim_log(100.2, 16, 100.2))
+    sample = montecarlo.collect(runs, [10006])[0]
+    assert sample.causes == {"wake": 'doAnalyses: TRAN:  Timestep too small; trouble with node "xtb.pd"'}
 
 
 def test_missing_runs_fail(tmp_path):
