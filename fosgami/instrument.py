@@ -58,7 +58,7 @@ def deck_text(header, netlist, top, harness=HARNESS):
         f'.include "{harness}"',
         "",
         f".param supply={TRIM_VDD}",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16",
         "",
         "* supplies rise from zero, so the first operating point has every node at zero",
         f"Vdd vdd 0 PWL(0 0 {POWER_RAMP:g} {{supply}})",

@@ -91,6 +91,7 @@ def fake(monkeypatch, tmp_path):
 def test_deck_powers_up_from_zero_with_pd_low():
     lines = instrument.deck_text("/run/header.spice", "/run/cells.spice", "/project/cells/fosgami.spice").splitlines()
     assert "Vdd vdd 0 PWL(0 0 2e-06 {supply})" in lines
+    assert ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16" in lines
     assert "Vsink sink_supply 0 PWL(0 0 2e-06 {supply})" in lines
     assert "Vpd pd_in 0 0" in lines
     assert "Xdrvpd vdd 0 pd_in pd fosgami_pin_driver" in lines
