@@ -2,12 +2,14 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/fosgami.toml
 BENCHES := wake startup pd supply line pd_toggle headroom loop trim
 CORNERS := tt ss_cold ff_hot
-JOBS ?= 4
+JOBS ?= 8
+SAMPLES ?= 300
+DRAW ?= 1
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: venv test typical signoff codes crossings layout layout-plot
+.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo
 
 venv: build/venv/installed
 
@@ -45,3 +47,6 @@ layout: venv
 
 layout-plot: layout
 	$(PYTHON) doc/layout_plot.py
+
+montecarlo: venv
+	$(PYTHON) -m fosgami.montecarlo --samples $(SAMPLES) --jobs $(JOBS) --draw $(DRAW)

@@ -1,0 +1,120 @@
+import pytest
+
+from fosgami import montecarlo
+from fosgami.montecarlo import RecordError, Sample
+
+BOUNDS = {"gm_us": (98, 102), "wake_us": (None, 10), "error_pct": (None, 2)}
+
+
+def trim_log(gm, code, untrimmed):
+    return f"gm_us = {gm}\ngm_untrimmed_us = {untrimmed}\ngm_dev_pct = {gm - 100:.4f}\ncode = {code}\n"
+
+
+def wake_log(time, error):
+    return f"Doing analysis at TEMP = 27.000000\nok_error_pct = {error}\nt_us = {time}\nok_us = {time}\n"
+
+
+def runs_tree(root, trims, wakes):
+    for seed, text in trims.items():
+        folder = root / "spec" / "trim" / f"tt_temp_27.0_vdd_3.3_sample_{seed}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    for seed, text in wakes.items():
+        folder = root / "spec" / "wake" / f"tt_temp_27.0_vdd_3.3_sample_{seed}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    return root
+
+
+@pytest.fixture
+def runs(tmp_path):
+    return runs_tree(tmp_path, {
+        10001: trim_log(100.4, 18, 97.9),
+        10002: trim_log(98.5, 14, 104.1),
+        10003: "trim bench failed: SimulationError: code 20: the core has not settled 40 us after the code was set\n",
+        10004: trim_log(101.6, 17, 99.0),
+        10005: trim_log(100.0, 16, 100.0),
+    }, {
+        10001: wake_log(3.31, 0.0095),
+        10002: wake_log(3.74, 0.011),
+        10003: wake_log(3.52, 0.010),
+        10004: wake_log("nan", 0.010),
+        10006: "Warning: source stepping failed\ndoAnalyses: TRAN:  Timestep too small; trouble with node \"xtb.pd\"\n"
+               "Error: RHS \"v(vdd)[0]/2\" invalid\nok_error_pct = 0\n",
+    })
+
+
+def test_seeds_follow_the_draw():
+    assert montecarlo.seeds(3, 1) == [10001, 10002, 10003]
+    assert montecarlo.seeds(2, 31) == [310001, 310002]
+
+
+def test_limits_come_from_the_specification_rows():
+    assert montecarlo.limits() == BOUNDS
+
+
+def test_samples_are_read_with_their_figures(runs):
+    samples = {sample.seed: sample for sample in montecarlo.collect(runs, montecarlo.seeds(5, 1))}
+    assert samples[10001].values == {"code": 18, "gm_untrimmed_us": 97.9, "gm_us": 100.4, "wake_us": 3.31, "error_pct": 0.0095}
+    assert samples[10001].causes == {}
+    assert samples[10002].values["wake_us"] == 3.74
+
+
+def test_failures_keep_their_cause(runs):
+    samples = {sample.seed: sample for sample in montecarlo.collect(runs, montecarlo.seeds(5, 1))}
+    assert samples[10003].causes == {"trim": "trim bench failed: SimulationError: code 20: the core has not settled 40 us after the code was set"}
+    assert samples[10003].values == {"wake_us": 3.52, "error_pct": 0.010}
+    assert samples[10004].causes == {"wake": "t_us printed as 'nan'"}
+    assert "wake_us" not in samples[10004].values
+    assert samples[10005].causes == {"wake": "no run folder"}
+
+
+def test_failure_cause_is_the_first_failure_line(runs):
+    (runs / "spec" / "trim" / "tt_temp_27.0_vdd_3.3_sample_10006").mkdir()
+    (runs / "spec" / "trim" / "tt_temp_27.0_vdd_3.3_sample_10006" / "command.log").write_text(trim_log(100.2, 16, 100.2))
+    sample = montecarlo.collect(runs, [10006])[0]
+    assert sample.causes == {"wake": 'doAnalyses: TRAN:  Timestep too small; trouble with node "xtb.pd"'}
+
+
+def test_missing_runs_fail(tmp_path):
+    with pytest.raises(RecordError, match="signoff ran nothing"):
+        montecarlo.collect(tmp_path / "runs", [10001])
+
+
+def test_two_folders_for_one_sample_fail(runs):
+    (runs / "spec" / "trim" / "tt_code_31_sample_10001").mkdir()
+    with pytest.raises(RecordError, match="sample 10001 has 2 run folders of trim"):
+        montecarlo.collect(runs, [10001])
+
+
+def test_summary_known_answer(runs):
+    table = montecarlo.summary(montecarlo.collect(runs, montecarlo.seeds(5, 1)), BOUNDS)
+    gm = table["gm_us"]
+    assert (gm["least"], gm["greatest"], gm["measured"], gm["within"]) == (98.5, 101.6, 4, 4)
+    assert gm["mean"] == pytest.approx((100.4 + 98.5 + 101.6 + 100.0) / 4, rel=1e-12)
+    assert gm["worst"] == (101.6, 10004)
+    assert table["wake_us"]["worst"] == (3.74, 10002)
+    assert table["wake_us"]["measured"] == 3
+
+
+def test_worst_in_both_orders():
+    low, high = Sample(1, {"gm_us": 98.3, "wake_us": 9.0}), Sample(2, {"gm_us": 101.6, "wake_us": 10.5})
+    for ordered in ([low, high], [high, low]):
+        table = montecarlo.summary(ordered, {"gm_us": (98, 102), "wake_us": (None, 10)})
+        assert table["gm_us"]["worst"] == (98.3, 1)
+        assert table["wake_us"]["worst"] == (10.5, 2)
+        assert table["wake_us"]["within"] == 1
+
+
+def test_values_outside_the_limit_are_counted():
+    samples = [Sample(1, {"gm_us": 102.3}), Sample(2, {"gm_us": 97.9}), Sample(3, {"gm_us": 100.0})]
+    assert montecarlo.summary(samples, {"gm_us": (98, 102)})["gm_us"]["within"] == 1
+
+
+def test_record_says_it_is_generated_and_lists_failures(runs):
+    samples = montecarlo.collect(runs, montecarlo.seeds(5, 1))
+    text = montecarlo.record(samples, BOUNDS, "fosgami_core (schematic)", "signoff sim ...", 1)
+    assert "generated by ``make montecarlo``" in text
+    assert "3 of 5 samples failed to simulate in at least one testbench." in text
+    assert "10004 wake      ``t_us printed as 'nan'``" in text
+    assert "gm at code 16, before trim none" in text
