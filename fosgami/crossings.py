@@ -184,11 +184,28 @@ def read_log(path):
     return path.read_text()
 
 
-def netlist_note(text):
+def netlist_note(text, cells):
+    """which blocks ran extracted, from signoff's list of those that stayed schematic"""
     for line in text.splitlines():
-        if line.startswith("Not a sign-off."):
-            return line.removeprefix("Not a sign-off.").split(";")[0].strip()
-    return "netlist not stated"
+        if line.startswith("Not a sign-off. Schematic of "):
+            schematic = line.removeprefix("Not a sign-off. Schematic of ").split(";")[0].split(", ")
+            extracted = [cell for cell in cells if cell not in schematic]
+            parts = [f"{', '.join(extracted)} extracted from the drawn layout"] if extracted else []
+            parts += [f"{', '.join(cell for cell in cells if cell in schematic)} schematic"]
+            return "; ".join(parts)
+    raise CrossingError("signoff did not say which netlists it simulated")
+
+
+def source():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True).stdout.split("\n")
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+    changed = [line for line in changed if line.strip() and not line.endswith(str(RECORD))]
+    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
 def write_record(path, crossings, rows, tables, failures, notes):
@@ -205,6 +222,8 @@ def write_record(path, crossings, rows, tables, failures, notes):
         "mismatch samples are not judged here.",
         "",
         "Netlists: " + "; ".join(sorted(set(notes))) + ".",
+        "",
+        f"Source: {source()}.",
         "",
         "+------------------+-------------------------------------------------------------------+",
         "| Crossing         | Conditions                                                        |",
@@ -272,6 +291,7 @@ def main(argv=None):
     config = FOLDER / "crossings.toml"
     config.write_text(configuration(CONFIG, CROSSINGS))
     rows = load_rows(CONFIG)
+    cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
 
     pairs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
     if arguments.from_logs:
@@ -289,11 +309,11 @@ def main(argv=None):
             try:
                 errors = []
                 results = parse_output(text, bench, crossing["name"], errors)
+                notes.append(netlist_note(text, cells))
                 failures += [f"{error} (see {FOLDER / (crossing['name'] + '.' + bench + '.log')})" for error in errors]
             except CrossingError as error:
                 failures.append(f"{error} (see {FOLDER / (crossing['name'] + '.' + bench + '.log')})")
                 continue
-            notes.append(netlist_note(text))
             tables[crossing["name"]] += judge(rows, crossing, results)
 
     missed = write_record(arguments.record, CROSSINGS, rows, tables, failures, notes)

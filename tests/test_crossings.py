@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from fosgami.crossings import CROSSINGS, CrossingError, configuration, judge, parse_output, worst, write_record
+from fosgami.crossings import (CROSSINGS, CrossingError, configuration, judge, netlist_note, parse_output, worst,
+                               write_record)
 
 HOT = next(crossing for crossing in CROSSINGS if crossing["name"] == "ss_hot")
 
@@ -103,3 +104,12 @@ def test_a_failed_run_is_kept_apart_from_the_others():
     results = parse_output(text, "startup", "ss_hot", errors)
     assert [result.at["tramp"] for result in results] == ["1u"]
     assert len(errors) == 1 and "tramp=1m" in errors[0]
+
+
+def test_netlist_note_names_the_extracted_blocks():
+    cells = ["fosgami_core", "fosgami_out", "fosgami_ready"]
+    assert netlist_note(STARTUP, cells) == "fosgami_core, fosgami_out, fosgami_ready schematic"
+    text = "Not a sign-off. Schematic of fosgami_out, fosgami_ready; runs in build/x\n"
+    assert netlist_note(text, cells) == "fosgami_core extracted from the drawn layout; fosgami_out, fosgami_ready schematic"
+    with pytest.raises(CrossingError):
+        netlist_note("row startup, met\n", cells)
