@@ -83,7 +83,7 @@ signoff run signoff/fosgami_core.toml
 
 `make layout-plot` redraws `doc/layout.png` from the built GDS.
 
-`make montecarlo` trims and wakes 300 mismatch samples at tt through `signoff sim` (seeds 10001 to 10300, outside CI's 1 to 30) and writes the generated record `doc/montecarlo.rst` with every sample's code, gm before and after trim, wake-up time and output error, the failures with their cause, and a summary against the specification's limits. SAMPLES, JOBS and DRAW set the sample count, the parallel simulations (8 by default) and signoff's `--seed`, which gives sample n the seed DRAW·10000 + n. The whole record takes about 10 minutes on 8 cores.
+`make montecarlo` trims and wakes 300 mismatch samples at tt through `signoff sim` (seeds 10001 to 10300, outside CI's 1 to 30) and writes the generated record `doc/montecarlo.rst` with every sample's code, gm before and after trim, wake-up time and output error, the failures with their cause, and a summary against the specification's limits. SAMPLES, JOBS and DRAW set the sample count, the parallel simulations (8 by default) and signoff's `--seed`, which gives sample n the seed DRAW·10000 + n.
 
 ## Pins
 
