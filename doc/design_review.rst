@@ -218,8 +218,10 @@ model, datasheet, ladder units) were then reviewed by reading.
      - The testbench reads the core only through its labelled nets (p1, p2,
        n1, n2, src and the ports) and takes each device's Vdsat from a shadow
        copy driven by those voltages.
-     - headroom row on the extracted core at every corner, and at every
-       crossing.
+     - headroom row on the extracted core at every corner and at every
+       crossing. On the schematic the shadows read the same margins as the
+       old instance probes (99.16 mV at tt, 82.41 mV at ss_cold, 105.52 mV
+       at ff_hot).
    * - V4
      - medium
      - diode_swap patched only the schematic, so with the layout key set the
@@ -259,9 +261,14 @@ model, datasheet, ladder units) were then reviewed by reading.
    * - V9
      - medium
      - Of 300 trimmed mismatch samples at tt, 2 could not be trimmed and 19
-       lost the wake testbench's first operating point at pd high.
+       lost the wake testbench's first operating point at pd high. A rerun
+       here of the old wake deck's operating point over seeds 1 to 300 lost
+       5 outright (seeds 35, 82, 145, 191 and 222, at the pd driver) and
+       reached 194 others only through ngspice's transient fallback.
      - Benches that begin with pd high start from zero supply, as the die
        does, and the trim instrument settles each new code from the running
        state and starts from zero once.
-     - make montecarlo (300 samples of trim and wake at tt), recorded in
-       doc/montecarlo.rst.
+     - make montecarlo (300 samples of trim and wake at tt, seeds 10001 to
+       10300), recorded in doc/montecarlo.rst, and the failure notes
+       bench-power-down-operating-point.rst and
+       trim-instrument-code-change.rst.
