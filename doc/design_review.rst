@@ -182,7 +182,8 @@ Review at the first landing
 The whole macro was read at transistor level once every block met its rows on
 the schematic, and a set of cases with no testbench of their own was
 simulated, the five crossings among them. The plan's later parts (drawn core,
-model, datasheet, ladder units) were then reviewed by reading.
+model, datasheet, ladder units) were then read against the netlists, the kit's
+models and the sign-off manual.
 
 .. list-table::
    :header-rows: 1
