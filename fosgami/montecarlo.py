@@ -136,8 +136,14 @@ def collect(runs, wanted):
 
 def netlists(runs):
     """Each block and the kind of netlist that signoff simulated, from the names of the netlists it wrote."""
-    found = [path.name.split(".")[:2] for path in sorted((runs / "netlists").glob("*.*.spice"))]
-    return ", ".join(f"{cell} ({kind})" for cell, kind in found) or "unknown"
+    found = []
+    for path in sorted((runs / "netlists").glob("*.spice")):
+        parts = path.name.split(".")
+        # signoff names a schematic cell.schematic.spice and an extracted one cell.spice
+        found.append((parts[0], parts[1] if len(parts) == 3 else "extracted from the drawn layout"))
+    if not found:
+        raise RecordError(f"no netlists in {runs / 'netlists'}")
+    return ", ".join(f"{cell} ({kind})" for cell, kind in found)
 
 
 def within(value, bounds):
@@ -261,6 +267,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--draw", type=int, default=1, help="signoff's --seed; sample n of draw d has seed d*10000 + n")
     parser.add_argument("--record", type=Path, default=RECORD)
+    parser.add_argument("--from-runs", action="store_true", help="write the record again from the last run's folders")
     arguments = parser.parse_args(argv)
     if arguments.samples < 1 or arguments.draw < 1:
         parser.error("--samples and --draw must be at least 1")
@@ -272,12 +279,19 @@ def main(argv=None):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "trim", "wake", "--corner", CORNER,
                "--samples", str(arguments.samples), "--seed", str(arguments.draw), "--at", "temp=27", "--at", "vdd=3.3",
                "-j", str(arguments.jobs), "--out", str(runs.relative_to(ROOT))]
-    print(" ".join(command), flush=True)
-    started = time.monotonic()
-    status = subprocess.run(command, cwd=ROOT).returncode
-    seconds = time.monotonic() - started
-    print(f"signoff sim exited with {status} after {seconds:.0f} s", flush=True)
     try:
+        if arguments.from_runs:
+            if not (FOLDER / "run.txt").is_file():
+                raise RecordError(f"no earlier run in {FOLDER}")
+            seconds, command = (FOLDER / "run.txt").read_text().split("\n", 1)
+            seconds, command = float(seconds), command.split()
+        else:
+            print(" ".join(command), flush=True)
+            started = time.monotonic()
+            status = subprocess.run(command, cwd=ROOT).returncode
+            seconds = time.monotonic() - started
+            print(f"signoff sim exited with {status} after {seconds:.0f} s", flush=True)
+            (FOLDER / "run.txt").write_text(f"{seconds:.0f}\n{' '.join(command)}\n")
         samples = collect(runs, seeds(arguments.samples, arguments.draw))
         text = record(samples, limits(), netlists(runs), " ".join(command), arguments.draw, seconds)
     except RecordError as error:

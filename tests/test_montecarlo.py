@@ -118,3 +118,13 @@ def test_record_says_it_is_generated_and_lists_failures(runs):
     assert "3 of 5 samples failed to simulate in at least one testbench." in text
     assert "10004 wake      ``t_us printed as 'nan'``" in text
     assert "gm at code 16, before trim none" in text
+
+
+def test_netlists_name_schematic_and_extracted_blocks(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    with pytest.raises(montecarlo.RecordError):
+        montecarlo.netlists(tmp_path)
+    for name in ("fosgami_core.spice", "fosgami_out.schematic.spice"):
+        (folder / name).write_text("")
+    assert montecarlo.netlists(tmp_path) == "fosgami_core (extracted from the drawn layout), fosgami_out (schematic)"
