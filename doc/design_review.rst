@@ -137,9 +137,10 @@ Second review
      - The wake, startup and trim testbenches instantiate the extracted
        fosgami_core at every corner once it is drawn, with the outputs and the
        detector as schematics, and their figures are then labelled extracted.
-     - Not built yet: the drawn core stands in signoff/pending
-       (extracted_core_benches). Until then these figures are from the
-       schematic.
+     - Every testbench of signoff/fosgami.toml simulates the extracted core
+       at every corner (clean-clone CI run of 8357cb3), and so do the
+       crossings and mismatch records (doc/crossings.rst,
+       doc/montecarlo.rst).
    * - S2
      - high
      - At constant gm the core current follows 1/mobility, so on a fast, cold
@@ -160,8 +161,9 @@ Second review
        row sees it.
      - The NMOS row is M2 M2 M1 M2 M2 with the replica beside it, inside
        the end dummies (Core layout plan).
-     - Not built yet: the drawn core stands in signoff/pending
-       (fosgami_core_layout), with this rule in its description.
+     - layout/fosgami_core.tcl draws dummy, M2, M2, M1, M2, M2, replica,
+       dummy (doc/layout.rst), and LVS of signoff/fosgami_core.toml matches
+       it to the schematic.
 
 Checks the sign-off tool does not make
 --------------------------------------
@@ -171,7 +173,11 @@ present, that every block is transistors, or that a command testbench's figure
 comes from a simulation. These were checked here instead. The three corners
 come from the locked limits file and every testbench ran at each of them. The
 three listed cells hold only sg13_hv transistors and the kit's rppd and
-cap_cmim, with plain capacitors only for wire estimates. The trim testbench
+cap_cmim. Plain capacitors stand only for the wire estimates between blocks in
+cells/fosgami.spice and for the drawn wiring of the extracted core. The
+kinds of the netlists that were simulated are read from the names that
+signoff gives them (build/signoff/fosgami/netlists), because its table marks
+every row "on the schematic" while two blocks stay schematic. The trim testbench
 exits non-zero when a simulation fails, and it confirms the simulation
 temperature of every analysis against ngspice's own report and an rppd probe
 resistor.
@@ -229,7 +235,9 @@ models and the sign-off manual.
        extracted core hid it or failed LVS.
      - The patch changes layout/fosgami_core.tcl as well, and the fault is
        built with make layout.
-     - faults check of signoff/fosgami.toml on the extracted core.
+     - faults check of signoff/fosgami.toml on the extracted core. In the
+       clean-clone CI run of 8357cb3 the patched core passed LVS and
+       loop_gain read 1.72 at tt, outside its limit at all three corners.
    * - V5
      - medium
      - A model solved from zero by Newton can settle at zero current.

@@ -18,37 +18,44 @@ fosgami is a constant-gm bias hard macro for the analog domain of an IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from one whole `signoff run signoff/fosgami.toml` made by `.ci/run` on a clean clone of commit 5d2aaac, whose verdict was SIGNOFF OPEN with only the model's row open. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+The figures below come from one `bash .ci/run` on a clean clone of commit 8357cb3 with an empty HOME. It built the layout, passed the 116 tests and ran `signoff run` whole on both configurations. signoff/fosgami_core.toml ended in SIGNOFF PASS and signoff/fosgami.toml in SIGNOFF OPEN, with only the model's row open. Every testbench of the macro simulated fosgami_core extracted from its drawn layout (capacitance only), with fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because two blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so.
 
 | Row | Limit | tt | Worst, where | From |
 |---|---|---|---|---|
-| function_typical: output error at the bias_ok edge | at most 2 % | 0.010 % | 0.010 %, tt | schematic |
-| function_corners: output error at the bias_ok edge | at most 2 % | 0.010 % | 0.010 %, tt | schematic |
-| gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 99.90 / 100.04 / 100.12 uS | 99.62 uS, ff_hot at 2.7 V | schematic |
-| gm_trimmed_mismatch: 30 samples, each trimmed, three supplies | 98 to 102 uS | 99.12 to 100.89 uS | 100.89 uS, sample 21 at 3.6 V | schematic |
-| gm_untrimmed: gm at code 16, 27 C (stretch, no limit) | | 100.04 uS | 92.50 to 108.74 uS over the corners | schematic |
-| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | +1.42 / -2.60 % | -2.89 %, ss_cold at 105 C | schematic |
-| gm_temperature_stretch | ±5 % | +1.42 / -2.60 % | -2.89 %, ss_cold at 105 C | schematic |
-| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 3.31 us | 4.01 us, ss_cold | schematic |
-| wake_time_stretch | at most 3 us | 3.31 us (missed) | 4.01 us, ss_cold (missed) | schematic |
-| startup: smallest output after a 1 us or 1 ms supply ramp | at least 2.5 uA | 5.04 uA | 3.90 uA, ss_cold | schematic |
-| pd_current: supply current in power-down | at most 100 nA | | 1.29 nA, ff_hot | schematic |
-| supply_current: outputs loaded | at most 120 uA | 47.1 uA | 47.1 uA, tt | schematic |
-| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.55 %/V | 0.56 %/V, ss_cold | schematic |
-| loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.586, ff_hot | schematic |
-| loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.586, ff_hot | schematic |
+| function_typical: output error at the bias_ok edge | at most 2 % | 0.058 % | 0.058 %, tt | extracted core |
+| function_corners: output error at the bias_ok edge | at most 2 % | 0.058 % | 0.058 %, tt | extracted core |
+| gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 100.04 / 100.18 / 100.26 uS | 100.60 uS, ss_cold at 3.6 V | extracted core |
+| gm_trimmed_mismatch: 30 samples, each trimmed, three supplies | 98 to 102 uS | 99.14 to 100.78 uS | 99.14 uS, sample 24 at 2.7 V | extracted core |
+| gm_untrimmed: gm at code 16, 27 C (stretch, no limit) | | 100.18 uS | 91.41 to 110.60 uS over the corners | extracted core |
+| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | +2.63 / -3.72 % | -3.72 %, tt at 105 C | extracted core |
+| gm_temperature_stretch | ±5 % | +2.63 / -3.72 % | -3.72 %, tt at 105 C | extracted core |
+| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 3.43 us | 4.23 us, ss_cold | extracted core |
+| wake_time_stretch | at most 3 us | 3.43 us (missed) | 4.23 us, ss_cold (missed) | extracted core |
+| startup: smallest output after a 1 us or 1 ms supply ramp | at least 2.5 uA | 5.05 uA | 3.89 uA, ss_cold | extracted core |
+| pd_current: supply current in power-down | at most 100 nA | | 1.13 nA, ff_hot | extracted core |
+| supply_current: outputs loaded | at most 120 uA | 47.2 uA | 47.2 uA, tt | extracted core |
+| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.55 %/V | 0.56 %/V, ss_cold | extracted core |
+| loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.586, ff_hot | extracted core |
+| loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.586, ff_hot | extracted core |
 | model_agreement | at most 1 % | | not built yet (pending) | |
 | core_area (stretch): drawn core, kick-start and ladder | | 144.0 um x 117.5 um, 16,930 um² | | layout |
-| headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.0 mV | 82.6 mV, ss_cold | schematic |
-| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.010 % | 0.010 %, tt | schematic |
-| pd_toggle_rises (project): bias_ok rises, one per release | exactly 4 | 4 | 4 | schematic |
-| wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % | | 0.022 % | schematic |
-| wake_fast_cold_time (project) | at most 10 us | | 4.27 us | schematic |
-| loop_running (project): supply current at the loop testbench's operating point | at least 10 uA | 47.1 uA | 36.4 uA, ss_cold | schematic |
+| headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.2 mV | 82.4 mV, ss_cold | extracted core |
+| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.058 % | 0.058 %, tt | extracted core |
+| pd_toggle_rises (project): bias_ok rises, one per release | exactly 4 | 4 | 4 | extracted core |
+| wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % | | 0.117 % | extracted core |
+| wake_fast_cold_time (project) | at most 10 us | | 4.19 us | extracted core |
+| loop_running (project): supply current at the loop testbench's operating point | at least 10 uA | 47.2 uA | 36.2 uA, ss_cold | extracted core |
+| core_loop_gain (signoff/fosgami_core.toml): loop gain of the core alone | at most 0.8 | 0.582 | 0.586, ff_hot | extracted core |
+| lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | layout |
+| wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | layout |
 
-The whole `signoff run` took 161 s on 8 cores. Most of it goes to the 108 trim searches, each 6 to 14 s in its own ngspice session.
+The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (133 devices, 15 ports). Both planted faults were caught: diode_swap by loop_gain on the extracted core (1.72 at tt, all three corners outside), and m2_source_on_vss by LVS.
 
-The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.04 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p = 0.93. These figures come from the schematic, from the run that wrote the plots below (`doc/plots.py`).
+The whole CI run took about 10.5 minutes on 8 cores, of which 563 s went to the macro's sign-off run and 17 s to the core's. Most of it is the 108 trim searches, each about 30 s on the extracted core (see doc/failures/extracted-core-run-time.rst).
+
+Two records are kept outside CI, both on the extracted core. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit c19c12b and met all 69 binding figures (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit d34fe65 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 3.21 to 3.73 us with at most 0.065 % error, and none failed to simulate.
+
+The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures and the plots below come from the schematic, from the run of `doc/plots.py` on commit 8357cb3.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
@@ -70,7 +77,7 @@ The tests of the trim procedure:
 make test
 ```
 
-Both set up the Python environment in `build/venv` first. `bash .ci/run` is what CI runs: the tests, then `signoff run signoff/fosgami.toml` whole, then the open items.
+Both set up the Python environment in `build/venv` first. `bash .ci/run` is what CI runs: `make layout`, the tests, then `signoff run` whole on every configuration in `signoff/`, then the open items.
 
 `make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
 
@@ -82,6 +89,8 @@ signoff run signoff/fosgami_core.toml
 ```
 
 `make layout-plot` redraws `doc/layout.png` from the built GDS.
+
+`make crossings` runs the wake, startup, loop, headroom and trim testbenches once at each of five corner crossings (ss at 105 C, ff at -40 C, ff at 2.7 V and 105 C, and slow or fast devices against the opposite passives), from a configuration that it writes under `build/crossings`, and writes the generated record `doc/crossings.rst` with every figure against its limit.
 
 `make montecarlo` trims and wakes 300 mismatch samples at tt through `signoff sim` (seeds 10001 to 10300, outside CI's 1 to 30) and writes the generated record `doc/montecarlo.rst` with every sample's code, gm before and after trim, wake-up time and output error, the failures with their cause, and a summary against the specification's limits. SAMPLES, JOBS and DRAW set the sample count, the parallel simulations (8 by default) and signoff's `--seed`, which gives sample n the seed DRAW·10000 + n.
 
@@ -139,7 +148,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, and the planted fault in the model. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, and the planted fault in the model. The stretch row wake_time_stretch is missed (4.23 us at ss_cold against 3 us), because bias_ok's delay is charged by a copy of the core current, which varies with code and corner. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
 
