@@ -168,6 +168,16 @@ proc mos {name generator cx cy w l nf side nets} {
     tap $gates $gate $gate_x $gate_y
 }
 
+# one-finger devices side by side from x, each gate centred in its own length plus the diffusion heads
+proc strip {generator x y heads gap devices} {
+    foreach {name w l nets} $devices {
+        set half [expr {($l + $heads) / 2.0}]
+        set x [expr {$x + $half}]
+        mos $name $generator $x $y $w $l 1 up $nets
+        set x [expr {$x + $half + $gap}]
+    }
+}
+
 proc row {below above} {
     set ::below $below
     set ::above $above
@@ -326,19 +336,13 @@ foreach name {dummy_c0 mnc2a mnc1a mnc1b mnc2b dummy_c1} offset {4.81 10.81 16.8
 }
 
 # cascode bias, power-down and kick-start reset
-set x 54.0
-foreach {name w l nets} {
+strip sg13_hv_nmos 54.0 83.3 1.22 1.0 {
     bpc_sink 3.4 2 {vbpc vbn vss}
     bnc_diode 1 4.5 {vbnc vbnc vss}
     pd_n 1 1 {pdb pd vss}
     clamp_bn 2 0.5 {vbn pd vss}
     clamp_bnc 2 0.5 {vbnc pd vss}
     reset 1 1 {sense pd vss}
-} {
-    set half [expr {($l + 1.22) / 2.0}]
-    set x [expr {$x + $half}]
-    mos $name sg13_hv_nmos $x 83.3 $w $l 1 up $nets
-    set x [expr {$x + $half + 1.0}]
 }
 
 # isolation resistor, ten 19.7 um segments in series from vbn to tg
@@ -383,8 +387,7 @@ foreach name {dummy_pc0 mpc1a mpc2a mpc2b mpc1b dummy_pc1} nets {
 }
 
 # cascode bias, power-down, clamps and kick-start
-set x 47.0
-foreach {name w l nets} {
+strip sg13_hv_pmos 47.0 108.7 1.92 0.6 {
     bpc_diode 1 5 {vbpc vbpc vdd}
     bnc_source 2 2 {vbnc vbp vdd}
     pd_p 1 1 {pdb pd vdd}
@@ -394,11 +397,6 @@ foreach {name w l nets} {
     enable 1 1 {feed pd vdd}
     inject_n 0.5 4 {vbn sense feed}
     inject_c 0.5 4 {vbnc sense feed}
-} {
-    set half [expr {($l + 1.92) / 2.0}]
-    set x [expr {$x + $half}]
-    mos $name sg13_hv_pmos $x 108.7 $w $l 1 up $nets
-    set x [expr {$x + $half + 0.6}]
 }
 
 # capacitors
