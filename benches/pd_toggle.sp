@@ -17,14 +17,13 @@ Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 2n 75u 0 10n
-let last = length(v(vdd)) - 1
+let points = length(v(vdd))
+let last = points - 1
+let before = points - 2
 let vmid = v(vdd)[$&last]/2
 
 * count the flag's rising edges, one per release
 let high = v(bias_ok) gt vmid
-let points = length(high)
-let last = points - 1
-let before = points - 2
 let now = high[1,$&last]
 let earlier = high[0,$&before]
 let rises = floor(mean((now - earlier) gt 0.5)*(points - 1) + 0.5)

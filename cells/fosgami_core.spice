@@ -52,5 +52,4 @@ Xclamp_bn vbn pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68
 Xclamp_bnc vbnc pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 Xkick vdd vss pd vbp vbn vbnc fosgami_kick
-
 .ends fosgami_core

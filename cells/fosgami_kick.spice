@@ -14,5 +14,4 @@ Xhold sense vss cap_cmim w=6u l=6u ; 54 ff against about 8 ff of coupling
 Xenable feed pd vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xinject_n vbn sense feed vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits the kick to 10 to 20 ua
 Xinject_c vbnc sense feed vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; starts the nmos cascodes
-
 .ends fosgami_kick

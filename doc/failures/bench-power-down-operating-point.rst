@@ -12,7 +12,8 @@ seeds 1 to 300 with ngspice. On 194 of the other 295 seeds gmin and source
 stepping both failed, and ngspice reached the point only through its
 transient fallback. On the nominal draw the same failure voided
 ``signoff sim signoff/fosgami.toml wake --corner ff_hot`` at the conditions of
-wake_fast_cold (-40 C, code 31).
+wake_fast_cold (-40 C, code 31), and the first run of ``make crossings`` on
+the schematic lost it at the ff_cold crossing (3.6 V, -40 C, code 31).
 
 Cause
 -----
@@ -59,4 +60,5 @@ headroom.margin_mv        tt      99.164     99.164
 The power-down current reads 3 % higher, because the floating output pins
 are still drifting from their ramp-up values 14 to 19 us later, where the
 old operating point held them at their leakage equilibrium. Both figures
-lie far inside the 100 nA limit.
+lie far inside the 100 nA limit. The run of ``make crossings`` on the
+extracted core after the change ran every case at every crossing.
