@@ -18,7 +18,7 @@ fosgami is a constant-gm bias hard macro for the analog domain of an IHP SG13G2 
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone with an empty HOME, first of commit 8357cb3 and again of 8c09dca, whose layout script draws the same GDS. Both runs gave the same figures. It built the layout, passed the 116 tests and ran `signoff run` whole on both configurations. signoff/fosgami_core.toml ended in SIGNOFF PASS and signoff/fosgami.toml in SIGNOFF OPEN, with only the model's row open. Every testbench of the macro simulated fosgami_core extracted from its drawn layout (capacitance only), with fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because two blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so.
+The figures below come from `bash .ci/run` on a clean clone with an empty HOME, first of commit 8357cb3, then of 8c09dca, whose layout script draws the same GDS, and last of 1c4fab8. All three runs gave the same figures. It built the layout, passed the 116 tests and ran `signoff run` whole on both configurations. signoff/fosgami_core.toml ended in SIGNOFF PASS and signoff/fosgami.toml in SIGNOFF OPEN, with only the model's row open. Every testbench of the macro simulated fosgami_core extracted from its drawn layout (capacitance only), with fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because two blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so.
 
 | Row | Limit | tt | Worst, where | From |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The figures below come from `bash .ci/run` on a clean clone with an empty HOME, 
 
 The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (133 devices, 15 ports). Both planted faults were caught: diode_swap by loop_gain on the extracted core (1.72 at tt, all three corners outside), and m2_source_on_vss by LVS.
 
-The CI run of 8c09dca took 604 s on 8 cores, of which 566 s went to the macro's sign-off run and 13 s to the core's. Most of it is the 108 trim searches, each about 30 s on the extracted core (see doc/failures/extracted-core-run-time.rst).
+The CI run of 1c4fab8 took 527 s on 8 cores, of which 488 s went to the macro's sign-off run and 11 s to the core's. Most of it is the 108 trim searches, each about 30 s on the extracted core (see doc/failures/extracted-core-run-time.rst).
 
 Two records are kept outside CI, both on the extracted core. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit c19c12b and met all 69 binding figures (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit d34fe65 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 3.21 to 3.73 us with at most 0.065 % error, and none failed to simulate.
 
