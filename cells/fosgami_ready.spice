@@ -44,12 +44,13 @@ XSN1 sn1 cmp vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XSN2 s1 cmp sn1 vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSN3 sn1 s1 vdd vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sets the lower trip point
 
-* delay, a quarter slice charging cd
-XMDM dpm vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; quarter slice width, 1.25 ua at tt
-XMDC dly vbpc dpm vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; quarter cascode slice
-XMDR dly s1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; outpulls the 1.25 ua charge current
+* delay, a copy of the threshold loop charging cd
+* the loop current is set by rppd and temperature alone, so the delay does not
+* follow the trim code or the core's corner as a core copy would.
+XMDM dly vp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmp1, 0.3 ua at tt
+XMDR dly s1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds dly low until cmp crosses
 XMDZ dly pd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; empties xcd within a 20 ns pd pulse
-XCD dly vss cap_cmim w=38u l=38u ; about 2.2 pf, 3.2 us from crossing to bias_ok at tt
+XCD dly vss cap_cmim w=12.5u l=12.5u ; about 0.24 pf, 1.35 us from crossing to bias_ok at tt
 
 * second schmitt trigger
 XTP1 tp1 dly vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as the first schmitt trigger
@@ -83,7 +84,6 @@ CW14 tp1 vss 2f
 CW15 tn1 vss 2f
 CW16 on1 vss 2f
 CW17 cpm vss 2f
-CW18 dpm vss 2f
-CW19 rb vss 5f
+CW18 rb vss 5f
 
 .ends fosgami_ready
