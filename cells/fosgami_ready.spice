@@ -50,7 +50,7 @@ XSN3 sn1 s1 vdd vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMDM dly vp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmp1, 0.3 ua at tt
 XMDR dly s1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds dly low until cmp crosses
 XMDZ dly pd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; empties xcd within a 20 ns pd pulse
-XCD dly vss cap_cmim w=12.5u l=12.5u ; about 0.24 pf, 1.35 us from crossing to bias_ok at tt
+XCD dly vss cap_cmim w=11.5u l=11.5u ; about 0.2 pf, 1.4 us from crossing to bias_ok at tt
 
 * second schmitt trigger
 XTP1 tp1 dly vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as the first schmitt trigger
