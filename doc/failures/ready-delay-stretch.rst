@@ -127,6 +127,10 @@ The other checks of attempt 2 on the extracted core:
 +-----------------------------------------------+------------------------------+
 | wake, ss with res wcs, -40 C, 3.6 V, code 31  | 2.76 us, error 0.094 %       |
 +-----------------------------------------------+------------------------------+
+| headroom, ss_cold                             | 82.4 mV (82.4 mV in CI)      |
++-----------------------------------------------+------------------------------+
+| loop, tt                                      | gain 0.582 (0.582 in CI)     |
++-----------------------------------------------+------------------------------+
 
 The pd_toggle runs used `signoff sim signoff/fosgami.toml pd_toggle --corner
 tt -j 1` and likewise, and the figures marked CI come from the last
