@@ -139,7 +139,7 @@ clean-clone CI run before the change. After the 20 ns pulse bias_ok rose
 us for a full wake-up at code 16, so the capacitor started again from empty.
 The dly voltages were read by running ngspice directly on a copy of the
 pd_toggle deck that signoff wrote, with measurements of dly around the pulse
-added. The last row is not a sign-off corner or crossing. It combines the
-cold, high-resistor end of the loop current with the highest trip point of
-the second Schmitt trigger, and is the longest wake-up found. Mismatch
-samples were not run.
+added. The wake run at ss with high resistors, -40 C and 3.6 V is not a
+sign-off corner or crossing. It combines the cold, high-resistor end of the
+loop current with the highest trip point of the second Schmitt trigger, and
+is the longest wake-up found. Mismatch samples were not run.
