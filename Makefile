@@ -9,7 +9,7 @@ DRAW ?= 1
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo
+.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo characteristics
 
 venv: build/venv/installed
 
@@ -50,3 +50,8 @@ layout-plot: layout
 
 montecarlo: venv
 	$(PYTHON) -m fosgami.montecarlo --samples $(SAMPLES) --jobs $(JOBS) --draw $(DRAW)
+
+# after a whole sign-off run of both configurations; ORIGIN names that run
+characteristics: venv
+	@test -n "$(ORIGIN)" || { echo "set ORIGIN to the run that made build/signoff, for instance ORIGIN='commit abc1234'" >&2; exit 1; }
+	$(PYTHON) -m fosgami.characteristics --origin "$(ORIGIN)"
