@@ -5,11 +5,13 @@ CORNERS := tt ss_cold ff_hot
 JOBS ?= 8
 SAMPLES ?= 300
 DRAW ?= 1
+PLOT_JOBS ?= 2
+MODEL ?= doc/model_temperature.csv
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo
+.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo plots
 
 venv: build/venv/installed
 
@@ -50,3 +52,8 @@ layout-plot: layout
 
 montecarlo: venv
 	$(PYTHON) -m fosgami.montecarlo --samples $(SAMPLES) --jobs $(JOBS) --draw $(DRAW)
+
+# the netlists of one signoff run: the core extracted from build/layout, the other blocks as schematics
+plots: venv layout
+	signoff sim $(CONFIG) wake --corner tt --out build/plots/signoff -j $(PLOT_JOBS)
+	$(PYTHON) doc/plots.py --netlists build/plots/signoff/netlists --model $(MODEL) --jobs $(PLOT_JOBS)
