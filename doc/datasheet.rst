@@ -207,28 +207,36 @@ the Core layout document.
 Typical performance
 -------------------
 
-The plots below are written by doc/plots.py (``make plots``). Each one is
-simulated with fosgami_core extracted from its drawn layout (capacitance
-only) and with the outputs and the ready detector as schematics, except
-where a caption names the behavioural model. The run that made them is
-named in each caption and in the corner of each picture.
+The plots below are written by doc/plots.py (``make plots``), which also
+prints the figures quoted in the captions. Each plot is simulated with
+fosgami_core extracted from its drawn layout (capacitance only) and with the
+outputs and the ready detector as schematics, except where a caption names
+the behavioural model. The run that made a plot is named in its lower right
+corner, and every figure below comes from the run of doc/plots.py on commit
+12a7deb (extracted core).
 
 .. image:: gm_temperature.png
 
 gm of the replica unit against temperature at 3.3 V, with the code that
 the trim procedure chose at 27 C at each process corner, from the
 transistors (points) and from the behavioural model (lines). The grey band
-is 98 to 102 uS.
+is 98 to 102 uS. Against its value at 27 C, the transistors' gm is 2.40 to
+2.51 % higher at -40 C and 3.84 to 3.94 % lower at 105 C over the three
+corners. The picture is written together with the behavioural model's
+temperature table, which is not built yet (see the open items).
 
 .. image:: gm_codes.png
 
 gm of the replica unit at every trim code at 27 C and 3.3 V, at each
-process corner.
+process corner. gm falls from 132.1 to 82.1 uS over the codes at tt, from
+120.6 to 75.0 uS at ss_cold and from 145.8 to 90.5 uS at ff_hot, and the
+trim procedure chose codes 16, 10 and 23.
 
 .. image:: wake_tt.png
 
 Wake-up at tt, 3.3 V and 27 C with code 16. The supplies rise from 0 V in
-1 us with pd high, and pd is released at 2 us.
+1 us with pd high, and pd is released at 2 us. bias_ok rose 3.43 us after
+pd fell.
 
 .. image:: compliance.png
 
@@ -237,8 +245,20 @@ swept from 0 V to vdd, at code 16 and each corner's own supply and
 temperature. The shaded bands are ±2 % of the current at vdd/2, and the
 dotted lines mark where the current leaves its band.
 
+============ ================ ======================= ================ ========================
+Corner       isrc0 at vdd/2   isrc0 within 2 % up to  isnk0 at vdd/2   isnk0 within 2 % down to
+============ ================ ======================= ================ ========================
+tt           5.054 uA         vdd - 0.356 V           5.061 uA         0.248 V
+ss_cold      3.890 uA         vdd - 0.281 V           3.894 uA         0.210 V
+ff_hot       6.902 uA         vdd - 0.466 V           6.911 uA         0.308 V
+============ ================ ======================= ================ ========================
+
 .. image:: supply_step.png
 
-Change of isrc0 and isnk0 from their values at 2.7 V when every supply
-steps from 2.7 to 3.6 V in 1 us and back, at code 16 and each corner's own
-temperature, with bias_ok below.
+Change of isrc0 and isnk0 from their values before each edge when every
+supply steps from 2.7 to 3.6 V in 1 us and back, at code 16 and each
+corner's own temperature, with bias_ok below. The outputs move most while
+the supply is moving, by at most 4.85 % (a dip of isrc0 at ss_cold on
+the rising edge), and stay within 0.5 % of their settled values from 1.32 us after the
+start of an edge at the latest. The settled values at 3.6 V lie 0.34 to
+0.51 % above those at 2.7 V. bias_ok stayed high at every corner.

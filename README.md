@@ -55,7 +55,7 @@ The CI run of 1c4fab8 took 527 s on 8 cores, of which 488 s went to the macro's 
 
 Two records are kept outside CI, both on the extracted core. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit c19c12b and met all 69 binding figures (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit d34fe65 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 3.21 to 3.73 us with at most 0.065 % error, and none failed to simulate.
 
-The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures and the plots below come from the schematic, from the run of `doc/plots.py` on commit 8357cb3.
+The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic. The plots below come from the run of `doc/plots.py` on commit 12a7deb, with fosgami_core extracted from its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance and supply-step plots and the figures that the run printed.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
@@ -80,6 +80,8 @@ make test
 Both set up the Python environment in `build/venv` first. `bash .ci/run` is what CI runs: `make layout`, the tests, then `signoff run` whole on every configuration in `signoff/`, then the open items.
 
 `make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
+
+`make plots` writes the datasheet's plots in `doc/`. It first runs `signoff sim` on the wake testbench at tt to get the netlists (the core extracted from `build/layout`, the other blocks as schematics), then `doc/plots.py`, which trims each corner once and reads gm over code and temperature, simulates the wake-up, the output compliance and a supply step, and prints every figure it plotted with the commit it ran on. It needs the behavioural model's table `doc/model_temperature.csv` (MODEL sets another) and runs PLOT_JOBS simulations at once (2 by default), in about 5 minutes.
 
 The drawn core is built from its Magic script and signed off alone, with DRC, LVS and the core's loop gain on the extracted netlist:
 
@@ -156,8 +158,8 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 |---|---|
 | cells | one subcircuit a file, `fosgami.spice` at the top |
 | benches | testbench decks and the shared harness |
-| fosgami | the trim procedure, its ngspice instrument, the code sweep, the crossings and the mismatch record |
+| fosgami | the trim procedure, its ngspice instrument, the code sweep, the crossings and the mismatch record, and the plots' gm sessions and measures |
 | layout | the Magic script that draws the core, the EXTBlock patch for its GDS and the margin report |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest suite, recorded readings in `tests/cases`, planted faults in `tests/faults` |
-| doc | design review, core layout with its picture, crossings and mismatch records, and design failure notes |
+| doc | datasheet with its plots, design review, core layout with its picture, crossings and mismatch records, and design failure notes |
