@@ -2,8 +2,8 @@ fosgami constant-gm bias macro
 ==============================
 
 fosgami is a bias hard macro for the analog domain of an IHP SG13G2
-microcontroller. It holds the transconductance of one sg13_hv NMOS unit at
-100 uS over process, supply and temperature, and delivers four 5 uA source
+microcontroller. It sets the transconductance of one sg13_hv NMOS unit to
+100 uS, largely independent of process and supply, and delivers four 5 uA source
 currents and two 5 uA sink currents derived from it. A five-bit trim code,
 set once per die by the production tester, removes the spread of the
 resistor and of the devices. A digital flag, bias_ok, tells the consumer
@@ -118,7 +118,7 @@ Parameter                            Conditions                            Min  
 Unit gm before trim                  code 16, 27 C                                           uS
 Unit gm after trim                   27 C, vdd 2.7, 3.3 and 3.6 V                            uS
 Unit gm after trim, mismatch         30 samples, each trimmed, 27 C                          uS
-gm change over temperature           code trimmed at 27 C, -40 and 105 C                    %
+gm change over temperature           code trimmed at 27 C, -40 and 105 C                     %
 Largest step between trim codes      27 C, 3.3 V                                             %
 Output current before trim           code 16, each output                                    uA
 Output current after trim            each output                                             uA
@@ -133,23 +133,23 @@ Power-down current                   pd high                                    
 Wake-up time                         pd falling to bias_ok high and
                                      every output within 2 %                                 us
 Smallest output after power-up       supply ramp of 1 us and of 1 ms                         uA
-Core loop gain                       at DC and at its peak                                   
+Core loop gain                       at DC and at its peak
 ==================================== ===================================== ===== ===== ===== =====
 
 Wake-up sequence
 ----------------
 
-The macro is powered with pd high, as it is on a die that powers up. While
-pd is high the core's gate lines are clamped to the rails, every branch
+The macro is powered up with pd high. While pd is high the core's gate
+lines are clamped to the rails, every branch
 carries no current, bias_ok is low and the delay capacitor of the ready
 detector is discharged.
 
 When pd falls, the kick-start injects current into the core's NMOS gate
 lines. The loop then carries current, and a copy of it switches the
 kick-start off. Once the copy in the ready detector exceeds its threshold
-(a quarter of the typical copy), a second copy charges the delay capacitor,
-and bias_ok rises when that capacitor passes the second Schmitt trigger's
-threshold. The delay gives the outputs their time to settle before the
+(about a quarter of the copy at tt), a Schmitt trigger switches and a second
+copy charges the delay capacitor. bias_ok rises when that capacitor passes
+the threshold of a second Schmitt trigger. The delay gives the outputs their time to settle before the
 consumer uses them.
 
 When pd rises again, bias_ok falls at once and every branch is switched
