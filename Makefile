@@ -1,6 +1,6 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/fosgami.toml
-BENCHES := wake startup pd supply line pd_toggle headroom loop trim
+BENCHES := wake startup pd supply line pd_toggle headroom loop trim model
 CORNERS := tt ss_cold ff_hot
 JOBS ?= 8
 SAMPLES ?= 300
@@ -9,7 +9,7 @@ DRAW ?= 1
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo
+.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo model model-temperature
 
 venv: build/venv/installed
 
@@ -47,6 +47,15 @@ layout: venv
 
 layout-plot: layout
 	$(PYTHON) doc/layout_plot.py
+
+model: build/model/fosgami.osdi
+
+build/model/fosgami.osdi: model/fosgami.va
+	mkdir -p build/model
+	openvaf model/fosgami.va -o $@
+
+model-temperature: venv model layout
+	$(PYTHON) -m fosgami.model_temperature
 
 montecarlo: venv
 	$(PYTHON) -m fosgami.montecarlo --samples $(SAMPLES) --jobs $(JOBS) --draw $(DRAW)

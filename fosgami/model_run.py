@@ -1,0 +1,28 @@
+import json
+import sys
+
+from .instrument import TRIM_TEMP, TRIM_VDD, MacroInstrument
+from .trim import TrimError, read, trim
+
+
+def main(argv=None):
+    folder, header, card, top, code, temp, vdd = sys.argv[1:] if argv is None else argv
+    instrument = MacroInstrument(folder, header, card, top)
+    try:
+        instrument.set_conditions(TRIM_TEMP, TRIM_VDD)
+        try:
+            own = trim(instrument).code
+        except TrimError as error:
+            # the model's own code is for the record, so a model outside the trim range still reads at the given code
+            print(f"the model's own trim failed: {error}", file=sys.stderr)
+            own = -1
+        instrument.set_conditions(float(temp), float(vdd))
+        reading = read(instrument, int(code), "run")
+    finally:
+        instrument.close()
+    print(json.dumps({"gm_us": reading.gm * 1e6, "code": own, "vbn": reading.vbn}))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
