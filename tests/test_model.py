@@ -1,0 +1,244 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fosgami import model_bench, model_fit, runs
+from fosgami.model_fit import FitError, Ladder, Model, Unit
+from fosgami.ngspice import SimulationError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+KNOWN = {
+    27.0: Unit(1.0e-6, 0.560, 1.0, 2.5, -0.40, 0.003, 0.047),
+    -40.0: Unit(0.68e-6, 0.610, 1.0, 2.5, -0.45, 0.001, 0.070),
+    105.0: Unit(1.40e-6, 0.493, 1.0, 2.5, -0.03, 0.005, 0.041),
+}
+DRAIN = {-40.0: 0.282, 27.0: 0.307, 105.0: 0.347}
+KNOWN_LADDER = Ladder(6353.0, 0.02177, 1.0, 170e-6, 0.4e-6, 13.9, 6.0e-3, 1.0e-5)
+
+
+def write_sweep(path, gate, current):
+    lines = [" v-sweep           -i(vd)"] + [f" {volts:.10e}  {amps:.10e}" for volts, amps in zip(gate, current)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_sweeps(folder, units=KNOWN, drain=DRAIN):
+    gate = np.arange(0.3, 1.3001, 0.002)
+    for temp, unit in units.items():
+        for source in model_fit.SOURCE_VOLTS:
+            for name, volts in (("core", drain[temp]), ("replica", model_fit.REPLICA_DRAIN)):
+                current = model_fit.unit_current(unit, temp, gate, source, volts)
+                write_sweep(folder / f"unit_t{temp:g}_s{source:g}_{name}.txt", gate, current)
+
+
+def ladder_text(ladder=KNOWN_LADDER, temps=model_fit.TEMPS):
+    lines = []
+    for temp in temps:
+        lines += [f"ladder_t{temp:g}_c{code} = {ladder.resistance(code, temp):.10e}" for code in range(32)]
+        shift = temp - 27
+        lines.append(f"switch_t{temp:g} = {ladder.switch * (1 + ladder.switch_tc1 * shift + ladder.switch_tc2 * shift ** 2):.10e}")
+    return "\n".join(lines) + "\n"
+
+
+# fit
+
+
+def test_unit_fit_recovers_known_parameters(tmp_path):
+    write_sweeps(tmp_path)
+    model, summary = model_bench.fit_from_files(tmp_path, DRAIN, ladder_text())
+    for temp, known in KNOWN.items():
+        fitted = model.units[temp]
+        assert fitted.specific == pytest.approx(known.specific, rel=0.02)
+        assert fitted.threshold == pytest.approx(known.threshold, abs=2e-3)
+        assert fitted.length == pytest.approx(known.length, abs=5e-3)
+        for gate in (0.70, 0.76, 0.82):
+            assert model_fit.unit_gm(fitted, temp, gate) == pytest.approx(model_fit.unit_gm(known, temp, gate), rel=1e-3)
+        assert summary["unit_worst"][temp] < 1e-3
+
+
+def test_ladder_fit_recovers_known_law():
+    resistances, switches = model_bench.read_ladder(ladder_text())
+    ladder, worst = model_fit.fit_ladder(resistances, switches)
+    assert ladder.base == pytest.approx(KNOWN_LADDER.base, rel=1e-4)
+    assert ladder.delta == pytest.approx(KNOWN_LADDER.delta, rel=1e-4)
+    assert ladder.power == pytest.approx(1.0, abs=1e-4)
+    assert ladder.tc1 == pytest.approx(170e-6, rel=1e-3)
+    assert ladder.tc2 == pytest.approx(0.4e-6, rel=1e-2)
+    assert ladder.switch == pytest.approx(13.9, rel=1e-6)
+    assert ladder.switch_tc1 == pytest.approx(6.0e-3, rel=1e-6)
+    assert worst < 1e-6
+
+
+def test_core_current_is_the_running_solution():
+    model = Model(KNOWN, DRAIN, KNOWN_LADDER)
+    current = model_fit.core_current(model, 16, 27.0)
+    unit = model.unit_at(27.0)
+    vbn = model_fit.unit_gate(unit, 27.0, current, 0.0, DRAIN[27.0])
+    rs = KNOWN_LADDER.resistance(16, 27.0)
+    assert model_fit.unit_current(unit, 27.0, vbn, 0.0, DRAIN[27.0]) == pytest.approx(current, rel=1e-9)
+    assert 4 * model_fit.unit_current(unit, 27.0, vbn, current * rs, DRAIN[27.0]) == pytest.approx(current, rel=1e-6)
+    assert 5e-6 < current < 20e-6
+
+
+def test_gm_falls_as_the_code_rises():
+    model = Model(KNOWN, DRAIN, KNOWN_LADDER)
+    gms = [model_fit.model_gm(model, code, 27.0)[0] for code in (0, 16, 31)]
+    assert gms[0] > gms[1] > gms[2]
+
+
+# agreement figure
+
+
+def test_agreement_in_both_orders():
+    assert model_bench.agreement(101.0, 100.0) == pytest.approx(1.0, rel=1e-12)
+    assert model_bench.agreement(100.0, 101.0) == pytest.approx(100 * (1 - 100 / 101), rel=1e-12)
+    assert model_bench.agreement(99.0, 100.0) == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("model, transistors", [(float("nan"), 100.0), (100.0, 0.0), (-100.0, 100.0), (100.0, None)])
+def test_agreement_refuses_a_missing_gm(model, transistors):
+    with pytest.raises(FitError):
+        model_bench.agreement(model, transistors)
+
+
+class Finished:
+    def poll(self):
+        return 0
+
+
+def test_figure_is_taken_at_the_transistors_code(monkeypatch, tmp_path):
+    """A model 0.3 % high whose own trim picks the next code still reads 0.3 %."""
+    monkeypatch.setattr(model_bench, "OSDI", tmp_path / "fosgami.osdi")
+    (tmp_path / "fosgami.osdi").write_text("")
+    law = {code: 100.0 * (1.0 - 0.015 * (code - 16)) for code in range(32)}
+    asked = []
+
+    def readout(folder, header, card, top, code, temp, vdd):
+        asked.append(code)
+        return {"gm_us": 1.003 * law[code], "code": 17, "vbn": 0.76}
+
+    model = Model(KNOWN, DRAIN, KNOWN_LADDER)
+    monkeypatch.setattr(model_bench, "block_runs", lambda folder, header, vdd: (model, {"unit_worst": {27.0: 0.0}, "ladder_worst": 0.0}))
+    monkeypatch.setattr(model_bench, "run_trim", lambda run: ({"gm_us": law[16], "code": 16}, (1.0, 1.0)))
+    monkeypatch.setattr(model_bench, "wake", lambda *arguments: Finished())
+    monkeypatch.setattr(model_bench, "wake_result", lambda process, folder: {"t_us": 3.4, "iout_ua": 5.06, "ok_error_pct": 0.06})
+    monkeypatch.setattr(model_bench, "model_readout", readout)
+    monkeypatch.setattr(model_bench, "start_file", lambda folder: Path(folder).mkdir(parents=True, exist_ok=True))
+    run = runs.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", runs.TOP, "tt", 27.0, 3.3, "")
+    values = model_bench.run_bench(run)
+    assert asked == [16]
+    assert values["code"] == 16
+    assert values["model_code"] == 17
+    assert values["gm_error_pct"] == pytest.approx(0.3, rel=1e-9)
+    assert (tmp_path / "model_report.txt").exists()
+
+
+# garbled and missing sweeps
+
+
+@pytest.fixture
+def sweeps(tmp_path):
+    write_sweeps(tmp_path)
+    return tmp_path
+
+
+def test_sweep_with_nan_fails(sweeps):
+    path = sweeps / "unit_t27_s0_core.txt"
+    lines = path.read_text().splitlines()
+    lines[200] = " 7.0000000000e-01  nan"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FitError, match="not finite"):
+        model_bench.fit_from_files(sweeps, DRAIN, ladder_text())
+
+
+def test_empty_sweep_fails(sweeps):
+    (sweeps / "unit_t105_s0.09_replica.txt").write_text("")
+    with pytest.raises(FitError):
+        model_bench.fit_from_files(sweeps, DRAIN, ladder_text())
+
+
+def test_truncated_sweep_fails(sweeps):
+    path = sweeps / "unit_t-40_s0_replica.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:150]) + "\n 6.0000000000e-01")
+    with pytest.raises(FitError):
+        model_bench.fit_from_files(sweeps, DRAIN, ladder_text())
+
+
+def test_missing_sweep_fails(sweeps):
+    (sweeps / "unit_t27_s0.09_core.txt").unlink()
+    with pytest.raises(FitError, match="does not exist"):
+        model_bench.fit_from_files(sweeps, DRAIN, ladder_text())
+
+
+def test_missing_temperature_fails(sweeps):
+    for path in sweeps.glob("unit_t105_*"):
+        path.unlink()
+    with pytest.raises(FitError):
+        model_bench.fit_from_files(sweeps, DRAIN, ladder_text())
+
+
+def test_missing_drain_voltage_fails(sweeps):
+    with pytest.raises(KeyError):
+        model_bench.fit_from_files(sweeps, {27.0: 0.307, -40.0: 0.282}, ladder_text())
+
+
+def test_ladder_without_a_temperature_fails(sweeps):
+    with pytest.raises(SimulationError, match="ladder_t105"):
+        model_bench.fit_from_files(sweeps, DRAIN, ladder_text(temps=(-40.0, 27.0)))
+
+
+def test_ladder_that_falls_with_the_code_fails():
+    resistances, switches = model_bench.read_ladder(ladder_text())
+    resistances[27.0][20] = resistances[27.0][19] - 1
+    with pytest.raises(FitError, match="does not rise"):
+        model_fit.fit_ladder(resistances, switches)
+
+
+# the compiled model in ngspice
+
+
+def test_model_starts_from_zero_current(tmp_path):
+    osdi = model_bench.OSDI
+    assert osdi.exists(), f"{osdi} is missing, run make model"
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = tmp_path / "header.spice"
+    header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
+    card, top = model_bench.write_model(tmp_path, Model(KNOWN, DRAIN, KNOWN_LADDER))
+    os.environ.setdefault("PDK_ROOT", pdk_root)
+    model_bench.model_start_file(tmp_path)
+    deck = "\n".join([
+        "* fosgami model from zero supply",
+        f'.include "{header}"',
+        f'.include "{card}"',
+        f'.include "{top}"',
+        f'.include "{model_bench.HARNESS}"',
+        "Vdd vdd 0 PWL(0 0 1u 3.3)",
+        "Vio vio 0 PWL(0 0 1u 3.3)",
+        "Vload vload 0 PWL(0 0 1u 3.3)",
+        "Vpd pdin 0 PWL(0 0 1u 3.3 2u 3.3 2.01u 0)",
+        "Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code=16",
+        ".control",
+        "tran 10n 10u 0 20n",
+        "meas tran out avg i(v.xtb.vsrc0) from=9u to=10u",
+        "meas tran sink avg i(v.xtb.vsnk1) from=9u to=10u",
+        "meas tran flag find v(bias_ok) at=10u",
+        "meas tran early find i(v.xtb.vsrc0) at=1.9u",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "start.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "start.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    text = result.stdout + result.stderr
+    assert result.returncode == 0, text[-2000:]
+    values = {match[1]: float(match[2]) for match in re.finditer(r"^(out|sink|flag|early)\s*=\s*(\S+)", text, re.M)}
+    assert set(values) == {"out", "sink", "flag", "early"}, text[-2000:]
+    assert 4.0e-6 < values["out"] < 6.5e-6
+    assert 4.0e-6 < values["sink"] < 6.5e-6
+    assert abs(values["early"]) < 0.1e-6
+    assert values["flag"] > 3.0
+    assert all(math.isfinite(value) for value in values.values())
