@@ -1,0 +1,164 @@
+Behavioural model
+=================
+
+``model/fosgami.va`` is a continuous-time Verilog-A model of the whole macro with the ports of the
+``fosgami`` subcircuit, so it takes the place of the transistors in the testbenches' loaded macro.
+It solves the core's beta multiplier from the law of one sg13_hv NMOS unit, and derives the replica
+pins, the six outputs and bias_ok from the core current. Every parameter of the unit, the cascode
+bias and the trim ladder is fitted from block runs in the kit's models at the corner in use. None is
+taken from the core's closed loop or from its gm. `make model` compiles it with OpenVAF into
+``build/model/fosgami.osdi``.
+
+Unit law
+--------
+
+One unit (W = 13.5 um in two fingers, L = 2 um) follows the EKV law with the bulk at vss. The
+pinch-off voltage Vp follows from the gate voltage Vg through
+
+    Vg = Vt0 - sigma Vds + Vp + gamma (sqrt(Vp + phi) - sqrt(phi))
+
+which is solved for Vp as a quadratic in sqrt(Vp + phi). The slope factor is therefore
+n = 1 + gamma / (2 sqrt(Vp + phi)), and it carries the body effect of a raised source. With
+Ut = kT/q, the level L = ln(1 + exp((Vp - Vs) / (2 Ut))) gives the drain current
+
+    I = Is L^2 / (1 + theta 2 Ut L) (1 + lambda Vds) (1 - exp(-Vds / Ut))
+
+The last factor is the weak-inversion drain term, which keeps the law invertible in closed form. The
+gate voltage that carries a current I is found from the quadratic in L and then from Vp, so
+vbn(I) needs no iteration.
+
+Every unit parameter p has a value at 27 C and two temperature terms, p(T) = p + p1 (T - 27) +
+p2 (T - 27)^2, which pass exactly through the fits at -40, 27 and 105 C. The body factor gamma and
+the surface potential phi are fitted at 27 C and held at the other two temperatures, because the
+sweeps cannot tell them apart from the threshold there.
+
+Core
+----
+
+M1 carries the core current I at vbn with its source at vss, and the four M2 units carry it together
+with their joined source on Rs. Both drains sit at the voltage Vd that the NMOS cascodes hold. The
+core current is the solution of
+
+    f(vbn(I), 0, Vd) = I,    4 f(vbn(I), I Rs(k), Vd) = I
+
+The first equation gives vbn(I) in closed form. The second is solved by 60 bisection steps on I,
+started from 2 Vd / Rs, which lies above the running solution. The zero-current state is never
+reached, so the model always starts. The result passes through a first-order lag (parameter ``lag``)
+and is then multiplied by an enable, which is the smooth threshold of pd against half the supply
+times a smooth supply threshold at 1.2 V.
+
+The lag of 45 ns is taken from the design: the 1.9 pF of Xcomp on vbp against the 100 uS of a diode
+at the core current, slowed by 1/(1 - 0.58) for the DC loop gain that the loop testbench measures at
+tt. The transistors' wake-up adds the kick-start, which the model does not have.
+
+Trim ladder
+-----------
+
+The trim pins are read as bits against half the supply (tanh edges of 50 mV) and summed into the
+code k. The ladder resistance is
+
+    Rs(k) = R0 (1 + k Delta)^p (1 + tc1 (T - 27) + tc2 (T - 27)^2) + 5 Rsw (1 + s1 (T - 27) + s2 (T - 27)^2)
+
+where Rsw is the on-resistance of one switch. Each bit adds exactly one switch in series whatever
+its state, so five switches appear at every code.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Model
+   * - tg
+     - vbn(I) through 100 kohm to vss, so a meter that draws no current reads vbn
+   * - td
+     - draws f(V(tg), 0, V(td)), the unit law at the replica's own gate and drain
+   * - isrc0 .. isrc3
+     - half the core current from vdd, times 1 + 0.005 V(vdd, isrc) and tanh(V(vdd, isrc) / 0.1 V)
+   * - isnk0 .. isnk1
+     - half the core current to vss, times 1 + 0.005 V(isnk) and tanh(V(isnk) / 0.1 V)
+   * - bias_ok
+     - supply or vss through 1 kohm, from a smooth threshold on the delay node
+   * - pd
+     - high above half the supply; the core current, the outputs and bias_ok then decay to zero
+
+The gm that the row compares is read as a tester reads it, with tg forced to vbn and vbn ± 5 mV and
+td held at 1.0 V. The model exposes no gm of its own.
+
+The ready detector is modelled by a smooth threshold at a core current of 2.4 uA (the 0.6 uA sink of
+XMT against a quarter copy of the core current), which charges a 2.2 pF delay node (XCD) with a
+constant 1.25 uA (XMDM at 10 uA of core current). bias_ok rises when the node passes 0.55 of the
+supply. That fraction follows from the 3.2 us from crossing to bias_ok that XCD is sized for,
+at 1.25 uA and 3.3 V. When the threshold is not met, the node is discharged through 10 kohm. These
+values are named constants of the model testbench and are not fitted. The charging current will
+change when the delay is charged from the detector's own threshold loop.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Source
+   * - specific, threshold, body, surface, mobility, dibl, length
+     - Is, Vt0, gamma, phi, theta, sigma, lambda at 27 C
+     - unit sweeps
+   * - NAME_t1, NAME_t2
+     - first and second temperature terms of each of them
+     - unit sweeps at -40, 27 and 105 C
+   * - drain, drain_t1, drain_t2
+     - drain voltage Vd of M1 and M2
+     - cascode bias branch
+   * - base, step, power
+     - R0, Delta and p of the ladder law
+     - ladder at 27 C
+   * - tc1, tc2
+     - temperature terms of the rppd part
+     - ladder at -40, 27 and 105 C
+   * - switch, switch_tc1, switch_tc2
+     - on-resistance of one switch and its temperature terms
+     - ladder, every bit set
+   * - mirror
+     - M2 to M1 ratio, 4
+     - design
+   * - lag
+     - core current lag, 45 ns
+     - design
+   * - ready_threshold, charge, capacitance, trip
+     - 2.4 uA, 1.25 uA, 2.2 pF, 0.55
+     - ready detector sizes
+   * - output_ratio, output_slope
+     - 0.5 and 0.005 per volt
+     - design, output slope estimated
+
+Block runs
+----------
+
+The model testbench (``python -m fosgami.model_bench``, bench ``model`` in signoff/fosgami.toml)
+runs three blocks in the corner's models at -40, 27 and 105 C and the run's supply:
+
+- the cascode bias branch, a PMOS diode at 10 uA mirrored into Xbnc_source and Xbnc_diode, with
+  the two cascode slices above one M1 unit at 10 uA, which gives Vd at n1;
+- one unit alone, with Id against Vg from 0.3 to 1.3 V in 2 mV steps at sources of 0 and 0.09 V and
+  drains at Vd and at 1.0 V;
+- the ladder alone at all 32 codes with 10 uA through it.
+
+The unit fit takes the logarithm of the current and the relative gm as residuals. A sweep at a
+source of 0 V counts from 2 to 20 uA, where M1 and the replica run. A sweep at 0.09 V counts from 1
+to 5 uA, where each M2 unit runs. The sweep at 0.09 V and 1.0 V, which the core never visits,
+counts a fifth. The ladder law must meet every code at every temperature within 0.1 %.
+
+Agreement
+---------
+
+The testbench then trims the transistors at 27 C and 3.3 V on the netlist that signoff gives it,
+reads their gm at the run's temperature and supply, and reads the model in the same way at the same
+code. It prints gm_error_pct = 100 |gm_model / gm - 1|, the codes of both trims, the model's and the
+transistors' wake-up time and output current from the wake testbench, and writes
+``model_report.txt`` into the run folder.
+
+The model's gm against temperature at each corner is recorded by ``make model-temperature`` in the
+model temperature record.
