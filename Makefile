@@ -19,7 +19,7 @@ build/venv/installed: requirements.txt
 	build/venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-test: venv
+test: venv model
 	$(PYTHON) -m pytest -q tests
 
 typical: venv

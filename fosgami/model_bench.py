@@ -10,7 +10,7 @@ from pathlib import Path
 from . import model_fit
 from .model_fit import CODES, NOMINAL_TEMP, REPLICA_DRAIN, RUN_CURRENT, SOURCE_VOLTS, TEMPS, FitError, Model
 from .ngspice import SimulationError, start_file
-from .runs import ROOT, Run, from_arguments, from_environment, standalone_parser
+from .runs import ROOT, from_arguments, from_environment, standalone_parser
 from .trim_bench import run_trim
 
 OSDI = ROOT / "build" / "model" / "fosgami.osdi"

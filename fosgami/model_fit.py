@@ -19,11 +19,8 @@ RUN_CURRENT = 10e-6
 CODES = 32
 SWITCHES = 5
 
-# the unit fit weighs the currents at which the core, the replica and each m2 unit run
-FIT_WINDOW = (1e-6, 25e-6)
 MIRROR_RATIO = 4
 
-RELATIVE_SPREAD = 0.002
 LADDER_SPREAD = 0.001
 BISECTIONS = 60
 

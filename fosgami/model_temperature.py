@@ -2,7 +2,6 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from .model_bench import figures, model_start_file, run_ngspice
 from .runs import CORNERS, ROOT

@@ -37,7 +37,7 @@ The figures below come from `bash .ci/run` on a clean clone with an empty HOME, 
 | line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.55 %/V | 0.56 %/V, ss_cold | extracted core |
 | loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.586, ff_hot | extracted core |
 | loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.586, ff_hot | extracted core |
-| model_agreement | at most 1 % | | not built yet (pending) | |
+| model_agreement: Verilog-A model against transistors, trimmed gm at 27 C | at most 1 % | 0.165 % | 0.199 %, ss_cold | extracted core (`signoff sim`, see below) |
 | core_area (stretch): drawn core, kick-start and ladder | | 144.0 um x 117.5 um, 16,930 um² | | layout |
 | headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.2 mV | 82.4 mV, ss_cold | extracted core |
 | pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.058 % | 0.058 %, tt | extracted core |
@@ -48,6 +48,8 @@ The figures below come from `bash .ci/run` on a clean clone with an empty HOME, 
 | core_loop_gain (signoff/fosgami_core.toml): loop gain of the core alone | at most 0.8 | 0.582 | 0.586, ff_hot | extracted core |
 | lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | layout |
 | wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | layout |
+
+The model_agreement figures come from `signoff sim signoff/fosgami.toml model` at each corner on commit 8ef0f26, not from a CI run. The transistors and the model kept the same code at every corner (16 at tt, 10 at ss_cold, 23 at ff_hot), and the model read 100.34, 100.58 and 100.34 uS against the transistors' 100.18, 100.39 and 100.20 uS (0.165, 0.199 and 0.136 %). Each run took 46 to 64 s.
 
 The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (133 devices, 15 ports). Both planted faults were caught: diode_swap by loop_gain on the extracted core (1.72 at tt, all three corners outside), and m2_source_on_vss by LVS.
 
@@ -78,6 +80,8 @@ make test
 ```
 
 Both set up the Python environment in `build/venv` first. `bash .ci/run` is what CI runs: `make layout`, the tests, then `signoff run` whole on every configuration in `signoff/`, then the open items.
+
+`make model` compiles the Verilog-A model `model/fosgami.va` with OpenVAF into `build/model/fosgami.osdi`, which the model testbench and the tests load. `make model-temperature` fits the model at tt, ss_cold and ff_hot, reads its gm from -40 to 105 C in 5 C steps at the transistors' code, trims the transistors on the extracted core at -40 and 105 C, and writes the generated records `doc/model_temperature.csv` and `doc/model_temperature.rst`.
 
 `make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
 
@@ -141,6 +145,7 @@ The procedure is `fosgami/trim.py` and talks to an instrument object. The trim t
 | headroom | Vds - Vdsat of every mirror and cascode device after a transient, the core's read from shadow copies on its labelled nets | headroom |
 | pd_toggle | pd pulses of 20 ns, 200 ns and 5 us while running | pd_toggle_error, pd_toggle_rises |
 | trim | the trim procedure on the whole macro, then gm at the run's conditions | gm_trimmed, gm_trimmed_mismatch, gm_untrimmed, gm_temperature |
+| model | block runs of the unit, the cascode bias and the ladder, the model's fit, the transistors' trim and the model read at the same code, and both wake-ups | model_agreement |
 
 Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each sink a diode-connected sg13_hv PMOS on a separate supply with 1 pF, and bias_ok a next-stage inverter. pd and the trim pins are driven by sg13_hv inverters on their own supply, so the current into vdd is the macro's own. Loads and drivers are in `benches/harness.spice`. Every testbench that begins in power-down (wake, pd, supply, line, headroom, pd_toggle) powers the macro up as a die is powered, with every supply and pd rising from 0 V in 1 us, and releases pd at 2 us. Its first operating point then has every node at zero.
 
@@ -148,7 +153,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the Verilog-A model and its agreement row, and the planted fault in the model. The stretch row wake_time_stretch is missed (4.23 us at ss_cold against 3 us), because bias_ok's delay is charged by a copy of the core current, which varies with code and corner. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the planted fault that moves the model's figure. The stretch row wake_time_stretch is missed (4.23 us at ss_cold against 3 us), because bias_ok's delay is charged by a copy of the core current, which varies with code and corner. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
 
@@ -156,8 +161,9 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 |---|---|
 | cells | one subcircuit a file, `fosgami.spice` at the top |
 | benches | testbench decks and the shared harness |
-| fosgami | the trim procedure, its ngspice instrument, the code sweep, the crossings and the mismatch record |
+| fosgami | the trim procedure, its ngspice instrument, the code sweep, the crossings, the mismatch record, and the model's fit, testbench and temperature record |
+| model | the Verilog-A model of the macro (doc/model.rst) |
 | layout | the Magic script that draws the core, the EXTBlock patch for its GDS and the margin report |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest suite, recorded readings in `tests/cases`, planted faults in `tests/faults` |
-| doc | design review, core layout with its picture, crossings and mismatch records, and design failure notes |
+| doc | design review, core layout with its picture, the model, crossings, mismatch and model temperature records, and design failure notes |
