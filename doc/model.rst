@@ -161,4 +161,8 @@ transistors' wake-up time and output current from the wake testbench, and writes
 ``model_report.txt`` into the run folder.
 
 The model's gm against temperature at each corner is recorded by ``make model-temperature`` in the
-model temperature record.
+model temperature record. At 27 C the model agrees with the transistors within 0.2 % at the three
+corners. At -40 and 105 C it follows only about half of the transistors' change with temperature
+(at tt, 100.91 against 102.63 uS at -40 C and 97.62 against 96.28 uS at 105 C), so it is not yet
+a model of gm over temperature. The fits at -40 and 105 C hold the body terms of 27 C, and their
+worst residuals (3.6 % and 3.4 % at tt) exceed that at 27 C (2.7 %).

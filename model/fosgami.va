@@ -177,6 +177,8 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
         I(delay, vss) <+ ddt(capacitance * V(delay, vss));
         I(delay, vss) <+ -charge * ready * tanh(max(supply - V(delay, vss), 0) / 0.05);
         I(delay, vss) <+ (1 - ready) * V(delay, vss) * 1e-4;
+        // a small leak keeps the node defined at dc once the charge current has brought it to the supply
+        I(delay, vss) <+ 1e-9 * V(delay, vss);
         level = enable * supply * 0.5 * (1 + tanh((V(delay, vss) - trip * supply) / 0.02));
         I(bias_ok, vss) <+ (V(bias_ok, vss) - level) / flag_resistance;
     end
