@@ -155,6 +155,9 @@ def read_ladder(text):
 
 def fit_from_files(folder, drain, ladder_text):
     """The model from the sweep files in the folder, the cascode drain voltages and the ladder run's output."""
+    missing = [temp for temp in TEMPS if temp not in drain]
+    if missing:
+        raise FitError(f"the cascode bias run has no drain voltage at {', '.join(f'{temp:g} C' for temp in missing)}")
     units, worst = {}, {}
     first = None
     for temp in (NOMINAL_TEMP,) + tuple(temp for temp in TEMPS if temp != NOMINAL_TEMP):

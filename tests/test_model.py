@@ -183,7 +183,7 @@ def test_missing_temperature_fails(sweeps):
 
 
 def test_missing_drain_voltage_fails(sweeps):
-    with pytest.raises(KeyError):
+    with pytest.raises(FitError, match="105 C"):
         model_bench.fit_from_files(sweeps, {27.0: 0.307, -40.0: 0.282}, ladder_text())
 
 
