@@ -49,7 +49,7 @@ The figures below come from `bash .ci/run` on a clean clone with an empty HOME, 
 | lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | layout |
 | wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | layout |
 
-The model_agreement figures come from `signoff sim signoff/fosgami.toml model` at each corner on commit 8ef0f26, not from a CI run. The transistors and the model kept the same code at every corner (16 at tt, 10 at ss_cold, 23 at ff_hot), and the model read 100.34, 100.58 and 100.34 uS against the transistors' 100.18, 100.39 and 100.20 uS (0.165, 0.199 and 0.136 %). Each run took 46 to 64 s.
+The model_agreement figures come from `signoff sim signoff/fosgami.toml model` at each corner on commit 8ef0f26, and again through `make model-temperature` on commit 7e67513 with the same figures, not from a CI run. The transistors and the model kept the same code at every corner (16 at tt, 10 at ss_cold, 23 at ff_hot), and the model read 100.34, 100.58 and 100.34 uS against the transistors' 100.18, 100.39 and 100.20 uS (0.165, 0.199 and 0.136 %). Each run took 46 to 64 s. Over temperature the model follows only about half of the transistors' change (at tt, 100.91 against 102.63 uS at -40 C and 97.62 against 96.28 uS at 105 C), which signoff/pending lists. The model is described in `doc/model.rst`.
 
 The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (133 devices, 15 ports). Both planted faults were caught: diode_swap by loop_gain on the extracted core (1.72 at tt, all three corners outside), and m2_source_on_vss by LVS.
 
