@@ -1,6 +1,6 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/fosgami.toml
-BENCHES := wake startup pd supply line pd_toggle headroom loop trim
+BENCHES := wake startup pd supply line pd_toggle headroom loop trim model
 CORNERS := tt ss_cold ff_hot
 JOBS ?= 8
 SAMPLES ?= 300
@@ -11,7 +11,7 @@ MODEL ?= doc/model_temperature.csv
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo plots characteristics
+.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo plots characteristics model model-temperature
 
 venv: build/venv/installed
 
@@ -21,7 +21,7 @@ build/venv/installed: requirements.txt
 	build/venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-test: venv
+test: venv model
 	$(PYTHON) -m pytest -q tests
 
 typical: venv
@@ -49,6 +49,15 @@ layout: venv
 
 layout-plot: layout
 	$(PYTHON) doc/layout_plot.py
+
+model: build/model/fosgami.osdi
+
+build/model/fosgami.osdi: model/fosgami.va
+	mkdir -p build/model
+	openvaf model/fosgami.va -o $@
+
+model-temperature: venv model layout
+	$(PYTHON) -m fosgami.model_temperature
 
 montecarlo: venv
 	$(PYTHON) -m fosgami.montecarlo --samples $(SAMPLES) --jobs $(JOBS) --draw $(DRAW)
