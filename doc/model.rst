@@ -28,9 +28,10 @@ gate voltage that carries a current I is found from the quadratic in L and then 
 vbn(I) needs no iteration.
 
 Every unit parameter p has a value at 27 C and two temperature terms, p(T) = p + p1 (T - 27) +
-p2 (T - 27)^2, which pass exactly through the fits at -40, 27 and 105 C. The body factor gamma and
-the surface potential phi are fitted at 27 C and held at the other two temperatures, because the
-sweeps cannot tell them apart from the threshold there.
+p2 (T - 27)^2, which pass exactly through the fits at -40, 27 and 105 C. Each temperature is
+fitted with every parameter free, starting from the fit at 27 C. The mobility term comes out
+negative (about -0.4 /V at 27 C and -0.85 /V at -40 C). It stands for the rise of the current above
+the square law that the unit shows in moderate inversion and is not a physical mobility.
 
 Core
 ----

@@ -21,9 +21,10 @@ PORTS = "vdd vss pd trim0 trim1 trim2 trim3 trim4 bias_ok isrc0 isrc1 isrc2 isrc
 UNIT = "sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u"
 
 # ready detector and core, from the design rather than fitted
-READY_CHARGE = 1.25e-6       # xmdm, a quarter slice at 10 uA of core current
-READY_CAPACITANCE = 2.2e-12  # xcd
-# xcd's 3.2 us from crossing to bias_ok at 1.25 uA gives 1.82 V, 0.55 of 3.3 V, for the second schmitt trigger
+READY_CHARGE = 0.3e-6          # xmdm, a copy of the threshold loop
+# xcd's 0.2 pf with about 30 ff of junctions and wiring on dly
+READY_CAPACITANCE = 0.23e-12
+# 1.4 us from crossing to bias_ok at 0.3 uA gives 1.82 V, 0.55 of 3.3 V, for the second schmitt trigger
 READY_TRIP = 0.55
 # xmt sinks about 0.6 uA against a copy of a quarter of the core current
 READY_THRESHOLD = 2.4e-6
@@ -165,9 +166,7 @@ def fit_from_files(folder, drain, ladder_text):
         for source in SOURCE_VOLTS:
             for name, value in (("core", drain[temp]), ("replica", REPLICA_DRAIN)):
                 sweeps[(source, value)] = model_fit.read_sweep(Path(folder, f"unit_t{temp:g}_s{source:g}_{name}.txt"))
-        # the body terms are taken at 27 C, so the other temperatures move the threshold and mobility only
-        held = () if first is None else ("body", "surface")
-        units[temp], worst[temp] = model_fit.fit_unit(sweeps, temp, first, held)
+        units[temp], worst[temp] = model_fit.fit_unit(sweeps, temp, first)
         first = first or units[temp]
     resistances, switches = read_ladder(ladder_text)
     ladder, ladder_worst = model_fit.fit_ladder(resistances, switches)

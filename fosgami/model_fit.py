@@ -196,12 +196,12 @@ def fit_window(source):
     return (2e-6, 20e-6) if source == 0 else (1e-6, 5e-6)
 
 
-def fit_unit(sweeps, temp, start=None, held=()):
+def fit_unit(sweeps, temp, start=None):
     """Fit one unit's law to its four sweeps at one temperature; returns the unit and the worst residual.
 
     sweeps maps (source, drain) to (gate, current). The residuals are the log of the current and the
     relative gm inside each sweep's window. The sweep at the raised source and 1 V of drain is one
-    that the core never visits, so it counts a fifth. Fields named in held keep their values from start.
+    that the core never visits, so it counts a fifth. start, a fitted unit, is the first guess.
     """
     points = []
     for (source, drain), (gate, current) in sorted(sweeps.items()):
@@ -214,12 +214,9 @@ def fit_unit(sweeps, temp, start=None, held=()):
         weight = 0.2 if source > 0 and drain >= REPLICA_DRAIN else 1.0
         points.append((source, drain, gate[inside], current[inside], gm[inside], weight))
 
-    free = [name for name in UNIT_FIELDS if name not in held]
-
     def unpack(values):
-        given = dict(zip(free, values))
-        given = {name: given[name] if name in given else getattr(start, name) for name in UNIT_FIELDS}
-        given["specific"] = given["specific"] * 1e-6 if "specific" in free else given["specific"]
+        given = dict(zip(UNIT_FIELDS, values))
+        given["specific"] = given["specific"] * 1e-6
         return Unit(**given)
 
     def residuals(values):
@@ -232,15 +229,15 @@ def fit_unit(sweeps, temp, start=None, held=()):
             parts.append(weight * (slope / gm - 1))
         return np.concatenate(parts)
 
-    bounds = dict(zip(UNIT_FIELDS, [(0.01, 100.0), (0.0, 1.5), (0.0, 3.0), (0.2, 3.0), (-0.5, 5.0), (-0.1, 0.2), (-0.5, 1.0)]))
-    lower = [bounds[name][0] for name in free]
-    upper = [bounds[name][1] for name in free]
+    bounds = dict(zip(UNIT_FIELDS, [(0.01, 100.0), (0.0, 1.5), (0.0, 3.0), (0.2, 3.0), (-0.9, 5.0), (-0.1, 0.2), (-0.5, 1.0)]))
+    lower = [bounds[name][0] for name in UNIT_FIELDS]
+    upper = [bounds[name][1] for name in UNIT_FIELDS]
     if start is None:
         gate, current = sweeps[min(sweeps)]
         threshold = float(np.interp(3e-6, current, gate))
         starts = [[2.0, threshold - 0.1, 0.5, surface, 0.1, 0.01, 0.05] for surface in (0.5, 1.0, 1.5)]
     else:
-        starts = [[start.specific * 1e6 if name == "specific" else getattr(start, name) for name in free]]
+        starts = [[start.specific * 1e6 if name == "specific" else getattr(start, name) for name in UNIT_FIELDS]]
     best = None
     for guess in starts:
         guess = np.clip(guess, np.array(lower) + 1e-9, np.array(upper) - 1e-9)
