@@ -20,8 +20,8 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
     parameter real body_t1 = 0;
     parameter real body_t2 = 0;
     parameter real surface = 2.0;
-    parameter real potential_t1 = 0;
-    parameter real potential_t2 = 0;
+    parameter real surface_t1 = 0;
+    parameter real surface_t2 = 0;
     parameter real mobility = 0;
     parameter real mobility_t1 = 0;
     parameter real mobility_t2 = 0;
@@ -64,7 +64,7 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
     parameter real trip = 0.55;
     parameter real flag_resistance = 1e3;
 
-    real shift, ut, vth, a_specific, a_threshold, a_body, a_potential, a_mobility, a_dibl, a_length, a_drain;
+    real shift, ut, vth, a_specific, a_threshold, a_body, a_surface, a_mobility, a_dibl, a_length, a_drain;
     real supply, enable, code, rs, low, high, middle, current, gate, excess, lagged, vbn;
     real ready, level, replica;
     integer index;
@@ -117,7 +117,7 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
         a_specific = quadratic(specific, specific_t1, specific_t2, shift);
         a_threshold = quadratic(threshold, threshold_t1, threshold_t2, shift);
         a_body = quadratic(body, body_t1, body_t2, shift);
-        a_potential = quadratic(surface, potential_t1, potential_t2, shift);
+        a_surface = quadratic(surface, surface_t1, surface_t2, shift);
         a_mobility = quadratic(mobility, mobility_t1, mobility_t2, shift);
         a_dibl = quadratic(dibl, dibl_t1, dibl_t2, shift);
         a_length = quadratic(length, length_t1, length_t2, shift);
@@ -140,8 +140,8 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
         low = 0;
         for (index = 0; index < bisections; index = index + 1) begin
             middle = 0.5 * (low + high);
-            gate = unit_gate(middle, 0, a_drain, a_specific, a_threshold, a_body, a_potential, a_mobility, a_dibl, a_length, ut);
-            excess = mirror * unit_current(gate, middle * rs, a_drain, a_specific, a_threshold, a_body, a_potential,
+            gate = unit_gate(middle, 0, a_drain, a_specific, a_threshold, a_body, a_surface, a_mobility, a_dibl, a_length, ut);
+            excess = mirror * unit_current(gate, middle * rs, a_drain, a_specific, a_threshold, a_body, a_surface,
                                            a_mobility, a_dibl, a_length, ut) - middle;
             if (excess > 0)
                 low = middle;
@@ -159,9 +159,9 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
         lagged = max(V(core, vss), 0) * 10e-6;
 
         // replica and isolation resistor
-        vbn = unit_gate(lagged + 1e-12, 0, a_drain, a_specific, a_threshold, a_body, a_potential, a_mobility, a_dibl, a_length, ut);
+        vbn = unit_gate(lagged + 1e-12, 0, a_drain, a_specific, a_threshold, a_body, a_surface, a_mobility, a_dibl, a_length, ut);
         I(tg, vss) <+ (V(tg, vss) - vbn) / isolation;
-        replica = unit_current(V(tg, vss), 0, V(td, vss), a_specific, a_threshold, a_body, a_potential, a_mobility, a_dibl, a_length, ut);
+        replica = unit_current(V(tg, vss), 0, V(td, vss), a_specific, a_threshold, a_body, a_surface, a_mobility, a_dibl, a_length, ut);
         I(td, vss) <+ replica;
 
         // outputs

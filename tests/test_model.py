@@ -242,3 +242,50 @@ def test_model_starts_from_zero_current(tmp_path):
     assert abs(values["early"]) < 0.1e-6
     assert values["flag"] > 3.0
     assert all(math.isfinite(value) for value in values.values())
+
+
+def test_card_names_only_parameters_of_the_model():
+    # ngspice drops an unknown model parameter without a word
+    declared = set(re.findall(r"parameter\s+(?:real|integer)\s+(\w+)", (model_bench.ROOT / "model" / "fosgami.va").read_text()))
+    written = set(model_bench.model_parameters(Model(KNOWN, DRAIN, KNOWN_LADDER)))
+    assert written <= declared, sorted(written - declared)
+
+
+def test_compiled_model_follows_its_equations_over_temperature(tmp_path):
+    osdi = model_bench.OSDI
+    assert osdi.exists(), f"{osdi} is missing, run make model"
+    units = {temp: Unit(unit.specific, unit.threshold, unit.body + 0.002 * (temp - 27), unit.surface - 0.004 * (temp - 27),
+                        unit.mobility, unit.dibl, unit.length) for temp, unit in KNOWN.items()}
+    model = Model(units, DRAIN, KNOWN_LADDER)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = tmp_path / "header.spice"
+    header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
+    card, top = model_bench.write_model(tmp_path, model)
+    os.environ.setdefault("PDK_ROOT", pdk_root)
+    model_bench.model_start_file(tmp_path)
+    lines = [
+        "* fosgami model against its equations",
+        f'.include "{header}"',
+        f'.include "{card}"',
+        f'.include "{top}"',
+        "Vdd vdd 0 3.3",
+        "Vpd pd 0 0",
+        "Vtd td 0 1",
+        "Xdut vdd 0 pd 0 0 0 0 vdd bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami",
+        "Rflag bias_ok 0 1meg",
+    ]
+    lines += [f"Rsrc{index} isrc{index} 0 100k" for index in range(4)]
+    lines += [f"Rsnk{index} vdd isnk{index} 100k" for index in range(2)]
+    lines += [".control"]
+    for temp in model_fit.TEMPS:
+        lines += [f"option temp={temp:g}", "op", f'echo "vbn_t{temp:g} = $&v(tg)"']
+    lines += [".endc", ".end"]
+    (tmp_path / "equations.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "equations.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    text = result.stdout + result.stderr
+    assert result.returncode == 0, text[-2000:]
+    for temp in model_fit.TEMPS:
+        match = re.search(rf"^vbn_t{temp:g}\s*=\s*(\S+)", text, re.M)
+        assert match, text[-2000:]
+        gm, current, vbn = model_fit.model_gm(model, 16, temp)
+        assert abs(float(match[1]) - vbn) < 1e-4, (temp, float(match[1]), vbn)
