@@ -88,12 +88,13 @@ The gm that the row compares is read as a tester reads it, with tg forced to vbn
 td held at 1.0 V. The model exposes no gm of its own.
 
 The ready detector is modelled by a smooth threshold at a core current of 2.4 uA (the 0.6 uA sink of
-XMT against a quarter copy of the core current), which charges a 2.2 pF delay node (XCD) with a
-constant 1.25 uA (XMDM at 10 uA of core current). bias_ok rises when the node passes 0.55 of the
-supply. That fraction follows from the 3.2 us from crossing to bias_ok that XCD is sized for,
-at 1.25 uA and 3.3 V. When the threshold is not met, the node is discharged through 10 kohm. These
-values are named constants of the model testbench and are not fitted. The charging current will
-change when the delay is charged from the detector's own threshold loop.
+XMT against a quarter copy of the core current). Past it, a constant 0.3 uA (XMDM, a copy of the
+detector's own threshold loop) charges a delay node of 0.23 pF (the 0.2 pF of XCD with about 30 fF
+of junctions and wiring), and bias_ok rises when the node passes 0.55 of the supply, which gives the
+1.4 us from crossing to bias_ok that XCD is sized for at tt and 3.3 V. When the threshold is not met,
+the node is discharged through 10 kohm. These values are named constants of the model testbench and
+are not fitted. The model holds the charging current constant, while the circuit's rises with
+temperature, so the model's wake-up time is a typical figure only.
 
 Parameters
 ----------
@@ -162,8 +163,6 @@ transistors' wake-up time and output current from the wake testbench, and writes
 ``model_report.txt`` into the run folder.
 
 The model's gm against temperature at each corner is recorded by ``make model-temperature`` in the
-model temperature record. At 27 C the model agrees with the transistors within 0.2 % at the three
-corners. At -40 and 105 C it follows only about half of the transistors' change with temperature
-(at tt, 100.91 against 102.63 uS at -40 C and 97.62 against 96.28 uS at 105 C), so it is not yet
-a model of gm over temperature. The fits at -40 and 105 C hold the body terms of 27 C, and their
-worst residuals (3.6 % and 3.4 % at tt) exceed that at 27 C (2.7 %).
+model temperature record, in 5 C steps from -40 to 105 C, beside the transistors' gm on the extracted
+core at -40, 27 and 105 C. On commit e577d42 the two agree within 0.3 % at all nine points
+(doc/failures/model-temperature-terms.rst has the first record, which did not).
