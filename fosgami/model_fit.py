@@ -174,6 +174,8 @@ def read_sweep(path):
     path = Path(path)
     if not path.exists():
         raise FitError(f"sweep {path} does not exist")
+    if len(path.read_text().split("\n", 2)) < 3:
+        raise FitError(f"sweep {path} holds no data")
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
