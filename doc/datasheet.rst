@@ -106,51 +106,61 @@ bias_ok driving the gate of one inverter.
 Electrical characteristics
 --------------------------
 
-**The figures of this table are entered from the sign-off run of the release
-commit and are not filled in yet.** Minimum and maximum cover the three
-corners (tt at 3.3 V and 27 C, ss with worst-case passives at 2.7 V and
--40 C, ff with best-case passives at 3.6 V and 105 C) and the mismatch
-samples where a row has any. Typical is tt at 3.3 V and 27 C.
+The table below holds every row of the specification and of the project,
+with its minimum, typical and maximum value over the sign-off corners (tt at
+3.3 V and 27 C, ss with worst-case passives at 2.7 V and -40 C, ff with
+best-case passives at 3.6 V and 105 C), every condition that a row sets and
+the 30 mismatch samples where a row draws them. gm before trim is the gm at
+code 16 (gm_untrimmed), and gm after trim the gm at the code that the trim
+procedure kept at 27 C and 3.3 V (gm_trimmed, gm_trimmed_mismatch). The
+table is generated from the values that signoff recorded in the named run,
+and the section after it holds the figures that no sign-off row reads.
 
-==================================== ===================================== ===== ===== ===== =====
-Parameter                            Conditions                            Min   Typ   Max   Unit
-==================================== ===================================== ===== ===== ===== =====
-Unit gm before trim                  code 16, 27 C                                           uS
-Unit gm after trim                   27 C, vdd 2.7, 3.3 and 3.6 V                            uS
-Unit gm after trim, mismatch         30 samples, each trimmed, 27 C                          uS
-gm change over temperature           code trimmed at 27 C, -40 and 105 C                     %
-Largest step between trim codes      27 C, 3.3 V                                             %
-Output current before trim           code 16, each output                                    uA
-Output current after trim            each output                                             uA
-Output error at the bias_ok edge     each output, from its settled value                     %
-Source compliance                    current within 2 %, below vdd                           V
-Sink compliance                      current within 2 %, above vss                           V
-Line regulation                      vdd 2.7 to 3.6 V, each output                           %/V
-Supply step response                 2.7 to 3.6 V in 1 us and back                           %
-Supply step settling                 to within 0.5 % of the settled value                    us
-Supply current                       outputs loaded, tt, 3.3 V, 27 C                         uA
-Power-down current                   pd high                                                 nA
-Wake-up time                         pd falling to bias_ok high and
-                                     every output within 2 %                                 us
-Smallest output after power-up       supply ramp of 1 us and of 1 ms                         uA
-Core loop gain                       at DC and at its peak
-==================================== ===================================== ===== ===== ===== =====
+.. include:: characteristics.rst
+
+Further characteristics
+-----------------------
+
+========================== =============================== ============= =============== ============= ========================================
+Parameter                  Conditions                      Min           Typical         Max           Run and source
+========================== =============================== ============= =============== ============= ========================================
+gm before trim, mismatch   code 16, 300 samples at tt      92.81 uS      99.86 uS (mean) 107.25 uS     make montecarlo, extracted core
+gm after trim, mismatch    300 samples at tt, each trimmed 99.23 uS      99.99 uS (mean) 100.77 uS     make montecarlo, extracted core
+Wake-up time, mismatch     300 samples at tt, code 16      1.763 us      1.895 us (mean) 2.086 us      make montecarlo, extracted core
+gm at code 0               27 C, 3.3 V                     120.65 uS     132.12 uS       145.84 uS     doc/plots.py on e83ae0a, extracted core
+gm at code 31              27 C, 3.3 V                     75.03 uS      82.08 uS        90.50 uS      doc/plots.py on e83ae0a, extracted core
+Output current before trim code 16, output at vdd/2        3.890 uA      5.054 uA        6.911 uA      doc/plots.py on e83ae0a, extracted core
+Source compliance          isrc0 within 2 %, code 16       vdd - 0.466 V vdd - 0.356 V   vdd - 0.281 V doc/plots.py on e83ae0a, extracted core
+Sink compliance            isnk0 within 2 %, code 16       0.210 V       0.248 V         0.308 V       doc/plots.py on e83ae0a, extracted core
+Supply step response       2.7 to 3.6 V in 1 us and back   -4.86 %       -3.86 %         +4.79 %       doc/plots.py on e83ae0a, extracted core
+Supply step settling       to 0.5 % of the settled value   1.21 us       1.26 us         1.32 us       doc/plots.py on e83ae0a, extracted core
+Model against transistors  gm at -40, 27 and 105 C         -0.29 %       +0.16 %         +0.19 %       make model-temperature on e577d42, model
+========================== =============================== ============= =============== ============= ========================================
+
+The compliance rows give the highest output voltage at which a source, and the lowest at which a
+sink, still carries its current within 2 % of the current at vdd/2. The worst is the minimum for a
+source and the maximum for a sink, both at ff_hot.
 
 Wake-up sequence
 ----------------
 
 The macro is powered up with pd high. While pd is high the core's gate
-lines are clamped to the rails, every branch
-carries no current, bias_ok is low and the delay capacitor of the ready
-detector is discharged.
+lines are clamped to the rails, every branch carries no current, bias_ok is
+low and the delay capacitor of the ready detector is discharged.
 
 When pd falls, the kick-start injects current into the core's NMOS gate
 lines. The loop then carries current, and a copy of it switches the
-kick-start off. Once the copy in the ready detector exceeds its threshold
-(about a quarter of the copy at tt), a Schmitt trigger switches and a second
-copy charges the delay capacitor. bias_ok rises when that capacitor passes
-the threshold of a second Schmitt trigger. The delay gives the outputs their time to settle before the
-consumer uses them.
+kick-start off. Once a copy of the core current in the ready detector
+exceeds the detector's own threshold (a current of about 0.6 uA against a
+copy of a quarter of the core current, so about 2.4 uA of core current at
+tt), a Schmitt trigger switches and a copy of the detector's threshold loop
+(about 0.3 uA at tt) charges a 0.2 pF capacitor. bias_ok rises when that
+capacitor passes the threshold of a second Schmitt trigger, about 1.4 us
+later at tt. The delay current does not follow the trim code or the core
+current, so the flag rises 1.3 to 2.7 us after pd falls at every corner,
+code and crossing, and at least 0.4 us after the outputs are within 2 %
+(wake testbench on the extracted core, recorded in the design failure note
+"bias_ok delay followed the trim code and the corner").
 
 When pd rises again, bias_ok falls at once and every branch is switched
 off. Because pd also resets the kick-start and the delay, the whole
@@ -193,6 +203,26 @@ Every reading against gm = G·(Rs(16)/Rs(k))^p    within 0.5 %
 Kept gm                                          within 1 % of 100 uS
 ================================================ ====================================
 
+Behavioural model
+-----------------
+
+model/fosgami.va is a Verilog-A model of the whole macro with the pins of
+the fosgami subcircuit, compiled with OpenVAF (``make model``). It solves
+the core's beta multiplier with K = 4 from an EKV law of one unit and the
+trim ladder's law, and gives the replica pins, the six outputs and bias_ok.
+Its parameters are fitted at each corner from block runs in the kit's
+models (one unit, the cascode bias branch and the ladder), never from the
+core's own gm. The model testbench trims the transistors and reads the
+model at the transistors' code. In the sign-off run named in the
+characteristics above, the model read 100.34, 100.58 and 100.34 uS
+against the transistors' 100.18, 100.39 and 100.20 uS at tt, ss_cold and
+ff_hot (codes 16, 10 and 23), 0.137 to 0.196 % apart against the
+specification's 1 %, and its own trim picked the same code at every
+corner. Its wake-up time is a typical figure only, because it charges the
+ready delay from a constant current: 1.41 us against the transistors'
+1.89 us at tt. The equations and their parameters are described in the
+Behavioural model document.
+
 Layout
 ------
 
@@ -213,7 +243,8 @@ fosgami_core extracted from its drawn layout (capacitance only) and with the
 outputs and the ready detector as schematics, except where a caption names
 the behavioural model. The run that made a plot is named in its lower right
 corner, and every figure below comes from the run of doc/plots.py on commit
-12a7deb (extracted core).
+e83ae0a (extracted core) or from the model temperature record of
+``make model-temperature`` on commit e577d42 (model).
 
 .. image:: gm_temperature.png
 
@@ -222,8 +253,9 @@ the trim procedure chose at 27 C at each process corner, from the
 transistors (points) and from the behavioural model (lines). The grey band
 is 98 to 102 uS. Against its value at 27 C, the transistors' gm is 2.40 to
 2.51 % higher at -40 C and 3.84 to 3.94 % lower at 105 C over the three
-corners. The picture is written together with the behavioural model's
-temperature table, which is not built yet (see the open items).
+corners. The model, fitted at each corner from the block runs of the model
+testbench and read at each corner's own supply, lies within 0.24 % of the
+transistors at every point read.
 
 .. image:: gm_codes.png
 
@@ -235,8 +267,9 @@ trim procedure chose codes 16, 10 and 23.
 .. image:: wake_tt.png
 
 Wake-up at tt, 3.3 V and 27 C with code 16. The supplies rise from 0 V in
-1 us with pd high, and pd is released at 2 us. bias_ok rose 3.43 us after
-pd fell.
+1 us with pd high, and pd is released at 2 us. The outputs are within 2 %
+of their final value 0.73 us after pd falls, and bias_ok rises 1.89 us
+after it.
 
 .. image:: compliance.png
 
@@ -258,7 +291,7 @@ ff_hot       6.902 uA         vdd - 0.466 V           6.911 uA         0.308 V
 Change of isrc0 and isnk0 from their values before each edge when every
 supply steps from 2.7 to 3.6 V in 1 us and back, at code 16 and each
 corner's own temperature, with bias_ok below. The outputs move most while
-the supply is moving, by at most 4.85 % (a dip of isrc0 at ss_cold on
-the rising edge), and stay within 0.5 % of their settled values from 1.32 us after the
-start of an edge at the latest. The settled values at 3.6 V lie 0.34 to
+the supply is moving, by at most 4.86 % (a dip of isrc0 at ss_cold on
+the rising edge), and stay within 0.5 % of their settled values from 1.32 us
+after the start of an edge at the latest. The settled values at 3.6 V lie 0.34 to
 0.51 % above those at 2.7 V. bias_ok stayed high at every corner.

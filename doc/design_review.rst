@@ -71,8 +71,9 @@ First review
        codes, so a model 0.3 % high missed by 1.3 %.
      - The model is compared with the transistors at the transistors' trimmed
        code, and both codes are printed.
-     - Not built yet: the model and its testbench come with a later part and
-       stand in signoff/pending.
+     - model testbench at the three corners (model_agreement, both codes
+       printed), and the test case in tests/test_model.py where a model
+       0.3 % high whose own trim picks the next code still reads 0.3 %.
    * - R8
      - medium
      - One reading 3.4 % high at code 20 steered the search to 97.7 uS, and a
@@ -215,8 +216,11 @@ models and the sign-off manual.
        while the trim reads the replica at 1.0 V, 1.3 to 2.7 % higher.
      - The unit's law gets a drain term fitted at two drain voltages, and the
        model reports the replica's gm at 1.0 V.
-     - Not built yet: the model and its testbench (model_agreement), listed
-       in signoff/pending.
+     - model testbench at every corner: the unit law has a DIBL and a
+       channel-length term fitted from sweeps at the core's drain voltage
+       and at 1.0 V, and the model's gm is read on its replica at td = 1.0 V
+       (model_agreement in the clean-clone CI run of 2059ae3: 0.166 % at
+       tt, 0.196 % at ss_cold and 0.137 % at ff_hot).
    * - V3
      - medium
      - The headroom testbench read core devices by instance name, which the
@@ -243,7 +247,10 @@ models and the sign-off manual.
      - A model solved from zero by Newton can settle at zero current.
      - Closed-form vbn(I) and a fixed-count bisection started above the
        solution.
-     - Not built yet: the model (signoff/pending).
+     - model/fosgami.va solves vbn(I) in closed form and I by 60
+       bisections from 2 Vd / Rs down, and tests/test_model.py starts the
+       compiled model from zero supply, which reaches 4 to 6.5 uA at every
+       output with bias_ok high.
    * - V6
      - medium
      - A crossing given as an at key re-measures a sign-off corner under the
@@ -258,15 +265,21 @@ models and the sign-off manual.
      - bias_ok's delay is charged by a core copy, so wake-up reaches 4.0 us at
        ss_cold and 5.4 us at code 31 against the 3 us stretch goal.
      - A delay current that varies less with code and corner.
-     - Not built yet: taken up with the model, and wake_time_stretch stands
-       in signoff/pending with its best figure.
+     - The delay is charged by a copy of the detector's threshold loop
+       (doc/failures/ready-delay-stretch.rst). wake testbench on the extracted
+       core at every corner and at codes 0 and 31: 1.34 to 2.63 us, flag at
+       least 0.42 us after settling. Crossings record on a56daf4: 69 of 69
+       binding figures met, wake_time_stretch met at every crossing.
    * - V8
      - low
      - A 0.9 V supply step in 1 us moves the outputs by 3.6 to 5.4 % while
        bias_ok stays high, and below the supply range bias_ok is not valid.
      - The datasheet gives the step response and the range in which bias_ok
        is valid.
-     - Not built yet: the datasheet (signoff/pending).
+     - Datasheet plot of the supply step (doc/plots.py on e83ae0a, extracted
+       core): at most 4.86 % while the supply moves, within 0.5 % of the
+       settled value 1.32 us after the edge starts, bias_ok high throughout.
+       The datasheet states that bias_ok is valid only from 2.7 to 3.6 V.
    * - V9
      - medium
      - Of 300 trimmed mismatch samples at tt, 2 could not be trimmed and 19

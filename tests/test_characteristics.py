@@ -14,12 +14,14 @@ wake_time,ss_cold,4.23,us,schematic
 wake_time,ff_hot,2.91,us,schematic
 gm_trimmed_mismatch,tt temp=27 vdd=3.3 sample 3,99.14,uS,schematic
 gm_trimmed_mismatch,tt temp=27 vdd=3.3 sample 4,100.78,uS,schematic
+core_area,the bounding box of fosgami_core,16930.46,um2,configured
 """
 
 ROWS = [
     {"name": "gm_trimmed", "figure": "trim.gm_us", "min": 98, "max": 102, "unit": "uS"},
     {"name": "wake_time", "figure": "wake.t_us", "max": 10, "unit": "us"},
     {"name": "gm_trimmed_mismatch", "figure": "trim.gm_us", "min": 98, "max": 102, "unit": "uS", "samples": 30},
+    {"name": "core_area", "figure": "fosgami_core.area_um2", "unit": "um2", "stretch": True},
 ]
 
 
@@ -37,10 +39,12 @@ def test_least_typical_and_greatest(tmp_path):
     assert typical_text(wake) == "3.43"
     gm = summaries["gm_trimmed"]
     assert (gm.least.value, gm.greatest.value) == (99.31, 100.60)
-    assert typical_text(gm) == "100 to 100.2"
+    assert typical_text(gm) == "100.04 to 100.18"
     mismatch = summaries["gm_trimmed_mismatch"]
     assert (mismatch.least.sample, mismatch.greatest.sample) == ("3", "4")
     assert mismatch.samples == 2 and not mismatch.typical
+    area = summaries["core_area"]
+    assert (area.least.corner, area.least.value, area.source) == ("-", 16930.46, "layout")
 
 
 def test_extremes_do_not_depend_on_order(tmp_path):
@@ -66,13 +70,16 @@ def test_garbled_or_missing_values_fail(tmp_path):
         values(tmp_path, "row,where,value,unit,netlist\n")
     with pytest.raises(CharacteristicsError):
         values(tmp_path, VALUES.replace("sample 4", "sample four"))
+    with pytest.raises(CharacteristicsError):
+        values(tmp_path, VALUES.replace("core_area,the bounding box of fosgami_core,16930.46,um2,configured",
+                                        "core_area,the bounding box of fosgami_core,16930.46,um2,schematic"))
 
 
 def test_row_without_figure_fails_unless_pending(tmp_path):
     rows = ROWS + [{"name": "model_agreement", "figure": "model.gm_error_pct", "max": 1}]
     with pytest.raises(CharacteristicsError):
         summarise(rows, values(tmp_path), "x")
-    assert len(summarise(rows, values(tmp_path), "x", pending=["fosgami:spec:model_agreement"])) == 3
+    assert len(summarise(rows, values(tmp_path), "x", pending=["fosgami:spec:model_agreement"])) == 4
 
 
 def test_netlist_sources(tmp_path):
@@ -90,4 +97,4 @@ def test_record_names_its_run(tmp_path):
     write_record(record, summaries, entries, "commit abc1234", "")
     text = record.read_text()
     assert "commit abc1234" in text
-    assert "99.14 to 100.8" in text and "2 samples" in text
+    assert "99.14 to 100.78" in text and "2 samples" in text

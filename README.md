@@ -16,48 +16,48 @@ fosgami is a constant-gm bias hard macro for the analog domain of an IHP SG13G2 
  vss ──┴──────────────┴─ vbn vbnc vbp vbpc ──────────────┘
 ```
 
+The reference manual of the macro, with its pins, operating conditions, electrical characteristics at every corner, trim procedure, wake-up sequence, layout and plots, is the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone with an empty HOME, first of commit 8357cb3, then of 8c09dca, whose layout script draws the same GDS, and last of 1c4fab8. All three runs gave the same figures. It built the layout, passed the 116 tests and ran `signoff run` whole on both configurations. signoff/fosgami_core.toml ended in SIGNOFF PASS and signoff/fosgami.toml in SIGNOFF OPEN, with only the model's row open. Every testbench of the macro simulated fosgami_core extracted from its drawn layout (capacitance only), with fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because two blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so.
+The figures below come from `bash .ci/run` on a clean clone of commit 2059ae3 with an empty HOME. It built the layout and the model, passed the 191 tests and ran `signoff run` whole on both configurations, and both ended in SIGNOFF PASS. Every testbench of the macro simulated fosgami_core extracted from its drawn layout (capacitance only), with fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because two blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so. The datasheet's table of electrical characteristics (`doc/characteristics.rst`) is generated from the same run.
 
-| Row | Limit | tt | Worst, where | From |
-|---|---|---|---|---|
-| function_typical: output error at the bias_ok edge | at most 2 % | 0.058 % | 0.058 %, tt | extracted core |
-| function_corners: output error at the bias_ok edge | at most 2 % | 0.058 % | 0.058 %, tt | extracted core |
-| gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 100.04 / 100.18 / 100.26 uS | 100.60 uS, ss_cold at 3.6 V | extracted core |
-| gm_trimmed_mismatch: 30 samples, each trimmed, three supplies | 98 to 102 uS | 99.14 to 100.78 uS | 99.14 uS, sample 24 at 2.7 V | extracted core |
-| gm_untrimmed: gm at code 16, 27 C (stretch, no limit) | | 100.18 uS | 91.41 to 110.60 uS over the corners | extracted core |
-| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | +2.63 / -3.72 % | -3.72 %, tt at 105 C | extracted core |
-| gm_temperature_stretch | ±5 % | +2.63 / -3.72 % | -3.72 %, tt at 105 C | extracted core |
-| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 3.43 us | 4.23 us, ss_cold | extracted core |
-| wake_time_stretch | at most 3 us | 3.43 us (missed) | 4.23 us, ss_cold (missed) | extracted core |
-| startup: smallest output after a 1 us or 1 ms supply ramp | at least 2.5 uA | 5.05 uA | 3.89 uA, ss_cold | extracted core |
-| pd_current: supply current in power-down | at most 100 nA | | 1.13 nA, ff_hot | extracted core |
-| supply_current: outputs loaded | at most 120 uA | 47.2 uA | 47.2 uA, tt | extracted core |
-| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.55 %/V | 0.56 %/V, ss_cold | extracted core |
-| loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.586, ff_hot | extracted core |
-| loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.586, ff_hot | extracted core |
-| model_agreement: Verilog-A model against transistors, trimmed gm at 27 C | at most 1 % | 0.165 % | 0.199 %, ss_cold | extracted core (`signoff sim`, see below) |
-| core_area (stretch): drawn core, kick-start and ladder | | 144.0 um x 117.5 um, 16,930 um² | | layout |
-| headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.2 mV | 82.4 mV, ss_cold | extracted core |
-| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.058 % | 0.058 %, tt | extracted core |
-| pd_toggle_rises (project): bias_ok rises, one per release | exactly 4 | 4 | 4 | extracted core |
-| wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % | | 0.117 % | extracted core |
-| wake_fast_cold_time (project) | at most 10 us | | 4.19 us | extracted core |
-| loop_running (project): supply current at the loop testbench's operating point | at least 10 uA | 47.2 uA | 36.2 uA, ss_cold | extracted core |
-| core_loop_gain (signoff/fosgami_core.toml): loop gain of the core alone | at most 0.8 | 0.582 | 0.586, ff_hot | extracted core |
-| lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | layout |
-| wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | layout |
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| function_typical: output error at the bias_ok edge | at most 2 % | 0.057 % | | | extracted core |
+| function_corners: output error at the bias_ok edge | at most 2 % | 0.057 % | 0.033 % | 0.049 % | extracted core |
+| gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 100.04 / 100.18 / 100.26 uS | 100.39 / 100.53 / 100.60 uS | 99.96 / 100.10 / 100.20 uS | extracted core |
+| gm_trimmed_mismatch: 30 samples at tt, each trimmed, three supplies | 98 to 102 uS | 99.14 to 100.78 uS | | | extracted core |
+| gm_untrimmed: gm at code 16, 27 C (stretch, no limit) | | 100.18 uS | 91.41 uS | 110.60 uS | extracted core |
+| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | +2.63 / -3.72 % | +2.93 / -3.60 % | +2.62 / -3.67 % | extracted core |
+| gm_temperature_stretch | ±5 % | +2.63 / -3.72 % | +2.93 / -3.60 % | +2.62 / -3.67 % | extracted core |
+| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 1.89 us | 2.55 us | 1.39 us | extracted core |
+| wake_time_stretch | at most 3 us | 1.89 us | 2.55 us | 1.39 us | extracted core |
+| startup: smallest output after a 1 us / 1 ms supply ramp | at least 2.5 uA | 5.05 / 5.05 uA | 3.89 / 3.89 uA | 6.90 / 6.90 uA | extracted core |
+| pd_current: supply current in power-down | at most 100 nA | | | 1.15 nA | extracted core |
+| supply_current: outputs loaded | at most 120 uA | 47.2 uA | | | extracted core |
+| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.55 %/V | 0.56 %/V | 0.55 %/V | extracted core |
+| loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.584 | 0.586 | extracted core |
+| loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.584 | 0.586 | extracted core |
+| model_agreement: model against transistors at the transistors' code, 27 C | at most 1 % | 0.166 % (code 16) | 0.196 % (code 10) | 0.137 % (code 23) | model and extracted core |
+| core_area (stretch): drawn core, kick-start and ladder | | 144.0 um x 117.5 um, 16,930 um² | | | layout |
+| headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.2 mV | 82.4 mV | 105.5 mV | extracted core |
+| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.057 % | 0.034 % | 0.048 % | extracted core |
+| pd_toggle_rises (project): bias_ok rises, one per release | exactly 4 | 4 | 4 | 4 | extracted core |
+| wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % | | | 0.115 % | extracted core |
+| wake_fast_cold_time (project) | at most 10 us | | | 1.83 us | extracted core |
+| loop_running (project): supply current at the loop testbench's operating point | at least 10 uA | 47.2 uA | 36.2 uA | 64.3 uA | extracted core |
+| core_loop_gain (signoff/fosgami_core.toml): loop gain of the core alone | at most 0.8 | 0.582 | 0.584 | 0.586 | extracted core |
+| lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | 12.0 um | layout |
+| wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | 1.18 um | layout |
 
-The model_agreement figures come from `signoff sim signoff/fosgami.toml model` at each corner on commit 8ef0f26, and again through `make model-temperature` on commit 7e67513 with the same figures, not from a CI run. The transistors and the model kept the same code at every corner (16 at tt, 10 at ss_cold, 23 at ff_hot), and the model read 100.34, 100.58 and 100.34 uS against the transistors' 100.18, 100.39 and 100.20 uS (0.165, 0.199 and 0.136 %). Each run took 46 to 64 s. Over temperature the model follows only about half of the transistors' change (at tt, 100.91 against 102.63 uS at -40 C and 97.62 against 96.28 uS at 105 C), which signoff/pending lists. The model is described in `doc/model.rst`.
+The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (133 devices, 15 ports). The three planted faults were caught on the extracted core: diode_swap by loop_gain (1.72 at tt, all three corners outside), three_m2, a core with three M2 units instead of four, by model_agreement (19.05 to 19.20 % at the three corners: the transistors trimmed back to 100.75, 99.11 and 100.36 uS at codes 5, 1 and 11 at tt, ss_cold and ff_hot, while the model, holding K = 4, read 118.1 to 120.0 uS at those codes), and m2_source_on_vss by LVS.
 
-The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (133 devices, 15 ports). Both planted faults were caught: diode_swap by loop_gain on the extracted core (1.72 at tt, all three corners outside), and m2_source_on_vss by LVS.
+The CI run of 2059ae3 took 654 s on 8 cores, of which 604 s went to the macro's sign-off run and 12 s to the core's. Most of it is the 108 trim searches, each about 30 s on the extracted core (see doc/failures/extracted-core-run-time.rst), and the model testbench's block runs, trim and two wake-ups at each corner.
 
-The CI run of 1c4fab8 took 527 s on 8 cores, of which 488 s went to the macro's sign-off run and 11 s to the core's. Most of it is the 108 trim searches, each about 30 s on the extracted core (see doc/failures/extracted-core-run-time.rst).
+Three records are kept outside CI, all on the extracted core. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit a56daf4 and met all 69 binding figures, with a longest wake-up of 2.07 us (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit e577d42 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.3 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst).
 
-Two records are kept outside CI, both on the extracted core. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit c19c12b and met all 69 binding figures (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit d34fe65 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 3.21 to 3.73 us with at most 0.065 % error, and none failed to simulate.
-
-The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic. The plots below come from the run of `doc/plots.py` on commit 12a7deb, with fosgami_core extracted from its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance and supply-step plots and the figures that the run printed.
+The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic. The plots below come from the run of `doc/plots.py` on commit e83ae0a, with fosgami_core extracted from its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance, supply-step and temperature plots and the figures that the run printed.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
@@ -82,6 +82,8 @@ make test
 Both set up the Python environment in `build/venv` first. `bash .ci/run` is what CI runs: `make layout`, the tests, then `signoff run` whole on every configuration in `signoff/`, then the open items.
 
 `make model` compiles the Verilog-A model `model/fosgami.va` with OpenVAF into `build/model/fosgami.osdi`, which the model testbench and the tests load. `make model-temperature` fits the model at tt, ss_cold and ff_hot, reads its gm from -40 to 105 C in 5 C steps at the transistors' code, trims the transistors on the extracted core at -40 and 105 C, and writes the generated records `doc/model_temperature.csv` and `doc/model_temperature.rst`.
+
+`make characteristics ORIGIN='...'` writes `doc/characteristics.rst`, the datasheet's table of every row at every corner, from the values that the last `signoff run` of both configurations left under `build/signoff`. ORIGIN names that run in the table.
 
 `make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
 
@@ -126,7 +128,7 @@ The pins are VDD-level CMOS inputs, so the integrator level-shifts them from the
 
 **Outputs (fosgami_out).** Four PMOS sources mirror vbp with cascodes on vbpc, and two NMOS sinks mirror vbn with cascodes on vbnc, each at half the unit current.
 
-**Ready detector (fosgami_ready).** A cascoded PMOS copy of the core current (2.5 uA at tt) is compared with a threshold of about 0.6 uA from a small weak-inversion beta multiplier of its own, so a core that carries no current reads as not ready. The threshold is a quarter of the typical copy and tracks it over temperature. A Schmitt trigger follows, then a delay that charges a 2.2 pF MIM capacitor from a core-current copy, a second Schmitt trigger and a NOR with pd that drives bias_ok. pd forces bias_ok low at once, discharges the delay capacitor, clamps the comparison node and cuts the threshold loop.
+**Ready detector (fosgami_ready).** A cascoded PMOS copy of the core current (2.5 uA at tt) is compared with a threshold of about 0.6 uA from a small weak-inversion beta multiplier of its own, so a core that carries no current reads as not ready. The threshold is a quarter of the typical copy and tracks it over temperature. A Schmitt trigger follows, then a delay in which a copy of the threshold loop's own current (about 0.3 uA at tt) charges a 0.2 pF MIM capacitor, a second Schmitt trigger and a NOR with pd that drives bias_ok. The delay current follows neither the trim code nor the core current, so the flag rises 1.3 to 2.7 us after pd falls at every corner, code and crossing, at least 0.4 us after the outputs settle. pd forces bias_ok low at once, discharges the delay capacitor, clamps the comparison node and cuts the threshold loop.
 
 ## Trim procedure
 
@@ -155,7 +157,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. Not built yet: the planted fault that moves the model's figure. The stretch row wake_time_stretch is missed (4.23 us at ss_cold against 3 us), because bias_ok's delay is charged by a copy of the core current, which varies with code and corner. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, and each design failure met so far has a note in `doc/failures/`.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. It holds one row, signoff_table_extracted, a finding about signoff's table that is described there. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, the model in `doc/model.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
 
