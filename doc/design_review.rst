@@ -4,9 +4,7 @@ Design review
 The plan was reviewed against the specification before any circuit was drawn,
 and again in a second pass that worked cases through the plan by reading only.
 Each finding below names its failing case, its severity, the fix taken into the
-plan or the circuits, and the testbench, test or run that covers it. Where the
-covering part has not been built yet, the finding says so and the part stands
-in signoff/pending.
+plan or the circuits, and the testbench, test or run that covers it.
 
 First review
 ------------

@@ -130,7 +130,7 @@ Parameters
      - core current lag, 45 ns
      - design
    * - ready_threshold, charge, capacitance, trip
-     - 2.4 uA, 1.25 uA, 2.2 pF, 0.55
+     - 2.4 uA, 0.3 uA, 0.23 pF, 0.55
      - ready detector sizes
    * - output_ratio, output_slope
      - 0.5 and 0.005 per volt

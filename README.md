@@ -65,7 +65,7 @@ The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process an
 
 ## Setting up and running
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), python3 with venv, GNU make and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45, Magic, netgen, KLayout, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), python3 with venv, GNU make and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The main job simulates the whole macro at the typical corner, one testbench after another, and prints every figure:
 
