@@ -158,7 +158,7 @@ Agreement
 
 The testbench then trims the transistors at 27 C and 3.3 V on the netlist that signoff gives it,
 reads their gm at the run's temperature and supply, and reads the model in the same way at the same
-code. It prints gm_error_pct = 100 |gm_model / gm - 1|, the codes of both trims, the model's and the
+code. It prints ``gm_error_pct = 100 |gm_model / gm - 1|``, the codes of both trims, the model's and the
 transistors' wake-up time and output current from the wake testbench, and writes
 ``model_report.txt`` into the run folder.
 
