@@ -11,7 +11,7 @@ MODEL ?= doc/model_temperature.csv
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo plots characteristics model model-temperature
+.PHONY: venv test typical signoff codes crossings layout layout-plot montecarlo plots characteristics model model-temperature model-yield
 
 venv: build/venv/installed
 
@@ -58,6 +58,9 @@ build/model/fosgami.osdi: model/fosgami.va
 
 model-temperature: venv model layout
 	$(PYTHON) -m fosgami.model_temperature
+
+model-yield: venv model
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m fosgami.model_yield --jobs 2
 
 montecarlo: venv
 	$(PYTHON) -m fosgami.montecarlo --samples $(SAMPLES) --jobs $(JOBS) --draw $(DRAW)

@@ -166,3 +166,27 @@ The model's gm against temperature at each corner is recorded by ``make model-te
 model temperature record, in 5 C steps from -40 to 105 C, beside the transistors' gm on the extracted
 core at -40, 27 and 105 C. On commit e577d42 the two agree within 0.3 % at all nine points
 (doc/failures/model-temperature-terms.rst has the first record, which did not).
+
+Trim yield
+----------
+
+``make model-yield`` trims 1000 virtual dice with the model and records the result in the model
+trim-yield record. Each die has an M1 unit, four M2 units, a replica unit and a ladder of its own.
+The core current of a die is solved from
+
+    f1(vbn(I), 0, Vd) = I,    f2a + f2b + f2c + f2d (vbn(I), I Rs(k), Vd) = I
+
+where vbn(I) comes from M1's own law and the four M2 currents are summed at one gate and one
+source. The same bisection as the single-unit core is used, and five equal units give exactly the
+single-unit current. The die's gm is read from the replica's own law at vbn with td at 1.0 V.
+
+The spread is taken from block runs in the kit's mismatch sections at tt and 27 C. The unit deck
+places five units, each its own instance, so each draws its own mismatch, and the ladder deck is the
+model testbench's at every code. The kit's mismatch moves the threshold and the current factor of a
+unit, so each unit is fitted with only ``threshold`` and ``specific`` free and the rest held at the
+nominal fit. A fit with every parameter free trades ``body`` against ``surface`` from unit to unit
+without changing the law's current or gm. The ladder's ``base``, ``step``, ``power`` and ``switch``
+come from the code law fit and are drawn with their covariance. At -40 and 105 C, every unit and the
+ladder follow the temperature terms of the nominal fit at tt with the die's offsets held. The
+drain voltage Vd stays at the nominal fit's, and the PMOS mirrors, the cascodes and the isolation
+resistor have no mismatch in the model.

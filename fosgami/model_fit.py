@@ -153,6 +153,39 @@ def core_current(model, code, temp):
     return 0.5 * (low + high)
 
 
+def die_current(m1, m2_units, drain, rs, temp):
+    """Core current of a die whose M1 and four M2 units follow laws of their own, by bisection from above.
+
+    The M2 units share one gate (vbn) and one source on rs, so their currents are summed there.
+    """
+    m2_units = tuple(m2_units)
+    if len(m2_units) != MIRROR_RATIO:
+        raise FitError(f"a die needs {MIRROR_RATIO} M2 units, got {len(m2_units)}")
+    for name, unit in [("M1", m1)] + [(f"M2 unit {index}", unit) for index, unit in enumerate(m2_units)]:
+        if not isinstance(unit, Unit) or not all(math.isfinite(getattr(unit, field)) for field in UNIT_FIELDS):
+            raise FitError(f"{name} of the die is not a unit with finite parameters: {unit!r}")
+    for name, value in (("drain voltage", drain), ("Rs", rs), ("temperature", temp)):
+        if not math.isfinite(value) or (name != "temperature" and value <= 0):
+            raise FitError(f"the die's {name} of {value!r} is not usable")
+
+    # fsum keeps four equal currents at exactly four times one, as core_current takes them
+    def excess(current):
+        gate = unit_gate(m1, temp, current, 0.0, drain)
+        return math.fsum(float(unit_current(unit, temp, gate, current * rs, drain)) for unit in m2_units) - current
+
+    high = 2 * drain / rs
+    low = 0.0
+    if excess(high) >= 0:
+        raise FitError(f"the die's loop has no solution below {high * 1e6:.3g} uA at {temp:g} C")
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def model_gm(model, code, temp):
     unit = model.unit_at(temp)
     current = core_current(model, code, temp)
@@ -198,13 +231,19 @@ def fit_window(source):
     return (2e-6, 20e-6) if source == 0 else (1e-6, 5e-6)
 
 
-def fit_unit(sweeps, temp, start=None):
+def fit_unit(sweeps, temp, start=None, free=tuple(UNIT_FIELDS)):
     """Fit one unit's law to its four sweeps at one temperature; returns the unit and the worst residual.
 
     sweeps maps (source, drain) to (gate, current). The residuals are the log of the current and the
     relative gm inside each sweep's window. The sweep at the raised source and 1 V of drain is one
     that the core never visits, so it counts a fifth. start, a fitted unit, is the first guess.
+    free names the parameters fitted; the others are held at start's values.
     """
+    free = tuple(free)
+    if not free or any(name not in UNIT_FIELDS for name in free):
+        raise FitError(f"the unit fit can't free {free}")
+    if start is None and len(free) < len(UNIT_FIELDS):
+        raise FitError("a unit fit with parameters held needs a start to hold them at")
     points = []
     for (source, drain), (gate, current) in sorted(sweeps.items()):
         gm = np.gradient(current, gate)
@@ -217,8 +256,10 @@ def fit_unit(sweeps, temp, start=None):
         points.append((source, drain, gate[inside], current[inside], gm[inside], weight))
 
     def unpack(values):
-        given = dict(zip(UNIT_FIELDS, values))
-        given["specific"] = given["specific"] * 1e-6
+        given = {name: getattr(start, name) for name in UNIT_FIELDS} if start is not None else {}
+        given.update(zip(free, values))
+        if "specific" in free:
+            given["specific"] = given["specific"] * 1e-6
         return Unit(**given)
 
     def residuals(values):
@@ -232,14 +273,14 @@ def fit_unit(sweeps, temp, start=None):
         return np.concatenate(parts)
 
     bounds = dict(zip(UNIT_FIELDS, [(0.01, 100.0), (0.0, 1.5), (0.0, 3.0), (0.2, 3.0), (-0.9, 5.0), (-0.1, 0.2), (-0.5, 1.0)]))
-    lower = [bounds[name][0] for name in UNIT_FIELDS]
-    upper = [bounds[name][1] for name in UNIT_FIELDS]
+    lower = [bounds[name][0] for name in free]
+    upper = [bounds[name][1] for name in free]
     if start is None:
         gate, current = sweeps[min(sweeps)]
         threshold = float(np.interp(3e-6, current, gate))
         starts = [[2.0, threshold - 0.1, 0.5, surface, 0.1, 0.01, 0.05] for surface in (0.5, 1.0, 1.5)]
     else:
-        starts = [[start.specific * 1e6 if name == "specific" else getattr(start, name) for name in UNIT_FIELDS]]
+        starts = [[start.specific * 1e6 if name == "specific" else getattr(start, name) for name in free]]
     best = None
     for guess in starts:
         guess = np.clip(guess, np.array(lower) + 1e-9, np.array(upper) - 1e-9)

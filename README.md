@@ -83,6 +83,8 @@ Both set up the Python environment in `build/venv` first. `bash .ci/run` is what
 
 `make model` compiles the Verilog-A model `model/fosgami.va` with OpenVAF into `build/model/fosgami.osdi`, which the model testbench and the tests load. `make model-temperature` fits the model at tt, ss_cold and ff_hot, reads its gm from -40 to 105 C in 5 C steps at the transistors' code, trims the transistors on the extracted core at -40 and 105 C, and writes the generated records `doc/model_temperature.csv` and `doc/model_temperature.rst`.
 
+`make model-yield` draws 1000 virtual dice from the model's spread under the kit's mismatch models at tt, trims each as the tester does and reads its gm at -40 and 105 C with the 27 C code. The spread comes from block runs at 30 mismatch seeds, with five units of their own and the ladder at every code, each fitted with the model testbench's fit. It writes the generated record `doc/model_yield.rst` with the fitted spread, a summary against the limits, the code histogram and a comparison with the mismatch record, and keeps each die's figures in `build/model_yield/dice.csv`. It runs two simulations at once.
+
 `make characteristics ORIGIN='...'` writes `doc/characteristics.rst`, the datasheet's table of every row at every corner, from the values that the last `signoff run` of both configurations left under `build/signoff`. ORIGIN names that run in the table.
 
 `make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
@@ -165,9 +167,9 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 |---|---|
 | cells | one subcircuit a file, `fosgami.spice` at the top |
 | benches | testbench decks and the shared harness |
-| fosgami | the trim procedure, its ngspice instrument, the code sweep, the crossings, the mismatch record, the model's fit, testbench and temperature record, the plots' gm sessions and measures, and the datasheet's table of characteristics |
+| fosgami | the trim procedure, its ngspice instrument, the code sweep, the crossings, the mismatch record, the model's fit, testbench, temperature record and trim-yield record, the plots' gm sessions and measures, and the datasheet's table of characteristics |
 | model | the Verilog-A model of the macro (doc/model.rst) |
 | layout | the Magic script that draws the core, the EXTBlock patch for its GDS and the margin report |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest suite, recorded readings in `tests/cases`, planted faults in `tests/faults` |
-| doc | datasheet with its plots, design review, core layout with its picture, the model, crossings, mismatch and model temperature records, and design failure notes |
+| doc | datasheet with its plots, design review, core layout with its picture, the model, crossings, mismatch, model temperature and trim-yield records, and design failure notes |
