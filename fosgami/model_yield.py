@@ -350,7 +350,7 @@ def record(source, nominal, unit_spread, ladder_spread, pairs, drains, results, 
         f"The threshold and specific current of a unit correlate by {unit_spread['correlation'][0, 1]:+.2f}. Between two "
         f"units of one seed, the threshold offsets correlate by {pairs['least']:+.2f} to {pairs['greatest']:+.2f} over "
         f"the ten pairs, and {pairs['inside']} of them lie within ±{pairs['band']:.2f}, the 95 % band of {len(SEEDS)} "
-        "uncorrelated seeds. The kit draws every instance independently, and so are the units of a die. The ladder's step "
+        "uncorrelated seeds. The kit draws every instance independently, so the units of a die are drawn independently too. The ladder's step "
         f"and power correlate by {ladder_correlation[1, 2]:+.2f} and its base and power by {ladder_correlation[0, 2]:+.2f}, "
         "and the ladder is drawn with its full covariance. The mean base offset follows from the kit's rppd mismatch "
         "section, whose sheet-resistance factor nsmm_rsh is drawn as gauss(1, 1), about a mean of one standard deviation "
@@ -404,7 +404,7 @@ def record(source, nominal, unit_spread, ladder_spread, pairs, drains, results, 
         for label, entry, number in (("model", model, count), ("transistors", theirs, theirs["count"])):
             rows.append([name, label, str(number), f"{entry['least']:.2f}", f"{entry['greatest']:.2f}", f"{entry['mean']:.2f}",
                          f"{entry['sigma']:.2f}"])
-    lines += grid(["Figure", "From", "Dice", "Least", "Greatest", "Mean", "Sigma"], rows)
+    lines += grid(["Figure", "From", "Count", "Least", "Greatest", "Mean", "Sigma"], rows)
     model_sigma = figure_summary([result["gm_untrimmed_us"] for result in results])["sigma"]
     their_sigma = transistors["gm_untrimmed_us"]["sigma"]
     rest = math.sqrt(max(their_sigma ** 2 - model_sigma ** 2, 0))
