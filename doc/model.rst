@@ -194,4 +194,5 @@ resistor have no mismatch in the model.
 On commit cd499d5 the record's 1000 dice trimmed to 99.22 to 100.81 uS at codes 11 to 20, and their
 gm error from 100 uS with the 27 C code was +0.29 to +3.60 % at -40 C and -5.44 to -1.83 % at
 105 C. Before trim, their gm sigma of 2.11 uS is below the 2.57 uS of the transistors' mismatch
-record, which the mismatch of the devices that the model leaves out makes up.
+record. The model gives the PMOS mirrors, the cascodes and the isolation resistor no mismatch, and
+no run has yet traced the difference to them.
