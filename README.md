@@ -55,7 +55,7 @@ The drawn core has no DRC violation in the kit's KLayout deck and matches its sc
 
 The CI run of 2059ae3 took 654 s on 8 cores, of which 604 s went to the macro's sign-off run and 12 s to the core's. Most of it is the 108 trim searches, each about 30 s on the extracted core (see doc/failures/extracted-core-run-time.rst), and the model testbench's block runs, trim and two wake-ups at each corner.
 
-Three records are kept outside CI, all on the extracted core. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit a56daf4 and met all 69 binding figures, with a longest wake-up of 2.07 us (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit e577d42 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.3 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst).
+Three records are kept outside CI on the extracted core, and a fourth from the model. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit a56daf4 and met all 69 binding figures, with a longest wake-up of 2.07 us (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit e577d42 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.3 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst). `make model-yield` on commit cd499d5 trimmed 1000 virtual dice drawn from the model's fitted spread under the kit's mismatch models at tt, in 261 s (doc/model_yield.rst). Before trim their gm spread from 92.09 to 106.02 uS with a sigma of 2.11 uS, against the 2.57 uS of the 300 transistor samples, whose PMOS mirrors and cascodes also carry mismatch. After trim every die lay within 99.22 to 100.81 uS (sigma 0.43 uS, as the transistors), at codes 11 to 20, and its gm error from 100 uS was +0.29 to +3.60 % at -40 C and -5.44 to -1.83 % at 105 C, within the ±8 % of gm_temperature. 33 dice lie beyond the ±5 % of the stretch row.
 
 The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic. The plots below come from the run of `doc/plots.py` on commit e83ae0a, with fosgami_core extracted from its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance, supply-step and temperature plots and the figures that the run printed.
 
@@ -82,6 +82,8 @@ make test
 Both set up the Python environment in `build/venv` first. `bash .ci/run` is what CI runs: `make layout`, the tests, then `signoff run` whole on every configuration in `signoff/`, then the open items.
 
 `make model` compiles the Verilog-A model `model/fosgami.va` with OpenVAF into `build/model/fosgami.osdi`, which the model testbench and the tests load. `make model-temperature` fits the model at tt, ss_cold and ff_hot, reads its gm from -40 to 105 C in 5 C steps at the transistors' code, trims the transistors on the extracted core at -40 and 105 C, and writes the generated records `doc/model_temperature.csv` and `doc/model_temperature.rst`.
+
+`make model-yield` draws 1000 virtual dice from the model's spread under the kit's mismatch models at tt, trims each as the tester does and reads its gm at -40 and 105 C with the 27 C code. The spread comes from block runs at 30 mismatch seeds, with five units of their own and the ladder at every code, each fitted with the model testbench's fit. It writes the generated record `doc/model_yield.rst` with the fitted spread, a summary against the limits, the code histogram and a comparison with the mismatch record, and keeps each die's figures in `build/model_yield/dice.csv`. It runs two simulations at once.
 
 `make characteristics ORIGIN='...'` writes `doc/characteristics.rst`, the datasheet's table of every row at every corner, from the values that the last `signoff run` of both configurations left under `build/signoff`. ORIGIN names that run in the table.
 
@@ -165,9 +167,9 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 |---|---|
 | cells | one subcircuit a file, `fosgami.spice` at the top |
 | benches | testbench decks and the shared harness |
-| fosgami | the trim procedure, its ngspice instrument, the code sweep, the crossings, the mismatch record, the model's fit, testbench and temperature record, the plots' gm sessions and measures, and the datasheet's table of characteristics |
+| fosgami | the trim procedure, its ngspice instrument, the code sweep, the crossings, the mismatch record, the model's fit, testbench, temperature record and trim-yield record, the plots' gm sessions and measures, and the datasheet's table of characteristics |
 | model | the Verilog-A model of the macro (doc/model.rst) |
 | layout | the Magic script that draws the core, the EXTBlock patch for its GDS and the margin report |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest suite, recorded readings in `tests/cases`, planted faults in `tests/faults` |
-| doc | datasheet with its plots, design review, core layout with its picture, the model, crossings, mismatch and model temperature records, and design failure notes |
+| doc | datasheet with its plots, design review, core layout with its picture, the model, crossings, mismatch, model temperature and trim-yield records, and design failure notes |
