@@ -121,23 +121,29 @@ and the section after it holds the figures that no sign-off row reads.
 Further characteristics
 -----------------------
 
-========================== =============================== ============= =============== ============= ========================================
-Parameter                  Conditions                      Min           Typical         Max           Run and source
-========================== =============================== ============= =============== ============= ========================================
-gm before trim, mismatch   code 16, 300 samples at tt      92.81 uS      99.86 uS (mean) 107.25 uS     make montecarlo, extracted core
-gm after trim, mismatch    300 samples at tt, each trimmed 99.23 uS      99.99 uS (mean) 100.77 uS     make montecarlo, extracted core
-Wake-up time, mismatch     300 samples at tt, code 16      1.763 us      1.895 us (mean) 2.086 us      make montecarlo, extracted core
-gm at code 0               27 C, 3.3 V                     120.65 uS     132.12 uS       145.84 uS     doc/plots.py on e83ae0a, extracted core
-gm at code 31              27 C, 3.3 V                     75.03 uS      82.08 uS        90.50 uS      doc/plots.py on e83ae0a, extracted core
-Output current before trim code 16, output at vdd/2        3.890 uA      5.054 uA        6.911 uA      doc/plots.py on e83ae0a, extracted core
-Source compliance          isrc0 within 2 %, code 16       vdd - 0.466 V vdd - 0.356 V   vdd - 0.281 V doc/plots.py on e83ae0a, extracted core
-Sink compliance            isnk0 within 2 %, code 16       0.210 V       0.248 V         0.308 V       doc/plots.py on e83ae0a, extracted core
-Supply step response       2.7 to 3.6 V in 1 us and back   -4.86 %       -3.86 %         +4.79 %       doc/plots.py on e83ae0a, extracted core
-Supply step settling       to 0.5 % of the settled value   1.21 us       1.26 us         1.32 us       doc/plots.py on e83ae0a, extracted core
-Model against transistors  gm at -40, 27 and 105 C         -0.29 %       +0.16 %         +0.19 %       make model-temperature on e577d42, model
-========================== =============================== ============= =============== ============= ========================================
+========================== =============================== ============= ===================== ============= ==========================================
+Parameter                  Conditions                      Min           Typical               Max           Run and source
+========================== =============================== ============= ===================== ============= ==========================================
+gm before trim, mismatch   code 16, 300 samples at tt      92.81 uS      99.86 uS (mean)       107.25 uS     make montecarlo on fff3517, extracted core
+gm after trim, mismatch    300 samples at tt, each trimmed 99.23 uS      99.99 uS (mean)       100.77 uS     make montecarlo on fff3517, extracted core
+Wake-up time, mismatch     300 samples at tt, code 16      1.763 us      1.895 us (mean)       2.086 us      make montecarlo on fff3517, extracted core
+gm after trim, model dice  1000 virtual dice at tt         99.22 uS      100.00 uS (mean)      100.81 uS     make model-yield on cd499d5, model
+gm change, model dice      -40 and 105 C, 27 C code        -5.44 %       +2.09, -3.95 % (mean) +3.60 %       make model-yield on cd499d5, model
+gm at code 0               27 C, 3.3 V                     120.65 uS     132.12 uS             145.84 uS     doc/plots.py on e83ae0a, extracted core
+gm at code 31              27 C, 3.3 V                     75.03 uS      82.08 uS              90.50 uS      doc/plots.py on e83ae0a, extracted core
+Output current before trim code 16, output at vdd/2        3.890 uA      5.054 uA              6.911 uA      doc/plots.py on e83ae0a, extracted core
+Source compliance          isrc0 within 2 %, code 16       vdd - 0.466 V vdd - 0.356 V         vdd - 0.281 V doc/plots.py on e83ae0a, extracted core
+Sink compliance            isnk0 within 2 %, code 16       0.210 V       0.248 V               0.308 V       doc/plots.py on e83ae0a, extracted core
+Supply step response       2.7 to 3.6 V in 1 us and back   -4.86 %       -3.86 %               +4.79 %       doc/plots.py on e83ae0a, extracted core
+Supply step settling       to 0.5 % of the settled value   1.21 us       1.26 us               1.32 us       doc/plots.py on e83ae0a, extracted core
+Model against transistors  gm at -40, 27 and 105 C         -0.29 %       +0.16 %               +0.19 %       make model-temperature on e577d42, model
+========================== =============================== ============= ===================== ============= ==========================================
 
-The compliance rows give the highest output voltage at which a source, and the lowest at which a
+The model dice are drawn from the spread of the model's parameters that
+block runs at 30 mismatch seeds show, and carry no mismatch of the PMOS
+mirrors and cascodes, so their gm before trim spreads less than the
+transistors' (sigma 2.11 against 2.57 uS). 33 of the 1000 dice lie beyond
+the ±5 % stretch goal at 105 C. The compliance rows give the highest output voltage at which a source, and the lowest at which a
 sink, still carries its current within 2 % of the current at vdd/2. The worst is the minimum for a
 source and the maximum for a sink, both at ff_hot.
 
