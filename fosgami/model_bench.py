@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import subprocess
 import sys
@@ -8,9 +7,9 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import model_fit
-from .model_fit import CODES, NOMINAL_TEMP, REPLICA_DRAIN, RUN_CURRENT, SOURCE_VOLTS, TEMPS, FitError, Model
+from .model_fit import CODES, NOMINAL_TEMP, REPLICA_DRAIN, RUN_CURRENT, SOURCE_VOLTS, SWITCHES, TEMPS, FitError, Model
 from .ngspice import SimulationError, start_file
-from .runs import ROOT, from_arguments, from_environment, standalone_parser
+from .runs import ROOT, bench_run
 from .trim_bench import run_trim
 
 OSDI = ROOT / "build" / "model" / "fosgami.osdi"
@@ -31,6 +30,9 @@ READY_THRESHOLD = 2.4e-6
 # xcomp (1.9 pF) against a 100 uS diode, slowed by 1/(1 - 0.58), the loop gain at dc
 CORE_LAG = 45e-9
 OUTPUT_SLOPE = 0.005
+
+# the drop of the core current across Rs at code 16
+LADDER_VOLTS = 0.086
 
 SIMULATION_LIMIT = 600
 
@@ -104,12 +106,14 @@ def unit_deck(header):
 
 
 def ladder_deck(header, vdd):
+    # forced by a voltage: a current source on top left every operating point singular at the
+    # first rppd's inner node, so that ngspice fell back on gmin stepping
     lines = [
         "* fosgami trim ladder alone",
         f'.include "{header}"',
         f'.include "{LADDER}"',
         "Vdd vdd 0 {vdd}",
-        f"Itop 0 top {RUN_CURRENT:g}",
+        f"Vtop top 0 {LADDER_VOLTS:g}",
     ]
     lines += [f"Vbit{bit} bit{bit} 0 0" for bit in range(5)]
     lines += ["Xladder top 0 vdd 0 bit0 bit1 bit2 bit3 bit4 fosgami_ladder", "", ".control"]
@@ -117,12 +121,12 @@ def ladder_deck(header, vdd):
         lines.append(f"option temp={temp:g}")
         for code in range(CODES):
             lines += [f"alter vbit{bit} dc = {vdd:g}" if code >> bit & 1 else f"alter vbit{bit} dc = 0" for bit in range(5)]
-            lines += ["op", f"let ohms = v(top)/{RUN_CURRENT:g}", f'echo "ladder_t{temp:g}_c{code} = $&ohms"']
+            lines += ["op", "let ohms = v(top)/(-i(vtop))", f'echo "ladder_t{temp:g}_c{code} = $&ohms"']
             if code == CODES - 1:
                 # every bit set, so each always-on switch carries the whole current
                 nodes = ["v(xladder.a1)", "v(xladder.a2)", "v(xladder.a3)", "v(xladder.a4)", "0"]
                 drops = " + ".join(f"(v(xladder.m{bit}) - {node})" for bit, node in enumerate(nodes))
-                lines += [f"let switch = ({drops})/{5 * RUN_CURRENT:g}", f'echo "switch_t{temp:g} = $&switch"']
+                lines += [f"let switch = ({drops})/(-{SWITCHES}*i(vtop))", f'echo "switch_t{temp:g} = $&switch"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -328,11 +332,7 @@ def run_bench(run):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv or "SIGNOFF_DIR" not in os.environ:
-            arguments = standalone_parser("Fit the fosgami model from block runs and compare its gm with the transistors'.").parse_args(argv)
-            run = from_arguments(arguments, "model")
-        else:
-            run = from_environment()
+        run = bench_run(argv, "Fit the fosgami model from block runs and compare its gm with the transistors'.", "model")
         values = run_bench(run)
     except Exception as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)

@@ -131,30 +131,13 @@ def temperature_terms(values):
 
 
 def core_current(model, code, temp):
-    """Core current from the beta multiplier's one remaining equation, by bisection from above."""
+    """Core current of the nominal core, whose M1 and four M2 units share one law."""
     unit = model.unit_at(temp)
-    drain = model.drain_at(temp)
-    rs = model.ladder.resistance(code, temp)
-
-    def excess(current):
-        gate = unit_gate(unit, temp, current, 0.0, drain)
-        return MIRROR_RATIO * float(unit_current(unit, temp, gate, current * rs, drain)) - current
-
-    high = 2 * drain / rs
-    low = 0.0
-    if excess(high) >= 0:
-        raise FitError(f"the loop has no solution below {high * 1e6:.3g} uA at code {code}, {temp:g} C")
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return die_current(unit, (unit,) * MIRROR_RATIO, model.drain_at(temp), model.ladder.resistance(code, temp), temp)
 
 
 def die_current(m1, m2_units, drain, rs, temp):
-    """Core current of a die whose M1 and four M2 units follow laws of their own, by bisection from above.
+    """Core current of a die whose M1 and four M2 units may follow laws of their own, by bisection from above.
 
     The M2 units share one gate (vbn) and one source on rs, so their currents are summed there.
     """
@@ -168,7 +151,6 @@ def die_current(m1, m2_units, drain, rs, temp):
         if not math.isfinite(value) or (name != "temperature" and value <= 0):
             raise FitError(f"the die's {name} of {value!r} is not usable")
 
-    # fsum keeps four equal currents at exactly four times one, as core_current takes them
     def excess(current):
         gate = unit_gate(m1, temp, current, 0.0, drain)
         return math.fsum(float(unit_current(unit, temp, gate, current * rs, drain)) for unit in m2_units) - current
@@ -176,7 +158,7 @@ def die_current(m1, m2_units, drain, rs, temp):
     high = 2 * drain / rs
     low = 0.0
     if excess(high) >= 0:
-        raise FitError(f"the die's loop has no solution below {high * 1e6:.3g} uA at {temp:g} C")
+        raise FitError(f"the loop has no solution below {high * 1e6:.3g} uA at {temp:g} C with Rs of {rs:.1f} ohm")
     for _ in range(BISECTIONS):
         middle = 0.5 * (low + high)
         if excess(middle) > 0:

@@ -75,25 +75,9 @@ def seed_run(seed, pdk_root):
     for name, own_seed in (("units", seed), ("ladder", seed + LADDER_SEEDS)):
         header = folder / f"{name}_header.spice"
         header.write_text(header_text(CORNER, NOMINAL_TEMP, VDD, str(own_seed), pdk_root))
-        if name == "units":
-            deck = units_deck(header)
-        else:
-            # a shunt of 1e15 ohm on every node, because the ladder's matrix is singular at some codes and
-            # seed 1027 needed source stepping at 105 C; it moves Rs by a few ppm
-            deck = ladder_deck(header, VDD).replace("\n.control\n", "\n.option rshunt=1e15\n.control\n")
-            if "rshunt" not in deck:
-                raise YieldError("the model testbench's ladder deck has no control section to place the shunt before")
-        texts[name] = quiet(run_ngspice(folder, deck, name))
-        log = Path(folder, f"{name}.log")
-        log.write_text(quiet(log.read_text()))
+        deck = units_deck(header) if name == "units" else ladder_deck(header, VDD)
+        texts[name] = run_ngspice(folder, deck, name)
     return folder, texts
-
-
-def quiet(text):
-    """The text without the r3_cmc vmax notes, which reach 70 MB in one ladder run with the mismatch models."""
-    lines = text.splitlines()
-    kept = [line for line in lines if not line.startswith("OSDI(debug)")]
-    return "\n".join(kept + [f"({len(lines) - len(kept)} OSDI debug lines dropped)"]) + "\n"
 
 
 def nominal_run(pdk_root):

@@ -97,3 +97,10 @@ def open_instrument(run):
         if not path.exists():
             raise FileNotFoundError(f"{path} does not exist")
     return MacroInstrument(run.folder, run.header, run.netlist, run.top)
+
+
+def bench_run(argv, description, kind):
+    """The run that signoff describes, or one from the command line when it has arguments or no run folder."""
+    if argv or "SIGNOFF_DIR" not in os.environ:
+        return from_arguments(standalone_parser(description).parse_args(argv), kind)
+    return from_environment()

@@ -1,9 +1,8 @@
-import os
 import sys
 import time
 
 from .instrument import SETTLE_STEP, TRIM_TEMP, TRIM_VDD, expected_probe_change
-from .runs import from_arguments, from_environment, open_instrument, standalone_parser
+from .runs import bench_run, open_instrument
 from .trim import NOMINAL_CODE, TARGET, read, trim
 
 
@@ -52,11 +51,7 @@ def run_trim(run):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv or "SIGNOFF_DIR" not in os.environ:
-            arguments = standalone_parser("Trim one fosgami die in ngspice and read its gm.").parse_args(argv)
-            run = from_arguments(arguments, "trim")
-        else:
-            run = from_environment()
+        run = bench_run(argv, "Trim one fosgami die in ngspice and read its gm.", "trim")
         values, seconds = run_trim(run)
     except Exception as error:
         print(f"trim bench failed: {type(error).__name__}: {error}", file=sys.stderr)

@@ -7,19 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fosgami import model_bench, model_fit, runs
-from fosgami.model_fit import FitError, Ladder, Model, Unit
+from fosgami import model_bench, model_fit, model_temperature, runs
+from fosgami.model_fit import FitError, Model, Unit
 from fosgami.ngspice import SimulationError
-
-CASES = Path(__file__).resolve().parent / "cases"
-
-KNOWN = {
-    27.0: Unit(1.0e-6, 0.560, 1.0, 2.5, -0.40, 0.003, 0.047),
-    -40.0: Unit(0.68e-6, 0.610, 1.0, 2.5, -0.45, 0.001, 0.070),
-    105.0: Unit(1.40e-6, 0.493, 1.0, 2.5, -0.03, 0.005, 0.041),
-}
-DRAIN = {-40.0: 0.282, 27.0: 0.307, 105.0: 0.347}
-KNOWN_LADDER = Ladder(6353.0, 0.02177, 1.0, 170e-6, 0.4e-6, 13.9, 6.0e-3, 1.0e-5)
+from known_model import DRAIN, LADDER, UNITS
 
 
 def write_sweep(path, gate, current):
@@ -27,7 +18,7 @@ def write_sweep(path, gate, current):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_sweeps(folder, units=KNOWN, drain=DRAIN):
+def write_sweeps(folder, units=UNITS, drain=DRAIN):
     gate = np.arange(0.3, 1.3001, 0.002)
     for temp, unit in units.items():
         for source in model_fit.SOURCE_VOLTS:
@@ -36,7 +27,7 @@ def write_sweeps(folder, units=KNOWN, drain=DRAIN):
                 write_sweep(folder / f"unit_t{temp:g}_s{source:g}_{name}.txt", gate, current)
 
 
-def ladder_text(ladder=KNOWN_LADDER, temps=model_fit.TEMPS):
+def ladder_text(ladder=LADDER, temps=model_fit.TEMPS):
     lines = []
     for temp in temps:
         lines += [f"ladder_t{temp:g}_c{code} = {ladder.resistance(code, temp):.10e}" for code in range(32)]
@@ -51,7 +42,7 @@ def ladder_text(ladder=KNOWN_LADDER, temps=model_fit.TEMPS):
 def test_unit_fit_recovers_known_parameters(tmp_path):
     write_sweeps(tmp_path)
     model, summary = model_bench.fit_from_files(tmp_path, DRAIN, ladder_text())
-    for temp, known in KNOWN.items():
+    for temp, known in UNITS.items():
         fitted = model.units[temp]
         assert fitted.specific == pytest.approx(known.specific, rel=0.02)
         assert fitted.threshold == pytest.approx(known.threshold, abs=2e-3)
@@ -64,8 +55,8 @@ def test_unit_fit_recovers_known_parameters(tmp_path):
 def test_ladder_fit_recovers_known_law():
     resistances, switches = model_bench.read_ladder(ladder_text())
     ladder, worst = model_fit.fit_ladder(resistances, switches)
-    assert ladder.base == pytest.approx(KNOWN_LADDER.base, rel=1e-4)
-    assert ladder.delta == pytest.approx(KNOWN_LADDER.delta, rel=1e-4)
+    assert ladder.base == pytest.approx(LADDER.base, rel=1e-4)
+    assert ladder.delta == pytest.approx(LADDER.delta, rel=1e-4)
     assert ladder.power == pytest.approx(1.0, abs=1e-4)
     assert ladder.tc1 == pytest.approx(170e-6, rel=1e-3)
     assert ladder.tc2 == pytest.approx(0.4e-6, rel=1e-2)
@@ -75,18 +66,18 @@ def test_ladder_fit_recovers_known_law():
 
 
 def test_core_current_is_the_running_solution():
-    model = Model(KNOWN, DRAIN, KNOWN_LADDER)
+    model = Model(UNITS, DRAIN, LADDER)
     current = model_fit.core_current(model, 16, 27.0)
     unit = model.unit_at(27.0)
     vbn = model_fit.unit_gate(unit, 27.0, current, 0.0, DRAIN[27.0])
-    rs = KNOWN_LADDER.resistance(16, 27.0)
+    rs = LADDER.resistance(16, 27.0)
     assert model_fit.unit_current(unit, 27.0, vbn, 0.0, DRAIN[27.0]) == pytest.approx(current, rel=1e-9)
     assert 4 * model_fit.unit_current(unit, 27.0, vbn, current * rs, DRAIN[27.0]) == pytest.approx(current, rel=1e-6)
     assert 5e-6 < current < 20e-6
 
 
 def test_gm_falls_as_the_code_rises():
-    model = Model(KNOWN, DRAIN, KNOWN_LADDER)
+    model = Model(UNITS, DRAIN, LADDER)
     gms = [model_fit.model_gm(model, code, 27.0)[0] for code in (0, 16, 31)]
     assert gms[0] > gms[1] > gms[2]
 
@@ -122,7 +113,7 @@ def test_figure_is_taken_at_the_transistors_code(monkeypatch, tmp_path):
         asked.append(code)
         return {"gm_us": 1.003 * law[code], "code": 17, "vbn": 0.76}
 
-    model = Model(KNOWN, DRAIN, KNOWN_LADDER)
+    model = Model(UNITS, DRAIN, LADDER)
     monkeypatch.setattr(model_bench, "block_runs", lambda folder, header, vdd: (model, {"unit_worst": {27.0: 0.0}, "ladder_worst": 0.0}))
     monkeypatch.setattr(model_bench, "run_trim", lambda run: ({"gm_us": law[16], "code": 16}, (1.0, 1.0)))
     monkeypatch.setattr(model_bench, "wake", lambda *arguments: Finished())
@@ -208,7 +199,7 @@ def test_model_starts_from_zero_current(tmp_path):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     header = tmp_path / "header.spice"
     header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
-    card, top = model_bench.write_model(tmp_path, Model(KNOWN, DRAIN, KNOWN_LADDER))
+    card, top = model_bench.write_model(tmp_path, Model(UNITS, DRAIN, LADDER))
     os.environ.setdefault("PDK_ROOT", pdk_root)
     model_bench.model_start_file(tmp_path)
     deck = "\n".join([
@@ -247,7 +238,7 @@ def test_model_starts_from_zero_current(tmp_path):
 def test_card_names_only_parameters_of_the_model():
     # ngspice drops an unknown model parameter without a word
     declared = set(re.findall(r"parameter\s+(?:real|integer)\s+(\w+)", (model_bench.ROOT / "model" / "fosgami.va").read_text()))
-    written = set(model_bench.model_parameters(Model(KNOWN, DRAIN, KNOWN_LADDER)))
+    written = set(model_bench.model_parameters(Model(UNITS, DRAIN, LADDER)))
     assert written <= declared, sorted(written - declared)
 
 
@@ -255,37 +246,20 @@ def test_compiled_model_follows_its_equations_over_temperature(tmp_path):
     osdi = model_bench.OSDI
     assert osdi.exists(), f"{osdi} is missing, run make model"
     units = {temp: Unit(unit.specific, unit.threshold, unit.body + 0.002 * (temp - 27), unit.surface - 0.004 * (temp - 27),
-                        unit.mobility, unit.dibl, unit.length) for temp, unit in KNOWN.items()}
-    model = Model(units, DRAIN, KNOWN_LADDER)
+                        unit.mobility, unit.dibl, unit.length) for temp, unit in UNITS.items()}
+    model = Model(units, DRAIN, LADDER)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     header = tmp_path / "header.spice"
     header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
-    card, top = model_bench.write_model(tmp_path, model)
+    model_bench.write_model(tmp_path, model)
     os.environ.setdefault("PDK_ROOT", pdk_root)
     model_bench.model_start_file(tmp_path)
-    lines = [
-        "* fosgami model against its equations",
-        f'.include "{header}"',
-        f'.include "{card}"',
-        f'.include "{top}"',
-        "Vdd vdd 0 3.3",
-        "Vpd pd 0 0",
-        "Vtd td 0 1",
-        "Xdut vdd 0 pd 0 0 0 0 vdd bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami",
-        "Rflag bias_ok 0 1meg",
-    ]
-    lines += [f"Rsrc{index} isrc{index} 0 100k" for index in range(4)]
-    lines += [f"Rsnk{index} vdd isnk{index} 100k" for index in range(2)]
-    lines += [".control"]
+    # the temperature record's own deck, which reads gm as the tester does
+    text = model_bench.run_ngspice(tmp_path, model_temperature.model_deck(tmp_path, 16, 3.3), "temperature")
+    step = model_temperature.STEP
     for temp in model_fit.TEMPS:
-        lines += [f"option temp={temp:g}", "op", f'echo "vbn_t{temp:g} = $&v(tg)"']
-    lines += [".endc", ".end"]
-    (tmp_path / "equations.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "equations.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text[-2000:]
-    for temp in model_fit.TEMPS:
-        match = re.search(rf"^vbn_t{temp:g}\s*=\s*(\S+)", text, re.M)
-        assert match, text[-2000:]
-        gm, current, vbn = model_fit.model_gm(model, 16, temp)
-        assert abs(float(match[1]) - vbn) < 1e-4, (temp, float(match[1]), vbn)
+        read = model_bench.figures(text, [f"gm_t{temp:g}"])[f"gm_t{temp:g}"]
+        unit = model.unit_at(temp)
+        vbn = model_fit.model_gm(model, 16, temp)[2]
+        expected = (model_fit.unit_current(unit, temp, vbn + step, 0.0, 1.0) - model_fit.unit_current(unit, temp, vbn - step, 0.0, 1.0)) / (2 * step)
+        assert read == pytest.approx(float(expected), rel=1e-4), temp

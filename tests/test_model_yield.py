@@ -6,19 +6,13 @@ import numpy as np
 import pytest
 
 from fosgami import model_fit, model_yield
-from fosgami.model_fit import FitError, Ladder, Model, Unit
+from fosgami.model_fit import FitError, Model
 from fosgami.model_yield import Die, YieldError
+from known_model import DRAIN, LADDER, UNITS
 
 CASES = Path(__file__).resolve().parent / "cases"
 MONTECARLO = CASES / "model_yield_montecarlo.rst"
 
-UNITS = {
-    27.0: Unit(1.0e-6, 0.560, 1.0, 2.5, -0.40, 0.003, 0.047),
-    -40.0: Unit(0.68e-6, 0.610, 1.0, 2.5, -0.45, 0.001, 0.070),
-    105.0: Unit(1.40e-6, 0.493, 1.0, 2.5, -0.03, 0.005, 0.041),
-}
-DRAIN = {-40.0: 0.282, 27.0: 0.307, 105.0: 0.347}
-LADDER = Ladder(6353.0, 0.02177, 1.0, 170e-6, 0.4e-6, 13.9, 6.0e-3, 1.0e-5)
 MODEL = Model(UNITS, DRAIN, LADDER)
 UNIT = UNITS[27.0]
 RS = LADDER.resistance(16, 27.0)
@@ -29,10 +23,14 @@ NO_OFFSET = Die(((0.0, 0.0),) * 6, (0.0,) * 4)
 
 
 @pytest.mark.parametrize("code, temp", [(0, 27.0), (16, 27.0), (31, 27.0), (16, -40.0), (16, 105.0)])
-def test_five_equal_units_give_exactly_core_current(code, temp):
+def test_five_equal_units_solve_both_loop_equations(code, temp):
     unit = MODEL.unit_at(temp)
+    drain = MODEL.drain_at(temp)
     rs = LADDER.resistance(code, temp)
-    assert model_fit.die_current(unit, [unit] * 4, MODEL.drain_at(temp), rs, temp) == model_fit.core_current(MODEL, code, temp)
+    current = model_fit.die_current(unit, [unit] * 4, drain, rs, temp)
+    vbn = model_fit.unit_gate(unit, temp, current, 0.0, drain)
+    assert model_fit.unit_current(unit, temp, vbn, 0.0, drain) == pytest.approx(current, rel=1e-9)
+    assert 4 * model_fit.unit_current(unit, temp, vbn, current * rs, drain) == pytest.approx(current, rel=1e-6)
 
 
 def linear_change(shift):
