@@ -127,8 +127,8 @@ Parameter                  Conditions                      Min           Typical
 gm before trim, mismatch   code 16, 300 samples at tt      92.81 uS      99.86 uS (mean)       107.25 uS     make montecarlo on fff3517, extracted core
 gm after trim, mismatch    300 samples at tt, each trimmed 99.23 uS      99.99 uS (mean)       100.77 uS     make montecarlo on fff3517, extracted core
 Wake-up time, mismatch     300 samples at tt, code 16      1.763 us      1.895 us (mean)       2.086 us      make montecarlo on fff3517, extracted core
-gm after trim, model dice  1000 virtual dice at tt         99.22 uS      100.00 uS (mean)      100.81 uS     make model-yield on cd499d5, model
-gm change, model dice      -40 and 105 C, 27 C code        -5.44 %       +2.09, -3.95 % (mean) +3.60 %       make model-yield on cd499d5, model
+gm after trim, model dice  1000 virtual dice at tt         99.22 uS      100.00 uS (mean)      100.81 uS     make model-yield on c93db0e, model
+gm change, model dice      -40 and 105 C, 27 C code        -5.44 %       +2.09, -3.95 % (mean) +3.59 %       make model-yield on c93db0e, model
 gm at code 0               27 C, 3.3 V                     120.65 uS     132.12 uS             145.84 uS     doc/plots.py on e83ae0a, extracted core
 gm at code 31              27 C, 3.3 V                     75.03 uS      82.08 uS              90.50 uS      doc/plots.py on e83ae0a, extracted core
 Output current before trim code 16, output at vdd/2        3.890 uA      5.054 uA              6.911 uA      doc/plots.py on e83ae0a, extracted core

@@ -146,7 +146,7 @@ runs three blocks in the corner's models at -40, 27 and 105 C and the run's supp
   the two cascode slices above one M1 unit at 10 uA, which gives Vd at n1;
 - one unit alone, with Id against Vg from 0.3 to 1.3 V in 2 mV steps at sources of 0 and 0.09 V and
   drains at Vd and at 1.0 V;
-- the ladder alone at all 32 codes with 10 uA through it.
+- the ladder alone at all 32 codes, forced with 86 mV (10 uA at code 16) and read as that voltage over its current.
 
 The unit fit takes the logarithm of the current and the relative gm as residuals. A sweep at a
 source of 0 V counts from 2 to 20 uA, where M1 and the replica run. A sweep at 0.09 V counts from 1
@@ -191,8 +191,8 @@ ladder follow the temperature terms of the nominal fit at tt with the die's offs
 drain voltage Vd stays at the nominal fit's, and the PMOS mirrors, the cascodes and the isolation
 resistor have no mismatch in the model.
 
-On commit cd499d5 the record's 1000 dice trimmed to 99.22 to 100.81 uS at codes 11 to 20, and their
-gm error from 100 uS with the 27 C code was +0.29 to +3.60 % at -40 C and -5.44 to -1.83 % at
+On commit c93db0e the record's 1000 dice trimmed to 99.22 to 100.81 uS at codes 11 to 20, and their
+gm error from 100 uS with the 27 C code was +0.29 to +3.59 % at -40 C and -5.44 to -1.83 % at
 105 C. Before trim, their gm sigma of 2.11 uS is below the 2.57 uS of the transistors' mismatch
 record. The model gives the PMOS mirrors, the cascodes and the isolation resistor no mismatch, and
 no run has yet traced the difference to them.

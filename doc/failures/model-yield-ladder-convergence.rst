@@ -16,20 +16,25 @@ deck alone took 43 s, against 6 s at seed 1001.
 Cause
 -----
 
-The ladder deck meets a singular matrix at rppd nodes of the ladder on
-many operating points, at tt without mismatch too (``n.xladder.xfixed1.nr1#i1``
-and ``n.xladder.xfixed6.nr1#i1``), and ngspice falls back on gmin
-stepping. Dynamic gmin stepping converged at every other point of the
-30 seeds, but not there at seed 1027.
+The ladder deck forced 10 uA into the top of the ladder with a current
+source. Every operating point of that deck then met a singular matrix at
+the first rppd's inner node (``n.xladder.xfixed1.nr1#i1``), at tt without
+mismatch too (74 times in the model testbench's ladder run of the CI run of
+2059ae3), and ngspice fell back on gmin stepping. Dynamic gmin stepping
+converged at every other point of the 30 seeds, but not there at seed 1027.
 
 Fix
 ---
 
-The record's ladder decks add ``.option rshunt=1e15``, which places
-1e15 ohm from every node to ground and removes the singular matrix. The
-32 resistances of seed 1027 at 105 C then moved by at most 0.02 ohm
-(3 ppm), and the deck ran in 6 s. With the shunt, the r3_cmc model
-prints about 440,000 ``OSDI(debug)`` vmax notes a seed (70 MB), which the
-record drops from its logs before they are read. The model testbench's
-own ladder deck is unchanged. It runs without mismatch, and it passed at
-the three corners in the CI run of 2059ae3.
+A first fix placed ``.option rshunt=1e15`` in the record's ladder decks
+only. That removed the singular matrix, but left the model testbench's own
+deck as it was and made the r3_cmc model print about 440,000
+``OSDI(debug)`` notes a seed, which the record had to drop from its logs.
+
+The deck of the model testbench now forces 86 mV (10 uA across Rs at code
+16) with a voltage source on the top of the ladder and reads Rs as the
+voltage over the source's current, and the switch resistance from the same
+current. Both the model testbench and the record use that deck, with no
+shunt. The ladder run at tt then shows no singular matrix, Rs at codes 0
+and 16 read the same to 0.01 ohm, and the model testbench at tt read the
+same gm (100.342 against 100.176 uS, 0.166 %) as before.

@@ -55,7 +55,7 @@ The drawn core has no DRC violation in the kit's KLayout deck and matches its sc
 
 The CI run of 404255d took 549 s on 8 cores, of which 503 s went to the macro's sign-off run and 11 s to the core's (654 s for 2059ae3 on a busier machine). Most of it is the 108 trim searches, each about 30 s on the extracted core (see doc/failures/extracted-core-run-time.rst), and the model testbench's block runs, trim and two wake-ups at each corner.
 
-Three records are kept outside CI on the extracted core, and a fourth from the model. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit a56daf4 and met all 69 binding figures, with a longest wake-up of 2.07 us (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit e577d42 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.3 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst). `make model-yield` on commit cd499d5 trimmed 1000 virtual dice drawn from the model's fitted spread under the kit's mismatch models at tt, in 261 s (doc/model_yield.rst). Before trim their gm spread from 92.09 to 106.02 uS with a sigma of 2.11 uS, against the 2.57 uS of the 300 transistor samples, whose PMOS mirrors and cascodes also carry mismatch. After trim every die lay within 99.22 to 100.81 uS (sigma 0.43 uS, as the transistors), at codes 11 to 20, and its gm error from 100 uS was +0.29 to +3.60 % at -40 C and -5.44 to -1.83 % at 105 C, within the ±8 % of gm_temperature. 33 dice lie beyond the ±5 % of the stretch row.
+Three records are kept outside CI on the extracted core, and a fourth from the model. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit a56daf4 and met all 69 binding figures, with a longest wake-up of 2.07 us (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit e577d42 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.3 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst). `make model-yield` on commit c93db0e trimmed 1000 virtual dice drawn from the model's fitted spread under the kit's mismatch models at tt, in 84 s (doc/model_yield.rst). Before trim their gm spread from 92.09 to 106.02 uS with a sigma of 2.11 uS, against the 2.57 uS of the 300 transistor samples, whose PMOS mirrors and cascodes also carry mismatch. After trim every die lay within 99.22 to 100.81 uS (sigma 0.43 uS, as the transistors), at codes 11 to 20, and its gm error from 100 uS was +0.29 to +3.59 % at -40 C and -5.44 to -1.83 % at 105 C, within the ±8 % of gm_temperature. 33 dice lie beyond the ±5 % of the stretch row.
 
 The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic. The plots below come from the run of `doc/plots.py` on commit e83ae0a, with fosgami_core extracted from its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance, supply-step and temperature plots and the figures that the run printed.
 
