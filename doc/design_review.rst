@@ -217,7 +217,7 @@ models and the sign-off manual.
      - model testbench at every corner: the unit law has a DIBL and a
        channel-length term fitted from sweeps at the core's drain voltage
        and at 1.0 V, and the model's gm is read on its replica at td = 1.0 V
-       (model_agreement in the clean-clone CI run of 2059ae3: 0.166 % at
+       (model_agreement in the clean-clone CI run of f902398: 0.166 % at
        tt, 0.196 % at ss_cold and 0.137 % at ff_hot).
    * - V3
      - medium
