@@ -27,15 +27,16 @@ XMP out node vio vio sg13_hv_pmos w=2u l=0.45u as=1.36p ad=1.36p ps=5.36u pd=5.3
 Cwire node vss 30f
 .ends fosgami_flag_load
 
-* pd and the trim pins driven from the io supply
+* pd, lp and the trim pins driven from the io supply
 * the trim bits follow the io supply, so a supply ramp keeps the code
-.subckt fosgami_pins vio pdin pd trim0 trim1 trim2 trim3 trim4 code=16
+.subckt fosgami_pins vio pdin lpin pd trim0 trim1 trim2 trim3 trim4 lp code=16
 Bbit0 in0 0 v=v(vio)*({code}-2*floor({code}/2))
 Bbit1 in1 0 v=v(vio)*(floor({code}/2)-2*floor({code}/4))
 Bbit2 in2 0 v=v(vio)*(floor({code}/4)-2*floor({code}/8))
 Bbit3 in3 0 v=v(vio)*(floor({code}/8)-2*floor({code}/16))
 Bbit4 in4 0 v=v(vio)*(floor({code}/16)-2*floor({code}/32))
 Xdrvpd vio 0 pdin pd fosgami_pin_driver
+Xdrvlp vio 0 lpin lp fosgami_pin_driver
 Xdrv0 vio 0 in0 trim0 fosgami_pin_driver
 Xdrv1 vio 0 in1 trim1 fosgami_pin_driver
 Xdrv2 vio 0 in2 trim2 fosgami_pin_driver
@@ -56,9 +57,9 @@ Xflag bias_ok vio 0 fosgami_flag_load
 
 * the macro with its pins driven and every output loaded
 * vdd feeds the macro alone, so its current is the macro's own
-.subckt fosgami_loaded vdd vio vload pdin bias_ok tg td code=16
-Xpins vio pdin pd trim0 trim1 trim2 trim3 trim4 fosgami_pins code={code}
-Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 bias_ok src0 src1 src2 src3 snk0 snk1 tg td fosgami
+.subckt fosgami_loaded vdd vio vload pdin lpin bias_ok tg td code=16
+Xpins vio pdin lpin pd trim0 trim1 trim2 trim3 trim4 lp fosgami_pins code={code}
+Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 lp bias_ok src0 src1 src2 src3 snk0 snk1 tg td fosgami
 
 * output ammeters, read as i(v.xtb.vsrc0) and so on
 Vsrc0 src0 ld0 0

@@ -33,6 +33,7 @@ fosgami headroom of every mirror and cascode device, running
 .include cells/fosgami.spice
 .include benches/harness.spice
 .param code=16
+.param lp=0
 .param tpower=1u
 
 * powered from zero with pd high, as the die is, so the first operating point is all zeros
@@ -40,7 +41,8 @@ Vdd vdd 0 PWL(0 0 {tpower} {vdd})
 Vio vio 0 PWL(0 0 {tpower} {vdd})
 Vload vload 0 PWL(0 0 {tpower} {vdd})
 Vpd pdin 0 PWL(0 0 {tpower} {vdd} 2u {vdd} 2.01u 0)
-Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
+Blp lpin 0 v={lp}*v(vio)
+Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 
 * shadows of the core devices
 * the extracted core keeps only its labelled nets, so each core device is read from

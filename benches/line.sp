@@ -2,6 +2,7 @@ fosgami output line regulation from 2.7 to 3.6 V
 .include cells/fosgami.spice
 .include benches/harness.spice
 .param code=16
+.param lp=0
 .param vlow=2.7
 .param vhigh=3.6
 .param tpower=1u
@@ -12,7 +13,8 @@ Vdd vdd 0 PWL(0 0 {tpower} {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
 Vio vio 0 PWL(0 0 {tpower} {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
 Vload vload 0 PWL(0 0 {tpower} {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
 Vpd pdin 0 PWL(0 0 {tpower} {vdd} 2u {vdd} 2.01u 0)
-Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
+Blp lpin 0 v={lp}*v(vio)
+Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control

@@ -1,18 +1,21 @@
 fosgami core loop gain by double injection at vbp
 .include benches/harness.spice
 .param code=16
+.param lp=0
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 Vload vload 0 {vdd}
 Vpd pdin 0 0
-Xpins vio pdin pd trim0 trim1 trim2 trim3 trim4 fosgami_pins code={code}
+Vlp lpin 0 {lp*vdd}
+Xpins vio pdin lpin pd trim0 trim1 trim2 trim3 trim4 lp fosgami_pins code={code}
 
 * the macro's blocks wired as in fosgami, with the loop opened between the
 * pmos diode (vbp) and the gate of the m1 branch mirror (vbpm)
-Xcore vdd 0 pd trim0 trim1 trim2 trim3 trim4 vbn vbnc vbp vbpm vbpc tg td fosgami_core
-Xout vdd 0 pd vbp vbpc vbn vbnc src0 src1 src2 src3 snk0 snk1 fosgami_out
-Xready vdd 0 pd vbp vbpc bias_ok fosgami_ready
+Xmode vdd 0 pd lp pdi lpi fosgami_mode
+Xcore vdd 0 pdi trim0 trim1 trim2 trim3 trim4 lpi vbn vbnc vbp vbpm vbpc tg td fosgami_core
+Xout vdd 0 pdi vbp vbpc vbn vbnc src0 src1 src2 src3 snk0 snk1 fosgami_out
+Xready vdd 0 pdi lpi vbp vbpc bias_ok fosgami_ready
 Cvbp vbp 0 40f
 Cvbpc vbpc 0 40f
 Cvbn vbn 0 30f

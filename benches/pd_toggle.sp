@@ -2,6 +2,7 @@ fosgami power-down pulses of 20 ns, 200 ns and 5 us while running
 .include cells/fosgami.spice
 .include benches/harness.spice
 .param code=16
+.param lp=0
 .param tpower=1u
 
 * powered from zero with pd high, as the die is, so the first operating point is all zeros
@@ -12,7 +13,8 @@ Vpd pdin 0 PWL(0 0 {tpower} {vdd} 2u {vdd} 2.01u 0
 + 20u 0 20.01u {vdd} 20.02u {vdd} 20.03u 0
 + 35u 0 35.01u {vdd} 35.2u {vdd} 35.21u 0
 + 50u 0 50.01u {vdd} 55u {vdd} 55.01u 0)
-Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
+Blp lpin 0 v={lp}*v(vio)
+Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control

@@ -2,6 +2,7 @@ fosgami start-up on a supply ramp with power-down held low
 .include cells/fosgami.spice
 .include benches/harness.spice
 .param code=16
+.param lp=0
 .param tramp=1u
 
 * the pins ramp with the supply, so pd stays low throughout
@@ -9,7 +10,8 @@ Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vio vio 0 PWL(0 0 {tramp} {vdd})
 Vload vload 0 PWL(0 0 {tramp} {vdd})
 Vpd pdin 0 0
-Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
+Blp lpin 0 v={lp}*v(vio)
+Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 Vtramp ramp 0 {tramp}
 Rtramp ramp 0 1meg
 

@@ -2,6 +2,7 @@ fosgami wake-up from power-down with every output loaded
 .include cells/fosgami.spice
 .include benches/harness.spice
 .param code=16
+.param lp=0
 .param trelease=2u
 .param tstop=32u
 .param tpower=1u
@@ -11,7 +12,8 @@ Vdd vdd 0 PWL(0 0 {tpower} {vdd})
 Vio vio 0 PWL(0 0 {tpower} {vdd})
 Vload vload 0 PWL(0 0 {tpower} {vdd})
 Vpd pdin 0 PWL(0 0 {tpower} {vdd} {trelease} {vdd} {trelease+10n} 0)
-Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code={code}
+Blp lpin 0 v={lp}*v(vio)
+Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control

@@ -1,7 +1,7 @@
 .include fosgami_kick.spice
 .include fosgami_ladder.spice
 
-.subckt fosgami_core vdd vss pd trim0 trim1 trim2 trim3 trim4 vbn vbnc vbp vbpm vbpc tg td
+.subckt fosgami_core vdd vss pd trim0 trim1 trim2 trim3 trim4 lp vbn vbnc vbp vbpm vbpc tg td
 
 * pmos mirrors
 Xmp1a p1 vbpm vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; output slice, 5 ua
@@ -28,13 +28,17 @@ Xm2a n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u 
 Xm2b n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
 Xm2c n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
 Xm2d n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
-Xladder src vss vdd vss trim0 trim1 trim2 trim3 trim4 fosgami_ladder
+Xladders src vdd vss trim0 trim1 trim2 trim3 trim4 lpb fosgami_ladders
 
 * cascode bias
 Xbpc_sink vbpc vbn vss vss sg13_hv_nmos w=3.4u l=2u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u ; quarter unit, 2.5 ua
-Xbpc_diode vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 20, about 150 mv on the mirrors at ss_cold
+Xbpc_diode xbpc vbpc vdd vdd sg13_hv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 20, about 150 mv on the mirrors at ss_cold
+Xbpc_diode_lp vbpc vbpc xbpc vdd sg13_hv_pmos w=1u l=8.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; in series with lp high, w/l over 2.7 for the same density
+Xbpc_short xbpc lp vbpc vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xbnc_source vbnc vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half slice, 2.5 ua
-Xbnc_diode vbnc vbnc vss vss sg13_hv_nmos w=1u l=4.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 36, covers the cascodes' body effect
+Xbnc_diode xbnc vbnc vss vss sg13_hv_nmos w=1u l=4.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 36, covers the cascodes' body effect
+Xbnc_diode_lp vbnc vbnc xbnc vss sg13_hv_nmos w=1u l=7.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; in series with lp high, w/l over 2.7 for the same density
+Xbnc_short xbnc lpb vbnc vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dominant pole on vbp, returned to vdd so that supply steps do not reach the gates
 Xcomp vbp vdd cap_cmim w=36u l=36u ; 1.9 pf, makes the vbp pole dominant
@@ -50,6 +54,10 @@ Xclamp_bp vbp pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.6
 Xclamp_bpc vbpc pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xclamp_bn vbn pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xclamp_bnc vbnc pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* low-power range select
+Xlp_p lpb lp vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xlp_n lpb lp vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 Xkick vdd vss pd vbp vbn vbnc fosgami_kick
 .ends fosgami_core

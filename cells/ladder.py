@@ -43,9 +43,22 @@ def ladder():
         lines.append(f"Xinv_n{bit} gate{bit} trim{bit} vss vss sg13_hv_nmos {INVERTER}")
 
     lines.append(".ends fosgami_ladder")
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def ladders():
+    lines = [
+        "",
+        "* ladder b is put in series with ladder a for the low-power range",
+        ".subckt fosgami_ladders top vdd vss trim0 trim1 trim2 trim3 trim4 bypass",
+        "Xladder_a top mid vdd vss trim0 trim1 trim2 trim3 trim4 fosgami_ladder",
+        "Xladder_b mid vss vdd vss trim0 trim1 trim2 trim3 trim4 fosgami_ladder ; same units and bits, so one trim serves both ranges",
+        f"Xbypass mid bypass vss vss {SWITCH} ; a ladder switch, trimmed out with the always-on ones",
+        ".ends fosgami_ladders",
+    ]
+    return lines
 
 
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("fosgami_ladder.spice")
-    target.write_text(ladder())
+    target.write_text("\n".join(ladder() + ladders()) + "\n")

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from .ngspice import Session, SimulationError
 
-PORTS = "vdd vss pd trim0 trim1 trim2 trim3 trim4 bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td"
-BLOCKS = ("fosgami_core.spice", "fosgami_out.spice", "fosgami_ready.spice")
+PORTS = "vdd vss pd trim0 trim1 trim2 trim3 trim4 lp bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td"
+BLOCKS = ("fosgami_mode.spice", "fosgami_core.spice", "fosgami_out.spice", "fosgami_ready.spice")
 HARNESS = Path(__file__).resolve().parents[1] / "benches" / "harness.spice"
 
 TRIM_TEMP = 27.0
@@ -67,6 +67,8 @@ def deck_text(header, netlist, top, harness=HARNESS):
         "* pins through the testbenches' own drivers, pd low",
         "Vpd pd_in 0 0",
         "Xdrvpd vdd 0 pd_in pd fosgami_pin_driver",
+        "Vlp lp_in 0 0",
+        "Xdrvlp vdd 0 lp_in lp fosgami_pin_driver",
         "",
         "* code bits are altered between transient segments and reach the drivers through 10 ns edges",
     ]

@@ -16,7 +16,7 @@ OSDI = ROOT / "build" / "model" / "fosgami.osdi"
 LADDER = ROOT / "cells" / "fosgami_ladder.spice"
 WAKE = ROOT / "benches" / "wake.sp"
 HARNESS = ROOT / "benches" / "harness.spice"
-PORTS = "vdd vss pd trim0 trim1 trim2 trim3 trim4 bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td"
+PORTS = "vdd vss pd trim0 trim1 trim2 trim3 trim4 lp bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td"
 UNIT = "sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u"
 
 # ready detector and core, from the design rather than fitted
