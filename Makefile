@@ -1,6 +1,6 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/fosgami.toml
-BENCHES := wake startup pd supply line pd_toggle headroom loop trim model
+BENCHES := wake startup pd supply line pd_toggle range_change headroom loop trim model
 CORNERS := tt ss_cold ff_hot
 JOBS ?= 8
 SAMPLES ?= 300
@@ -24,8 +24,9 @@ build/venv/installed: requirements.txt
 test: venv model
 	$(PYTHON) -m pytest -q tests
 
-typical: venv
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+# the mismatch rows are left out, since they are thirty trim searches of their own
+typical: venv layout model
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 signoff: venv
 	signoff run $(CONFIG)

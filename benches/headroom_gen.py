@@ -6,11 +6,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORE = ROOT / "cells" / "fosgami_core.spice"
-TOP = ROOT / "cells" / "fosgami.spice"
+CELLS = ROOT / "cells"
+CORE = CELLS / "fosgami_core.spice"
+TOP = CELLS / "fosgami.spice"
 
-# mirror and cascode devices that run in saturation once the macro is up; the
-# comparator copy, the delay copy and the switches sit in triode by design
+# mirror and cascode devices that run in saturation once the macro is up
 CORE_DEVICES = ["xmp1a", "xmp1b", "xmpc1a", "xmpc1b", "xmp2a", "xmp2b", "xmpc2a", "xmpc2b", "xbnc_source",
                 "xmnc1a", "xmnc1b", "xm1", "xmnc2a", "xmnc2b", "xm2a", "xm2b", "xm2c", "xm2d", "xbpc_sink"]
 PROBED = {
@@ -23,6 +23,32 @@ PROBED = {
         "nmos": ["xmb"],
     },
 }
+
+# devices with no saturation margin to keep, by cell, each with its reason
+SWITCH = "switch or logic, on in triode or off"
+DIODE = "diode-connected"
+SWITCHED_DIODE = "switched diode, whose source half runs in triode while lp is high"
+EXCLUDED = {
+    "fosgami_core": {
+        **dict.fromkeys(["xbpc_diode", "xbpc_diode_lp", "xbnc_diode", "xbnc_diode_lp"], SWITCHED_DIODE),
+        **dict.fromkeys(["xbpc_short", "xbnc_short", "xpd_p", "xpd_n", "xclamp_bp", "xclamp_bpc", "xclamp_bn",
+                         "xclamp_bnc", "xlp_p", "xlp_n"], SWITCH),
+        "xreplica": "the tester's replica, whose drain only the tester drives",
+    },
+    "fosgami_kick": dict.fromkeys(["xcopy", "xreset", "xenable", "xinject_n", "xinject_c"],
+                                  "kick-start, off once the core runs"),
+    "fosgami_ladders": {"xbypass": SWITCH},
+    "fosgami_ready": {
+        **dict.fromkeys(["xmp1", "xma"], DIODE),
+        **dict.fromkeys(["xmcm", "xmcc", "xmt", "xmtl", "xmcl"], "comparator, whose copy or sink leaves saturation at either decision"),
+        **dict.fromkeys(["xms1", "xms2", "xms3", "xmk"], "threshold loop start-up, off once the loop runs"),
+        **dict.fromkeys(["xmdm"], "delay copy, which leaves saturation once the delay capacitor is charged"),
+        **dict.fromkeys(["xip", "xin", "xlpp", "xlpn", "xgt", "xgz", "xgl", "xglz", "xmpu", "xmnd", "xmdr", "xmdz", "xsp1", "xsp2", "xsp3", "xsn1", "xsn2", "xsn3",
+                         "xtp1", "xtp2", "xtp3", "xtn1", "xtn2", "xtn3", "xop1", "xop2", "xon1", "xon2"], SWITCH),
+    },
+}
+EXCLUDED_CELLS = {"fosgami_ladder": "trim switches and their inverters", "fosgami_mode": "logic and its rc delay"}
+CELL_OF_BLOCK = {"xcore": "fosgami_core", "xout": "fosgami_out", "xready": "fosgami_ready"}
 
 # the core's inner nets that the layout labels, so they keep their names once extracted
 LABELLED = ("p1", "p2", "n1", "n2", "src", "pdb")
@@ -87,6 +113,31 @@ def instances(path, cell):
     return found
 
 
+def mos_devices(cell):
+    """Names of the MOS instances of one of the macro's subcircuits."""
+    path = CELLS / ("fosgami_ladder.spice" if cell.startswith("fosgami_ladder") else f"{cell}.spice")
+    return {name for name, (_, model, _) in instances(path, cell).items() if model.startswith("sg13_hv_")}
+
+
+def check_coverage():
+    """Every MOS of the macro is either probed or excluded with a reason, and every listed name exists."""
+    probed = {"fosgami_core": set(CORE_DEVICES)}
+    for block, kinds in PROBED.items():
+        probed.setdefault(CELL_OF_BLOCK[block], set()).update(name for names in kinds.values() for name in names)
+    for cell in sorted(set(probed) | set(EXCLUDED) | set(EXCLUDED_CELLS)):
+        devices = mos_devices(cell)
+        if not devices:
+            raise ValueError(f"{cell} holds no MOS device")
+        excluded = dict.fromkeys(devices, EXCLUDED_CELLS[cell]) if cell in EXCLUDED_CELLS else EXCLUDED.get(cell, {})
+        listed = probed.get(cell, set()) | set(excluded)
+        if missing := sorted(listed - devices):
+            raise ValueError(f"{cell} holds no device {missing[0]}, which the headroom list names")
+        if unknown := sorted(devices - listed):
+            raise ValueError(f"device {unknown[0]} of {cell} is neither probed nor excluded with a reason")
+        if both := sorted(probed.get(cell, set()) & set(excluded)):
+            raise ValueError(f"device {both[0]} of {cell} is both probed and excluded")
+
+
 def core_ports(path):
     """The subcircuit ports of fosgami_core, and the fosgami nets that its instance joins them to."""
     ports = re.search(r"^\.subckt fosgami_core (.*)$", CORE.read_text(), re.M).group(1).split()
@@ -134,6 +185,7 @@ def margin_lines(device, label):
 
 
 def deck():
+    check_coverage()
     elements, probes = shadows()
     for block, kinds in PROBED.items():
         for kind, names in kinds.items():

@@ -15,7 +15,10 @@ Xpins vio pdin lpin pd trim0 trim1 trim2 trim3 trim4 lp fosgami_pins code={code}
 Xmode vdd 0 pd lp pdi lpi fosgami_mode
 Xcore vdd 0 pdi trim0 trim1 trim2 trim3 trim4 lpi vbn vbnc vbp vbpm vbpc tg td fosgami_core
 Xout vdd 0 pdi vbp vbpc vbn vbnc src0 src1 src2 src3 snk0 snk1 fosgami_out
-Xready vdd 0 pdi lpi vbp vbpc bias_ok fosgami_ready
+* the ready detector is held in power-down, where its gates still load vbp and
+* vbpc, because its latches and its own self-biased loop often left the running
+* operating point without a solution
+Xready vdd 0 vdd lpi vbp vbpc bias_ok fosgami_ready
 Cvbp vbp 0 40f
 Cvbpc vbpc 0 40f
 Cvbn vbn 0 30f
@@ -32,6 +35,9 @@ Vdrive drive 0 {vdd-1.2}
 Rdrive drive vbpm 1e12
 
 .nodeset v(vbn)=0.75 v(vbp)={vdd-1.3}
+
+* the extracted core's first operating point ran into nan at the default tolerances
+.option reltol=1e-4 abstol=1e-13
 
 .control
 op
@@ -61,10 +67,12 @@ echo "gain_peak = $&gain_peak"
 * unstable and the closed loop would latch away from it
 alter rclose resistance = 1e12
 alter rdrive resistance = 1m
-dc vdrive $vbottom $vtop 1m
+* swept down from the nearly idle end, because the first step is solved from
+* scratch and the opened core found no operating point at the bottom end
+dc vdrive $vtop $vbottom -1m
 let error = v(vbp) - v(vbpm)
 let slope = deriv(v(vbp))
-meas dc vfixed when error=0 cross=last
+meas dc vfixed when error=0 cross=1
 meas dc fixed_slope find slope at=vfixed
 let gain_dc = fixed_slope
 echo "gain_dc = $&gain_dc"

@@ -17,8 +17,17 @@ Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 10n 20u 0 100n
-meas tran ivdd avg i(vdd) from=15u to=20u
-let ivdd_na = -1e9*ivdd
-echo "ivdd_na = $&ivdd_na"
+
+* an aborted transient still leaves a measure, so the figure is printed only when it ran to the end
+let points = length(time)
+let last = points - 1
+let reached = time[$&last]
+if reached < 19.99u
+  echo "pd: the transient stopped at $&reached s"
+else
+  meas tran ivdd avg i(vdd) from=15u to=20u
+  let ivdd_na = -1e9*ivdd
+  echo "ivdd_na = $&ivdd_na"
+end
 .endc
 .end

@@ -33,11 +33,11 @@ Xladders src vdd vss trim0 trim1 trim2 trim3 trim4 lpb fosgami_ladders
 * cascode bias
 Xbpc_sink vbpc vbn vss vss sg13_hv_nmos w=3.4u l=2u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u ; quarter unit, 2.5 ua
 Xbpc_diode xbpc vbpc vdd vdd sg13_hv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 20, about 150 mv on the mirrors at ss_cold
-Xbpc_diode_lp vbpc vbpc xbpc vdd sg13_hv_pmos w=1u l=8.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; in series with lp high, w/l over 2.7 for the same density
+Xbpc_diode_lp vbpc vbpc xbpc vdd sg13_hv_pmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; in series with lp high, w/l over 1.5, which balances the mirror and cascode margins at ff_hot
 Xbpc_short xbpc lp vbpc vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xbnc_source vbnc vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half slice, 2.5 ua
 Xbnc_diode xbnc vbnc vss vss sg13_hv_nmos w=1u l=4.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit w/l over 36, covers the cascodes' body effect
-Xbnc_diode_lp vbnc vbnc xbnc vss sg13_hv_nmos w=1u l=7.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; in series with lp high, w/l over 2.7 for the same density
+Xbnc_diode_lp vbnc vbnc xbnc vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; in series with lp high, w/l over 1.9, which balances m2 and its cascode
 Xbnc_short xbnc lpb vbnc vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dominant pole on vbp, returned to vdd so that supply steps do not reach the gates

@@ -10,7 +10,7 @@ XLN2 lpi lpb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XR1 lpb r1 vss rppd w=0.5u l=96u b=0 ; three segments of 50 kohm
 XR2 r1 r2 vss rppd w=0.5u l=96u b=0
 XR3 r2 rc vss rppd w=0.5u l=96u b=0
-XC rc vss cap_cmim w=26u l=26u ; about 1 pf, about 100 ns with the 150 kohm at tt
+XC rc vss cap_cmim w=26u l=26u ; about 1 pf, pulses of 99 to 125 ns at tt and never under 77 ns
 XDP1 lpd rc vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDN1 lpd rc vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XDP2 lpdb lpd vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -9,8 +9,18 @@ XMCM cpm vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMCC cmp vbpc cpm vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half cascode slice, same density as the outputs
 
 * threshold sink, twice the loop current
-XMT cmp vn vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; two units of xma, about 0.6 ua at tt
+XMT cmp vnt vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; two units of xma, about 0.6 ua at tt
 XMCL cmp pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only holds cmp against 3.6 ua of copy
+
+* low-power threshold, a quarter of the normal one
+* xmt is cut at its gate, which carries no current, so the normal threshold keeps its value.
+XLPP lpb lp vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, drives four switch gates
+XLPN lpb lp vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, drives four switch gates
+XGT vnt lpb vn vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, passes vn to xmt's gate
+XGZ vnt lp vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, holds xmt off
+XGL vtl lp vn vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, passes vn to xmtl's gate
+XGLZ vtl lpb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, holds xmtl off
+XMTL cmp vtl vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; half a unit of xma, about 0.15 ua at tt
 
 * threshold loop, 8:1 pair in weak inversion, so the current is ptat over rppd
 XMP1 vp vp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long, so the 1:1 mirror barely moves with vdd
@@ -47,6 +57,8 @@ XSN3 sn1 s1 vdd vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * delay, a copy of the threshold loop charging cd
 * the loop current is set by rppd and temperature, not by the trim code. a core
 * copy would stretch the delay at high codes and cold corners, where settling does not.
+* lp leaves the delay alone, because with lp high the outputs settled at least 0.5 us
+* before bias_ok in every corner and crossing run, more than in the normal range.
 XMDM dly vp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmp1, 0.3 ua at tt
 XMDR dly s1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds dly low until cmp crosses
 XMDZ dly pd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; empties xcd within a 20 ns pd pulse
@@ -85,5 +97,8 @@ CW15 tn1 vss 2f
 CW16 on1 vss 2f
 CW17 cpm vss 2f
 CW18 rb vss 5f
+CW19 vnt vss 3f
+CW20 vtl vss 3f
+CW21 lpb vss 3f
 
 .ends fosgami_ready

@@ -1,8 +1,8 @@
 Core layout
 ===========
 
-The core, its kick-start and its trim ladder form one drawn cell,
-fosgami_core, of 144.0 um by 117.5 um (16,930 um²). The Magic script
+The core, its kick-start and its two trim ladders form one drawn cell,
+fosgami_core, of 287.0 um by 117.5 um (33,739 um²). The Magic script
 layout/fosgami_core.tcl places every device from the kit's generators and
 draws the wiring as explicit rectangles and vias. ``make layout`` runs it in
 batch and writes build/layout/fosgami_core.gds, which is not committed.
@@ -14,17 +14,21 @@ Floorplan
 ---------
 
 The cell is built in horizontal bands, each a row of devices with its
-wiring channels above and below.
+wiring channels above and below. The three lower bands hold the two ladders
+side by side and run across the whole width. Ladder A and its switches take
+x = 0 to 144 um and ladder B and its switches x = 143 to 287 um. The bands of
+the core proper lie above ladder A only, so the cell is L-shaped and the area
+above ladder B (143 um by 58 um) is left empty.
 
 =============================== ========== ==================================================
 Band                            y (um)     Contents
 =============================== ========== ==================================================
-Ladder                          0 to 22    77 rppd units and 8 dummies in four rows
-Trim switches                   22 to 46   ten switches of W = 100 um, one row
-Switch drive                    46 to 59   five inverters, NMOS row and PMOS row in a strip of n-well
+Ladders                         0 to 22    ladder A and ladder B, each 77 rppd units and 8 dummies in four rows
+Trim switches                   22 to 46   twenty switches of W = 100 um and the bypass switch, one row
+Switch drive                    46 to 59   ten trim inverters and the lp inverter, NMOS row and PMOS row in a strip of n-well
 NMOS array and cascodes         59 to 91   unit row, cascode row, cascode bias, power-down, isolation resistor
 PMOS well                       91 to 116  mirror row, cascode row, cascode bias, clamps, kick-start
-Capacitors                      61 to 111  right-hand side, x from 103 um
+Capacitors                      61 to 111  right-hand side of the core, x from 103 um
 =============================== ========== ==================================================
 
 NMOS array
@@ -46,36 +50,57 @@ The four NMOS cascodes (W = 8 um, L = 1 um) sit in a row above the array,
 placed symmetrically about M1 (M1 branch at ±1.19 um, M2 branch at
 ±7.19 um), with a dummy at each end at ±13.19 um. These offsets keep the
 cascode strips clear of the array's strips where both reach the channel
-between the rows. The cascode bias devices, the power-down inverter, the
+between the rows. The vbpc bias sink, the power-down inverter, the
 vbn and vbnc clamps and the kick-start reset follow in the same row. The
-isolation resistor (100 kΩ between vbn and tg) is ten rppd segments of
-0.5 um by 19.7 um in series to the right of the array.
+vbnc bias diode stands in the unit row to the right of the end dummy, with
+its low-power section (W = 1 um, L = 7.6 um) and the section's short (gate
+lpb) beside it, so their inner node xbnc stays in the channel below the row.
+The isolation resistor (100 kΩ between vbn and tg) is ten rppd segments of
+0.5 um by 19.7 um in series to the right of them, centred at x = 90.5 um.
 
 PMOS mirrors
 ------------
 
 The mirror slices of the M1 and M2 branches are interdigitated as M1, M2,
 M2, M1 between two dummies at a pitch of 4.6 um, and their cascodes sit in
-the same columns in the row above. The cascode bias diode and source, the
-power-down inverter, the vbp and vbpc clamps and the kick-start devices
-follow in the cascode row. Every PMOS lies in one n-well with an n-well tie
+the same columns in the row above. The vbpc bias diode, its low-power
+section (W = 1 um, L = 8.5 um) and the section's short (gate lp) stand in the
+mirror row to the right of the dummies, with their inner node xbpc in the
+channel below the row. The vbnc bias source, the power-down inverter, the vbp
+and vbpc clamps and the kick-start devices follow the cascodes in the cascode
+row. Every PMOS lies in one n-well with an n-well tie
 ring at its edge and a tie rail between the two rows. The dummies have gate,
 source and drain on vdd.
 
-Ladder
-------
+Ladders
+-------
 
-The 77 rppd units (W = 5.2 um, L = 2.5 um, drawn with 'bar 0') stand side by
+Ladder A and ladder B are drawn alike, ladder B shifted by 143 um to the
+right, so both have the same units, orientation, rows, dummies and straps
+and see the same vertical gradient and the same contact heads. A substrate
+tie column between them takes the straps of the dummies facing it. In each
+ladder the 77 rppd units (W = 5.2 um, L = 2.5 um, drawn with 'bar 0') stand side by
 side at a pitch of 6.4 um in four rows of 20, 20, 20 and 17, with a dummy
 unit at each end of every row. Both heads of each dummy are strapped to the
-substrate ring on Metal1, so the dummies are shorted and drop out of LVS.
+substrate ring or the tie column on Metal1, so the dummies are shorted and drop out of LVS.
 The chain runs as a serpentine, with Metal2 straps joining neighbouring heads
 and a Metal2 climb beside the end unit where it changes row. It opens at the
 four places where an always-on switch sits. The ten segment taps (a0 to a4
-and m0 to m4) rise on Metal4 to the switch channel, and the top node (src)
-rises to the sources of the M2 units. The switches stand in one row above the ladder in the order on0,
-short0, on1, short1 and so on, each beside its inverter pair in the band
-above.
+and m0 to m4) rise on Metal4 to the switch channel. The top node of ladder A
+(src) rises to the sources of the M2 units, and its bottom node (mid) runs
+on Metal3 over the vss rail of the switch row to a Metal4 riser at
+x = 146 um that drops to the top head of ladder B. Ladder B ends on vss.
+Each ladder's switches stand in one row above it in the order on0, short0,
+on1, short1 and so on, each beside its inverter pair in the band above, and
+both ladders' inverters read the same trim tracks. The bypass switch (mid
+to vss, gate lpb) stands in the same row at x = 144 um, between the last
+switch of ladder A and the first of ladder B.
+
+The lp inverter is placed in the switch drive band at x = 24.4 um, to the
+left of ladder A's inverters, and takes lp from a track of the trim channel.
+lpb goes to the bypass switch's gate on a track over the vss rail of that
+band, and lp and lpb both rise in the left column to the diode shorts in
+the core rows.
 
 Capacitors
 ----------
@@ -95,16 +120,17 @@ leaves its device on a vertical Metal2 stub to a horizontal Metal3 track in
 the channel beside its row, one track for each net in each channel. Nets
 that span several channels are joined by vertical Metal4 risers, most of
 them in a column at the left edge (src, n1, n2, tg, vbn, vbp, vbpc, vbnc,
-pd, pdb, sense, p1, p2). vss and vdd run on the Metal1 of the tie rails.
-The extracted wiring adds 1030 fF in total.
+pd, pdb, sense, p1, p2, lp, lpb). vss and vdd run on the Metal1 of the tie
+rails. The extracted wiring adds 1837 fF in total.
 
 Ties
 ----
 
-A substrate tie ring runs round the whole cell, and substrate tie rails
-cross it below and above the switch row and below, between and above the
-NMOS rows. The rails are at most 16.5 um apart, so no part of an N+ area
-outside a well lies more than about 8 um from a tie, well inside the 20 um
+A substrate tie ring runs round the whole cell, a tie column stands
+between the two ladders, and substrate tie rails cross the cell below and
+above the switch row and below, between and above the NMOS rows. The rails
+are at most 16.5 um apart, so no part of an N+ area outside a well lies more
+than about 8 um from a tie, well inside the 20 um
 of LU.b. Each n-well has its own tie rail to vdd, and the PMOS well has a
 tie ring as well.
 
@@ -121,6 +147,7 @@ vdd            Metal1 PMOS well tie ring
 vss            Metal1 substrate tie ring
 pd             Metal4 riser in the left column
 trim0 to trim4 Metal3 gate tracks of the switch drive inverters
+lp             Metal3 gate track of the lp inverter
 vbn            Metal4 riser in the left column
 vbnc           Metal4 riser in the left column
 vbp            Metal4 riser in the left column
@@ -130,9 +157,10 @@ tg             Metal4 riser in the left column
 td             Metal3 drain track of the replica
 ============== ====== =========================================
 
-The internal nets p1, p2, n1, n2, src and pdb carry labels on their risers
-but are not ports, so testbenches can probe them by name in the extracted
-netlist (for instance v(xdut.xcore.p1)).
+The internal nets p1, p2, n1, n2, src and pdb carry labels on their risers,
+and xbpc and xbnc on their Metal3 tracks. They are not ports, so testbenches
+can probe them by name in the extracted netlist (for instance
+v(xdut.xcore.p1)).
 
 Sign-off of the drawn core
 --------------------------
@@ -145,13 +173,27 @@ on the extracted netlist at the three corners.
 Check                               Result
 =================================== ==============================
 DRC                                 no violation
-LVS                                 133 devices and 15 ports match
+LVS                                 237 devices and 16 ports match
 core_loop_gain at tt                0.582
 core_loop_gain at ss_cold           0.584
 core_loop_gain at ff_hot            0.586
 =================================== ==============================
 
-The whole run, including the planted layout fault, took 19 s.
+The whole run (``signoff run signoff/fosgami_core.toml -j 2``), including
+the margin report and the planted layout fault, took 46 s.
+
+With the extracted core and the other blocks as schematics, the wake
+testbench at tt (``signoff sim signoff/fosgami.toml wake --corner tt``)
+gives the following.
+
+=========== ==================== ============== ====================
+lp          Case                 Output error   Wake-up
+=========== ==================== ============== ====================
+0           code 16, 27 C        0.051 %        1.87 us
+0           code 31, -40 C       0.078 %        2.19 us
+1           code 16, 27 C        0.101 %        2.07 us
+1           code 31, -40 C       0.169 %        2.45 us
+=========== ==================== ============== ====================
 
 Magic writes rppd without EXTBlock (111/0), so ``make layout`` adds it with
 layout/extblock.py over each resistor body and its heads, grown by 0.2 um.
@@ -165,9 +207,21 @@ Planted faults
 tests/faults/m2_source_on_vss.patch puts the source strips of one M2 unit on
 the vss rail instead of the ladder's top node, and LVS must fail.
 tests/faults/diode_swap.patch swaps both diode connections in the schematic
-and in the layout script together, so the swapped core still passes LVS and
-its extracted loop gain reads 1.717 at tt, 0.214 at ss_cold and 1.705 at
-ff_hot.
+and in the layout script together, so the swapped core still passes LVS. On
+the core with both ladders its extracted loop gain reads 1.717 at tt and
+1.706 at ff_hot, and the loop testbench's operating point at ss_cold did not
+converge. tests/faults/three_m2.patch drops one M2 unit from the schematic
+and ties its drawn device off like a dummy, and the patched core passes LVS.
+
+tests/faults/ladder_b_reversed.patch wires ladder B's trim inverters to the
+trim pins in reverse order (trim4 to its least significant segment) in
+cells/ladder.py, in the netlist it writes and in the layout script, so the
+patched core passes DRC and LVS. The normal range is unchanged, while with
+lp high the kept code 16 sets code 1 in ladder B. The trim testbench at tt
+on the patched core reads 100.03 uS with lp low at code 16, as without the
+patch, and 58.28 uS with lp high, 12.1 % above the 52.0 uS that the
+testbench takes as the typical low-power gm (51.89 uS without the patch). The unpatched layout against the
+patched schematic fails LVS on the gate nets of ladder B.
 
 Margin report
 -------------

@@ -4,7 +4,8 @@ Behavioural model
 ``model/fosgami.va`` is a continuous-time Verilog-A model of the whole macro with the ports of the
 ``fosgami`` subcircuit, so it takes the place of the transistors in the testbenches' loaded macro.
 It solves the core's beta multiplier from the law of one sg13_hv NMOS unit, and derives the replica
-pins, the six outputs and bias_ok from the core current. Every parameter of the unit, the cascode
+pins, the six outputs and bias_ok from the core current. The lp pin doubles the ladder as the second
+ladder does in the macro. Every parameter of the unit, the cascode
 bias and the trim ladder is fitted from block runs in the kit's models at the corner in use. None is
 taken from the core's closed loop or from its gm. `make model` compiles it with OpenVAF into
 ``build/model/fosgami.osdi``.
@@ -12,25 +13,31 @@ taken from the core's closed loop or from its gm. `make model` compiles it with 
 Unit law
 --------
 
-One unit (W = 13.5 um in two fingers, L = 2 um) follows the EKV law with the bulk at vss. The
+One unit (W = 13.5 um in two fingers, L = 2 um) follows the charge-based EKV law with the bulk at vss. The
 pinch-off voltage Vp follows from the gate voltage Vg through
 
     Vg = Vt0 - sigma Vds + Vp + gamma (sqrt(Vp + phi) - sqrt(phi))
 
 which is solved for Vp as a quadratic in sqrt(Vp + phi). The slope factor is therefore
 n = 1 + gamma / (2 sqrt(Vp + phi)), and it carries the body effect of a raised source. With
-Ut = kT/q, the level L = ln(1 + exp((Vp - Vs) / (2 Ut))) gives the drain current
+Ut = kT/q, the normalized inversion charge q follows from 2 q + ln q = (Vp - Vs) / Ut and gives the
+drain current
 
-    I = Is L^2 / (1 + theta 2 Ut L) (1 + lambda Vds) (1 - exp(-Vds / Ut))
+    I = Is (q^2 + q) / (1 + theta 2 Ut q) (1 + lambda Vds) (1 - exp(-Vds / Ut))
 
-The last factor is the weak-inversion drain term, which keeps the law invertible in closed form. The
-gate voltage that carries a current I is found from the quadratic in L and then from Vp, so
-vbn(I) needs no iteration.
+The last factor is the weak-inversion drain term. q is found by 12 Newton steps on ln q, started
+near the root (ln q = (Vp - Vs) / Ut deep in weak inversion, q = (Vp - Vs) / (2 Ut) in strong
+inversion, the EKV level ln(1 + exp((Vp - Vs) / (2 Ut))) between them), with the overdrive capped
+at 10^4 Ut so that no step overflows while an open td swings. The gate voltage that carries a
+current I is found from the quadratic in q and then from Vp, so vbn(I) needs no iteration. This
+interpolation follows the unit through moderate inversion, where the low-power core runs
+(gm/Id near 14 per volt for M1 and 20 for each M2 unit at tt).
 
 Every unit parameter p has a value at 27 C and two temperature terms, p(T) = p + p1 (T - 27) +
 p2 (T - 27)^2, which pass exactly through the fits at -40, 27 and 105 C. Each temperature is
 fitted with every parameter free, starting from the fit at 27 C. The mobility term comes out
-negative (about -0.4 /V at 27 C and -0.85 /V at -40 C). It stands for the rise of the current above
+negative (about -0.47 /V at 27 C and -0.74 /V at -40 C at tt), and phi sits at its upper bound of
+3 V at tt, where it trades against gamma without changing the law's current. It stands for the rise of the current above
 the square law that the unit shows in moderate inversion and is not a physical mobility.
 
 Core
@@ -56,12 +63,32 @@ Trim ladder
 -----------
 
 The trim pins are read as bits against half the supply (tanh edges of 50 mV) and summed into the
-code k. The ladder resistance is
+code k. With lp low the ladder resistance is
 
     Rs(k) = R0 (1 + k Delta)^p (1 + tc1 (T - 27) + tc2 (T - 27)^2) + 5 Rsw (1 + s1 (T - 27) + s2 (T - 27)^2)
+            + Rbp (1 + b1 (T - 27) + b2 (T - 27)^2)
 
-where Rsw is the on-resistance of one switch. Each bit adds exactly one switch in series whatever
-its state, so five switches appear at every code.
+where Rsw is the on-resistance of one switch and Rbp that of the bypass switch, which shorts ladder
+B. Each bit adds exactly one switch in series whatever its state, so five switches appear at every
+code. With lp high, ladder B (the same units and trim bits) is in series and the bypass switch is
+open, so
+
+    Rs,lp(k) = 2 Rs(k) + D + d1 (T - 27) + d2 (T - 27)^2
+
+The difference D (in ohms, about -27.6 ohm at tt and 27 C) holds twice the bypass switch, which is
+in Rs(k) but not in the series pair, and the small difference between the two ladders' switches,
+whose sources sit at different voltages. The lp pin is read against half the supply like the
+trim bits and blends the two resistances.
+
+Mode
+----
+
+An lp edge restarts the model as the mode block restarts the macro. A node follows the lp level
+with a time constant of 150 ns (parameter ``mode_delay``), and while the lp level and that node lie
+on opposite sides of one half, for about 100 ns after each edge, the enable is held low. The core
+current, the outputs and bias_ok then fall and rise again to the new range's values. The ready
+threshold and the delay are those of the normal range in both ranges, so the model's wake-up with
+lp high is a typical figure only.
 
 Pins
 ----
@@ -83,6 +110,9 @@ Pins
      - supply or vss through 1 kohm, from a smooth threshold on the delay node
    * - pd
      - high above half the supply; the core current, the outputs and bias_ok then decay to zero
+   * - lp
+     - high above half the supply; Rs becomes Rs,lp(k), and each edge holds the enable low for about
+       100 ns
 
 The gm that the row compares is read as a tester reads it, with tg forced to vbn and vbn ± 5 mV and
 td held at 1.0 V. The model exposes no gm of its own.
@@ -123,6 +153,15 @@ Parameters
    * - switch, switch_tc1, switch_tc2
      - on-resistance of one switch and its temperature terms
      - ladder, every bit set
+   * - bypass, bypass_tc1, bypass_tc2
+     - on-resistance of the bypass switch and its temperature terms
+     - ladders with lp low, every bit set
+   * - difference, difference_t1, difference_t2
+     - D, d1 and d2 of the low-power ladder law
+     - ladders with lp high
+   * - mode_delay
+     - 150 ns, the lp edge filter
+     - mode block's RC (about 150 kohm and 1 pF)
    * - mirror
      - M2 to M1 ratio, 4
      - design
@@ -146,26 +185,68 @@ runs three blocks in the corner's models at -40, 27 and 105 C and the run's supp
   the two cascode slices above one M1 unit at 10 uA, which gives Vd at n1;
 - one unit alone, with Id against Vg from 0.3 to 1.3 V in 2 mV steps at sources of 0 and 0.09 V and
   drains at Vd and at 1.0 V;
-- the ladder alone at all 32 codes, forced with 86 mV (10 uA at code 16) and read as that voltage over its current.
+- ladders A and B with the bypass switch, as placed in the core, at all 32 codes: with the bypass
+  gate high (lp low) forced with 86 mV (10 uA at code 16), and with it low (lp high) forced with
+  64 mV (the low-power core's drop at code 16), each read as that voltage over its current.
 
-The unit fit takes the logarithm of the current and the relative gm as residuals. A sweep at a
-source of 0 V counts from 2 to 20 uA, where M1 and the replica run. A sweep at 0.09 V counts from 1
-to 5 uA, where each M2 unit runs. The sweep at 0.09 V and 1.0 V, which the core never visits,
-counts a fifth. The ladder law must meet every code at every temperature within 0.1 %.
+The unit fit takes the logarithm of the current and the relative gm as residuals, the law's gm being
+taken over the sweep's own 2 mV step. A sweep at a source of 0 V counts from 2 to 20 uA, where M1
+and the replica run in both ranges. A sweep at 0.09 V counts from 0.5 to 5 uA, where each M2 unit
+runs. The sweep at 0.09 V and 1.0 V, which the core never visits, counts a fifth. The ladder law
+must meet every code at every temperature within 0.1 % in both ranges.
 
 Agreement
 ---------
 
 The testbench then trims the transistors at 27 C and 3.3 V on the netlist that signoff gives it,
 reads their gm at the run's temperature and supply, and reads the model in the same way at the same
-code. It prints ``gm_error_pct = 100 |gm_model / gm - 1|``, the codes of both trims, the model's and the
+code. With lp high it then reads the transistors' gm at their trimmed code, at the run's temperature
+and supply, and the model's in the same way. It prints ``gm_error_pct = 100 |gm_model / gm - 1|``,
+``gm_error_lp_pct``, the same figure with lp high, the codes of both trims, the model's and the
 transistors' wake-up time and output current from the wake testbench, and writes
-``model_report.txt`` into the run folder.
+``model_report.txt`` into the run folder. The model's own code comes from its trim with lp low.
+
+The model testbench run on the schematic at the three corners (``signoff sim signoff/fosgami.toml
+model --corner CORNER --schematic``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - gm, transistors / model (uS)
+     - gm_error_pct
+     - gm with lp high, transistors / model (uS)
+     - gm_error_lp_pct
+   * - tt
+     - 16
+     - 100.03 / 100.06
+     - 0.04
+     - 51.89 / 52.03
+     - 0.28
+   * - ss_cold
+     - 10
+     - 100.20 / 100.39
+     - 0.18
+     - 51.95 / 52.16
+     - 0.41
+   * - ff_hot
+     - 23
+     - 100.07 / 99.96
+     - 0.11
+     - 51.96 / 52.01
+     - 0.09
+
+The ladder run at tt gave Rbp = 13.93 ohm and D = -27.58 ohm at 27 C, and the unit fit's worst residual
+inside the windows was 0.56 % at 27 C, 0.74 % at -40 C and 0.66 % at 105 C. Every figure in the table is
+read at 27 C and the corner's supply.
 
 The model's gm against temperature at each corner is recorded by ``make model-temperature`` in the
 model temperature record, in 5 C steps from -40 to 105 C, beside the transistors' gm on the extracted
 core at -40, 27 and 105 C. On commit e577d42 the two agree within 0.3 % at all nine points
-(doc/failures/model-temperature-terms.rst has the first record, which did not).
+(doc/failures/model-temperature-terms.rst has the first record, which did not). That record was
+made with the EKV interpolation L^2 and the ladder run of ladder A alone, and it has not been run
+again with the charge-based law.
 
 Trim yield
 ----------
@@ -195,4 +276,5 @@ On commit c93db0e the record's 1000 dice trimmed to 99.22 to 100.81 uS at codes 
 gm error from 100 uS with the 27 C code was +0.29 to +3.59 % at -40 C and -5.44 to -1.83 % at
 105 C. Before trim, their gm sigma of 2.11 uS is below the 2.57 uS of the transistors' mismatch
 record. The model gives the PMOS mirrors, the cascodes and the isolation resistor no mismatch, and
-no run has yet traced the difference to them.
+no run has yet traced the difference to them. The record was made with the EKV interpolation L^2
+and ladder A alone, before the unit law took its charge-based form, and it has not been run again.

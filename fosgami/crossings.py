@@ -10,7 +10,7 @@ from pathlib import Path
 CONFIG = Path("signoff/fosgami.toml")
 FOLDER = Path("build/crossings")
 RECORD = Path("doc/crossings.rst")
-BENCHES = ["wake", "startup", "loop", "headroom", "trim"]
+BENCHES = ["wake", "range_change", "startup", "loop", "headroom", "trim"]
 
 # each crossing puts one corner's process against another's temperature,
 # supply or passives, which the three sign-off corners never combine
@@ -112,6 +112,9 @@ def applies(row, crossing, result):
     for key in ("temp", "vdd"):
         if key in at and not any(abs(float(value) - crossing[key]) < 1e-9 for value in as_list(at[key])):
             return False
+    # a range's rows judge only the runs in that range
+    if float(at.get("lp", 0)) != float(result.at.get("lp", 0)):
+        return False
     return all(key in ("temp", "vdd") or key in result.at for key in at)
 
 
@@ -216,10 +219,11 @@ def write_record(path, crossings, rows, tables, failures, notes, origin="not sta
         "=========",
         "",
         "Each crossing combines one corner's process with another's temperature, supply or passives.",
-        "The wake, startup, loop, headroom and trim testbenches run once at each crossing, at its own",
-        "temperature and supply, and every row that reads their figures is judged against its limit.",
-        "A row that sets a trim code also runs at that code. Rows held at 27 C only and rows over",
-        "mismatch samples are not judged here.",
+        "The wake, range change, startup, loop, headroom and trim testbenches run once at each crossing,",
+        "at its own temperature and supply, and every row that reads their figures is judged against its",
+        "limit. A row that sets a trim code or lp also runs at that setting, and the rows of each range",
+        "judge only the runs in that range. Rows held at 27 C only and rows over mismatch samples are not",
+        "judged here.",
         "",
         "Netlists: " + "; ".join(sorted(set(notes))) + ".",
         "",

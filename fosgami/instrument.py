@@ -19,8 +19,9 @@ RPPD_TC1 = 170e-6
 RPPD_TC2 = 0.4e-6
 PROBE_SPREAD = 0.3
 
-# a running core carries some uA in the replica; a stalled one carries leakage only
-REPLICA_RANGE = (3e-6, 50e-6)
+# a running core carries some uA in the replica (about 10 uA, 3.8 uA with lp high at tt); a stalled
+# one carries leakage only, some nA at 105 C
+REPLICA_RANGE = (1e-6, 50e-6)
 
 # transient segments, in seconds
 POWER_RAMP = 2e-6
@@ -64,10 +65,13 @@ def deck_text(header, netlist, top, harness=HARNESS):
         f"Vdd vdd 0 PWL(0 0 {POWER_RAMP:g} {{supply}})",
         f"Vsink sink_supply 0 PWL(0 0 {POWER_RAMP:g} {{supply}})",
         "",
-        "* pins through the testbenches' own drivers, pd low",
+        "* pins through the testbenches' own drivers, pd and lp low; lp is altered like a code bit",
         "Vpd pd_in 0 0",
         "Xdrvpd vdd 0 pd_in pd fosgami_pin_driver",
-        "Vlp lp_in 0 0",
+        "Vlp lp_set 0 0",
+        "Rlp lp_set lp_level 10k",
+        "Clp lp_level 0 1p",
+        "Blp lp_in 0 V=v(vdd)*v(lp_level)",
         "Xdrvlp vdd 0 lp_in lp fosgami_pin_driver",
         "",
         "* code bits are altered between transient segments and reach the drivers through 10 ns edges",
@@ -124,6 +128,7 @@ class MacroInstrument:
         self.temp = TRIM_TEMP
         self.vdd = TRIM_VDD
         self.code = None
+        self.low_power = False
         self.running = None
         self.time = 0.0
         self.settled = None
@@ -138,6 +143,12 @@ class MacroInstrument:
     def set_conditions(self, temp, vdd):
         self.temp = float(temp)
         self.vdd = float(vdd)
+
+    def set_low_power(self, level):
+        """Drive lp; the macro's mode block turns the edge into a power-down pulse, and the next reading settles."""
+        self.low_power = bool(level)
+        if self.running is not None:
+            self.session.command(f"alter vlp dc = {int(self.low_power)}")
 
     def set_code(self, code):
         levels = bits(code)
@@ -156,6 +167,7 @@ class MacroInstrument:
         self.session.command(f"option temp={self.temp:g}")
         for bit, level in enumerate(levels):
             self.session.command(f"alter vbit{bit} dc = {level}")
+        self.session.command(f"alter vlp dc = {int(self.low_power)}")
         self.running = None
         self.time = 0.0
         self.starts += 1
@@ -204,7 +216,7 @@ class MacroInstrument:
             self.settle_steps += 1
             state = self._state()
             series.append(state["tg"])
-            if self._running(state["replica"]) and settled(series):
+            if settled(series) and self._running(state["replica"]):
                 self._check_probe(state["probe"])
                 return state
         raise SimulationError(f"code {self.code}: the core has not settled {SETTLE_STEPS * SETTLE_STEP * 1e6:g} us after the code was set "

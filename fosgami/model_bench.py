@@ -31,8 +31,9 @@ READY_THRESHOLD = 2.4e-6
 CORE_LAG = 45e-9
 OUTPUT_SLOPE = 0.005
 
-# the drop of the core current across Rs at code 16
+# the drop of the core current across Rs at code 16, with lp low and with lp high
 LADDER_VOLTS = 0.086
+LADDER_VOLTS_LOW_POWER = 0.064
 
 SIMULATION_LIMIT = 600
 
@@ -109,24 +110,35 @@ def ladder_deck(header, vdd):
     # forced by a voltage: a current source on top left every operating point singular at the
     # first rppd's inner node, so that ngspice fell back on gmin stepping
     lines = [
-        "* fosgami trim ladder alone",
+        "* fosgami trim ladders, a and b, with the bypass switch",
         f'.include "{header}"',
         f'.include "{LADDER}"',
         "Vdd vdd 0 {vdd}",
         f"Vtop top 0 {LADDER_VOLTS:g}",
+        f"Vbypass bypass 0 {vdd:g}",
     ]
     lines += [f"Vbit{bit} bit{bit} 0 0" for bit in range(5)]
-    lines += ["Xladder top 0 vdd 0 bit0 bit1 bit2 bit3 bit4 fosgami_ladder", "", ".control"]
+    lines += ["Xladders top vdd 0 bit0 bit1 bit2 bit3 bit4 bypass fosgami_ladders", "", ".control"]
     for temp in TEMPS:
         lines.append(f"option temp={temp:g}")
+
+        # lp low: the bypass switch shorts ladder b
+        lines += [f"alter vtop dc = {LADDER_VOLTS:g}", f"alter vbypass dc = {vdd:g}"]
         for code in range(CODES):
             lines += [f"alter vbit{bit} dc = {vdd:g}" if code >> bit & 1 else f"alter vbit{bit} dc = 0" for bit in range(5)]
             lines += ["op", "let ohms = v(top)/(-i(vtop))", f'echo "ladder_t{temp:g}_c{code} = $&ohms"']
             if code == CODES - 1:
                 # every bit set, so each always-on switch carries the whole current
-                nodes = ["v(xladder.a1)", "v(xladder.a2)", "v(xladder.a3)", "v(xladder.a4)", "0"]
-                drops = " + ".join(f"(v(xladder.m{bit}) - {node})" for bit, node in enumerate(nodes))
-                lines += [f"let switch = ({drops})/(-{SWITCHES}*i(vtop))", f'echo "switch_t{temp:g} = $&switch"']
+                nodes = [f"v(xladders.xladder_a.a{bit})" for bit in range(1, 5)] + ["v(xladders.mid)"]
+                drops = " + ".join(f"(v(xladders.xladder_a.m{bit}) - {node})" for bit, node in enumerate(nodes))
+                lines += [f"let switch = ({drops})/(-{SWITCHES}*i(vtop))", f'echo "switch_t{temp:g} = $&switch"',
+                          "let bypass = v(xladders.mid)/(-i(vtop))", f'echo "bypass_t{temp:g} = $&bypass"']
+
+        # lp high: ladder b in series
+        lines += [f"alter vtop dc = {LADDER_VOLTS_LOW_POWER:g}", "alter vbypass dc = 0"]
+        for code in range(CODES):
+            lines += [f"alter vbit{bit} dc = {vdd:g}" if code >> bit & 1 else f"alter vbit{bit} dc = 0" for bit in range(5)]
+            lines += ["op", "let ohms = v(top)/(-i(vtop))", f'echo "ladder_lp_t{temp:g}_c{code} = $&ohms"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -150,12 +162,22 @@ def block_runs(folder, header, vdd):
 
 
 def read_ladder(text):
+    """Resistances at every code and one switch's on-resistance, with lp low."""
     resistances, switches = {}, {}
     for temp in TEMPS:
         names = [f"ladder_t{temp:g}_c{code}" for code in range(CODES)]
         resistances[temp] = list(figures(text, names).values())
         switches[temp] = figures(text, [f"switch_t{temp:g}"])[f"switch_t{temp:g}"]
     return resistances, switches
+
+
+def read_low_power_ladder(text):
+    """The bypass switch's on-resistance with lp low, and the resistances at every code with lp high."""
+    bypasses, resistances = {}, {}
+    for temp in TEMPS:
+        bypasses[temp] = figures(text, [f"bypass_t{temp:g}"])[f"bypass_t{temp:g}"]
+        resistances[temp] = list(figures(text, [f"ladder_lp_t{temp:g}_c{code}" for code in range(CODES)]).values())
+    return bypasses, resistances
 
 
 def fit_from_files(folder, drain, ladder_text):
@@ -173,7 +195,8 @@ def fit_from_files(folder, drain, ladder_text):
         units[temp], worst[temp] = model_fit.fit_unit(sweeps, temp, first)
         first = first or units[temp]
     resistances, switches = read_ladder(ladder_text)
-    ladder, ladder_worst = model_fit.fit_ladder(resistances, switches)
+    bypasses, low_power = read_low_power_ladder(ladder_text)
+    ladder, ladder_worst = model_fit.fit_ladder(resistances, switches, bypasses, low_power)
     return Model(units, drain, ladder), {"unit_worst": worst, "ladder_worst": ladder_worst}
 
 
@@ -189,7 +212,9 @@ def model_parameters(model):
     values.update({"drain": terms[0], "drain_t1": terms[1], "drain_t2": terms[2]})
     ladder = model.ladder
     values.update({"base": ladder.base, "step": ladder.delta, "power": ladder.power, "tc1": ladder.tc1, "tc2": ladder.tc2,
-                   "switch": ladder.switch, "switch_tc1": ladder.switch_tc1, "switch_tc2": ladder.switch_tc2})
+                   "switch": ladder.switch, "switch_tc1": ladder.switch_tc1, "switch_tc2": ladder.switch_tc2,
+                   "bypass": ladder.bypass, "bypass_tc1": ladder.bypass_tc1, "bypass_tc2": ladder.bypass_tc2,
+                   "difference": ladder.difference, "difference_t1": ladder.difference_t1, "difference_t2": ladder.difference_t2})
     values.update({"lag": CORE_LAG, "output_slope": OUTPUT_SLOPE, "ready_threshold": READY_THRESHOLD,
                    "charge": READY_CHARGE, "capacitance": READY_CAPACITANCE, "trip": READY_TRIP})
     return values
@@ -273,13 +298,17 @@ def report(run, model, summary, values, wakes, seconds):
         f"corner {run.corner}, read at {run.temp:g} C and {run.vdd:g} V; transistors trimmed at 27 C and 3.3 V",
         f"transistor code {values['code']}, gm {values['gm_us']:.4f} uS",
         f"model at that code: gm {values['gm_model_us']:.4f} uS, error {values['gm_error_pct']:.3f}%",
+        f"lp high at that code: transistors {values['lp_gm_us']:.4f} uS, model {values['gm_model_lp_us']:.4f} uS, "
+        f"error {values['gm_error_lp_pct']:.3f}%",
         f"model's own trim: code {values['model_code']}",
         "",
         "unit fit, worst residual at each temperature: " + ", ".join(f"{temp:g} C {worst * 100:.2f}%" for temp, worst in summary["unit_worst"].items()),
         "core drain voltage: " + ", ".join(f"{temp:g} C {volts:.4f} V" for temp, volts in sorted(model.drain.items())),
-        f"ladder: Rs = {ladder.base:.2f} ohm * (1 + k * {ladder.delta:.6f})^{ladder.power:.4f} + 5 * {ladder.switch:.3f} ohm, "
+        f"ladder: Rs = {ladder.base:.2f} ohm * (1 + k * {ladder.delta:.6f})^{ladder.power:.4f} + 5 * {ladder.switch:.3f} ohm + bypass, "
         f"tc1 {ladder.tc1 * 1e6:.1f} ppm/K, tc2 {ladder.tc2 * 1e6:.3f} ppm/K2, switch tc1 {ladder.switch_tc1 * 1e6:.0f} ppm/K, "
         f"worst departure {summary['ladder_worst'] * 100:.3f}%",
+        f"bypass switch {ladder.bypass:.3f} ohm (tc1 {ladder.bypass_tc1 * 1e6:.0f} ppm/K); lp high: Rs = 2 Rs(k) + D, D = "
+        f"{ladder.difference:.3f} ohm, {ladder.difference_t1:.4f} ohm/K, {ladder.difference_t2 * 1e3:.4f} mohm/K2",
         "",
         "wake-up       time (us)  outputs (uA)  error at bias_ok (%)",
     ]
@@ -317,9 +346,13 @@ def run_bench(run):
         "gm_error_pct": agreement(readout["gm_us"], trimmed["gm_us"]),
         "gm_model_us": readout["gm_us"],
         "gm_us": trimmed["gm_us"],
+        "gm_error_lp_pct": agreement(readout["lp_gm_us"], trimmed["lp_gm_us"]),
+        "gm_model_lp_us": readout["lp_gm_us"],
+        "lp_gm_us": trimmed["lp_gm_us"],
         "code": trimmed["code"],
         "model_code": readout["code"],
         "twin_gm_us": model_fit.model_gm(model, trimmed["code"], run.temp)[0] * 1e6,
+        "twin_lp_gm_us": model_fit.model_gm(model, trimmed["code"], run.temp, True)[0] * 1e6,
         "wake_model_us": wakes["model"]["t_us"],
         "wake_transistors_us": wakes["transistors"]["t_us"],
         "iout_model_ua": wakes["model"]["iout_ua"],

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +21,10 @@ SWITCHES = 5
 MIRROR_RATIO = 4
 
 LADDER_SPREAD = 0.001
+# newton steps for the inversion charge, started from the ekv level, which is within a factor of 3
+CHARGE_STEPS = 12
+# lowest core current that the fit weighs, below the core current with lp high (about 3.7 uA at tt)
+FIT_LOW = 2e-6
 BISECTIONS = 60
 
 
@@ -34,7 +38,7 @@ def thermal_voltage(temp):
 
 @dataclass(frozen=True)
 class Unit:
-    """One sg13_hv nmos unit at one temperature, in the EKV law with the bulk at vss."""
+    """One sg13_hv nmos unit at one temperature, in the charge-based EKV law with the bulk at vss."""
     specific: float
     threshold: float
     body: float
@@ -45,6 +49,20 @@ class Unit:
 
 
 UNIT_FIELDS = [item.name for item in fields(Unit)]
+
+
+def charge(overdrive, steps=CHARGE_STEPS):
+    """Normalized inversion charge q with 2q + ln q = overdrive (in units of Ut), by Newton on ln q.
+
+    Newton starts near the root in each region: from ln q = overdrive deep in weak inversion, from
+    q = overdrive / 2 in strong inversion and from the EKV level between them.
+    """
+    overdrive = np.minimum(np.asarray(overdrive, dtype=float), 1e4)
+    middle = np.log(np.logaddexp(0.0, np.clip(overdrive, -20, 20) / 2))
+    log_charge = np.where(overdrive < -20, overdrive, np.where(overdrive > 20, np.log(np.maximum(overdrive, 20) / 2), middle))
+    for _ in range(steps):
+        log_charge = log_charge - (2 * np.exp(log_charge) + log_charge - overdrive) / (2 * np.exp(log_charge) + 1)
+    return np.exp(log_charge)
 
 
 def drain_factor(unit, vds, ut):
@@ -59,9 +77,9 @@ def unit_current(unit, temp, gate, source, drain):
     radical = np.sqrt(np.maximum(unit.body ** 2 / 4 + gate - unit.threshold + unit.dibl * vds + unit.body * math.sqrt(unit.surface)
                                  + unit.surface, 1e-12))
     pinch = (radical - unit.body / 2) ** 2 - unit.surface
-    level = np.logaddexp(0.0, np.minimum((pinch - source) / (2 * ut), 80))
+    level = charge((pinch - source) / ut)
     degradation = np.maximum(1 + unit.mobility * 2 * ut * level, 0.2)
-    return unit.specific * level ** 2 / degradation * drain_factor(unit, vds, ut)
+    return unit.specific * (level ** 2 + level) / degradation * drain_factor(unit, vds, ut)
 
 
 def unit_gate(unit, temp, current, source, drain):
@@ -69,9 +87,9 @@ def unit_gate(unit, temp, current, source, drain):
     ut = thermal_voltage(temp)
     vds = drain - source
     scale = unit.specific * drain_factor(unit, vds, ut)
-    linear = current * unit.mobility * 2 * ut
-    level = (linear + math.sqrt(linear ** 2 + 4 * scale * current)) / (2 * scale)
-    pinch = source + 2 * ut * (level + math.log(-math.expm1(-level)))
+    linear = scale - current * unit.mobility * 2 * ut
+    level = 2 * current / (linear + math.sqrt(linear ** 2 + 4 * scale * current))
+    pinch = source + ut * (2 * level + math.log(level))
     return float(unit.threshold - unit.dibl * vds + pinch + unit.body * (math.sqrt(max(pinch + unit.surface, 0)) - math.sqrt(unit.surface)))
 
 
@@ -83,7 +101,10 @@ def unit_gm(unit, temp, gate, drain=REPLICA_DRAIN, step=1e-6):
 
 @dataclass(frozen=True)
 class Ladder:
-    """Rs(k) = base*(1 + k*delta)^power + 5*switch at 27 C, with the rppd and switch temperature terms."""
+    """Rs(k) = base*(1 + k*delta)^power + 5*switch + bypass at 27 C, with the rppd and switch temperature terms.
+
+    With lp high, Rs is 2*Rs(k) + difference, the difference in ohms with its own temperature terms.
+    """
     base: float
     delta: float
     power: float
@@ -92,12 +113,22 @@ class Ladder:
     switch: float
     switch_tc1: float
     switch_tc2: float
+    bypass: float = 0.0
+    bypass_tc1: float = 0.0
+    bypass_tc2: float = 0.0
+    difference: float = 0.0
+    difference_t1: float = 0.0
+    difference_t2: float = 0.0
 
-    def resistance(self, code, temp):
+    def resistance(self, code, temp, low_power=False):
         shift = temp - NOMINAL_TEMP
         rppd = self.base * (1 + code * self.delta) ** self.power * (1 + self.tc1 * shift + self.tc2 * shift ** 2)
         switches = SWITCHES * self.switch * (1 + self.switch_tc1 * shift + self.switch_tc2 * shift ** 2)
-        return rppd + switches
+        bypass = self.bypass * (1 + self.bypass_tc1 * shift + self.bypass_tc2 * shift ** 2)
+        normal = rppd + switches + bypass
+        if not low_power:
+            return normal
+        return 2 * normal + self.difference + self.difference_t1 * shift + self.difference_t2 * shift ** 2
 
 
 @dataclass(frozen=True)
@@ -130,10 +161,11 @@ def temperature_terms(values):
     return float(value), float(first), float(second)
 
 
-def core_current(model, code, temp):
+def core_current(model, code, temp, low_power=False):
     """Core current of the nominal core, whose M1 and four M2 units share one law."""
     unit = model.unit_at(temp)
-    return die_current(unit, (unit,) * MIRROR_RATIO, model.drain_at(temp), model.ladder.resistance(code, temp), temp)
+    rs = model.ladder.resistance(code, temp, low_power)
+    return die_current(unit, (unit,) * MIRROR_RATIO, model.drain_at(temp), rs, temp)
 
 
 def die_current(m1, m2_units, drain, rs, temp):
@@ -168,9 +200,9 @@ def die_current(m1, m2_units, drain, rs, temp):
     return 0.5 * (low + high)
 
 
-def model_gm(model, code, temp):
+def model_gm(model, code, temp, low_power=False):
     unit = model.unit_at(temp)
-    current = core_current(model, code, temp)
+    current = core_current(model, code, temp, low_power)
     vbn = unit_gate(unit, temp, current, 0.0, model.drain_at(temp))
     return unit_gm(unit, temp, vbn), current, vbn
 
@@ -209,16 +241,16 @@ def sweep_name(temp, source, drain):
 
 
 def fit_window(source):
-    """Currents that the fit weighs in a sweep: m1 and the replica near 10 uA, each m2 unit near 2.5 uA."""
-    return (2e-6, 20e-6) if source == 0 else (1e-6, 5e-6)
+    """Currents that the fit weighs in a sweep: m1 and the replica from 2 to 20 uA, each m2 unit a quarter of that."""
+    return (FIT_LOW, 20e-6) if source == 0 else (FIT_LOW / MIRROR_RATIO, 5e-6)
 
 
 def fit_unit(sweeps, temp, start=None, free=tuple(UNIT_FIELDS)):
     """Fit one unit's law to its four sweeps at one temperature; returns the unit and the worst residual.
 
     sweeps maps (source, drain) to (gate, current). The residuals are the log of the current and the
-    relative gm inside each sweep's window. The sweep at the raised source and 1 V of drain is one
-    that the core never visits, so it counts a fifth. start, a fitted unit, is the first guess.
+    relative gm inside each sweep's window, the model's gm taken over the sweep's own gate step. The
+    sweep at the raised source and 1 V of drain is one that the core never visits, so it counts a fifth. start, a fitted unit, is the first guess.
     free names the parameters fitted; the others are held at start's values.
     """
     free = tuple(free)
@@ -235,7 +267,7 @@ def fit_unit(sweeps, temp, start=None, free=tuple(UNIT_FIELDS)):
             raise FitError(f"the sweep at {temp:g} C, source {source:g} V, drain {drain:g} V has "
                            f"{inside.sum()} points in its fit window")
         weight = 0.2 if source > 0 and drain >= REPLICA_DRAIN else 1.0
-        points.append((source, drain, gate[inside], current[inside], gm[inside], weight))
+        points.append((source, drain, gate[inside], current[inside], gm[inside], np.gradient(gate)[inside], weight))
 
     def unpack(values):
         given = {name: getattr(start, name) for name in UNIT_FIELDS} if start is not None else {}
@@ -247,9 +279,9 @@ def fit_unit(sweeps, temp, start=None, free=tuple(UNIT_FIELDS)):
     def residuals(values):
         unit = unpack(values)
         parts = []
-        for source, drain, gate, current, gm, weight in points:
+        for source, drain, gate, current, gm, spacing, weight in points:
             model = unit_current(unit, temp, gate, source, drain)
-            slope = (unit_current(unit, temp, gate + 1e-5, source, drain) - unit_current(unit, temp, gate - 1e-5, source, drain)) / 2e-5
+            slope = (unit_current(unit, temp, gate + spacing, source, drain) - unit_current(unit, temp, gate - spacing, source, drain)) / (2 * spacing)
             parts.append(weight * np.log(np.maximum(model, 1e-30) / current))
             parts.append(weight * (slope / gm - 1))
         return np.concatenate(parts)
@@ -274,22 +306,38 @@ def fit_unit(sweeps, temp, start=None, free=tuple(UNIT_FIELDS)):
     return unpack(best.x), float(np.max(np.abs(best.fun)))
 
 
-def fit_ladder(resistances, switches):
-    """Fit the code law to Rs(code, temp) less the switches, and the temperature terms.
-
-    resistances maps temp to 32 resistances, switches maps temp to the on-resistance of one switch.
-    """
+def check_readings(resistances, name):
     for temp in TEMPS:
-        if temp not in resistances or temp not in switches:
-            raise FitError(f"the ladder run has no reading at {temp:g} C")
+        if temp not in resistances:
+            raise FitError(f"the {name} has no reading at {temp:g} C")
         values = np.asarray(resistances[temp], dtype=float)
         if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
-            raise FitError(f"the ladder readings at {temp:g} C are not 32 positive numbers")
+            raise FitError(f"the {name} readings at {temp:g} C are not 32 positive numbers")
         if np.any(np.diff(values) <= 0):
-            raise FitError(f"the ladder resistance at {temp:g} C does not rise with the code")
+            raise FitError(f"the {name} resistance at {temp:g} C does not rise with the code")
+
+
+def fit_ladder(resistances, switches, bypasses=None, low_power=None):
+    """Fit the code law to Rs(code, temp) less the switches, and the temperature terms.
+
+    resistances maps temp to 32 resistances with lp low, switches and bypasses map temp to the
+    on-resistance of one ladder switch and of the bypass switch, and low_power maps temp to 32
+    resistances with lp high. Without bypasses the bypass is taken as zero; without low_power the
+    difference is.
+    """
+    check_readings(resistances, "ladder run")
+    for name, values in (("switch", switches), ("bypass", bypasses or {temp: 1.0 for temp in TEMPS})):
+        for temp in TEMPS:
+            if temp not in values or not math.isfinite(values[temp]) or values[temp] <= 0:
+                raise FitError(f"the ladder run has no positive {name} resistance at {temp:g} C")
     switch, switch_tc1, switch_tc2 = relative_terms({temp: switches[temp] for temp in TEMPS})
+    if bypasses is None:
+        bypasses = {temp: 0.0 for temp in TEMPS}
+        bypass = (0.0, 0.0, 0.0)
+    else:
+        bypass = relative_terms({temp: bypasses[temp] for temp in TEMPS})
     codes = np.arange(CODES)
-    rppd = np.asarray(resistances[NOMINAL_TEMP]) - SWITCHES * switch
+    rppd = np.asarray(resistances[NOMINAL_TEMP]) - SWITCHES * switch - bypass[0]
 
     def residuals(values):
         base, delta, power = values
@@ -301,15 +349,26 @@ def fit_ladder(resistances, switches):
 
     bases = {}
     for temp in TEMPS:
-        own_switch = switches[temp]
-        rppd_temp = np.asarray(resistances[temp]) - SWITCHES * own_switch
+        rppd_temp = np.asarray(resistances[temp]) - SWITCHES * switches[temp] - bypasses[temp]
         bases[temp] = float(np.mean(rppd_temp / ((1 + codes * delta) ** power)))
     base27, tc1, tc2 = relative_terms(bases)
-    ladder = Ladder(base27, delta, power, tc1, tc2, switch, switch_tc1, switch_tc2)
+    ladder = Ladder(base27, delta, power, tc1, tc2, switch, switch_tc1, switch_tc2, *bypass)
     worst = max(abs(ladder.resistance(code, temp) / resistances[temp][code] - 1) for temp in TEMPS for code in range(CODES))
     if worst > LADDER_SPREAD:
         raise FitError(f"the code law departs {worst * 100:.3f}% from the ladder run (limit {LADDER_SPREAD * 100:g}%)")
-    return ladder, worst
+    if low_power is None:
+        return ladder, worst
+
+    # ladder b in series, bypass open: the difference from twice the fitted law, in ohms
+    check_readings(low_power, "ladder run with lp high")
+    differences = {temp: float(np.mean([low_power[temp][code] - 2 * ladder.resistance(code, temp) for code in codes]))
+                   for temp in TEMPS}
+    ladder = replace(ladder, **dict(zip(("difference", "difference_t1", "difference_t2"), temperature_terms(differences))))
+    worst_low_power = max(abs(ladder.resistance(code, temp, True) / low_power[temp][code] - 1) for temp in TEMPS for code in codes)
+    if worst_low_power > LADDER_SPREAD:
+        raise FitError(f"the code law with lp high departs {worst_low_power * 100:.3f}% from the ladder run "
+                       f"(limit {LADDER_SPREAD * 100:g}%)")
+    return ladder, max(worst, worst_low_power)
 
 
 def relative_terms(values):

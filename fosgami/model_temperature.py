@@ -63,7 +63,8 @@ def model_deck(run_folder, code, vdd):
         "Vtd td 0 1",
         "Vtg force 0 0",
         "Rtg force tg 1e15",
-        "Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami",
+        "Vlp lp 0 0",
+        "Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 lp bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami",
         "Rflag bias_ok 0 1meg",
     ]
     lines += [f"Rsrc{index} isrc{index} 0 100k" for index in range(4)]

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model_fit
-from .model_bench import UNIT, block_runs, figures, ladder_deck, read_ladder, run_ngspice, unit_deck
+from .model_bench import UNIT, block_runs, figures, ladder_deck, read_ladder, read_low_power_ladder, run_ngspice, unit_deck
 from .model_fit import CODES, NOMINAL_TEMP, REPLICA_DRAIN, SOURCE_VOLTS, FitError
 from .model_temperature import commit
 from .ngspice import start_file
@@ -102,7 +102,8 @@ def fit_seed(folder, ladder_text, start):
                 sweeps[(source, value)] = model_fit.read_sweep(Path(folder, f"{name}_s{source:g}_{kind}.txt"))
         units[name], _ = model_fit.fit_unit(sweeps, NOMINAL_TEMP, start, UNIT_SPREAD)
     resistances, switches = read_ladder(ladder_text)
-    ladder, _ = model_fit.fit_ladder(resistances, switches)
+    bypasses, _ = read_low_power_ladder(ladder_text)
+    ladder, _ = model_fit.fit_ladder(resistances, switches, bypasses)
     return units, drain, ladder
 
 

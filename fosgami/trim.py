@@ -19,9 +19,23 @@ REPEAT_LIMIT = 0.003
 LAW_LIMIT = 0.005
 KEEP_LIMIT = 0.01
 
+# low-power range: the tt gm at code 16 with lp high, 27 C and 3.3 V, rounded to 0.5 uS
+LOW_POWER_GM = 52.0e-6
+LOW_POWER_BAND = 0.05
+# wider than the normal window, so a die far out of its band reads as a gm and fails on the band
+LOW_POWER_GM_RANGE = (5e-6, 200e-6)
+
 
 class TrimError(RuntimeError):
     pass
+
+
+class LowPowerBandError(TrimError):
+    """The low-power reading is valid but lies outside its band; the finished trim goes with it."""
+
+    def __init__(self, message, result):
+        super().__init__(message)
+        self.result = result
 
 
 class Instrument(Protocol):
@@ -33,6 +47,9 @@ class Instrument(Protocol):
 
     def force_tg(self, volts: Sequence[float]) -> tuple[Sequence[float], Sequence[float]]:
         """Force tg to each voltage in turn with remote sense; return the tg voltages read back and the td currents."""
+
+    def set_low_power(self, level: bool) -> None:
+        """Drive lp; the macro restarts, and the next set_code lets it settle."""
 
 
 @dataclass(frozen=True)
@@ -57,6 +74,7 @@ class TrimResult:
     gain: float
     exponent: float
     readings: list[Reading] = field(default_factory=list)
+    low_power: Reading | None = None
 
 
 def resistance(code):
@@ -110,7 +128,7 @@ def _series(values, count, where):
     return values
 
 
-def read(instrument, code, phase="search"):
+def read(instrument, code, phase="search", gm_range=GM_RANGE):
     """One reading: set the code, read vbn at zero current, force tg to vbn - 5 mV, vbn and vbn + 5 mV."""
     if not 0 <= code < CODES:
         raise TrimError(f"code {code} lies outside 0 to {CODES - 1}")
@@ -152,8 +170,8 @@ def read(instrument, code, phase="search"):
                             f"({amps[index - 1]:.5g} to {amps[index]:.5g} A)")
 
     gm = transconductance(volts, amps)
-    if not GM_RANGE[0] <= gm <= GM_RANGE[1]:
-        raise TrimError(f"{where}: gm of {gm * 1e6:.3f} uS lies outside {GM_RANGE[0] * 1e6:g} to {GM_RANGE[1] * 1e6:g} uS")
+    if not gm_range[0] <= gm <= gm_range[1]:
+        raise TrimError(f"{where}: gm of {gm * 1e6:.3f} uS lies outside {gm_range[0] * 1e6:g} to {gm_range[1] * 1e6:g} uS")
     return Reading(code, phase, vbn, drawn, tuple(volts), tuple(amps), gm)
 
 
@@ -195,7 +213,46 @@ def check_law(readings):
     return gain, exponent
 
 
+def read_low_power(instrument, code, phase="low power"):
+    """One reading with lp high at the code; lp is driven low again afterwards, even when the reading fails."""
+    try:
+        instrument.set_low_power(True)
+    except Exception as error:
+        raise TrimError(f"code {code} ({phase}): setting lp high failed: {error}") from error
+    try:
+        return read(instrument, code, phase, LOW_POWER_GM_RANGE)
+    finally:
+        instrument.set_low_power(False)
+
+
+def low_power_deviation(gm):
+    return gm / LOW_POWER_GM - 1
+
+
+def check_low_power(reading):
+    deviation = low_power_deviation(reading.gm)
+    if abs(deviation) > LOW_POWER_BAND:
+        raise TrimError(f"{reading}: gm with lp high of {reading.gm * 1e6:.3f} uS lies {deviation * 100:+.2f}% from "
+                        f"{LOW_POWER_GM * 1e6:g} uS (limit {LOW_POWER_BAND * 100:g}%)")
+
+
 def trim(instrument):
+    """Trim with lp low, then one reading with lp high at the kept code; returns a TrimResult or raises TrimError.
+
+    A low-power reading outside its band raises LowPowerBandError, which carries the finished result.
+    """
+    result = trim_normal(instrument)
+
+    # low-power range at the kept code
+    result.low_power = read_low_power(instrument, result.code)
+    try:
+        check_low_power(result.low_power)
+    except TrimError as error:
+        raise LowPowerBandError(str(error), result) from None
+    return result
+
+
+def trim_normal(instrument):
     """Binary search for the code, then the final reads and the checks; returns a TrimResult or raises TrimError."""
     readings = []
 

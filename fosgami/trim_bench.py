@@ -3,10 +3,13 @@ import time
 
 from .instrument import SETTLE_STEP, TRIM_TEMP, TRIM_VDD, expected_probe_change
 from .runs import bench_run, open_instrument
-from .trim import NOMINAL_CODE, TARGET, read, trim
+from .trim import (LOW_POWER_BAND, LOW_POWER_GM, NOMINAL_CODE, TARGET, LowPowerBandError, low_power_deviation, read, read_low_power,
+                   trim)
 
 
-def report(result, instrument, gm, gm_untrimmed, run, seconds):
+def report(result, instrument, figures, band_error, run, seconds):
+    gm, gm_untrimmed = figures["gm"], figures["gm_untrimmed"]
+    low_power = result.low_power
     lines = [
         f"corner {run.corner}, seed {run.seed or 'none'}, trimmed at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, read at {run.temp:g} C and {run.vdd:g} V",
         f"search code {result.search_code}, kept code {result.code}, gm {result.gm * 1e6:.4f} uS at trim",
@@ -20,7 +23,17 @@ def report(result, instrument, gm, gm_untrimmed, run, seconds):
         "code  phase   vbn (V)    gm (uS)",
     ]
     lines += [f"{reading.code:4d}  {reading.phase:6s}  {reading.vbn:.6f}  {reading.gm * 1e6:.4f}" for reading in result.readings]
-    lines += ["", f"final gm {gm * 1e6:.4f} uS at code {result.code}, untrimmed gm {gm_untrimmed * 1e6:.4f} uS at code {NOMINAL_CODE}"]
+    lines += [f"{low_power.code:4d}  lp      {low_power.vbn:.6f}  {low_power.gm * 1e6:.4f}"]
+    lines += [
+        "",
+        f"final gm {gm * 1e6:.4f} uS at code {result.code}, untrimmed gm {gm_untrimmed * 1e6:.4f} uS at code {NOMINAL_CODE}",
+        f"lp high at trim: gm {low_power.gm * 1e6:.4f} uS at code {low_power.code}, {low_power_deviation(low_power.gm) * 100:+.3f}% "
+        f"from {LOW_POWER_GM * 1e6:g} uS (band {LOW_POWER_BAND * 100:g}%), " + ("outside the band" if band_error else "inside the band"),
+        f"lp high at {run.temp:g} C and {run.vdd:g} V: gm {figures['lp_gm'] * 1e6:.4f} uS at code {result.code}, "
+        f"untrimmed gm {figures['lp_gm_untrimmed'] * 1e6:.4f} uS at code {NOMINAL_CODE}",
+    ]
+    if band_error:
+        lines.append(f"the tester would refuse this die: {band_error}")
     (run.folder / "trim_report.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -30,20 +43,32 @@ def run_trim(run):
     try:
         # trim conditions of the tester, whatever the corner
         instrument.set_conditions(TRIM_TEMP, TRIM_VDD)
-        result = trim(instrument)
+        band_error = None
+        try:
+            result = trim(instrument)
+        except LowPowerBandError as error:
+            # the die is read on, so the low-power rows judge it
+            result, band_error = error.result, str(error)
 
         # same session, so the same mismatch draws, at the run's conditions
         instrument.set_conditions(run.temp, run.vdd)
-        gm = read(instrument, result.code, "run").gm
-        gm_untrimmed = read(instrument, NOMINAL_CODE, "run").gm
+        figures = {
+            "gm": read(instrument, result.code, "run").gm,
+            "gm_untrimmed": read(instrument, NOMINAL_CODE, "run").gm,
+            "lp_gm": read_low_power(instrument, result.code, "run, low power").gm,
+            "lp_gm_untrimmed": read_low_power(instrument, NOMINAL_CODE, "run, low power").gm,
+        }
     finally:
         instrument.close()
     seconds = (time.monotonic() - started, time.process_time() - cpu)
-    report(result, instrument, gm, gm_untrimmed, run, seconds)
+    report(result, instrument, figures, band_error, run, seconds)
     return {
-        "gm_us": gm * 1e6,
-        "gm_untrimmed_us": gm_untrimmed * 1e6,
-        "gm_dev_pct": 100 * (gm - TARGET) / TARGET,
+        "gm_us": figures["gm"] * 1e6,
+        "gm_untrimmed_us": figures["gm_untrimmed"] * 1e6,
+        "gm_dev_pct": 100 * (figures["gm"] - TARGET) / TARGET,
+        "lp_gm_us": figures["lp_gm"] * 1e6,
+        "lp_gm_dev_pct": 100 * low_power_deviation(figures["lp_gm"]),
+        "lp_gm_untrimmed_us": figures["lp_gm_untrimmed"] * 1e6,
         "code": result.code,
     }, seconds
 

@@ -184,31 +184,25 @@ proc row {below above} {
 }
 
 # outline
-set width 144.0
+# ladder b stands to the right of ladder a, so the ladder bands are twice as wide as the core above them
+set width 287.0
 set height 117.5
+set core_width 144.0
+set ladder_b 143.0
 tie hvpsubdiffcont 0.25 0.25 [expr {$width - 0.25}] 0.75
-tie hvpsubdiffcont 0.25 [expr {$height - 0.75}] [expr {$width - 0.25}] [expr {$height - 0.25}]
+tie hvpsubdiffcont 0.25 [expr {$height - 0.75}] [expr {$core_width - 0.25}] [expr {$height - 0.25}]
 tie hvpsubdiffcont 0.25 0.25 0.75 [expr {$height - 0.25}]
-tie hvpsubdiffcont [expr {$width - 0.75}] 0.25 [expr {$width - 0.25}] [expr {$height - 0.25}]
+tie hvpsubdiffcont [expr {$core_width - 0.75}] 0.25 [expr {$core_width - 0.25}] 21.5
+tie hvpsubdiffcont [expr {$core_width - 0.75}] 59.35 [expr {$core_width - 0.25}] [expr {$height - 0.25}]
+tie hvpsubdiffcont [expr {$width - 0.75}] 0.25 [expr {$width - 0.25}] 59.85
 
-# ladder
+# ladders
 # 77 units in four serpentine rows with a dummy at each row end; unit k starts on its lower
 # head when k is odd, so a strap joins unit k to k + 1 on the upper head for odd k
-set pitch 6.4
 set row_y {4.2 9.2 14.4 19.4}
-channel ladder_src 1.5 {src}
-channel ladder_a0 11.7 {a0}
-foreach net {m0 a1 m1 a2 m2 a3} {
-    set track(ladder_taps,$net) {16.9 metal3}
-}
-foreach net {m3 a4 m4} {
-    set track(switch_taps,$net) {21.9 metal3}
-}
-channel switch_ds 22.6 {a0 m0 a1 m1 a2 m2 a3 m3 a4 m4}
-rail switch_ds vss hvpsubdiffcont 29.6 0.25 [expr {$width - 0.25}]
 
-proc ladder_x {j} {
-    return [expr {4.5 + 6.4 * $j}]
+proc ladder_x {x0 j} {
+    return [expr {$x0 + 4.5 + 6.4 * $j}]
 }
 proc ladder_place {k} {
     if {$k <= 20} {
@@ -226,95 +220,142 @@ proc head_y {k end} {
     return [expr {[lindex $::row_y $row] + ($upper ? 1.49 : -1.49)}]
 }
 
-for {set k 1} {$k <= 77} {incr k} {
-    lassign [ladder_place $k] row j
-    place rppd ladder$k [ladder_x $j] [lindex $row_y $row] w 5.2 l 2.5 bar 0 guard 0
-}
-foreach {row left right} {0 0 21 1 0 21 2 0 21 3 3 21} {
-    set cy [lindex $row_y $row]
-    foreach j [list $left $right] side {left right} {
-        set x [ladder_x $j]
-        place rppd dummy_r${row}_$side $x $cy w 5.2 l 2.5 bar 0 guard 0
-        set edge [expr {$side eq "left" ? 0.25 : $width - 0.25}]
-        foreach y [list [expr {$cy - 1.49}] [expr {$cy + 1.49}]] {
-            rect metal1 [expr {min($edge, $x)}] [expr {$y - 0.145}] [expr {max($edge, $x)}] [expr {$y + 0.145}]
+# one ladder from top to bottom with its trim switches and their drive, x0 to the left of ladder a;
+# the names of ladder b's devices, nets and channels start with b_
+proc ladder {prefix x0 top bottom} {
+    global row_y track
+
+    # tracks
+    channel ${prefix}ladder_src 1.5 [list $top]
+    channel ${prefix}ladder_a0 11.7 [list ${prefix}a0]
+    foreach net {m0 a1 m1 a2 m2 a3} {
+        set track(${prefix}ladder_taps,$prefix$net) {16.9 metal3}
+    }
+    foreach net {m3 a4 m4} {
+        set track(${prefix}switch_taps,$prefix$net) {21.9 metal3}
+    }
+    set nets {}
+    set gates {}
+    foreach bit {0 1 2 3 4} {
+        lappend nets ${prefix}a$bit ${prefix}m$bit
+        lappend gates ${prefix}gate$bit
+    }
+    channel ${prefix}switch_ds 22.6 $nets
+    set track(${prefix}switch_ds,vss) {29.6 metal1}
+    channel ${prefix}switch_gates 41.5 [concat vdd $gates]
+    set track(${prefix}switch_gates,vss) {45.7 metal1}
+    channel ${prefix}drive 53.8 $gates
+    set track(${prefix}drive,vdd) {57.4 metal1}
+
+    # units and dummies
+    for {set k 1} {$k <= 77} {incr k} {
+        lassign [ladder_place $k] row j
+        place rppd ${prefix}ladder$k [ladder_x $x0 $j] [lindex $row_y $row] w 5.2 l 2.5 bar 0 guard 0
+    }
+    foreach {row left right} {0 0 21 1 0 21 2 0 21 3 3 21} {
+        set cy [lindex $row_y $row]
+        foreach j [list $left $right] side {left right} {
+            set x [ladder_x $x0 $j]
+            place rppd ${prefix}dummy_r${row}_$side $x $cy w 5.2 l 2.5 bar 0 guard 0
+            set edge [expr {$x0 + ($side eq "left" ? 0.25 : 143.75)}]
+            foreach y [list [expr {$cy - 1.49}] [expr {$cy + 1.49}]] {
+                rect metal1 [expr {min($edge, $x)}] [expr {$y - 0.145}] [expr {max($edge, $x)}] [expr {$y + 0.145}]
+            }
         }
     }
-}
 
-# straps, with breaks where the trim switches sit
-for {set k 1} {$k < 77} {incr k} {
-    if {$k in {47 49 53 61}} continue
-    lassign [ladder_place $k] row j
-    lassign [ladder_place [expr {$k + 1}]] next_row next_j
-    set y [head_y $k end]
-    set x [ladder_x $j]
-    if {$row == $next_row} {
-        set x2 [ladder_x $next_j]
-        rect metal2 [expr {min($x, $x2) + 2.5}] [expr {$y - 0.185}] [expr {max($x, $x2) - 2.5}] [expr {$y + 0.185}]
-    } else {
-        # row change: climb beside the unit, between it and the row's dummy
-        set y2 [head_y [expr {$k + 1}] start]
-        set outward [expr {$j == 1 ? -1 : 1}]
-        set climb [expr {$x + $outward * 3.2}]
-        rect metal2 [expr {min($x + $outward * 2.5, $climb - $outward * 0.15)}] [expr {$y - 0.185}] [expr {max($x + $outward * 2.5, $climb + $outward * 0.15)}] [expr {$y + 0.185}]
-        rect metal2 [expr {min($x + $outward * 2.5, $climb - $outward * 0.15)}] [expr {$y2 - 0.185}] [expr {max($x + $outward * 2.5, $climb + $outward * 0.15)}] [expr {$y2 + 0.185}]
-        rect metal2 [expr {$climb - 0.15}] [expr {min($y, $y2) - 0.185}] [expr {$climb + 0.15}] [expr {max($y, $y2) + 0.185}]
+    # straps, with breaks where the trim switches sit
+    for {set k 1} {$k < 77} {incr k} {
+        if {$k in {47 49 53 61}} continue
+        lassign [ladder_place $k] row j
+        lassign [ladder_place [expr {$k + 1}]] next_row next_j
+        set y [head_y $k end]
+        set x [ladder_x $x0 $j]
+        if {$row == $next_row} {
+            set x2 [ladder_x $x0 $next_j]
+            rect metal2 [expr {min($x, $x2) + 2.5}] [expr {$y - 0.185}] [expr {max($x, $x2) - 2.5}] [expr {$y + 0.185}]
+        } else {
+            # row change: climb beside the unit, between it and the row's dummy
+            set y2 [head_y [expr {$k + 1}] start]
+            set outward [expr {$j == 1 ? -1 : 1}]
+            set climb [expr {$x + $outward * 3.2}]
+            rect metal2 [expr {min($x + $outward * 2.5, $climb - $outward * 0.15)}] [expr {$y - 0.185}] [expr {max($x + $outward * 2.5, $climb + $outward * 0.15)}] [expr {$y + 0.185}]
+            rect metal2 [expr {min($x + $outward * 2.5, $climb - $outward * 0.15)}] [expr {$y2 - 0.185}] [expr {max($x + $outward * 2.5, $climb + $outward * 0.15)}] [expr {$y2 + 0.185}]
+            rect metal2 [expr {$climb - 0.15}] [expr {min($y, $y2) - 0.185}] [expr {$climb + 0.15}] [expr {max($y, $y2) + 0.185}]
+        }
+    }
+
+    # taps to the switches
+    tap ${prefix}ladder_src $top [ladder_x $x0 1] [head_y 1 start]
+    foreach {k end net channel} {
+        46 end a0 ladder_a0
+        47 end m0 ladder_taps
+        48 start a1 ladder_taps
+        49 end m1 ladder_taps
+        50 start a2 ladder_taps
+        53 end m2 ladder_taps
+        54 start a3 ladder_taps
+        61 end m3 switch_taps
+        62 start a4 switch_taps
+        77 end m4 switch_taps
+    } {
+        lassign [ladder_place $k] row j
+        set x [ladder_x $x0 $j]
+        tap $prefix$channel $prefix$net $x [head_y $k $end]
+        riser $prefix$net [expr {$x + 0.6}]
+    }
+
+    # trim switches
+    # each bit has its always-on switch and its shorting switch, both drain to the next tap
+    row ${prefix}switch_ds ${prefix}switch_gates
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set end [expr {$bit == 4 ? $bottom : "${prefix}a[expr {$bit + 1}]"}]
+        set x [expr {$x0 + 40.0 + 20.8 * $bit}]
+        mos ${prefix}on$bit sg13_hv_nmos $x 35.7 10 0.45 10 up [list ${prefix}m$bit vdd $end]
+        mos ${prefix}short$bit sg13_hv_nmos [expr {$x + 10.4}] 35.7 10 0.45 10 up [list ${prefix}a$bit ${prefix}gate$bit $end]
+    }
+
+    # switch drive
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set x [expr {$x0 + 45.2 + 20.8 * $bit}]
+        row ${prefix}switch_gates trim
+        mos ${prefix}inv_n$bit sg13_hv_nmos $x 47.2 1 1 1 up [list ${prefix}gate$bit trim$bit vss]
+        row trim ${prefix}drive
+        mos ${prefix}inv_p$bit sg13_hv_pmos $x 52.6 1 1 1 down [list ${prefix}gate$bit trim$bit vdd]
+        riser ${prefix}gate$bit [expr {$x + 1.6}]
     }
 }
 
-# taps to the switches
-tap ladder_src src [ladder_x 1] [head_y 1 start]
-foreach {k end net channel} {
-    46 end a0 ladder_a0
-    47 end m0 ladder_taps
-    48 start a1 ladder_taps
-    49 end m1 ladder_taps
-    50 start a2 ladder_taps
-    53 end m2 ladder_taps
-    54 start a3 ladder_taps
-    61 end m3 switch_taps
-    62 start a4 switch_taps
-    77 end m4 switch_taps
-} {
-    lassign [ladder_place $k] row j
-    set x [ladder_x $j]
-    tap $channel $net $x [head_y $k $end]
-    riser $net [expr {$x + 0.6}]
-}
-
-# trim switches
-# each bit has its always-on switch and its shorting switch, both drain to the next tap
-channel switch_gates 41.5 {vdd gate0 gate1 gate2 gate3 gate4}
+# shared rails and tracks
+rail switch_ds vss hvpsubdiffcont 29.6 0.25 [expr {$width - 0.25}]
 rail switch_gates vss hvpsubdiffcont 45.7 0.25 [expr {$width - 0.25}]
-row switch_ds switch_gates
-for {set bit 0} {$bit < 5} {incr bit} {
-    set end [expr {$bit == 4 ? "vss" : "a[expr {$bit + 1}]"}]
-    set x [expr {40.0 + 20.8 * $bit}]
-    mos on$bit sg13_hv_nmos $x 35.7 10 0.45 10 up [list m$bit vdd $end]
-    mos short$bit sg13_hv_nmos [expr {$x + 10.4}] 35.7 10 0.45 10 up [list a$bit gate$bit $end]
-}
+channel trim 48.5 {trim0 trim1 trim2 trim3 trim4 lp}
+rect nwell 14.0 51.0 [expr {$ladder_b + 134.0}] 58.3
+rail drive vdd hvnsubdiffcont 57.4 14.8 [expr {$ladder_b + 133.2}]
 
-# switch drive
-channel trim 48.5 {trim0 trim1 trim2 trim3 trim4}
-channel drive 53.8 {gate0 gate1 gate2 gate3 gate4}
-rect nwell 14.0 51.0 134.0 58.3
-rail drive vdd hvnsubdiffcont 57.4 14.8 133.2
-for {set bit 0} {$bit < 5} {incr bit} {
-    set x [expr {45.2 + 20.8 * $bit}]
-    row switch_gates trim
-    mos inv_n$bit sg13_hv_nmos $x 47.2 1 1 1 up [list gate$bit trim$bit vss]
-    row trim drive
-    mos inv_p$bit sg13_hv_pmos $x 52.6 1 1 1 down [list gate$bit trim$bit vdd]
-    riser gate$bit [expr {$x + 1.6}]
-}
+# ladder a ends on mid, which runs on metal3 over the vss rail of the switch row
+set track(switch_ds,mid) {29.6 metal3}
+ladder {} 0.0 src mid
+ladder b_ $ladder_b mid vss
+riser mid [expr {$ladder_b + 3.0}]
+
+# range select
+# the bypass shorts ladder b while lp is low; lp and lpb reach the core through the spine
+set track(switch_gates,lpb) {45.7 metal3}
+set track(drive,lpb) {53.8 metal3}
+row switch_ds switch_gates
+mos bypass sg13_hv_nmos 144.0 35.7 10 0.45 10 up {mid lpb vss}
+row switch_gates trim
+mos lp_n sg13_hv_nmos 24.4 47.2 1 1 1 up {lpb lp vss}
+row trim drive
+mos lp_p sg13_hv_pmos 24.4 52.6 1 1 1 down {lpb lp vdd}
 riser vdd 17.0 [list [stack 17.0 57.4] [stack 17.0 92.3]]
 
 # nmos array
 # dummy, M2, M2, M1, M2, M2, replica, dummy, so that the four M2 units centre on M1
-channel array_ds 60.3 {src n1 n2 td tg vbn}
+channel array_ds 60.3 {src n1 n2 td tg vbn vbnc xbnc}
 rail array_ds vss hvpsubdiffcont 59.6 0.25 [expr {$width - 0.25}]
-channel array_gates 72.3 {tg vbn - n1 n2 vbp vbpc vbnc pdb sense}
+channel array_gates 72.3 {tg vbn - n1 n2 vbp vbpc vbnc pdb sense lpb}
 rail array_gates vss hvpsubdiffcont 73.7 0.25 79.0
 row array_ds array_gates
 set unit_x 20.0
@@ -323,6 +364,13 @@ foreach name {dummy_n0 m2a m2b m1 m2c m2d replica dummy_n1} nets {
 } {
     mos $name sg13_hv_nmos $unit_x 68.1 6.75 2 2 up $nets
     set unit_x [expr {$unit_x + 6.0}]
+}
+
+# vbnc bias diode, its low-power section and the section's short
+strip sg13_hv_nmos 66.0 68.1 1.22 1.0 {
+    bnc_diode 1 4.5 {xbnc vbnc vss}
+    bnc_diode_lp 1 4 {vbnc vbnc xbnc}
+    bnc_short 2 0.5 {xbnc lpb vbnc}
 }
 
 # nmos cascodes, placed symmetrically about M1 between the strips of the array
@@ -338,7 +386,6 @@ foreach name {dummy_c0 mnc2a mnc1a mnc1b mnc2b dummy_c1} offset {4.81 10.81 16.8
 # cascode bias, power-down and kick-start reset
 strip sg13_hv_nmos 54.0 83.3 1.22 1.0 {
     bpc_sink 3.4 2 {vbpc vbn vss}
-    bnc_diode 1 4.5 {vbnc vbnc vss}
     pd_n 1 1 {pdb pd vss}
     clamp_bn 2 0.5 {vbn pd vss}
     clamp_bnc 2 0.5 {vbnc pd vss}
@@ -346,14 +393,14 @@ strip sg13_hv_nmos 54.0 83.3 1.22 1.0 {
 }
 
 # isolation resistor, ten 19.7 um segments in series from vbn to tg
-place rppd isolate 86.0 74.7 w 0.5 l 19.7 nx 10 bar 0 guard 0
+place rppd isolate 90.5 74.7 w 0.5 l 19.7 nx 10 bar 0 guard 0
 for {set i 0} {$i < 9} {incr i} {
-    set x [expr {86.0 + ($i - 4.5) * 0.98}]
+    set x [expr {90.5 + ($i - 4.5) * 0.98}]
     set y [expr {74.7 + ($i % 2 ? -10.0925 : 10.0925)}]
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + 0.98 + 0.18}] [expr {$y + 0.185}]
 }
-tap array_ds vbn [expr {86.0 - 4.5 * 0.98}] [expr {74.7 - 10.0925}]
-tap array_ds tg [expr {86.0 + 4.5 * 0.98}] [expr {74.7 - 10.0925}]
+tap array_ds vbn [expr {90.5 - 4.5 * 0.98}] [expr {74.7 - 10.0925}]
+tap array_ds tg [expr {90.5 + 4.5 * 0.98}] [expr {74.7 - 10.0925}]
 
 # pmos well
 rect nwell 14.4 91.4 98.1 116.0
@@ -362,8 +409,8 @@ tie hvnsubdiffcont 15.05 114.85 97.45 115.35
 tie hvnsubdiffcont 15.05 92.05 15.55 115.35
 tie hvnsubdiffcont 96.95 92.05 97.45 115.35
 set track(mirror_ds,vdd) {92.3 metal1}
-channel mirror_ds 93.0 {p1 p2}
-channel mirror_gates 99.1 {vbpm vbp - p1 p2 vbn vbpc vbnc pdb sense feed}
+channel mirror_ds 93.0 {p1 p2 vbpc xbpc}
+channel mirror_gates 99.1 {vbpm vbp - p1 p2 vbn vbpc vbnc pdb sense feed lp}
 rail mirror_gates vdd hvnsubdiffcont 100.5 15.05 97.45
 channel cascode_p_gates 111.5 {vbpc vbp pd pdb sense}
 set track(cascode_p_gates,vdd) {115.1 metal1}
@@ -377,6 +424,16 @@ foreach name {dummy_p0 mp1a mp2a mp2b mp1b dummy_p1} nets {
     mos $name sg13_hv_pmos $x 96.3 4 2 1 up $nets
     set x [expr {$x + 4.6}]
 }
+
+# vbpc bias diode, its low-power section and the section's short
+# the cascode row drops its stubs into the same gate channel, so the start at 51.2 keeps
+# these gate stubs 1 um clear of them (M2.b)
+strip sg13_hv_pmos 51.2 96.3 1.92 0.6 {
+    bpc_diode 1 5 {xbpc vbpc vdd}
+    bpc_diode_lp 1 2.5 {vbpc vbpc xbpc}
+    bpc_short 2 0.5 {xbpc lp vbpc}
+}
+
 row mirror_gates cascode_p_gates
 set x 20.0
 foreach name {dummy_pc0 mpc1a mpc2a mpc2b mpc1b dummy_pc1} nets {
@@ -388,7 +445,6 @@ foreach name {dummy_pc0 mpc1a mpc2a mpc2b mpc1b dummy_pc1} nets {
 
 # cascode bias, power-down, clamps and kick-start
 strip sg13_hv_pmos 47.0 108.7 1.92 0.6 {
-    bpc_diode 1 5 {vbpc vbpc vdd}
     bnc_source 2 2 {vbnc vbp vdd}
     pd_p 1 1 {pdb pd vdd}
     clamp_bp 2 0.5 {vbp pdb vdd}
@@ -408,11 +464,11 @@ lappend span(array_gates,vbp) 99.0
 top_stack 99.0 [lindex $track(mirror_gates,sense) 0] 107.5
 lappend span(mirror_gates,sense) 99.0
 plate_stack 97.2 96.0 103.6
-rect metal1 139.8 107.8 [expr {$width - 0.25}] 108.2
+rect metal1 139.8 107.8 [expr {$core_width - 0.25}] 108.2
 plate_stack 140.0 108.0 113.4
 
 # spine
-set spine {src n1 n2 tg vbn vbp vbpc vbnc pd pdb sense p1 p2}
+set spine {src n1 n2 tg vbn vbp vbpc vbnc pd pdb sense p1 p2 lp lpb}
 proc spine_x {net} {
     return [expr {3.0 + 0.7 * [lsearch $::spine $net]}]
 }
@@ -434,6 +490,7 @@ pin pd metal4 [spine_x pd] 89.5
 for {set bit 0} {$bit < 5} {incr bit} {
     pin trim$bit metal3 [expr {45.2 + 20.8 * $bit}] [lindex $track(trim,trim$bit) 0]
 }
+pin lp metal3 24.4 [lindex $track(trim,lp) 0]
 foreach net {vbn vbnc vbp} {
     pin $net metal4 [spine_x $net] 80.0
 }
@@ -443,6 +500,9 @@ pin tg metal4 [spine_x tg] 68.0
 pin td metal3 [lindex $span(array_ds,td) 0] [lindex $track(array_ds,td) 0]
 foreach {net y} {p1 96.0 p2 96.0 n1 65.0 n2 65.0 src 30.0 pdb 90.0} {
     tag $net metal4 [spine_x $net] $y
+}
+foreach {net channel} {xbnc array_ds xbpc mirror_ds} {
+    tag $net metal3 [lindex [lsort -real $span($channel,$net)] 0] [lindex $track($channel,$net) 0]
 }
 
 select top cell

@@ -1,13 +1,13 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
+module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, lp, bias_ok,
                isrc0, isrc1, isrc2, isrc3, isnk0, isnk1, tg, td);
-    inout vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok;
+    inout vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, lp, bias_ok;
     inout isrc0, isrc1, isrc2, isrc3, isnk0, isnk1, tg, td;
-    electrical vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok;
+    electrical vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, lp, bias_ok;
     electrical isrc0, isrc1, isrc2, isrc3, isnk0, isnk1, tg, td;
-    electrical core, delay;
+    electrical core, delay, mode;
 
     // unit at 27 c and its temperature terms
     parameter real specific = 1e-6;
@@ -49,6 +49,15 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
     parameter real switch = 14;
     parameter real switch_tc1 = 0;
     parameter real switch_tc2 = 0;
+    parameter real bypass = 0;
+    parameter real bypass_tc1 = 0;
+    parameter real bypass_tc2 = 0;
+    parameter real difference = 0;
+    parameter real difference_t1 = 0;
+    parameter real difference_t2 = 0;
+
+    // mode block
+    parameter real mode_delay = 150e-9 from (0:inf);
 
     // pins and outputs
     parameter real isolation = 100e3;
@@ -65,7 +74,7 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
     parameter real flag_resistance = 1e3;
 
     real shift, ut, vth, a_specific, a_threshold, a_body, a_surface, a_mobility, a_dibl, a_length, a_drain;
-    real supply, enable, code, rs, low, high, middle, current, gate, excess, lagged, vbn;
+    real supply, enable, code, low_power, pulse, rs, low, high, middle, current, gate, excess, lagged, vbn;
     real ready, level, replica;
     integer index;
 
@@ -85,14 +94,26 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
     analog function real unit_current;
         input gate, source, drain, specific, threshold, body, surface, mobility, dibl, length, ut;
         real gate, source, drain, specific, threshold, body, surface, mobility, dibl, length, ut;
-        real vds, radical, pinch, level, charge;
+        real vds, radical, pinch, overdrive, logarithm, level;
+        integer step;
         begin
             vds = drain - source;
             radical = sqrt(max(body * body / 4 + gate - threshold + dibl * vds + body * sqrt(surface) + surface, 1e-12));
             pinch = (radical - body / 2) * (radical - body / 2) - surface;
-            level = ln(1 + exp(min((pinch - source) / (2 * ut), 80)));
-            charge = 2 * ut * level;
-            unit_current = specific * level * level / max(1 + mobility * charge, 0.2) * drain_factor(vds, length, ut);
+
+            // inversion charge from 2 q + ln q = (vp - vs) / ut, by newton on ln q
+            // the start is near the root in every region, so no step overflows while a floating td swings far
+            overdrive = min((pinch - source) / ut, 1e4);
+            if (overdrive < -20)
+                logarithm = overdrive;
+            else if (overdrive > 20)
+                logarithm = ln(overdrive / 2);
+            else
+                logarithm = ln(ln(1 + exp(overdrive / 2)));
+            for (step = 0; step < 12; step = step + 1)
+                logarithm = logarithm - (2 * exp(logarithm) + logarithm - overdrive) / (2 * exp(logarithm) + 1);
+            level = exp(logarithm);
+            unit_current = specific * (level * level + level) / max(1 + mobility * 2 * ut * level, 0.2) * drain_factor(vds, length, ut);
         end
     endfunction
 
@@ -104,9 +125,9 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
         begin
             vds = drain - source;
             scale = specific * drain_factor(vds, length, ut);
-            linear = current * mobility * 2 * ut;
-            level = (linear + sqrt(linear * linear + 4 * scale * current)) / (2 * scale);
-            pinch = source + 2 * ut * (level + ln(1 - exp(-level)));
+            linear = scale - current * mobility * 2 * ut;
+            level = 2 * current / (linear + sqrt(linear * linear + 4 * scale * current));
+            pinch = source + ut * (2 * level + ln(level));
             unit_gate = threshold - dibl * vds + pinch + body * (sqrt(max(pinch + surface, 0)) - sqrt(surface));
         end
     endfunction
@@ -132,7 +153,12 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
         code = code + 8 * 0.5 * (1 + tanh((V(trim3, vss) - supply / 2) / 0.05));
         code = code + 16 * 0.5 * (1 + tanh((V(trim4, vss) - supply / 2) / 0.05));
         rs = base * pow(1 + code * step, power) * (1 + tc1 * shift + tc2 * shift * shift)
-           + 5 * switch * (1 + switch_tc1 * shift + switch_tc2 * shift * shift);
+           + 5 * switch * (1 + switch_tc1 * shift + switch_tc2 * shift * shift)
+           + bypass * (1 + bypass_tc1 * shift + bypass_tc2 * shift * shift);
+
+        // lp puts ladder b in series and opens the bypass switch
+        low_power = 0.5 * (1 + tanh((V(lp, vss) - supply / 2) / 0.05));
+        rs = rs + low_power * (rs + difference + difference_t1 * shift + difference_t2 * shift * shift);
 
         // beta multiplier, m1 : m2 = 1 : mirror
         // the bisection starts above the solution, so the zero-current state is never taken
@@ -150,8 +176,13 @@ module fosgami(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, bias_ok,
         end
         current = 0.5 * (low + high);
 
+        // an lp edge is a power-down pulse while a lagged copy of lp is still on the other side
+        I(mode, vss) <+ V(mode, vss) - low_power;
+        I(mode, vss) <+ ddt(mode_delay * V(mode, vss));
+        pulse = 0.5 * (1 + tanh((abs(low_power - V(mode, vss)) - 0.5) / 0.05));
+
         // power-down and supply
-        enable = 0.5 * (1 - tanh((V(pd, vss) - supply / 2) / 0.05)) * 0.5 * (1 + tanh((supply - supply_min) / 0.1));
+        enable = 0.5 * (1 - tanh((V(pd, vss) - supply / 2) / 0.05)) * 0.5 * (1 + tanh((supply - supply_min) / 0.1)) * (1 - pulse);
 
         // core current lag, in units of 10 ua
         I(core, vss) <+ V(core, vss) - enable * current / 10e-6;

@@ -21,6 +21,7 @@ ROWS = [
     {"name": "gm_mismatch", "figure": "trim.gm_us", "min": 98, "max": 102, "samples": 30},
     {"name": "wake_time", "figure": "wake.t_us", "max": 10},
     {"name": "wake_code", "figure": "wake.t_us", "max": 10, "at": {"code": 31}},
+    {"name": "lp_startup", "figure": "startup.iout_min_ua", "min": 0.5, "at": {"tramp": ["1u", "1m"], "lp": 1}},
 ]
 
 
@@ -52,6 +53,17 @@ def test_judge_limits_and_conditions():
 
     wake = parse_output("wake ss_hot temp=105 vdd=2.7: t_us=3.3\n", "wake", "ss_hot")
     assert [(item.row, item.status) for item in judge(ROWS, HOT, wake)] == [("wake_time", "met")]
+
+
+def test_each_range_is_judged_by_its_own_rows():
+    text = """\
+startup ss_hot temp=105 vdd=2.7 tramp=1u: iout_min_ua=3.9
+startup ss_hot temp=105 vdd=2.7 tramp=1u lp=1: iout_min_ua=1.4
+startup ss_hot temp=105 vdd=2.7 tramp=1m lp=1: iout_min_ua=0.4
+"""
+    judged = judge(ROWS, HOT, parse_output(text, "startup", "ss_hot"))
+    assert [(item.row, item.where.split(" ", 2)[-1], item.status) for item in judged] == [
+        ("startup", "tramp=1u", "met"), ("lp_startup", "tramp=1u lp=1", "met"), ("lp_startup", "tramp=1m lp=1", "missed")]
 
 
 def test_missing_figure_is_not_measured():

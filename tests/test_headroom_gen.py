@@ -43,3 +43,31 @@ def test_core_devices_are_not_probed_by_instance():
     text = headroom_gen.deck()
     assert "@n.xtb.xdut.xcore." not in text
     assert text.count("let m = abs(") == 19 + 12 + 2
+
+
+def test_every_macro_device_is_probed_or_excluded():
+    headroom_gen.check_coverage()
+    assert headroom_gen.EXCLUDED["fosgami_core"]["xbpc_diode"] == headroom_gen.SWITCHED_DIODE
+    assert "xbypass" in headroom_gen.mos_devices("fosgami_ladders")
+    assert len(headroom_gen.mos_devices("fosgami_out")) == 12
+
+
+def test_unlisted_device_stops_the_generator(monkeypatch):
+    excluded = {**headroom_gen.EXCLUDED, "fosgami_ladders": {}}
+    monkeypatch.setattr(headroom_gen, "EXCLUDED", excluded)
+    with pytest.raises(ValueError, match="device xbypass of fosgami_ladders is neither probed nor excluded"):
+        headroom_gen.deck()
+
+
+def test_listed_device_that_is_gone_stops_the_generator(monkeypatch):
+    excluded = {**headroom_gen.EXCLUDED, "fosgami_kick": {**headroom_gen.EXCLUDED["fosgami_kick"], "xsense": "gone"}}
+    monkeypatch.setattr(headroom_gen, "EXCLUDED", excluded)
+    with pytest.raises(ValueError, match="fosgami_kick holds no device xsense"):
+        headroom_gen.deck()
+
+
+def test_probed_and_excluded_device_stops_the_generator(monkeypatch):
+    excluded = {**headroom_gen.EXCLUDED, "fosgami_out": {"xms0": "switch"}}
+    monkeypatch.setattr(headroom_gen, "EXCLUDED", excluded)
+    with pytest.raises(ValueError, match="device xms0 of fosgami_out is both probed and excluded"):
+        headroom_gen.deck()

@@ -27,13 +27,22 @@ def write_sweeps(folder, units=UNITS, drain=DRAIN):
                 write_sweep(folder / f"unit_t{temp:g}_s{source:g}_{name}.txt", gate, current)
 
 
-def ladder_text(ladder=LADDER, temps=model_fit.TEMPS):
+def ladder_text(ladder=LADDER, temps=model_fit.TEMPS, low_power=None):
     lines = []
     for temp in temps:
         lines += [f"ladder_t{temp:g}_c{code} = {ladder.resistance(code, temp):.10e}" for code in range(32)]
         shift = temp - 27
         lines.append(f"switch_t{temp:g} = {ladder.switch * (1 + ladder.switch_tc1 * shift + ladder.switch_tc2 * shift ** 2):.10e}")
+        lines.append(f"bypass_t{temp:g} = {ladder.bypass * (1 + ladder.bypass_tc1 * shift + ladder.bypass_tc2 * shift ** 2):.10e}")
+        high = low_power or (lambda code, temp: ladder.resistance(code, temp, True))
+        lines += [f"ladder_lp_t{temp:g}_c{code} = {high(code, temp):.10e}" for code in range(32)]
     return "\n".join(lines) + "\n"
+
+
+def fit_ladder_text(text):
+    resistances, switches = model_bench.read_ladder(text)
+    bypasses, low_power = model_bench.read_low_power_ladder(text)
+    return model_fit.fit_ladder(resistances, switches, bypasses, low_power)
 
 
 # fit
@@ -53,8 +62,7 @@ def test_unit_fit_recovers_known_parameters(tmp_path):
 
 
 def test_ladder_fit_recovers_known_law():
-    resistances, switches = model_bench.read_ladder(ladder_text())
-    ladder, worst = model_fit.fit_ladder(resistances, switches)
+    ladder, worst = fit_ladder_text(ladder_text())
     assert ladder.base == pytest.approx(LADDER.base, rel=1e-4)
     assert ladder.delta == pytest.approx(LADDER.delta, rel=1e-4)
     assert ladder.power == pytest.approx(1.0, abs=1e-4)
@@ -62,7 +70,49 @@ def test_ladder_fit_recovers_known_law():
     assert ladder.tc2 == pytest.approx(0.4e-6, rel=1e-2)
     assert ladder.switch == pytest.approx(13.9, rel=1e-6)
     assert ladder.switch_tc1 == pytest.approx(6.0e-3, rel=1e-6)
+    assert ladder.bypass == pytest.approx(13.8, rel=1e-6)
+    assert ladder.bypass_tc1 == pytest.approx(5.9e-3, rel=1e-6)
+    assert ladder.difference == pytest.approx(-27.6, abs=0.01)
+    assert ladder.difference_t1 == pytest.approx(-0.093, abs=1e-4)
     assert worst < 1e-6
+
+
+def test_low_power_ladder_is_twice_the_normal_one_less_the_bypass():
+    for temp in model_fit.TEMPS:
+        for code in (0, 16, 31):
+            normal, high = LADDER.resistance(code, temp), LADDER.resistance(code, temp, True)
+            assert high / normal == pytest.approx(2, abs=0.01)
+            shift = temp - 27
+            assert high - 2 * normal == pytest.approx(-27.6 - 0.093 * shift - 1.4e-4 * shift ** 2, rel=1e-9)
+
+
+def test_ladder_fit_without_low_power_readings_leaves_the_difference_at_zero():
+    resistances, switches = model_bench.read_ladder(ladder_text())
+    bypasses, _ = model_bench.read_low_power_ladder(ladder_text())
+    ladder, _ = model_fit.fit_ladder(resistances, switches, bypasses)
+    assert ladder.bypass == pytest.approx(13.8, rel=1e-6)
+    assert ladder.difference == 0 and ladder.difference_t1 == 0
+
+
+def test_low_power_ladder_off_the_law_fails():
+    # ladder b's bits in reverse order: code 16 of ladder a meets code 1 of ladder b
+    def reversed_b(code, temp):
+        mirrored = int(f"{code:05b}"[::-1], 2)
+        return LADDER.resistance(code, temp) + LADDER.resistance(mirrored, temp) - LADDER.bypass
+    with pytest.raises(FitError, match="with lp high"):
+        fit_ladder_text(ladder_text(low_power=reversed_b))
+
+
+def test_low_power_ladder_garbled_or_missing_fails():
+    text = ladder_text().replace("ladder_lp_t27_c5 = ", "ladder_lp_t27_c5 = nan #")
+    with pytest.raises(FitError, match="with lp high readings at 27 C"):
+        fit_ladder_text(text)
+    text = "\n".join(line for line in ladder_text().splitlines() if not line.startswith("ladder_lp_t105_c31"))
+    with pytest.raises(SimulationError, match="ladder_lp_t105_c31"):
+        fit_ladder_text(text)
+    text = "\n".join(line for line in ladder_text().splitlines() if not line.startswith("bypass_t-40"))
+    with pytest.raises(SimulationError, match="bypass_t-40"):
+        fit_ladder_text(text)
 
 
 def test_core_current_is_the_running_solution():
@@ -74,6 +124,19 @@ def test_core_current_is_the_running_solution():
     assert model_fit.unit_current(unit, 27.0, vbn, 0.0, DRAIN[27.0]) == pytest.approx(current, rel=1e-9)
     assert 4 * model_fit.unit_current(unit, 27.0, vbn, current * rs, DRAIN[27.0]) == pytest.approx(current, rel=1e-6)
     assert 5e-6 < current < 20e-6
+
+
+def test_low_power_core_runs_at_about_a_third_of_the_current():
+    model = Model(UNITS, DRAIN, LADDER)
+    gm, current, vbn = model_fit.model_gm(model, 16, 27.0)
+    gm_low, current_low, vbn_low = model_fit.model_gm(model, 16, 27.0, True)
+    unit = model.unit_at(27.0)
+    rs = LADDER.resistance(16, 27.0, True)
+    assert 4 * model_fit.unit_current(unit, 27.0, vbn_low, current_low * rs, DRAIN[27.0]) == pytest.approx(current_low, rel=1e-6)
+    # moderate inversion: less than the strong-inversion half of gm, more than a quarter of the current
+    assert 0.30 < current_low / current < 0.45
+    assert 0.45 < gm_low / gm < 0.60
+    assert vbn_low < vbn
 
 
 def test_gm_falls_as_the_code_rises():
@@ -111,11 +174,11 @@ def test_figure_is_taken_at_the_transistors_code(monkeypatch, tmp_path):
 
     def readout(folder, header, card, top, code, temp, vdd):
         asked.append(code)
-        return {"gm_us": 1.003 * law[code], "code": 17, "vbn": 0.76}
+        return {"gm_us": 1.003 * law[code], "code": 17, "vbn": 0.76, "lp_gm_us": 0.994 * 0.52 * law[code], "lp_vbn": 0.67}
 
     model = Model(UNITS, DRAIN, LADDER)
     monkeypatch.setattr(model_bench, "block_runs", lambda folder, header, vdd: (model, {"unit_worst": {27.0: 0.0}, "ladder_worst": 0.0}))
-    monkeypatch.setattr(model_bench, "run_trim", lambda run: ({"gm_us": law[16], "code": 16}, (1.0, 1.0)))
+    monkeypatch.setattr(model_bench, "run_trim", lambda run: ({"gm_us": law[16], "lp_gm_us": 0.52 * law[16], "code": 16}, (1.0, 1.0)))
     monkeypatch.setattr(model_bench, "wake", lambda *arguments: Finished())
     monkeypatch.setattr(model_bench, "wake_result", lambda process, folder: {"t_us": 3.4, "iout_ua": 5.06, "ok_error_pct": 0.06})
     monkeypatch.setattr(model_bench, "model_readout", readout)
@@ -126,7 +189,24 @@ def test_figure_is_taken_at_the_transistors_code(monkeypatch, tmp_path):
     assert values["code"] == 16
     assert values["model_code"] == 17
     assert values["gm_error_pct"] == pytest.approx(0.3, rel=1e-9)
-    assert (tmp_path / "model_report.txt").exists()
+    assert values["gm_error_lp_pct"] == pytest.approx(0.6, rel=1e-9)
+    assert values["lp_gm_us"] == pytest.approx(52.0, rel=1e-9)
+    assert "lp high at that code" in (tmp_path / "model_report.txt").read_text()
+
+
+def test_missing_low_power_readout_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_bench, "OSDI", tmp_path / "fosgami.osdi")
+    (tmp_path / "fosgami.osdi").write_text("")
+    model = Model(UNITS, DRAIN, LADDER)
+    monkeypatch.setattr(model_bench, "block_runs", lambda folder, header, vdd: (model, {"unit_worst": {27.0: 0.0}, "ladder_worst": 0.0}))
+    monkeypatch.setattr(model_bench, "run_trim", lambda run: ({"gm_us": 100.0, "lp_gm_us": 52.0, "code": 16}, (1.0, 1.0)))
+    monkeypatch.setattr(model_bench, "wake", lambda *arguments: Finished())
+    monkeypatch.setattr(model_bench, "wake_result", lambda process, folder: {"t_us": 3.4, "iout_ua": 5.06, "ok_error_pct": 0.06})
+    monkeypatch.setattr(model_bench, "model_readout", lambda *arguments: {"gm_us": 100.1, "code": 16, "vbn": 0.76, "lp_gm_us": float("nan")})
+    monkeypatch.setattr(model_bench, "start_file", lambda folder: Path(folder).mkdir(parents=True, exist_ok=True))
+    run = runs.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", runs.TOP, "tt", 27.0, 3.3, "")
+    with pytest.raises(FitError, match="model gm of nan"):
+        model_bench.run_bench(run)
 
 
 # garbled and missing sweeps
@@ -212,7 +292,8 @@ def test_model_starts_from_zero_current(tmp_path):
         "Vio vio 0 PWL(0 0 1u 3.3)",
         "Vload vload 0 PWL(0 0 1u 3.3)",
         "Vpd pdin 0 PWL(0 0 1u 3.3 2u 3.3 2.01u 0)",
-        "Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code=16",
+        "Vlp lpin 0 0",
+        "Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code=16",
         ".control",
         "tran 10n 10u 0 20n",
         "meas tran out avg i(v.xtb.vsrc0) from=9u to=10u",
@@ -263,3 +344,74 @@ def test_compiled_model_follows_its_equations_over_temperature(tmp_path):
         vbn = model_fit.model_gm(model, 16, temp)[2]
         expected = (model_fit.unit_current(unit, temp, vbn + step, 0.0, 1.0) - model_fit.unit_current(unit, temp, vbn - step, 0.0, 1.0)) / (2 * step)
         assert read == pytest.approx(float(expected), rel=1e-4), temp
+
+
+def test_compiled_model_follows_its_equations_with_lp_high(tmp_path):
+    osdi = model_bench.OSDI
+    assert osdi.exists(), f"{osdi} is missing, run make model"
+    model = Model(UNITS, DRAIN, LADDER)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = tmp_path / "header.spice"
+    header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
+    model_bench.write_model(tmp_path, model)
+    os.environ.setdefault("PDK_ROOT", pdk_root)
+    model_bench.model_start_file(tmp_path)
+    deck = model_temperature.model_deck(tmp_path, 16, 3.3)
+    assert "Vlp lp 0 0" in deck
+    text = model_bench.run_ngspice(tmp_path, deck.replace("Vlp lp 0 0", "Vlp lp 0 3.3"), "temperature")
+    step = model_temperature.STEP
+    for temp in model_fit.TEMPS:
+        read = model_bench.figures(text, [f"gm_t{temp:g}"])[f"gm_t{temp:g}"]
+        unit = model.unit_at(temp)
+        vbn = model_fit.model_gm(model, 16, temp, True)[2]
+        expected = (model_fit.unit_current(unit, temp, vbn + step, 0.0, 1.0) - model_fit.unit_current(unit, temp, vbn - step, 0.0, 1.0)) / (2 * step)
+        assert read == pytest.approx(float(expected), rel=1e-4), temp
+        assert read < 0.6 * model_fit.model_gm(model, 16, temp)[0]
+
+
+def test_compiled_model_restarts_on_each_lp_edge(tmp_path):
+    osdi = model_bench.OSDI
+    assert osdi.exists(), f"{osdi} is missing, run make model"
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = tmp_path / "header.spice"
+    header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
+    card, top = model_bench.write_model(tmp_path, Model(UNITS, DRAIN, LADDER))
+    os.environ.setdefault("PDK_ROOT", pdk_root)
+    model_bench.model_start_file(tmp_path)
+    deck = "\n".join([
+        "* fosgami model through lp edges",
+        f'.include "{header}"',
+        f'.include "{card}"',
+        f'.include "{top}"',
+        f'.include "{model_bench.HARNESS}"',
+        "Vdd vdd 0 3.3",
+        "Vio vio 0 3.3",
+        "Vload vload 0 3.3",
+        "Vpd pdin 0 PWL(0 3.3 1u 3.3 1.01u 0)",
+        "Vlp lpin 0 PWL(0 0 10u 0 10.01u 3.3 20u 3.3 20.01u 0)",
+        "Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code=16",
+        ".control",
+        "tran 5n 30u 0 5n",
+        "meas tran normal avg i(v.xtb.vsrc0) from=9u to=10u",
+        "meas tran low avg i(v.xtb.vsrc0) from=19u to=20u",
+        "meas tran back avg i(v.xtb.vsrc0) from=29u to=30u",
+        "meas tran dip min i(v.xtb.vsrc0) from=10u to=10.3u",
+        "meas tran flag_low min v(bias_ok) from=10u to=10.5u",
+        "meas tran flag_high find v(bias_ok) at=19.9u",
+        "meas tran fall when v(bias_ok)=1.65 fall=1 td=10u",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "edges.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    text = result.stdout + result.stderr
+    assert result.returncode == 0, text[-2000:]
+    names = ("normal", "low", "back", "dip", "flag_low", "flag_high", "fall")
+    values = {match[1]: float(match[2]) for match in re.finditer(rf"^({'|'.join(names)})\s*=\s*(\S+)", text, re.M)}
+    assert set(values) == set(names), text[-2000:]
+    assert 0.30 < values["low"] / values["normal"] < 0.45
+    assert values["back"] == pytest.approx(values["normal"], rel=1e-3)
+    # without the restart the outputs would fall straight from the normal to the low-power current
+    assert abs(values["dip"]) < 0.5 * abs(values["low"])
+    assert values["flag_low"] < 0.3 and values["flag_high"] > 3.0
+    assert 10e-6 < values["fall"] < 10.1e-6

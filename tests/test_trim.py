@@ -1,14 +1,29 @@
+import json
 import math
 
 import pytest
 
 from fosgami import trim
-from fosgami.trim import Reading, TrimError
-from recorded import RecordedInstrument
+from fosgami.trim import LowPowerBandError, Reading, TrimError
+from recorded import CASES, RecordedInstrument
+
+
+class Recorded(RecordedInstrument):
+    """Replays the normal readings, or those recorded with lp high while lp is driven high."""
+
+    def __init__(self, name):
+        super().__init__(name)
+        self.normal = self.readings
+        self.low_power = json.loads((CASES / f"trim_{name}.json").read_text()).get("low_power", {})
+        self.levels = []
+
+    def set_low_power(self, level):
+        self.levels.append(level)
+        self.readings = self.low_power if level else self.normal
 
 
 def run(name):
-    return trim.trim(RecordedInstrument(name))
+    return trim.trim(Recorded(name))
 
 
 def reading(code, gm, phase="final"):
@@ -18,13 +33,25 @@ def reading(code, gm, phase="final"):
 # known answers
 
 def test_clean_die_keeps_code_19():
-    instrument = RecordedInstrument("clean_die")
+    instrument = Recorded("clean_die")
     result = trim.trim(instrument)
     assert result.code == 19
     assert result.search_code == 19
     assert result.gm == pytest.approx(100.3e-6, rel=1e-3)
     assert result.exponent == pytest.approx(1.0, abs=0.01)
-    assert instrument.codes == [16, 24, 20, 18, 19, 18, 19, 19, 20]
+    assert instrument.codes == [16, 24, 20, 18, 19, 18, 19, 19, 20, 19]
+
+
+def test_clean_die_reads_low_power_once_at_the_kept_code():
+    instrument = Recorded("clean_die")
+    result = trim.trim(instrument)
+    assert instrument.levels == [True, False]
+    assert instrument.readings is instrument.normal
+    assert result.low_power.code == 19
+    assert result.low_power.phase == "low power"
+    assert result.low_power.gm == pytest.approx(52.3e-6, rel=1e-3)
+    assert result.low_power.vbn < min(reading.vbn for reading in result.readings)
+    assert trim.low_power_deviation(result.low_power.gm) == pytest.approx(52.3 / 52.0 - 1, rel=1e-2)
 
 
 def test_clean_die_rounds_up_to_code_19():
@@ -35,7 +62,7 @@ def test_clean_die_rounds_up_to_code_19():
 
 
 def test_vbn_is_read_at_every_code():
-    instrument = RecordedInstrument("clean_die")
+    instrument = Recorded("clean_die")
     result = trim.trim(instrument)
     vbn = {reading.code: reading.vbn for reading in result.readings}
     assert vbn[18] - vbn[19] == pytest.approx(100.3e-6 / 500e-6 * (1.05645 / 1.04032 - 1), rel=2e-3)
@@ -60,7 +87,7 @@ def test_die_above_range_raises():
 
 
 def test_die_below_range_raises():
-    instrument = RecordedInstrument("low_die")
+    instrument = Recorded("low_die")
     with pytest.raises(TrimError, match=r"code 0 \(final\): kept gm of 96\.0\d\d uS"):
         trim.trim(instrument)
     assert instrument.codes[-3:] == [0, 0, 1]
@@ -97,7 +124,7 @@ def test_bad_readings_raise(name, message):
 
 
 def test_force_read_back_far_from_request_raises():
-    class Drifting(RecordedInstrument):
+    class Drifting(Recorded):
         def force_tg(self, volts):
             tg, td = super().force_tg(volts)
             return [tg[0], tg[1] + 2e-3, tg[2]], td
@@ -107,12 +134,61 @@ def test_force_read_back_far_from_request_raises():
 
 
 def test_reading_that_is_not_a_number_raises():
-    class Text(RecordedInstrument):
+    class Text(Recorded):
         def read_vbn(self):
             return "0.81", 0.0
 
     with pytest.raises(TrimError, match=r"code 16 \(search\): vbn is not a number \(got '0\.81'\)"):
         trim.trim(Text("clean_die"))
+
+
+# low-power range
+
+@pytest.mark.parametrize("name, message", [
+    ("low_power_high", r"code 19 \(low power\): gm with lp high of 55\.00\d uS lies \+5\.7\d% from 52 uS \(limit 5%\)"),
+    ("low_power_half", r"code 19 \(low power\): gm with lp high of 26\.15\d uS lies -49\.7\d% from 52 uS \(limit 5%\)"),
+])
+def test_low_power_gm_outside_its_band_raises(name, message):
+    instrument = Recorded(name)
+    with pytest.raises(LowPowerBandError, match=message) as caught:
+        trim.trim(instrument)
+    assert caught.value.result.code == 19
+    assert caught.value.result.gm == pytest.approx(100.3e-6, rel=1e-3)
+    assert instrument.levels == [True, False]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("low_power_garbled", r"code 19 \(low power\): td current at tg = 0\.7\d+ V is not finite"),
+    ("low_power_missing", r"code 19 \(low power\): reading vbn failed: no recorded reading for code 19"),
+])
+def test_bad_low_power_reading_raises(name, message):
+    instrument = Recorded(name)
+    with pytest.raises(TrimError, match=message) as caught:
+        trim.trim(instrument)
+    assert not isinstance(caught.value, LowPowerBandError)
+    assert instrument.levels == [True, False]
+
+
+def test_instrument_without_lp_control_raises():
+    with pytest.raises(TrimError, match=r"code 19 \(low power\): setting lp high failed"):
+        trim.trim(RecordedInstrument("clean_die"))
+
+
+def test_low_power_band_edges():
+    inside = [52.0e-6 * 0.951, 52.0e-6 * 1.049]
+    outside = [52.0e-6 * 0.949, 52.0e-6 * 1.051, 104.0e-6, 26.0e-6]
+    for gm in inside:
+        trim.check_low_power(reading(19, gm, "low power"))
+    for gm in outside:
+        with pytest.raises(TrimError, match="lies"):
+            trim.check_low_power(reading(19, gm, "low power"))
+
+
+def test_normal_window_still_refuses_a_low_power_gm():
+    instrument = Recorded("low_power_half")
+    instrument.set_low_power(True)
+    with pytest.raises(TrimError, match=r"code 19 \(final\): gm of 26\.1\d\d uS lies outside 50 to 200 uS"):
+        trim.read(instrument, 19, "final")
 
 
 # formulas

@@ -1,8 +1,28 @@
+import re
+
 import pytest
 
-from fosgami import codes, instrument, ngspice, runs, trim_bench
+from fosgami import codes, instrument, ngspice, runs, trim, trim_bench
 from fosgami.instrument import MacroInstrument
 from fosgami.ngspice import SimulationError
+from test_trim_instrument import FakeSession, vbn_of
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    """The trim bench's main on a stand-in simulator; returns its exit code, figures, error text and report."""
+    def run(capsys, **options):
+        for name in ("header.spice", "cells.spice"):
+            (tmp_path / name).write_text("")
+        monkeypatch.setattr(instrument, "Session", lambda folder: FakeSession(folder, **options))
+        monkeypatch.setattr(trim_bench, "bench_run", lambda argv, description, kind: runs.Run(
+            tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", runs.TOP, "tt", 27.0, 3.3, ""))
+        code = trim_bench.main([])
+        captured = capsys.readouterr()
+        values = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", captured.out, re.M)}
+        report = (tmp_path / "trim_report.txt").read_text() if (tmp_path / "trim_report.txt").exists() else ""
+        return code, values, captured.err, report
+    return run
 
 
 def test_standalone_header_for_a_mismatch_sample():
@@ -31,7 +51,7 @@ def test_deck_includes_header_netlist_and_top_in_order():
     assert lines[1:4] == ['.include "/run/header.spice"', '.include "/run/cells.spice"', '.include "/project/cells/fosgami.spice"']
     assert lines[4] == f'.include "{instrument.HARNESS}"'
     assert instrument.HARNESS.exists()
-    assert "Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami" in lines
+    assert "Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 lp bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami" in lines
     assert "Vtd td 0 1.0" in lines
     assert "Rtg tg_force tg 1e+15" in lines
     assert "Xdrv4 vdd 0 trim4_in trim4 fosgami_pin_driver" in lines
@@ -110,3 +130,38 @@ def test_session_refuses_a_start_file_without_models(tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     with pytest.raises(SimulationError, match="loads no OSDI model"):
         ngspice.Session(tmp_path)
+
+
+# low-power figures on a stand-in simulator
+
+def test_bench_prints_low_power_figures_beside_the_normal_ones(bench, capsys):
+    code, values, error, report = bench(capsys)
+    assert code == 0, error
+    assert values["code"] == 19
+    assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
+    assert values["lp_gm_us"] == pytest.approx(52.3, rel=2e-3)
+    assert values["lp_gm_dev_pct"] == pytest.approx(100 * (52.3 / 52.0 - 1), abs=0.2)
+    assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+    assert "lp high at trim: gm 52.3" in report and "inside the band" in report
+
+
+def test_bench_prints_a_low_power_die_outside_its_band(bench, capsys):
+    code, values, error, report = bench(capsys, low_power_vbn=lambda code: vbn_of(code, 60e-6))
+    assert code == 0, error
+    assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
+    assert values["lp_gm_us"] == pytest.approx(60.0, rel=2e-3)
+    assert values["lp_gm_dev_pct"] == pytest.approx(100 * (60.0 / 52.0 - 1), abs=0.3)
+    assert "outside the band" in report
+    assert re.search(r"code 19 \(low power\): gm with lp high of 60\.0\d\d uS lies \+15\.\d\d% from 52 uS", report)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"low_power_replica_scale": 1e-4}, r"code 19 \(low power\): reading vbn failed: .*has not settled"),
+    ({"low_power_vbn": lambda code: float("nan")}, r"code 19 \(low power\): reading vbn failed: .*not finite"),
+    ({"low_power_replica_scale": -1.0}, r"code 19 \(low power\): reading vbn failed: .*has not settled"),
+])
+def test_bench_fails_on_a_missing_or_garbled_low_power_reading(bench, capsys, options, message):
+    code, values, error, _ = bench(capsys, **options)
+    assert code == 1
+    assert values == {}
+    assert re.search(message, error), error

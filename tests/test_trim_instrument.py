@@ -7,6 +7,7 @@ import pytest
 from fosgami import instrument, ngspice, trim
 from fosgami.instrument import MacroInstrument
 from fosgami.ngspice import SimulationError
+from fosgami.trim import TrimError
 
 BETA = 500e-6
 THRESHOLD = 0.62
@@ -19,12 +20,19 @@ def vbn_of(code, gm_at_19=100.3e-6):
     return THRESHOLD + gm / BETA
 
 
-class FakeSession:
-    """Stands in for ngspice: tg relaxes towards vbn of the present code, or to the forced voltage."""
+def low_power_vbn_of(code, gm_at_19=52.3e-6):
+    return vbn_of(code, gm_at_19)
 
-    def __init__(self, folder, vbn=vbn_of, replica_scale=1.0):
+
+class FakeSession:
+    """Stands in for ngspice: tg relaxes towards vbn of the present code and lp, or to the forced voltage."""
+
+    def __init__(self, folder, vbn=vbn_of, replica_scale=1.0, low_power_vbn=low_power_vbn_of, low_power_replica_scale=1.0):
         self.vbn = vbn
         self.replica_scale = replica_scale
+        self.low_power_vbn = low_power_vbn
+        self.low_power_replica_scale = low_power_replica_scale
+        self.low_power = 0
         self.commands = []
         self.levels = [0] * 5
         self.temp = 27.0
@@ -38,6 +46,8 @@ class FakeSession:
         self.commands.append(text)
         if match := re.fullmatch(r"alter vbit(\d) dc = (\d)", text):
             self.levels[int(match[1])] = int(match[2])
+        elif match := re.fullmatch(r"alter vlp dc = (\d)", text):
+            self.low_power = int(match[1])
         elif match := re.fullmatch(r"alter rtg = (\S+)", text):
             self.forced = float(match[1]) < 1e3
         elif match := re.fullmatch(r"alter vtg dc = (\S+)", text):
@@ -56,7 +66,8 @@ class FakeSession:
     def _run(self):
         step = self.stop + 1e-9 - self.time
         code = sum(level << bit for bit, level in enumerate(self.levels))
-        target, tau = (self.force_volts, FORCE_TAU) if self.forced else (self.vbn(code), CORE_TAU)
+        vbn = self.low_power_vbn(code) if self.low_power else self.vbn(code)
+        target, tau = (self.force_volts, FORCE_TAU) if self.forced else (vbn, CORE_TAU)
         self.tg = target + (self.tg - target) * math.exp(-step / tau)
         self.time += step
         return [f"Doing analysis at TEMP = {self.temp:f} and TNOM = 27.000000"]
@@ -69,7 +80,8 @@ class FakeSession:
         if name == "vtg#branch":
             return (self.force_volts - self.tg) / 1.0 if self.forced else (0 - self.tg) / instrument.OPEN_OHMS
         if name == "vtd#branch":
-            return -self.replica_scale * 0.5 * BETA * max(self.tg - THRESHOLD, 0) ** 2
+            scale = self.low_power_replica_scale if self.low_power else self.replica_scale
+            return -scale * 0.5 * BETA * max(self.tg - THRESHOLD, 0) ** 2
         if name == "vprobe#branch":
             return -1 / (10000 * (1 + instrument.expected_probe_change(self.temp)))
         raise SimulationError(f"no vector {name}")
@@ -98,6 +110,9 @@ def test_deck_powers_up_from_zero_with_pd_low():
     assert "Btrim3 trim3_in 0 V=v(vdd)*v(bit3)" in lines
     assert "Vbit3 bit3_set 0 0" in lines
     assert "Xlk1 isnk1 sink_supply 0 fosgami_sink_load" in lines
+    assert "Vlp lp_set 0 0" in lines
+    assert "Blp lp_in 0 V=v(vdd)*v(lp_level)" in lines
+    assert "Xdrvlp vdd 0 lp_in lp fosgami_pin_driver" in lines
 
 
 # code bits and settling
@@ -192,6 +207,48 @@ def test_stalled_core_raises(fake):
     bench = fake(replica_scale=1e-4)
     with pytest.raises(SimulationError, match=r"code 16: the core has not settled.*replica current 1\.\d+e-09 A"):
         bench.set_code(16)
+
+
+# low-power range
+
+def test_low_power_reading_follows_the_lp_edge_in_the_running_transient(fake):
+    bench = fake()
+    result = trim.trim(bench)
+    commands = bench.session.commands
+    assert result.low_power.gm == pytest.approx(52.3e-6, rel=2e-3)
+    assert result.gm == pytest.approx(100.3e-6, rel=2e-3)
+    assert bench.starts == 1
+    edges = [command for command in commands if command.startswith("alter vlp")]
+    assert edges == ["alter vlp dc = 0", "alter vlp dc = 1", "alter vlp dc = 0"]
+    high, low = commands.index("alter vlp dc = 1"), len(commands) - 1 - commands[::-1].index("alter vlp dc = 0")
+    assert "resume" in commands[high:low]
+    assert bench.session.low_power == 0
+
+
+def test_lp_set_before_power_up_reaches_the_deck_at_the_start(fake):
+    bench = fake()
+    bench.set_low_power(True)
+    assert bench.session.commands[-1] == "source " + str(bench.deck)
+    bench.set_code(16)
+    commands = bench.session.commands
+    assert commands.index("alter vlp dc = 1") < commands.index("tran 2e-08 0.01 0 2e-08")
+    assert bench.read_vbn()[0] == pytest.approx(low_power_vbn_of(16), abs=20e-6)
+
+
+@pytest.mark.parametrize("current, running", [
+    (10e-6, True), (3.7e-6, True), (1.8e-6, True), (1.5e-6, True),
+    (0.5e-6, False), (5e-9, False), (0.0, False), (-2e-6, False), (60e-6, False), (float("nan"), False),
+])
+def test_replica_range_takes_a_low_power_core_and_refuses_a_stalled_one(current, running):
+    assert MacroInstrument._running(None, current) is running
+
+
+def test_stalled_core_with_lp_high_raises(fake):
+    bench = fake(low_power_replica_scale=1e-4)
+    with pytest.raises(TrimError, match=r"code 19 \(low power\): reading vbn failed: code 19: the core has not settled"):
+        trim.trim(bench)
+    assert bench.session.commands[-1] != "alter vlp dc = 1"
+    assert bench.session.low_power == 0
 
 
 # ngspice itself

@@ -45,17 +45,39 @@ def rounded(value):
     return value
 
 
-def write(name, about, readings):
+def table(readings):
     rows = [f"  {json.dumps(code)}: {json.dumps(repeats)}" for code, repeats in rounded(readings).items()]
-    text = "{\n" + f' "about": {json.dumps(about)},\n "readings": {{\n' + ",\n".join(rows) + "\n }\n}\n"
-    (FOLDER / f"trim_{name}.json").write_text(text)
+    return "{\n" + ",\n".join(rows) + "\n }"
+
+
+def write(name, about, readings, low_power=None):
+    text = "{\n" + f' "about": {json.dumps(about)},\n "readings": ' + table(readings)
+    if low_power is not None:
+        text += ',\n "low_power": ' + table(low_power)
+    (FOLDER / f"trim_{name}.json").write_text(text + "\n}\n")
 
 
 def main():
     clean = law(100.3e-6, 19, 1.0)
-    write("clean_die", "gm 100.3 uS at code 19 with p = 1, so code 19 is kept", die(clean))
+    clean_low_power = law(52.3e-6, 19, 1.2)
+    write("clean_die", "gm 100.3 uS at code 19 with p = 1, so code 19 is kept; 52.3 uS there with lp high", die(clean),
+          die(clean_low_power))
     write("clean_die_rounds_up", "gm 99.8 uS at code 19 with p = 1.05; the search stops at 18 and 19 is nearer",
-          die(law(99.8e-6, 19, 1.05)))
+          die(law(99.8e-6, 19, 1.05)), die(clean_low_power))
+
+    # low-power readings at the kept code
+    write("low_power_high", "the clean die with 55.0 uS at code 19 with lp high, 5.8% above its band's centre", die(clean),
+          die(law(55.0e-6, 19, 1.2)))
+    write("low_power_half", "the clean die with half its low-power gm, 26.15 uS at code 19 with lp high", die(clean),
+          die(law(26.15e-6, 19, 1.2)))
+
+    readings = die(clean_low_power)
+    readings["19"][0]["td"][1] = float("nan")
+    write("low_power_garbled", "the clean die with a td current at code 19 that is not a number with lp high", die(clean), readings)
+
+    readings = die(clean_low_power)
+    del readings["19"]
+    write("low_power_missing", "the clean die with no reading at code 19 with lp high", die(clean), readings)
 
     # vbn read once at code 16 and reused, so the replica is forced at the same gate voltage at every code
     low = law(95e-6, 16, 1.0)

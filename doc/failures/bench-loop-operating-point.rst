@@ -1,0 +1,39 @@
+Loop testbench operating point lost with the low-power switches
+================================================================
+
+What failed
+-----------
+
+Once the ready detector carried the switches of its low-power threshold, the
+loop testbench in the normal range stopped with ``Transient op failed,
+timestep too small``. On the schematic it failed at tt in the DC sweep of the
+opened loop, whose first step is solved from scratch at vbpm = vdd - 2.0 V,
+and after the sweep was turned round it still failed at ss_cold in the first
+operating point. The same testbench with lp high, and with the earlier ready
+detector, passed at every corner. Guessing the detector's latches and its
+threshold loop in their running state with ``.nodeset`` moved the failure from
+corner to corner. With the core extracted, the first operating point at tt
+ran into nan in its first iteration.
+
+Cause
+-----
+
+The testbench solves the whole macro's running state directly, without the
+supply ramp that every transient testbench starts from. The ready detector
+holds two Schmitt triggers and a self-biased threshold loop with its own
+start-up, so it has several states, and small changes to its netlist decided
+whether Newton's method found one of them. The loop gain itself does not
+depend on that state, since the detector only loads vbp and vbpc with gates.
+
+Fix
+---
+
+The loop testbench holds the ready detector in power-down (its pd input tied
+to vdd), where its latches and its loop are forced and its gates still load
+vbp and vbpc. The DC sweep of the opened loop runs down from vdd - 0.75 V,
+where the core is nearly idle, and the fixed point is the first crossing in
+that direction, the same point as the last crossing of the earlier upward
+sweep. The deck runs at reltol 1e-4 and abstol 1e-13, as the transient
+testbenches do, which removed the nan on the extracted core. The loop gain
+read the same as before to five digits at tt, ss_cold and ff_hot on the
+schematic (0.58222, 0.58414, 0.58578).
