@@ -25,56 +25,59 @@ Cvbn vbn 0 30f
 Cvbnc vbnc 0 30f
 Xloads vio vload bias_ok src0 src1 src2 src3 snk0 snk1 fosgami_loads
 
-* series voltage and shunt current injection at the break
-Vinj vbp vclose dc 0 ac 1
-Rclose vclose vbpm 1m
-Iinj 0 vbpm dc 0 ac 0
+* the loop opened at vbpm, which a driver holds; vbp then lacks only the gates of
+* the m1 branch mirror, some 0.1 pf against the 1.9 pf on vbp
+.param drive={vdd-0.75} drive_ac=0
+Vdrive drive 0 {drive} ac {drive_ac}
+Rdrive drive vbpm 1m
 
-* a driver that holds vbpm once the loop is opened at dc
-Vdrive drive 0 {vdd-1.2}
-Rdrive drive vbpm 1e12
+* guesses for the first operating point, replaced by the swept solution at the fixed point
+.param guess_vbn=0.75 guess_vbp={vdd-1.3} guess_vbpc={vdd-1.6} guess_vbnc=1.1
+.nodeset v(vbn)={guess_vbn} v(vbp)={guess_vbp} v(vbpc)={guess_vbpc} v(vbnc)={guess_vbnc}
 
-.nodeset v(vbn)=0.75 v(vbp)={vdd-1.3}
-
-* the extracted core's first operating point ran into nan at the default tolerances
 .option reltol=1e-4 abstol=1e-13
 
 .control
-op
-let running_ua = 1e6*abs(i(vdd))
-echo "running_ua = $&running_ua"
-let vtop = v(vdd) - 0.75
-let vbottom = v(vdd) - 2.0
+* dc gain: the slope of vbp at the point where vbp returns vbpm, which is found
+* even where that point is unstable and the closed loop would latch away from it.
+* the sweep runs down from the nearly idle end, where a first step from scratch
+* converged at every corner, and every later step starts from the one before
+let vtop = @vdd[dc] - 0.75
+let vbottom = @vdd[dc] - 2.0
 set vtop = $&vtop
 set vbottom = $&vbottom
-ac dec 20 1 10g
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 1 10g
+dc vdrive $vtop $vbottom -1m
+let error = v(vbp) - v(vbpm)
+let slope = deriv(v(vbp))
+let supply = -i(vdd)
+meas dc vfixed when error=0 cross=1
+meas dc fixed_slope find slope at=vfixed
+meas dc fixed_supply find supply at=vfixed
+let gain_dc = fixed_slope
+let running_ua = 1e6*fixed_supply
+echo "gain_dc = $&gain_dc"
+echo "running_ua = $&running_ua"
 
-* middlebrook: gv from the voltage run, gi from the current run
-let gv = ac1.v(vbp)/ac1.v(vbpm)
-let iret = ac2.vinj#branch
-let gi = iret/(iret + 1)
-let loop = (gv*gi - 1)/(gv + gi - 2)
+* the gate lines at the fixed point become the guesses, because the extracted
+* core's running operating point from scratch often had no solution
+meas dc at_vbn find v(vbn) at=vfixed
+meas dc at_vbp find v(vbp) at=vfixed
+meas dc at_vbpc find v(vbpc) at=vfixed
+meas dc at_vbnc find v(vbnc) at=vfixed
+alterparam guess_vbn = $&at_vbn
+alterparam guess_vbp = $&at_vbp
+alterparam guess_vbpc = $&at_vbpc
+alterparam guess_vbnc = $&at_vbnc
+alterparam drive = $&vfixed
+alterparam drive_ac = 1
+reset
+
+* frequency response at that point, the loop still open
+ac dec 20 1 10g
+let loop = v(vbp)/v(vbpm)
 let gain_ac = real(loop[0])
 let gain_peak = vecmax(mag(loop))
 echo "gain_ac = $&gain_ac"
 echo "gain_peak = $&gain_peak"
-
-* dc gain with the loop opened and vbpm swept: the slope of vbp at the
-* point where vbp returns vbpm, which is found even where that point is
-* unstable and the closed loop would latch away from it
-alter rclose resistance = 1e12
-alter rdrive resistance = 1m
-* swept down from the nearly idle end, because the first step is solved from
-* scratch and the opened core found no operating point at the bottom end
-dc vdrive $vtop $vbottom -1m
-let error = v(vbp) - v(vbpm)
-let slope = deriv(v(vbp))
-meas dc vfixed when error=0 cross=1
-meas dc fixed_slope find slope at=vfixed
-let gain_dc = fixed_slope
-echo "gain_dc = $&gain_dc"
 .endc
 .end

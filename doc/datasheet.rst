@@ -66,6 +66,7 @@ trim1      input     vdd CMOS     trim code
 trim2      input     vdd CMOS     trim code
 trim3      input     vdd CMOS     trim code
 trim4      input     vdd CMOS     trim code, most significant bit; code 16 is nominal
+lp         input     vdd CMOS     low-power range while high; an edge restarts the macro
 bias_ok    output    vdd CMOS     high once the outputs have settled, low at once when pd rises
 isrc0      output    analog       5 uA sourced from vdd
 isrc1      output    analog       5 uA sourced from vdd
@@ -80,6 +81,10 @@ td         test      analog       drain of the replica unit; left open in use
 
 The trim pins are static. A higher code gives a larger Rs and therefore a
 lower gm and lower output currents.
+
+lp selects the output range. It is meant to change only with the consumers'
+low-power modes, and every edge restarts the macro as a short power-down
+does (see Low-power range).
 
 Operating conditions
 --------------------
@@ -174,6 +179,47 @@ sequence runs again after every release, even after a pulse of 20 ns.
 
 The trim code is set before pd is released and then held.
 
+Low-power range
+---------------
+
+With lp high, a second ladder (ladder B) is placed in series with the trim
+ladder. It has the same rppd units, segments and switches and is driven by
+the same five trim bits, so Rs is about twice its normal value at every
+code. While lp is low, one switch of the ladder switches' size shorts
+ladder B, and its on-resistance is trimmed out with the always-on switches.
+At the lower current the units sit in moderate inversion, so gm falls to
+about 0.52 of its normal value rather than to a half. The typical low-power
+gm, G_lp, is 52.0 uS, the gm at code 16 with lp high at tt, 27 C and 3.3 V
+(51.88 uS in the trim testbench on the schematic, rounded to 0.5 uS). Every
+output scales with the core current.
+
+=================================== ============== ==============
+Typical at tt, 3.3 V, 27 C          lp low         lp high
+=================================== ============== ==============
+Unit gm at the trimmed code         100 uS         @LPGM@
+Output current, each output         @IOUT0@        @IOUT1@
+Supply current, outputs loaded      @SUP0@         @SUP1@
+Ready threshold (copy current)      0.68 uA        0.16 uA
+=================================== ============== ==============
+
+Both ladders share their units, process and temperature, so one trim with
+lp low serves both ranges. After the trim the tester reads gm once with lp
+high at the kept code, and a die outside G_lp ± 5 % fails at test.
+
+An edge of lp in either direction makes an internal power-down pulse
+(83 ns at ff_hot to 117 ns at ss_cold inside the macro, from an RC delay of
+rppd and MIM in the mode block), so a range change runs the whole wake-up
+sequence again. bias_ok falls within @FALL@ ns of the edge, the kick-start
+fires, and bias_ok rises once the outputs have settled in the new range,
+at most @RCTIME@ us after the edge. The consumer must treat bias_ok low after
+an lp edge as it does after pd. pd keeps its meaning in either range.
+
+The cascode bias diodes of the core are switched with lp, each by a series
+section that is shorted while lp is low, so that the mirrors and cascodes
+keep at least 50 mV of Vds - Vdsat at the lower current. The ready detector
+drops its threshold to about a quarter with lp high and keeps its delay,
+which already outlasts the slower settling of the low-power range.
+
 Trim procedure
 --------------
 
@@ -201,12 +247,14 @@ Check                                            Limit
 Current drawn from tg while vbn is read          at most 1 nA
 tg read back against the forced value            within 1 mV
 td current at every forced point                 positive, rising with tg
-gm of any reading                                50 to 200 uS
+gm of any reading with lp low                    50 to 200 uS
+gm of the reading with lp high                   5 to 200 uS
 vbn between two codes                            moves by at least 0.2 mV
 gm against code                                  falls at every higher code
 Two readings of the search result                within 0.3 %
 Every reading against gm = G·(Rs(16)/Rs(k))^p    within 0.5 %
 Kept gm                                          within 1 % of 100 uS
+gm with lp high at the kept code                 within 5 % of G_lp (52.0 uS)
 ================================================ ====================================
 
 Behavioural model
@@ -232,8 +280,10 @@ Behavioural model document.
 Layout
 ------
 
-The core, its kick-start and its trim ladder form one drawn cell,
-fosgami_core, of 144.0 um by 117.5 um (16,930 um²). The outputs and the
+The core, its kick-start and its two trim ladders form one drawn cell,
+fosgami_core, of 287.0 um by 117.5 um (33,739 um²). Ladder B lies beside
+ladder A in the same rows and orientation, so both see the same gradients,
+and the cell is L-shaped, with the area above ladder B left free. The outputs and the
 ready detector are not part of the drawn cell. The floorplan, the
 common-centroid placement of the gm pair and the ladder are described in
 the Core layout document.

@@ -292,3 +292,65 @@ models and the sign-off manual.
        10300), recorded in doc/montecarlo.rst, and the failure notes
        bench-power-down-operating-point.rst and
        trim-instrument-code-change.rst.
+
+Review of the low-power range
+-----------------------------
+
+The low-power range and the drawing of the whole macro were reviewed by
+reading, with a hand EKV model of the unit, before either was built. The
+findings and what became of them are below. W2 and W3 concern the drawing
+of the outputs, the ready detector and the top cell, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - With lp high the cascode bias branches fall with the core current, and
+       a wide-swing margin is a difference of overdrives, so the 82 mV of
+       headroom at ss_cold would fall to 20 to 50 mV. A trial with a second
+       ladder and nothing else changed read 28, 27 and 37 mV at tt, ss_cold
+       and ff_hot.
+     - Each cascode bias diode has a series section that is shorted while lp
+       is low. Sections that kept the diodes at their normal current density
+       (W/L over 2.7) left the M2 branch's PMOS cascode in triode at ff_hot
+       (-141.7 mV), so the sections were shortened to W/L over 1.5 (vbpc) and
+       1.9 (vbnc), see doc/failures/core-lp-diode-sizing.rst.
+     - lp_headroom at every corner on the extracted core: @W1@.
+   * - W2
+     - medium
+     - Once fosgami_out and fosgami_ready are drawn, their extracted netlists
+       are flat and renumbered, so the 14 devices that the headroom generator
+       reads by instance and the wake testbench's probe of xready.cmp find
+       nothing.
+     - The headroom generator now stops on a device of any of the macro's
+       cells that is neither read nor left out with a reason, and on a listed
+       name that no cell holds. Shadow copies on labelled nets for the outputs
+       and the detector come with their layouts.
+     - Open until those blocks are drawn. tests/test_headroom_gen.py holds the
+       generator's stops.
+   * - W3
+     - medium
+     - The wire estimates on the four gate lines in cells/fosgami.spice are
+       ideal capacitors, which fail the top cell's LVS, while deleting them
+       would drop the only load on those lines from every testbench.
+     - The estimates move into the testbench wrapper behind a parameter that
+       the top cell's configuration turns off.
+     - Open until the top cell is drawn.
+   * - W4
+     - medium
+     - The plan held the wake-up with lp high to 20 us, although the
+       specification's wake-up row names no range.
+     - lp_wake_time and range_change_time are held to 10 us, with a 3 us
+       stretch row for the wake-up. The ready delay was left as it is,
+       because with lp high bias_ok still rose at least 0.51 us after the
+       outputs settled at every corner and crossing on the schematic, more
+       than the 0.44 us of the normal range.
+     - lp_wake_time, lp_wake_time_stretch and range_change_time at every
+       corner on the extracted core: @W4@.

@@ -53,7 +53,7 @@ cascode strips clear of the array's strips where both reach the channel
 between the rows. The vbpc bias sink, the power-down inverter, the
 vbn and vbnc clamps and the kick-start reset follow in the same row. The
 vbnc bias diode stands in the unit row to the right of the end dummy, with
-its low-power section (W = 1 um, L = 7.6 um) and the section's short (gate
+its low-power section (W = 1 um, L = 4 um) and the section's short (gate
 lpb) beside it, so their inner node xbnc stays in the channel below the row.
 The isolation resistor (100 kΩ between vbn and tg) is ten rppd segments of
 0.5 um by 19.7 um in series to the right of them, centred at x = 90.5 um.
@@ -64,7 +64,7 @@ PMOS mirrors
 The mirror slices of the M1 and M2 branches are interdigitated as M1, M2,
 M2, M1 between two dummies at a pitch of 4.6 um, and their cascodes sit in
 the same columns in the row above. The vbpc bias diode, its low-power
-section (W = 1 um, L = 8.5 um) and the section's short (gate lp) stand in the
+section (W = 1 um, L = 2.5 um) and the section's short (gate lp) stand in the
 mirror row to the right of the dummies, with their inner node xbpc in the
 channel below the row. The vbnc bias source, the power-down inverter, the vbp
 and vbpc clamps and the kick-start devices follow the cascodes in the cascode

@@ -28,12 +28,18 @@ depend on that state, since the detector only loads vbp and vbpc with gates.
 Fix
 ---
 
-The loop testbench holds the ready detector in power-down (its pd input tied
-to vdd), where its latches and its loop are forced and its gates still load
-vbp and vbpc. The DC sweep of the opened loop runs down from vdd - 0.75 V,
-where the core is nearly idle, and the fixed point is the first crossing in
-that direction, the same point as the last crossing of the earlier upward
-sweep. The deck runs at reltol 1e-4 and abstol 1e-13, as the transient
-testbenches do, which removed the nan on the extracted core. The loop gain
-read the same as before to five digits at tt, ss_cold and ff_hot on the
-schematic (0.58222, 0.58414, 0.58578).
+The testbench no longer solves the closed loop's running state from
+scratch. The loop is opened at vbpm from the start, and a DC sweep of the
+driver on vbpm runs down from vdd - 0.75 V, where the core is nearly idle
+and the first step converged at every corner, so every later step starts
+from the one before. The fixed point is the first crossing of vbp with vbpm
+in that direction, and the DC gain is the slope there. The gate lines' values
+at the fixed point then become the ``.nodeset`` guesses through parameters,
+the driver is set to the fixed point, the circuit is reset, and the
+frequency response is taken with the loop still open. The ready detector is
+held in power-down (its pd input tied to vdd), where its latches and its
+loop are forced and its gates still load vbp and vbpc, and the deck runs at
+reltol 1e-4 and abstol 1e-13, as the transient testbenches do. On the
+extracted core the loop gain read 0.58222, 0.58414 and 0.58578 at tt,
+ss_cold and ff_hot with lp low, as before, with no gmin or source stepping
+failure.

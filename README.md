@@ -112,6 +112,7 @@ signoff run signoff/fosgami_core.toml
 | vss | ground | 0 V | analog ground and substrate |
 | pd | input | VDD CMOS | power-down, active high; every branch is cut while it is high |
 | trim0 .. trim4 | input | VDD CMOS | static binary trim code, trim4 the most significant bit; code 16 is nominal |
+| lp | input | VDD CMOS | low-power range while high (gm 52.0 uS, outputs about 1.8 uA); every edge restarts the macro |
 | bias_ok | output | VDD CMOS | high once the output currents are settled; low at once when pd rises |
 | isrc0 .. isrc3 | output | analog | 5 uA sourced from vdd, compliance up to vdd - 0.7 V |
 | isnk0 .. isnk1 | output | analog | 5 uA sunk to vss, compliance down to 0.5 V |
@@ -130,32 +131,35 @@ The pins are VDD-level CMOS inputs, so the integrator level-shifts them from the
 
 **Outputs (fosgami_out).** Four PMOS sources mirror vbp with cascodes on vbpc, and two NMOS sinks mirror vbn with cascodes on vbnc, each at half the unit current.
 
-**Ready detector (fosgami_ready).** A cascoded PMOS copy of the core current (2.5 uA at tt) is compared with a threshold of about 0.6 uA from a small weak-inversion beta multiplier of its own, so a core that carries no current reads as not ready. The threshold is a quarter of the typical copy and tracks it over temperature. A Schmitt trigger follows, then a delay in which a copy of the threshold loop's own current (about 0.3 uA at tt) charges a 0.2 pF MIM capacitor, a second Schmitt trigger and a NOR with pd that drives bias_ok. The delay current follows neither the trim code nor the core current, so the flag rises 1.3 to 2.7 us after pd falls at every corner, code and crossing, at least 0.4 us after the outputs settle. pd forces bias_ok low at once, discharges the delay capacitor, clamps the comparison node and cuts the threshold loop.
+**Low-power range and mode block (fosgami_mode).** With lp high a second ladder, ladder B, with the same units, segments and switches and the same trim bits, is placed in series with ladder A, so Rs is about doubled. The core current falls to about 0.37 of its normal value and the unit's gm to about 52 uS, since the units then sit in moderate inversion. While lp is low, one NMOS switch of the ladder switches' size shorts ladder B. Each cascode bias diode gets a series section that is shorted while lp is low, so the mirrors and cascodes keep their headroom at the lower current. pd and lp enter the mode block, where an XOR of lp with a copy delayed by 150 kΩ of rppd and 1 pF of MIM gives an internal power-down pulse of 80 to 120 ns on every lp edge. The internal power-down (pd or that pulse) drives the core's clamps, the kick-start, the outputs and the ready detector, so a range change runs the wake-up sequence again. The block draws no static current in any state of pd and lp.
+
+**Ready detector (fosgami_ready).** A cascoded PMOS copy of the core current (2.5 uA at tt) is compared with a threshold of about 0.6 uA from a small weak-inversion beta multiplier of its own, so a core that carries no current reads as not ready. The threshold is a quarter of the typical copy and tracks it over temperature. A Schmitt trigger follows, then a delay in which a copy of the threshold loop's own current (about 0.3 uA at tt) charges a 0.2 pF MIM capacitor, a second Schmitt trigger and a NOR with pd that drives bias_ok. The delay current follows neither the trim code nor the core current, so the flag rises 1.3 to 2.7 us after pd falls at every corner, code and crossing, at least 0.4 us after the outputs settle. pd forces bias_ok low at once, discharges the delay capacitor, clamps the comparison node and cuts the threshold loop. With lp high the threshold sink is switched to half a unit of the threshold loop, about 0.16 uA at tt, because the copy of the core current then falls to 0.6 to 0.9 uA. The delay is the same in both ranges.
 
 ## Trim procedure
 
 The tester powers the die at 27 C and 3.3 V with pd low and holds td at 1.0 V. At each code it reads tg with the force-measure unit at zero current (this is vbn at that code), then forces tg to vbn ± 5 mV and takes gm from the two td currents and the read-back tg voltages. vbn is read afresh at every code. A binary search over the five bits picks k, then k - 1, k twice and k + 1 are read and the code whose gm is nearest 100 uS is kept. The procedure stops with an error that names the reading when a reading is not finite, a current is not positive, a step does not raise the current, gm lies outside 50 to 200 uS, vbn does not move between codes, the readings are not monotonic, the two readings of k differ by more than 0.3 %, a reading departs by more than 0.5 % from the fitted law gm = G·(Rs(16)/Rs(k))^p, a vbn read draws more than 1 nA, or the kept gm lies more than 1 % from 100 uS.
 
-The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro, with the testbenches' pin drivers and loads, which also keeps a mismatch sample's draws. Like a tester, it powers the die up from zero once and then holds one transient running. Each new code is altered into that transient and settles from the state that the last code left, in steps of 1 us until tg moves by less than 2 uV in a step, and tg is forced in the same transient. No operating point is solved at a new code. The instrument trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session, after a second start from zero if those differ. The tests give the procedure recorded readings from `tests/cases/`, and give the instrument a stand-in simulator.
+The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro, with the testbenches' pin drivers and loads, which also keeps a mismatch sample's draws. Like a tester, it powers the die up from zero once and then holds one transient running. Each new code is altered into that transient and settles from the state that the last code left, in steps of 1 us until tg moves by less than 2 uV in a step, and tg is forced in the same transient. No operating point is solved at a new code. The instrument trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session, after a second start from zero if those differ. After the trim the procedure drives lp high, reads gm once at the kept code and drives lp low again. A reading outside G_lp ± 5 % (G_lp = 52.0 uS) stops it with an error that names the reading, while the trim testbench still prints the figure, so the row fails on its limit. The tests give the procedure recorded readings from `tests/cases/`, and give the instrument a stand-in simulator.
 
 ## Testbenches
 
 | Testbench | What it does | Rows |
 |---|---|---|
-| wake | whole macro with loads, pd falls; prints the threshold crossing, the time to 2 %, the bias_ok edge and the error at that edge | function_typical, function_corners, wake_time, wake_fast_cold |
-| startup | supply ramps of 1 us and 1 ms with pd low | startup |
-| pd | transient with pd high | pd_current |
-| supply | transient, outputs loaded | supply_current |
-| line | supply stepped from 2.7 to 3.6 V, outputs loaded | line_regulation |
-| loop | loop opened at vbp: double injection for the frequency response, and the DC slope at the opened loop's fixed point | loop_gain, loop_peak, loop_running |
-| headroom | Vds - Vdsat of every mirror and cascode device after a transient, the core's read from shadow copies on its labelled nets | headroom |
+| wake | whole macro with loads, pd falls; prints the threshold crossing, the time to 2 %, the bias_ok edge and the error at that edge | function_typical, function_corners, wake_time, wake_fast_cold, lp_function_corners, lp_wake_time |
+| startup | supply ramps of 1 us and 1 ms with pd low | startup, lp_startup |
+| pd | transient with pd high | pd_current, lp_pd_current |
+| supply | transient, outputs loaded | supply_current, lp_supply_current |
+| line | supply stepped from 2.7 to 3.6 V, outputs loaded | line_regulation, lp_line_regulation |
+| loop | loop opened at vbpm and driven: a DC sweep from the idle end finds the fixed point and the DC slope there, then the frequency response at that point; the ready detector is held in power-down there, where its gates still load vbp and vbpc | loop_gain, loop_peak, loop_running, lp_loop_gain, lp_loop_peak |
+| headroom | Vds - Vdsat of every mirror and cascode device after a transient, the core's read from shadow copies on its labelled nets | headroom, lp_headroom |
 | pd_toggle | pd pulses of 20 ns, 200 ns and 5 us while running | pd_toggle_error, pd_toggle_rises |
-| trim | the trim procedure on the whole macro, then gm at the run's conditions | gm_trimmed, gm_trimmed_mismatch, gm_untrimmed, gm_temperature |
-| model | block runs of the unit, the cascode bias and the ladder, the model's fit, the transistors' trim and the model read at the same code, and both wake-ups | model_agreement |
+| range_change | lp toggled up, down and up while running, 20 us apart; prints the bias_ok rises, the error at each rise, the longest time from an edge to bias_ok low and to bias_ok high with every output within 2 % of its new value | range_change_rises, range_change_error, range_change_fall, range_change_time |
+| trim | the trim procedure on the whole macro, then gm at the run's conditions in both ranges | gm_trimmed, gm_trimmed_mismatch, gm_untrimmed, gm_temperature, lp_gm_trimmed, lp_gm_trimmed_mismatch, lp_gm_temperature |
+| model | block runs of the unit, the cascode bias and both ladders, the model's fit, the transistors' trim and the model read at the same code in both ranges, and both wake-ups | model_agreement, model_agreement_lp |
 
-Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each sink a diode-connected sg13_hv PMOS on a separate supply with 1 pF, and bias_ok a next-stage inverter. pd and the trim pins are driven by sg13_hv inverters on their own supply, so the current into vdd is the macro's own. Loads and drivers are in `benches/harness.spice`. Every testbench that begins in power-down (wake, pd, supply, line, headroom, pd_toggle) powers the macro up as a die is powered, with every supply and pd rising from 0 V in 1 us, and releases pd at 2 us. Its first operating point then has every node at zero.
+Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each sink a diode-connected sg13_hv PMOS on a separate supply with 1 pF, and bias_ok a next-stage inverter. pd and the trim pins are driven by sg13_hv inverters on their own supply, so the current into vdd is the macro's own. Loads and drivers are in `benches/harness.spice`. Every testbench that begins in power-down (wake, pd, supply, line, headroom, pd_toggle, range_change) powers the macro up as a die is powered, with every supply and pd rising from 0 V in 1 us, and releases pd at 2 us. Its first operating point then has every node at zero.
 
-`benches/headroom.sp` is written by `benches/headroom_gen.py`. The extracted core keeps only its ports and labelled nets (p1, p2, n1, n2, src, pdb) by name, so the testbench reads each core device from a shadow copy of the same size whose terminals follow those nets through unity VCVS and draw nothing from the macro. The generator stops on a core device with a net that is neither a port nor labelled. The devices of fosgami_out and fosgami_ready are read by instance.
+`benches/headroom.sp` is written by `benches/headroom_gen.py`. The extracted core keeps only its ports and labelled nets (p1, p2, n1, n2, src, pdb) by name, so the testbench reads each core device from a shadow copy of the same size whose terminals follow those nets through unity VCVS and draw nothing from the macro. The generator stops on a core device with a net that is neither a port nor labelled. The devices of fosgami_out and fosgami_ready are read by instance. Every MOS of the macro's cells is either read or listed as left out with its reason (switches and logic, diodes, the kick-start, the comparator, the whole mode block and the ladders' switches), and the generator stops on a device that is neither and on a listed name that no cell holds.
 
 ## Open items
 
