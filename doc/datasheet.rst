@@ -132,8 +132,8 @@ Parameter                  Conditions                      Min           Typical
 gm before trim, mismatch   code 16, 300 samples at tt      92.81 uS      99.86 uS (mean)       107.25 uS     make montecarlo on fff3517, extracted core
 gm after trim, mismatch    300 samples at tt, each trimmed 99.23 uS      99.99 uS (mean)       100.77 uS     make montecarlo on fff3517, extracted core
 Wake-up time, mismatch     300 samples at tt, code 16      1.763 us      1.895 us (mean)       2.086 us      make montecarlo on fff3517, extracted core
-gm after trim, model dice  1000 virtual dice at tt         99.22 uS      100.00 uS (mean)      100.81 uS     make model-yield on c93db0e, model
-gm change, model dice      -40 and 105 C, 27 C code        -5.44 %       +2.09, -3.95 % (mean) +3.59 %       make model-yield on c93db0e, model
+gm after trim, model dice  1000 virtual dice at tt         99.19 uS      99.99 uS (mean)       100.80 uS     make model-yield on 7be6a72, model
+gm change, model dice      -40 and 105 C, 27 C code        -5.39 %       +2.14, -3.73 % (mean) +3.75 %       make model-yield on 7be6a72, model
 gm at code 0               27 C, 3.3 V                     120.65 uS     132.12 uS             145.84 uS     doc/plots.py on e83ae0a, extracted core
 gm at code 31              27 C, 3.3 V                     75.03 uS      82.08 uS              90.50 uS      doc/plots.py on e83ae0a, extracted core
 Output current before trim code 16, output at vdd/2        3.890 uA      5.054 uA              6.911 uA      doc/plots.py on e83ae0a, extracted core
@@ -147,7 +147,7 @@ Model against transistors  gm at -40, 27 and 105 C         -0.29 %       +0.16 %
 The model dice are drawn from the spread of the model's parameters that
 block runs at 30 mismatch seeds show, and carry no mismatch of the PMOS
 mirrors and cascodes, so their gm before trim spreads less than the
-transistors' (sigma 2.11 against 2.57 uS). 33 of the 1000 dice lie beyond
+transistors' (sigma 2.17 against 2.57 uS). 9 of the 1000 dice lie beyond
 the ±5 % stretch goal at 105 C. The compliance rows give the highest output voltage at which a source, and the lowest at which a
 sink, still carries its current within 2 % of the current at vdd/2. The worst is the minimum for a
 source and the maximum for a sink, both at ff_hot.
@@ -190,17 +190,22 @@ ladder B, and its on-resistance is trimmed out with the always-on switches.
 At the lower current the units sit in moderate inversion, so gm falls to
 about 0.52 of its normal value rather than to a half. The typical low-power
 gm, G_lp, is 52.0 uS, the gm at code 16 with lp high at tt, 27 C and 3.3 V
-(51.88 uS in the trim testbench on the schematic, rounded to 0.5 uS). Every
-output scales with the core current.
+in the first complete run of the trim testbench (51.88 uS, on the schematic,
+rounded to 0.5 uS). The extracted core reads 52.30 uS there. Every output
+scales with the core current.
 
 =================================== ============== ==============
 Typical at tt, 3.3 V, 27 C          lp low         lp high
 =================================== ============== ==============
-Unit gm at the trimmed code         100 uS         @LPGM@
-Output current, each output         @IOUT0@        @IOUT1@
-Supply current, outputs loaded      @SUP0@         @SUP1@
+Unit gm at the trimmed code         100.0 uS       52.3 uS
+Output current, each output         5.04 uA        1.82 uA
+Supply current, outputs loaded      47.1 uA        17.3 uA
 Ready threshold (copy current)      0.68 uA        0.16 uA
 =================================== ============== ==============
+
+The gm, output and supply figures come from the clean-clone CI run of
+commit 7be6a72 with the core extracted, the thresholds from the ready
+detector's schematic at tt.
 
 Both ladders share their units, process and temperature, so one trim with
 lp low serves both ranges. After the trim the tester reads gm once with lp
@@ -209,9 +214,9 @@ high at the kept code, and a die outside G_lp ± 5 % fails at test.
 An edge of lp in either direction makes an internal power-down pulse
 (83 ns at ff_hot to 117 ns at ss_cold inside the macro, from an RC delay of
 rppd and MIM in the mode block), so a range change runs the whole wake-up
-sequence again. bias_ok falls within @FALL@ ns of the edge, the kick-start
+sequence again. bias_ok falls within 2 ns of the edge, the kick-start
 fires, and bias_ok rises once the outputs have settled in the new range,
-at most @RCTIME@ us after the edge. The consumer must treat bias_ok low after
+at most 2.9 us after the edge. The consumer must treat bias_ok low after
 an lp edge as it does after pd. pd keeps its meaning in either range.
 
 The cascode bias diodes of the core are switched with lp, each by a series
@@ -262,19 +267,21 @@ Behavioural model
 
 model/fosgami.va is a Verilog-A model of the whole macro with the pins of
 the fosgami subcircuit, compiled with OpenVAF (``make model``). It solves
-the core's beta multiplier with K = 4 from an EKV law of one unit and the
-trim ladder's law, and gives the replica pins, the six outputs and bias_ok.
+the core's beta multiplier with K = 4 from a charge-based EKV law of one
+unit and the law of the trim ladder, with ladder B in series while lp is high, and gives the replica pins, the six outputs and bias_ok.
 Its parameters are fitted at each corner from block runs in the kit's
 models (one unit, the cascode bias branch and the ladder), never from the
 core's own gm. The model testbench trims the transistors and reads the
-model at the transistors' code. In the sign-off run named in the
-characteristics above, the model read 100.34, 100.58 and 100.34 uS
-against the transistors' 100.18, 100.39 and 100.20 uS at tt, ss_cold and
-ff_hot (codes 16, 10 and 23), 0.137 to 0.196 % apart against the
+model at the transistors' code, with lp low and with lp high. In the
+clean-clone CI run of commit 7be6a72 the model read 100.06, 100.39 and
+99.95 uS against the transistors' 100.03, 100.20 and 100.07 uS at tt,
+ss_cold and ff_hot (codes 16, 10 and 23), 0.04 to 0.18 % apart against the
 specification's 1 %, and its own trim picked the same code at every
-corner. Its wake-up time is a typical figure only, because it charges the
-ready delay from a constant current: 1.41 us against the transistors'
-1.89 us at tt. The equations and their parameters are described in the
+corner. With lp high it read 52.03, 52.16 and 52.01 uS against the extracted
+core's 52.30, 52.36 and 52.41 uS, 0.38 to 0.76 % apart against the 1 % of
+model_agreement_lp. Its wake-up time is a typical figure only, because it
+charges the ready delay from a constant current: 1.41 us against the
+transistors' 1.87 us at tt. The equations and their parameters are described in the
 Behavioural model document.
 
 Layout

@@ -272,9 +272,9 @@ ladder follow the temperature terms of the nominal fit at tt with the die's offs
 drain voltage Vd stays at the nominal fit's, and the PMOS mirrors, the cascodes and the isolation
 resistor have no mismatch in the model.
 
-On commit c93db0e the record's 1000 dice trimmed to 99.22 to 100.81 uS at codes 11 to 20, and their
-gm error from 100 uS with the 27 C code was +0.29 to +3.59 % at -40 C and -5.44 to -1.83 % at
-105 C. Before trim, their gm sigma of 2.11 uS is below the 2.57 uS of the transistors' mismatch
-record. The model gives the PMOS mirrors, the cascodes and the isolation resistor no mismatch, and
-no run has yet traced the difference to them. The record was made with the EKV interpolation L^2
-and ladder A alone, before the unit law took its charge-based form, and it has not been run again.
+On commit 7be6a72 the record's 1000 dice, with the charge-based unit law, trimmed to 99.19 to
+100.80 uS at codes 11 to 20, and their gm error from 100 uS with the 27 C code was +0.48 to
++3.75 % at -40 C and -5.39 to -1.76 % at 105 C. Before trim, their gm sigma of 2.17 uS is below the
+2.57 uS of the transistors' mismatch record. The model gives the PMOS mirrors, the cascodes and the
+isolation resistor no mismatch, and no run has yet traced the difference to them. The record holds
+the normal range only.

@@ -20,33 +20,51 @@ The reference manual of the macro, with its pins, operating conditions, electric
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit f902398 with an empty HOME. Earlier clean-clone runs of 2059ae3 and 404255d gave the same figures, except model_agreement, which moved in its fifth digit when the model testbench's ladder run was changed to a voltage drive. The run built the layout and the model, passed the 241 tests and ran `signoff run` whole on both configurations, and both ended in SIGNOFF PASS. Every testbench of the macro simulated fosgami_core extracted from its drawn layout (capacitance only), with fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because two blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so. The datasheet's table of electrical characteristics (`doc/characteristics.rst`) is generated from the same run.
+The figures below come from `bash .ci/run` on a clean clone of commit 7be6a72 with an empty HOME. The run built the layout and the model, passed the 286 tests and ran `signoff run` whole on both configurations, and both ended in SIGNOFF PASS. Every testbench of the macro simulated fosgami_core extracted from its drawn layout (capacitance only), with fosgami_mode, fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because three blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so. The datasheet's table of electrical characteristics (`doc/characteristics.rst`) is generated from the same run. Rows marked (project) are the project's own, in `signoff/fosgami.toml`. Every row whose name begins with lp_ runs its testbench with lp high. G_lp, the typical gm with lp high, is 52.0 uS, the tt figure at code 16 from the first complete run of the trim testbench with lp high (51.88 uS on the schematic), rounded to 0.5 uS.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| function_typical: output error at the bias_ok edge | at most 2 % | 0.057 % | | | extracted core |
-| function_corners: output error at the bias_ok edge | at most 2 % | 0.057 % | 0.033 % | 0.049 % | extracted core |
-| gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 100.04 / 100.18 / 100.26 uS | 100.39 / 100.53 / 100.60 uS | 99.96 / 100.10 / 100.20 uS | extracted core |
-| gm_trimmed_mismatch: 30 samples at tt, each trimmed, three supplies | 98 to 102 uS | 99.14 to 100.78 uS | | | extracted core |
-| gm_untrimmed: gm at code 16, 27 C (stretch, no limit) | | 100.18 uS | 91.41 uS | 110.60 uS | extracted core |
-| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | +2.63 / -3.72 % | +2.93 / -3.60 % | +2.62 / -3.67 % | extracted core |
-| gm_temperature_stretch | ±5 % | +2.63 / -3.72 % | +2.93 / -3.60 % | +2.62 / -3.67 % | extracted core |
-| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 1.89 us | 2.55 us | 1.39 us | extracted core |
-| wake_time_stretch | at most 3 us | 1.89 us | 2.55 us | 1.39 us | extracted core |
-| startup: smallest output after a 1 us / 1 ms supply ramp | at least 2.5 uA | 5.05 / 5.05 uA | 3.89 / 3.89 uA | 6.90 / 6.90 uA | extracted core |
-| pd_current: supply current in power-down | at most 100 nA | | | 1.15 nA | extracted core |
-| supply_current: outputs loaded | at most 120 uA | 47.2 uA | | | extracted core |
-| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.55 %/V | 0.56 %/V | 0.55 %/V | extracted core |
+| function_typical: output error at the bias_ok edge | at most 2 % | 0.052 % | | | extracted core |
+| function_corners: output error at the bias_ok edge | at most 2 % | 0.052 % | 0.032 % | 0.042 % | extracted core |
+| gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 99.87 / 100.03 / 100.11 uS | 100.20 / 100.36 / 100.44 uS | 99.80 / 99.96 / 100.07 uS | extracted core |
+| gm_trimmed_mismatch: 30 samples at tt, each trimmed, three supplies | 98 to 102 uS | 99.17 to 100.79 uS | | | extracted core |
+| gm_untrimmed: gm at code 16, 27 C (stretch, no limit) | | 100.03 uS | 91.26 uS | 110.44 uS | extracted core |
+| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | +2.51 / -3.90 % | +2.78 / -3.83 % | +2.51 / -3.83 % | extracted core |
+| gm_temperature_stretch | ±5 % | +2.51 / -3.90 % | +2.78 / -3.83 % | +2.51 / -3.83 % | extracted core |
+| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 1.87 us | 2.51 us | 1.37 us | extracted core |
+| wake_time_stretch | at most 3 us | 1.87 us | 2.51 us | 1.37 us | extracted core |
+| startup: smallest output after a 1 us / 1 ms supply ramp | at least 2.5 uA | 5.04 / 5.04 uA | 3.88 / 3.88 uA | 6.88 / 6.88 uA | extracted core |
+| pd_current: supply current in power-down | at most 100 nA | | | 2.11 nA | extracted core |
+| supply_current: outputs loaded | at most 120 uA | 47.1 uA | | | extracted core |
+| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.60 %/V | 0.59 %/V | 0.62 %/V | extracted core |
 | loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.584 | 0.586 | extracted core |
 | loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.584 | 0.586 | extracted core |
-| model_agreement: model against transistors at the transistors' code, 27 C | at most 1 % | 0.166 % (code 16) | 0.196 % (code 10) | 0.137 % (code 23) | model and extracted core |
-| core_area (stretch): drawn core, kick-start and ladder | | 144.0 um x 117.5 um, 16,930 um² | | | layout |
-| headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.2 mV | 82.4 mV | 105.5 mV | extracted core |
-| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.057 % | 0.034 % | 0.048 % | extracted core |
+| model_agreement: model against transistors at the transistors' code, 27 C | at most 1 % | 0.037 % (code 16) | 0.183 % (code 10) | 0.113 % (code 23) | model and extracted core |
+| core_area (stretch): drawn core, kick-start and both ladders | | 287.0 um x 117.5 um, 33,739 um² | | | layout |
+| headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.0 mV | 82.3 mV | 105.9 mV | extracted core |
+| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.052 % | 0.036 % | 0.047 % | extracted core |
 | pd_toggle_rises (project): bias_ok rises, one per release | exactly 4 | 4 | 4 | 4 | extracted core |
-| wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % | | | 0.115 % | extracted core |
-| wake_fast_cold_time (project) | at most 10 us | | | 1.83 us | extracted core |
-| loop_running (project): supply current at the loop testbench's operating point | at least 10 uA | 47.2 uA | 36.2 uA | 64.3 uA | extracted core |
+| wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % | | | 0.097 % | extracted core |
+| wake_fast_cold_time (project) | at most 10 us | | | 1.82 us | extracted core |
+| loop_running (project): supply current at the loop testbench's fixed point | at least 10 uA | 48.4 uA | 37.3 uA | 65.9 uA | extracted core |
+| lp_function_corners (project): output error at the bias_ok edge, lp high | at most 2 % | 0.093 % | 0.059 % | 0.057 % | extracted core |
+| lp_wake_time (project): wake-up with lp high | at most 10 us | 1.99 us | 2.73 us | 1.44 us | extracted core |
+| lp_wake_time_stretch (project) | at most 3 us | 1.99 us | 2.73 us | 1.44 us | extracted core |
+| lp_gm_trimmed (project): gm with lp high at the code trimmed with lp low, 27 C, 2.7 / 3.3 / 3.6 V | G_lp ± 5 %, 49.4 to 54.6 uS | 52.23 / 52.30 / 52.38 uS | 52.36 / 52.44 / 52.50 uS | 52.23 / 52.31 / 52.41 uS | extracted core |
+| lp_gm_trimmed_mismatch (project): 30 samples at tt, each trimmed, three supplies | 49.4 to 54.6 uS | 50.64 to 54.04 uS | | | extracted core |
+| lp_gm_temperature (project): gm error from G_lp at -40 / 105 C with the 27 C code | ±8 % | +3.03 / -3.50 % | +3.18 / -3.46 % | +3.24 / -3.31 % | extracted core |
+| lp_startup (project): smallest output after 1 us / 1 ms ramps, lp high | at least 0.5 uA | 1.82 / 1.82 uA | 1.38 / 1.38 uA | 2.48 / 2.48 uA | extracted core |
+| lp_supply_current (project): outputs loaded, lp high | at most 20 uA | 17.3 uA | | | extracted core |
+| lp_line_regulation (project) | at most 2 %/V | 0.74 %/V | 0.73 %/V | 0.74 %/V | extracted core |
+| lp_loop_gain (project) | at most 0.8 | 0.553 | 0.559 | 0.552 | extracted core |
+| lp_loop_peak (project) | at most 0.9 | 0.553 | 0.559 | 0.552 | extracted core |
+| lp_headroom (project) | at least 50 mV | 118.4 mV | 99.3 mV | 69.2 mV | extracted core |
+| lp_pd_current (project): power-down, lp high | at most 100 nA | | | 2.13 nA | extracted core |
+| range_change_rises (project): bias_ok rises after lp up, down and up | exactly 3 | 3 | 3 | 3 | extracted core |
+| range_change_error (project): output error at each of those rises | at most 2 % | 0.091 % | 0.055 % | 0.058 % | extracted core |
+| range_change_fall (project): longest lp edge to bias_ok low | at most 100 ns | 1.23 ns | 1.51 ns | 1.19 ns | extracted core |
+| range_change_time (project): longest lp edge to bias_ok high, outputs within 2 % | at most 10 us | 2.11 us | 2.87 us | 1.53 us | extracted core |
+| model_agreement_lp (project): model against transistors with lp high | at most 1 % | 0.53 % | 0.38 % | 0.76 % | model and extracted core |
 | core_loop_gain (signoff/fosgami_core.toml): loop gain of the core alone | at most 0.8 | 0.582 | 0.584 | 0.586 | extracted core |
 | lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | 12.0 um | layout |
 | wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | 1.18 um | layout |
