@@ -183,17 +183,19 @@ The whole run (``signoff run signoff/fosgami_core.toml -j 2``), including
 the margin report and the planted layout fault, took 46 s.
 
 With the extracted core and the other blocks as schematics, the wake
-testbench at tt (``signoff sim signoff/fosgami.toml wake --corner tt``)
-gives the following.
+testbench in the clean-clone CI run of commit 7be6a72 gave the following at
+code 16.
 
-=========== ==================== ============== ====================
-lp          Case                 Output error   Wake-up
-=========== ==================== ============== ====================
-0           code 16, 27 C        0.051 %        1.87 us
-0           code 31, -40 C       0.078 %        2.19 us
-1           code 16, 27 C        0.101 %        2.07 us
-1           code 31, -40 C       0.169 %        2.45 us
-=========== ==================== ============== ====================
+=========== ============ ============== ====================
+lp          Corner       Output error   Wake-up
+=========== ============ ============== ====================
+0           tt           0.052 %        1.87 us
+0           ss_cold      0.032 %        2.51 us
+0           ff_hot       0.042 %        1.37 us
+1           tt           0.093 %        1.99 us
+1           ss_cold      0.059 %        2.73 us
+1           ff_hot       0.057 %        1.44 us
+=========== ============ ============== ====================
 
 Magic writes rppd without EXTBlock (111/0), so ``make layout`` adds it with
 layout/extblock.py over each resistor body and its heads, grown by 0.2 um.
@@ -208,10 +210,10 @@ tests/faults/m2_source_on_vss.patch puts the source strips of one M2 unit on
 the vss rail instead of the ladder's top node, and LVS must fail.
 tests/faults/diode_swap.patch swaps both diode connections in the schematic
 and in the layout script together, so the swapped core still passes LVS. On
-the core with both ladders its extracted loop gain reads 1.717 at tt and
-1.706 at ff_hot, and the loop testbench's operating point at ss_cold did not
-converge. tests/faults/three_m2.patch drops one M2 unit from the schematic
-and ties its drawn device off like a dummy, and the patched core passes LVS.
+the core with both ladders its extracted loop gain read 1.706 to 1.717 at the
+three corners in the clean-clone CI run of commit 7be6a72.
+tests/faults/three_m2.patch drops one M2 unit from the schematic and ties its
+drawn device off like a dummy, and the patched core passes LVS.
 
 tests/faults/ladder_b_reversed.patch wires ladder B's trim inverters to the
 trim pins in reverse order (trim4 to its least significant segment) in
@@ -219,9 +221,11 @@ cells/ladder.py, in the netlist it writes and in the layout script, so the
 patched core passes DRC and LVS. The normal range is unchanged, while with
 lp high the kept code 16 sets code 1 in ladder B. The trim testbench at tt
 on the patched core reads 100.03 uS with lp low at code 16, as without the
-patch, and 58.28 uS with lp high, 12.1 % above the 52.0 uS that the
-testbench takes as the typical low-power gm (51.89 uS without the patch). The unpatched layout against the
-patched schematic fails LVS on the gate nets of ladder B.
+patch, and 58.28 uS with lp high, 12.1 % above G_lp, 52.0 uS (51.89 uS
+without the patch, both on the earlier switched-diode sizes). In the
+clean-clone CI run of commit 7be6a72 the fault was caught by lp_gm_trimmed
+at tt with 58.82 uS at 3.6 V. The unpatched layout against the patched
+schematic fails LVS on the gate nets of ladder B.
 
 Margin report
 -------------

@@ -69,9 +69,9 @@ The figures below come from `bash .ci/run` on a clean clone of commit 7be6a72 wi
 | lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | 12.0 um | layout |
 | wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | 1.18 um | layout |
 
-The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (133 devices, 15 ports). The three planted faults were caught on the extracted core: diode_swap by loop_gain (1.72 at tt, all three corners outside), three_m2, a core with three M2 units instead of four, by model_agreement (19.05 to 19.20 % at the three corners: the transistors trimmed back to 100.75, 99.11 and 100.36 uS at codes 5, 1 and 11 at tt, ss_cold and ff_hot, while the model, holding K = 4, read 118.1 to 120.0 uS at those codes), and m2_source_on_vss by LVS.
+The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (237 devices, 16 ports). The four planted faults were caught on the extracted core: diode_swap by loop_gain (1.706 to 1.717 at the three corners), three_m2, a core with three M2 units instead of four, by model_agreement (19.70 to 19.97 % at the three corners), ladder_b_reversed, ladder B's trim bits in reverse order, by lp_gm_trimmed (58.82 uS at tt and 3.6 V against 49.4 to 54.6 uS, while ss_cold and ff_hot, at codes 10 and 23, stayed inside), and m2_source_on_vss by LVS.
 
-The CI run of f902398 took 500 s on 8 cores, of which 459 s went to the macro's sign-off run and 11 s to the core's. Most of it is the 108 trim searches, each about 30 s on the extracted core (see doc/failures/extracted-core-run-time.rst), and the model testbench's block runs, trim and two wake-ups at each corner.
+The CI run of 7be6a72 took 2365 s on 8 cores, of which 2254 s went to the macro's sign-off run (1844 s for the rows, 410 s for the three faults) and 41 s to the core's, so it misses the aim of 30 minutes. Two other runs of this page's records shared the machine for part of it, on two cores. Most of it is the 108 trim searches, which now take 85 to 140 s each (11,268 s of CPU in all) on the extracted core with both ladders, against about 30 s before ladder B was drawn. Each search now also restarts the macro with lp high for its low-power reading, and the extracted core holds a second ladder. Which of the two costs more was not measured (doc/failures/extracted-core-run-time.rst has the earlier analysis).
 
 Three records are kept outside CI on the extracted core, and a fourth from the model. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit a56daf4 and met all 69 binding figures, with a longest wake-up of 2.07 us (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit e577d42 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.3 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst). `make model-yield` on commit c93db0e trimmed 1000 virtual dice drawn from the model's fitted spread under the kit's mismatch models at tt, in 84 s (doc/model_yield.rst). Before trim their gm spread from 92.09 to 106.02 uS with a sigma of 2.11 uS, against the 2.57 uS of the 300 transistor samples, whose PMOS mirrors and cascodes also carry mismatch. After trim every die lay within 99.22 to 100.81 uS (sigma 0.43 uS, as the transistors), at codes 11 to 20, and its gm error from 100 uS was +0.29 to +3.59 % at -40 C and -5.44 to -1.83 % at 105 C, within the ±8 % of gm_temperature. 33 dice lie beyond the ±5 % of the stretch row.
 
