@@ -273,15 +273,21 @@ def test_ladder_that_falls_with_the_code_fails():
 # the compiled model in ngspice
 
 
-def test_model_starts_from_zero_current(tmp_path):
+def compiled_model(folder, model):
+    """Header, model card and top level of the compiled model in a run folder, with its ngspice start file."""
     osdi = model_bench.OSDI
     assert osdi.exists(), f"{osdi} is missing, run make model"
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = tmp_path / "header.spice"
+    header = folder / "header.spice"
     header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
-    card, top = model_bench.write_model(tmp_path, Model(UNITS, DRAIN, LADDER))
+    card, top = model_bench.write_model(folder, model)
     os.environ.setdefault("PDK_ROOT", pdk_root)
-    model_bench.model_start_file(tmp_path)
+    model_bench.model_start_file(folder)
+    return header, card, top
+
+
+def test_model_starts_from_zero_current(tmp_path):
+    header, card, top = compiled_model(tmp_path, Model(UNITS, DRAIN, LADDER))
     deck = "\n".join([
         "* fosgami model from zero supply",
         f'.include "{header}"',
@@ -324,17 +330,10 @@ def test_card_names_only_parameters_of_the_model():
 
 
 def test_compiled_model_follows_its_equations_over_temperature(tmp_path):
-    osdi = model_bench.OSDI
-    assert osdi.exists(), f"{osdi} is missing, run make model"
     units = {temp: Unit(unit.specific, unit.threshold, unit.body + 0.002 * (temp - 27), unit.surface - 0.004 * (temp - 27),
                         unit.mobility, unit.dibl, unit.length) for temp, unit in UNITS.items()}
     model = Model(units, DRAIN, LADDER)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = tmp_path / "header.spice"
-    header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
-    model_bench.write_model(tmp_path, model)
-    os.environ.setdefault("PDK_ROOT", pdk_root)
-    model_bench.model_start_file(tmp_path)
+    compiled_model(tmp_path, model)
     # the temperature record's own deck, which reads gm as the tester does
     text = model_bench.run_ngspice(tmp_path, model_temperature.model_deck(tmp_path, 16, 3.3), "temperature")
     step = model_temperature.STEP
@@ -347,15 +346,8 @@ def test_compiled_model_follows_its_equations_over_temperature(tmp_path):
 
 
 def test_compiled_model_follows_its_equations_with_lp_high(tmp_path):
-    osdi = model_bench.OSDI
-    assert osdi.exists(), f"{osdi} is missing, run make model"
     model = Model(UNITS, DRAIN, LADDER)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = tmp_path / "header.spice"
-    header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
-    model_bench.write_model(tmp_path, model)
-    os.environ.setdefault("PDK_ROOT", pdk_root)
-    model_bench.model_start_file(tmp_path)
+    compiled_model(tmp_path, model)
     deck = model_temperature.model_deck(tmp_path, 16, 3.3)
     assert "Vlp lp 0 0" in deck
     text = model_bench.run_ngspice(tmp_path, deck.replace("Vlp lp 0 0", "Vlp lp 0 3.3"), "temperature")
@@ -370,14 +362,7 @@ def test_compiled_model_follows_its_equations_with_lp_high(tmp_path):
 
 
 def test_compiled_model_restarts_on_each_lp_edge(tmp_path):
-    osdi = model_bench.OSDI
-    assert osdi.exists(), f"{osdi} is missing, run make model"
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = tmp_path / "header.spice"
-    header.write_text(runs.header_text("tt", 27.0, 3.3, "", pdk_root))
-    card, top = model_bench.write_model(tmp_path, Model(UNITS, DRAIN, LADDER))
-    os.environ.setdefault("PDK_ROOT", pdk_root)
-    model_bench.model_start_file(tmp_path)
+    header, card, top = compiled_model(tmp_path, Model(UNITS, DRAIN, LADDER))
     deck = "\n".join([
         "* fosgami model through lp edges",
         f'.include "{header}"',
