@@ -85,7 +85,7 @@ The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process an
 
 The project needs ngspice 45, Magic, netgen, KLayout, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), python3 with venv, GNU make and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The main job simulates the whole macro at the typical corner, one testbench after another, and prints every figure:
+The main job builds the layout and the model, then simulates the whole macro at the typical corner, one testbench after another, in both ranges, and prints every figure. It leaves out the rows over mismatch samples, which are thirty trim searches of their own:
 
 ```
 make typical
@@ -118,7 +118,7 @@ signoff run signoff/fosgami_core.toml
 
 `make layout-plot` redraws `doc/layout.png` from the built GDS.
 
-`make crossings` runs the wake, startup, loop, headroom and trim testbenches once at each of five corner crossings (ss at 105 C, ff at -40 C, ff at 2.7 V and 105 C, and slow or fast devices against the opposite passives), from a configuration that it writes under `build/crossings`, and writes the generated record `doc/crossings.rst` with every figure against its limit.
+`make crossings` runs the wake, range change, startup, loop, headroom and trim testbenches once at each of five corner crossings, in both ranges, (ss at 105 C, ff at -40 C, ff at 2.7 V and 105 C, and slow or fast devices against the opposite passives), from a configuration that it writes under `build/crossings`, and writes the generated record `doc/crossings.rst` with every figure against its limit.
 
 `make montecarlo` trims and wakes 300 mismatch samples at tt through `signoff sim` (seeds 10001 to 10300, outside CI's 1 to 30) and writes the generated record `doc/montecarlo.rst` with every sample's code, gm before and after trim, wake-up time and output error, the failures with their cause, and a summary against the specification's limits. SAMPLES, JOBS and DRAW set the sample count, the parallel simulations (8 by default) and signoff's `--seed`, which gives sample n the seed DRAW·10000 + n.
 
@@ -181,7 +181,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. It holds one row, signoff_table_extracted, a finding about signoff's table that is described there. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, the model in `doc/model.rst`, and each design failure met so far has a note in `doc/failures/`.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. It holds one row, signoff_table_extracted, a finding about signoff's table that is described there. Every row of the low-power range is met. The mode block, the outputs, the ready detector and the top cell are not drawn yet, so the findings W2 and W3 of the design review stay open until they are. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, the model in `doc/model.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
 
