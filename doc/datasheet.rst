@@ -141,7 +141,7 @@ Source compliance          isrc0 within 2 %, code 16       vdd - 0.466 V vdd - 0
 Sink compliance            isnk0 within 2 %, code 16       0.210 V       0.248 V               0.308 V       doc/plots.py on e83ae0a, extracted core
 Supply step response       2.7 to 3.6 V in 1 us and back   -4.86 %       -3.86 %               +4.79 %       doc/plots.py on e83ae0a, extracted core
 Supply step settling       to 0.5 % of the settled value   1.21 us       1.26 us               1.32 us       doc/plots.py on e83ae0a, extracted core
-Model against transistors  gm at -40, 27 and 105 C         -0.29 %       +0.16 %               +0.19 %       make model-temperature on e577d42, model
+Model against transistors  gm at -40, 27 and 105 C         -0.48 %       +0.03 %               +0.35 %       make model-temperature on 3990531, model
 ========================== =============================== ============= ===================== ============= ==========================================
 
 The model dice are drawn from the spread of the model's parameters that

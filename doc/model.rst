@@ -243,10 +243,10 @@ read at 27 C and the corner's supply.
 
 The model's gm against temperature at each corner is recorded by ``make model-temperature`` in the
 model temperature record, in 5 C steps from -40 to 105 C, beside the transistors' gm on the extracted
-core at -40, 27 and 105 C. On commit e577d42 the two agree within 0.3 % at all nine points
-(doc/failures/model-temperature-terms.rst has the first record, which did not). That record was
-made with the EKV interpolation L^2 and the ladder run of ladder A alone, and it has not been run
-again with the charge-based law.
+core at -40, 27 and 105 C. On commit 3990531, with the charge-based law and both ladders, the two
+agree within 0.48 % at all nine points (doc/failures/model-temperature-terms.rst has the first
+record, which did not agree). The record says "with local changes" because the crossings record
+was being written in the same tree while it ran. The record holds the normal range only.
 
 Trim yield
 ----------

@@ -73,7 +73,7 @@ The drawn core has no DRC violation in the kit's KLayout deck and matches its sc
 
 The CI run of 7be6a72 took 2365 s on 8 cores, of which 2254 s went to the macro's sign-off run (1844 s for the rows, 410 s for the three faults) and 41 s to the core's, so it misses the aim of 30 minutes. Two other runs of this page's records shared the machine for part of it, on two cores. Most of it is the 108 trim searches, which now take 85 to 140 s each (11,268 s of CPU in all) on the extracted core with both ladders, against about 30 s before ladder B was drawn. Each search now also restarts the macro with lp high for its low-power reading, and the extracted core holds a second ladder. Which of the two costs more was not measured (doc/failures/extracted-core-run-time.rst has the earlier analysis).
 
-Three records are kept outside CI on the extracted core, and a fourth from the model. `make crossings` ran the wake, startup, loop, headroom and trim testbenches at the five corner crossings on commit a56daf4 and met all 69 binding figures, with a longest wake-up of 2.07 us (doc/crossings.rst). `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst). Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit e577d42 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.3 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst). `make model-yield` on commit c93db0e trimmed 1000 virtual dice drawn from the model's fitted spread under the kit's mismatch models at tt, in 84 s (doc/model_yield.rst). Before trim their gm spread from 92.09 to 106.02 uS with a sigma of 2.11 uS, against the 2.57 uS of the 300 transistor samples, whose PMOS mirrors and cascodes also carry mismatch. After trim every die lay within 99.22 to 100.81 uS (sigma 0.43 uS, as the transistors), at codes 11 to 20, and its gm error from 100 uS was +0.29 to +3.59 % at -40 C and -5.44 to -1.83 % at 105 C, within the ±8 % of gm_temperature. 33 dice lie beyond the ±5 % of the stretch row.
+Three records are kept outside CI on the extracted core, and a fourth from the model. `make crossings` ran the wake, range change, startup, loop, headroom and trim testbenches at the five corner crossings in both ranges on commit 943aed7 and met all 126 binding figures it read (doc/crossings.rst). The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest wake-up with lp high 2.08 us and the longest range change 2.22 us (both ss at 105 C). One run gave no figures: the loop testbench with lp low at ff_cold (fast devices, 3.6 V, -40 C) found no operating point at the first step of its DC sweep, so loop_gain and loop_peak are not judged there, while lp_loop_gain read 0.567 at worst over the crossings. `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst), before the low-power range was built, and has not been run again. Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit 3990531 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.48 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst). `make model-yield` on commit 7be6a72 trimmed 1000 virtual dice drawn from the model's fitted spread under the kit's mismatch models at tt, in 516 s (doc/model_yield.rst). Before trim their gm spread from 91.63 to 105.94 uS with a sigma of 2.17 uS, against the 2.57 uS of the 300 transistor samples, whose PMOS mirrors and cascodes also carry mismatch. After trim every die lay within 99.19 to 100.80 uS (sigma 0.44 uS), at codes 11 to 20, and its gm error from 100 uS was +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C, within the ±8 % of gm_temperature. 9 dice lie beyond the ±5 % of the stretch row. The model records hold the normal range only.
 
 The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic. The plots below come from the run of `doc/plots.py` on commit e83ae0a, with fosgami_core extracted from its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance, supply-step and temperature plots and the figures that the run printed.
 
