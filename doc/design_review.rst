@@ -322,7 +322,7 @@ of the outputs, the ready detector and the top cell, which is not built yet.
        (W/L over 2.7) left the M2 branch's PMOS cascode in triode at ff_hot
        (-141.7 mV), so the sections were shortened to W/L over 1.5 (vbpc) and
        1.9 (vbnc), see doc/failures/core-lp-diode-sizing.rst.
-     - lp_headroom at every corner on the extracted core: 118.4 mV at tt, 99.3 mV at ss_cold and 69.2 mV at ff_hot in the clean-clone CI run of 7be6a72, with the normal range's headroom unchanged (99.0, 82.3 and 105.9 mV).
+     - lp_headroom at every corner on the extracted core: 118.4 mV at tt, 99.3 mV at ss_cold and 69.2 mV at ff_hot in the clean-clone CI run of 7be6a72, with the normal range's headroom unchanged (99.0, 82.3 and 105.9 mV). The crossings record of commit 943aed7 gives at least 70.2 mV with lp high (ff at 2.7 V and 105 C).
    * - W2
      - medium
      - Once fosgami_out and fosgami_ready are drawn, their extracted netlists
@@ -353,4 +353,4 @@ of the outputs, the ready detector and the top cell, which is not built yet.
        outputs settled at every corner and crossing on the schematic, more
        than the 0.44 us of the normal range.
      - lp_wake_time, lp_wake_time_stretch and range_change_time at every
-       corner on the extracted core: wake-up with lp high in 1.99, 2.73 and 1.44 us and range changes in at most 2.11, 2.87 and 1.53 us at tt, ss_cold and ff_hot in the clean-clone CI run of 7be6a72. The crossings record holds both rows at the five crossings.
+       corner on the extracted core: wake-up with lp high in 1.99, 2.73 and 1.44 us and range changes in at most 2.11, 2.87 and 1.53 us at tt, ss_cold and ff_hot in the clean-clone CI run of 7be6a72. In the crossings record of commit 943aed7 both rows hold at the five crossings, at most 2.08 and 2.22 us.

@@ -43,3 +43,11 @@ reltol 1e-4 and abstol 1e-13, as the transient testbenches do. On the
 extracted core the loop gain read 0.58222, 0.58414 and 0.58578 at tt,
 ss_cold and ff_hot with lp low, as before, with no gmin or source stepping
 failure.
+
+One case is still open. In the crossings record of commit 943aed7 the
+testbench with lp low at ff_cold (fast devices and low passives, 3.6 V,
+-40 C) found no operating point at the first step of the sweep, with
+``Timestep too small`` at the pd pin's driver. Starting the sweep at
+vdd - 0.6 or vdd - 0.9 V, or other first guesses for the gate lines, did not
+change that. The same crossing with lp high, and every sign-off corner in
+both ranges, solved.
