@@ -1,6 +1,6 @@
 # fosgami
 
-fosgami is a constant-gm bias hard macro for the analog domain of an IHP SG13G2 microcontroller. A degenerated beta multiplier with a 1:4 pair of sg13_hv NMOS units holds the transconductance of one unit at 100 uS. Its source resistor Rs is an rppd ladder that five static trim pins set over ±25 %, so a production tester trims each die to within 2 % at 27 C and 3.3 V. Cascoded mirrors copy the core current to four 5 uA sources and two 5 uA sinks, and a current comparator raises bias_ok once the outputs have settled. The macro runs from one supply of 2.7 to 3.6 V over -40 to 105 C, and every device is thick-oxide (sg13_hv).
+fosgami is a constant-gm bias hard macro for the analog domain of an IHP SG13G2 microcontroller. A degenerated beta multiplier with a 1:4 pair of sg13_hv NMOS units holds the transconductance of one unit at 100 uS. Its source resistor Rs is an rppd ladder that five static trim pins set over ±25 %, so a production tester trims each die to within 2 % at 27 C and 3.3 V. Cascoded mirrors copy the core current to four 5 uA sources and two 5 uA sinks, and a current comparator raises bias_ok once the outputs have settled. A second, low-power range for the consumers' low-power modes is selected by pin lp, which puts a second ladder in series with the first, so gm falls to 52 uS and every output to about 1.8 uA. The macro runs from one supply of 2.7 to 3.6 V over -40 to 105 C, and every device is thick-oxide (sg13_hv).
 
 ```
  vdd ──┬──────────────┬──────────────────┬───────────────┐
