@@ -71,7 +71,7 @@ The figures below come from `bash .ci/run` on a clean clone of commit 7be6a72 wi
 
 The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (237 devices, 16 ports). The four planted faults were caught on the extracted core: diode_swap by loop_gain (1.706 to 1.717 at the three corners), three_m2, a core with three M2 units instead of four, by model_agreement (19.70 to 19.97 % at the three corners), ladder_b_reversed, ladder B's trim bits in reverse order, by lp_gm_trimmed (58.82 uS at tt and 3.6 V against 49.4 to 54.6 uS, while ss_cold and ff_hot, at codes 10 and 23, stayed inside), and m2_source_on_vss by LVS.
 
-The CI run of 7be6a72 took 2365 s on 8 cores, of which 2254 s went to the macro's sign-off run (1844 s for the rows, 410 s for the three faults) and 41 s to the core's, so it misses the aim of 30 minutes. Two other runs of this page's records shared the machine for part of it, on two cores. Most of it is the 108 trim searches, which now take 85 to 140 s each (11,268 s of CPU in all) on the extracted core with both ladders, against about 30 s before ladder B was drawn. Each search now also restarts the macro with lp high for its low-power reading, and the extracted core holds a second ladder. Which of the two costs more was not measured (doc/failures/extracted-core-run-time.rst has the earlier analysis).
+The CI run of 7be6a72 took 2365 s on 8 cores, of which 2254 s went to the macro's sign-off run (1844 s for the rows, 410 s for the three faults) and 41 s to the core's, so it misses the aim of 30 minutes. Two other runs of this page's records shared the machine for part of it, on two cores. A second clean-clone run, of commit 7ecb03c (the same circuits and testbenches, later documents), had the machine to itself and passed in 2169 s: 2051 s for the macro's sign-off run (1612 s for the rows, 438 s for the faults) and 42 s for the core's. Most of it is the 108 trim searches, which now take 85 to 140 s each (11,268 s of CPU in all) on the extracted core with both ladders, against about 30 s before ladder B was drawn. Each search now also restarts the macro with lp high for its low-power reading, and the extracted core holds a second ladder. Which of the two costs more was not measured (doc/failures/extracted-core-run-time.rst has the earlier analysis).
 
 Three records are kept outside CI on the extracted core, and a fourth from the model. `make crossings` ran the wake, range change, startup, loop, headroom and trim testbenches at the five corner crossings in both ranges on commit 943aed7 and met all 126 binding figures it read (doc/crossings.rst). The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest wake-up with lp high 2.08 us and the longest range change 2.22 us (both ss at 105 C). One run gave no figures: the loop testbench with lp low at ff_cold (fast devices, 3.6 V, -40 C) found no operating point at the first step of its DC sweep, so loop_gain and loop_peak are not judged there, while lp_loop_gain read 0.567 at worst over the crossings. `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst), before the low-power range was built, and has not been run again. Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit 3990531 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.48 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst). `make model-yield` on commit 7be6a72 trimmed 1000 virtual dice drawn from the model's fitted spread under the kit's mismatch models at tt, in 516 s (doc/model_yield.rst). Before trim their gm spread from 91.63 to 105.94 uS with a sigma of 2.17 uS, against the 2.57 uS of the 300 transistor samples, whose PMOS mirrors and cascodes also carry mismatch. After trim every die lay within 99.19 to 100.80 uS (sigma 0.44 uS), at codes 11 to 20, and its gm error from 100 uS was +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C, within the ±8 % of gm_temperature. 9 dice lie beyond the ±5 % of the stretch row. The model records hold the normal range only.
 
