@@ -58,7 +58,7 @@ XSN3 sn1 s1 vdd vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * the loop current is set by rppd and temperature, not by the trim code. a core
 * copy would stretch the delay at high codes and cold corners, where settling does not.
 * lp leaves the delay alone, because with lp high the outputs settled at least 0.5 us
-* before bias_ok in every corner and crossing run, more than in the normal range.
+* before bias_ok at every corner and crossing on the schematic, more than in the normal range.
 XMDM dly vp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmp1, 0.3 ua at tt
 XMDR dly s1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds dly low until cmp crosses
 XMDZ dly pd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; empties xcd within a 20 ns pd pulse

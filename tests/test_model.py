@@ -286,14 +286,22 @@ def compiled_model(folder, model):
     return header, card, top
 
 
+def run_model_deck(folder, title, lines, names):
+    """Run the compiled model in the testbench harness with the given sources and control lines; returns the measures."""
+    header, card, top = compiled_model(folder, Model(UNITS, DRAIN, LADDER))
+    deck = "\n".join([f"* {title}", f'.include "{header}"', f'.include "{card}"', f'.include "{top}"',
+                      f'.include "{model_bench.HARNESS}"', *lines, ".end"])
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    text = result.stdout + result.stderr
+    assert result.returncode == 0, text[-2000:]
+    values = {match[1]: float(match[2]) for match in re.finditer(rf"^({'|'.join(names)})\s*=\s*(\S+)", text, re.M)}
+    assert set(values) == set(names), text[-2000:]
+    return values
+
+
 def test_model_starts_from_zero_current(tmp_path):
-    header, card, top = compiled_model(tmp_path, Model(UNITS, DRAIN, LADDER))
-    deck = "\n".join([
-        "* fosgami model from zero supply",
-        f'.include "{header}"',
-        f'.include "{card}"',
-        f'.include "{top}"',
-        f'.include "{model_bench.HARNESS}"',
+    values = run_model_deck(tmp_path, "fosgami model from zero supply", [
         "Vdd vdd 0 PWL(0 0 1u 3.3)",
         "Vio vio 0 PWL(0 0 1u 3.3)",
         "Vload vload 0 PWL(0 0 1u 3.3)",
@@ -307,14 +315,7 @@ def test_model_starts_from_zero_current(tmp_path):
         "meas tran flag find v(bias_ok) at=10u",
         "meas tran early find i(v.xtb.vsrc0) at=1.9u",
         ".endc",
-        ".end",
-    ])
-    (tmp_path / "start.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "start.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text[-2000:]
-    values = {match[1]: float(match[2]) for match in re.finditer(r"^(out|sink|flag|early)\s*=\s*(\S+)", text, re.M)}
-    assert set(values) == {"out", "sink", "flag", "early"}, text[-2000:]
+    ], ("out", "sink", "flag", "early"))
     assert 4.0e-6 < values["out"] < 6.5e-6
     assert 4.0e-6 < values["sink"] < 6.5e-6
     assert abs(values["early"]) < 0.1e-6
@@ -362,13 +363,7 @@ def test_compiled_model_follows_its_equations_with_lp_high(tmp_path):
 
 
 def test_compiled_model_restarts_on_each_lp_edge(tmp_path):
-    header, card, top = compiled_model(tmp_path, Model(UNITS, DRAIN, LADDER))
-    deck = "\n".join([
-        "* fosgami model through lp edges",
-        f'.include "{header}"',
-        f'.include "{card}"',
-        f'.include "{top}"',
-        f'.include "{model_bench.HARNESS}"',
+    values = run_model_deck(tmp_path, "fosgami model through lp edges", [
         "Vdd vdd 0 3.3",
         "Vio vio 0 3.3",
         "Vload vload 0 3.3",
@@ -385,15 +380,7 @@ def test_compiled_model_restarts_on_each_lp_edge(tmp_path):
         "meas tran flag_high find v(bias_ok) at=19.9u",
         "meas tran fall when v(bias_ok)=1.65 fall=1 td=10u",
         ".endc",
-        ".end",
-    ])
-    (tmp_path / "edges.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text[-2000:]
-    names = ("normal", "low", "back", "dip", "flag_low", "flag_high", "fall")
-    values = {match[1]: float(match[2]) for match in re.finditer(rf"^({'|'.join(names)})\s*=\s*(\S+)", text, re.M)}
-    assert set(values) == set(names), text[-2000:]
+    ], ("normal", "low", "back", "dip", "flag_low", "flag_high", "fall"))
     assert 0.30 < values["low"] / values["normal"] < 0.45
     assert values["back"] == pytest.approx(values["normal"], rel=1e-3)
     # without the restart the outputs would fall straight from the normal to the low-power current
