@@ -12,7 +12,7 @@ Vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 * loop opened between the pmos diode (vbp) and the m1 branch mirror gate (vbpm)
-Xcore vdd 0 pd trim0 trim1 trim2 trim3 trim4 lp vbn vbnc vbp vbpm vbpc tg td fosgami_core
+Xcore vdd 0 pd trim0 trim1 trim2 trim3 trim4 lp vbn vbnc vbp vbpm vbpc tg td sense fosgami_core
 Vinj vbp vbpm dc 0 ac 1
 Iinj 0 vbpm dc 0 ac 0
 .nodeset v(vbn)=0.75 v(vbp)={vdd-1.3}

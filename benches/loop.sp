@@ -13,12 +13,12 @@ Xpins vio pdin lpin pd trim0 trim1 trim2 trim3 trim4 lp fosgami_pins code={code}
 * the macro's blocks wired as in fosgami, with the loop opened between the
 * pmos diode (vbp) and the gate of the m1 branch mirror (vbpm)
 Xmode vdd 0 pd lp pdi lpi fosgami_mode
-Xcore vdd 0 pdi trim0 trim1 trim2 trim3 trim4 lpi vbn vbnc vbp vbpm vbpc tg td fosgami_core
+Xcore vdd 0 pdi trim0 trim1 trim2 trim3 trim4 lpi vbn vbnc vbp vbpm vbpc tg td sense fosgami_core
 Xout vdd 0 pdi vbp vbpc vbn vbnc src0 src1 src2 src3 snk0 snk1 fosgami_out
 * the ready detector is held in power-down, where its gates still load vbp and
 * vbpc, because its latches and its own self-biased loop often left the running
 * operating point without a solution
-Xready vdd 0 vdd lpi vbp vbpc bias_ok fosgami_ready
+Xready vdd 0 vdd lpi vbp vbpc bias_ok sense fosgami_ready
 Cvbp vbp 0 40f
 Cvbpc vbpc 0 40f
 Cvbn vbn 0 30f

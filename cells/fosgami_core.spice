@@ -1,7 +1,7 @@
 .include fosgami_kick.spice
 .include fosgami_ladder.spice
 
-.subckt fosgami_core vdd vss pd trim0 trim1 trim2 trim3 trim4 lp vbn vbnc vbp vbpm vbpc tg td
+.subckt fosgami_core vdd vss pd trim0 trim1 trim2 trim3 trim4 lp vbn vbnc vbp vbpm vbpc tg td sense
 
 * pmos mirrors
 Xmp1a p1 vbpm vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; output slice, 5 ua
@@ -59,5 +59,5 @@ Xclamp_bnc vbnc pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 Xlp_p lpb lp vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xlp_n lpb lp vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-Xkick vdd vss pd vbp vbn vbnc fosgami_kick
+Xkick vdd vss pd vbp vbn vbnc sense fosgami_kick
 .ends fosgami_core

@@ -1,4 +1,4 @@
-.subckt fosgami_kick vdd vss pd vbp vbn vbnc
+.subckt fosgami_kick vdd vss pd vbp vbn vbnc sense
 
 * sense
 * nothing but pd discharges sense, so once the core runs the copy holds it at

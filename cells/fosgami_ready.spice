@@ -1,4 +1,4 @@
-.subckt fosgami_ready vdd vss pd lp vbp vbpc bias_ok
+.subckt fosgami_ready vdd vss pd lp vbp vbpc bias_ok sense
 
 * pd inverter
 XIP pdb pd vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, drives two gates and the kick cap

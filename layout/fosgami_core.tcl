@@ -498,6 +498,7 @@ pin vbpm metal3 [lindex $span(mirror_gates,vbpm) 0] [lindex $track(mirror_gates,
 pin vbpc metal4 [spine_x vbpc] 80.0
 pin tg metal4 [spine_x tg] 68.0
 pin td metal3 [lindex $span(array_ds,td) 0] [lindex $track(array_ds,td) 0]
+pin sense metal4 [spine_x sense] 80.0
 foreach {net y} {p1 96.0 p2 96.0 n1 65.0 n2 65.0 src 30.0 pdb 90.0} {
     tag $net metal4 [spine_x $net] $y
 }
