@@ -38,15 +38,17 @@ crossings: venv
 	$(PYTHON) -m fosgami.crossings --jobs $(JOBS)
 
 # magic exits 0 after a tcl error or a missing rcfile, so its log decides
-layout: venv
+layout: build/layout/fosgami_core.gds
+
+build/layout/fosgami_core.gds: layout/fosgami_core.tcl layout/extblock.py | build/venv/installed
 	@test -f $(MAGICRC) || { echo "no magic rcfile at $(MAGICRC)" >&2; exit 1; }
 	mkdir -p build/layout
-	rm -f build/layout/fosgami_core_raw.gds build/layout/fosgami_core.gds
+	rm -f build/layout/fosgami_core_raw.gds $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fosgami_core.tcl > magic.log 2>&1
 	@if grep -q 'Error parsing\|Using technology "minimum"\|^Error\|invalid command name\|can.t read' build/layout/magic.log \
 		|| ! test -s build/layout/fosgami_core_raw.gds; then \
 		grep -m 5 'Error\|minimum\|invalid command\|can.t read' build/layout/magic.log >&2; exit 1; fi
-	$(PYTHON) layout/extblock.py build/layout/fosgami_core_raw.gds build/layout/fosgami_core.gds
+	$(PYTHON) layout/extblock.py build/layout/fosgami_core_raw.gds $@
 
 layout-plot: layout
 	$(PYTHON) doc/layout_plot.py
