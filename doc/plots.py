@@ -21,11 +21,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from fosgami.gm_curves import TEMPS, prepare, read_model  # noqa: E402
-from fosgami.measures import band_edge, crossing, step_response, worst  # noqa: E402
+from fosgami.trim import LOW_POWER_BAND, LOW_POWER_GM  # noqa: E402
+from fosgami.measures import band_edge, crossing, ripple_per_volt, step_response, worst  # noqa: E402
 from fosgami.ngspice import FAILURE  # noqa: E402
 from fosgami.runs import CORNERS  # noqa: E402
 
 ORDER = ("tt", "ss_cold", "ff_hot")
+OUTPUTS = ("vsrc0", "vsrc1", "vsrc2", "vsrc3", "vsnk0", "vsnk1")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SOURCE = "extracted core"
 BAND = 0.02
@@ -36,6 +38,9 @@ STEP_LOW, STEP_HIGH = 2.7, 3.6
 WAKE_STOP = 16e-6
 SWEEP_START, SWEEP_TIME = 15e-6, 100e-6
 STEP_UP, STEP_DOWN, STEP_EDGE, STEP_STOP = 30e-6, 70e-6, 1e-6, 110e-6
+RANGE_UP, RANGE_DOWN, RANGE_STOP = 10e-6, 25e-6, 40e-6
+RIPPLE_START, RIPPLE_AMPLITUDE = 8e-6, 0.05
+RIPPLE_FREQUENCIES = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7)
 
 DECK_TOP = """\
 {title}
@@ -62,7 +67,29 @@ Vdd vdd 0 PWL(0 0 1u {vdd})
 Vio vio 0 PWL(0 0 1u {vdd})
 Vload vload 0 PWL(0 0 1u {vdd})
 Vpd pdin 0 PWL(0 0 1u {vdd} 2u {vdd} 2.01u 0)
-Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code=16
+Blp lpin 0 v={lp}*v(vio)
+Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code=16
+"""
+
+# lp rises and falls again while running
+RANGE = """\
+Vdd vdd 0 PWL(0 0 1u {vdd})
+Vio vio 0 PWL(0 0 1u {vdd})
+Vload vload 0 PWL(0 0 1u {vdd})
+Vpd pdin 0 PWL(0 0 1u {vdd} 2u {vdd} 2.01u 0)
+Vlp lpin 0 PWL(0 0 {up} 0 {up_end} {vdd} {down} {vdd} {down_end} 0)
+Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code=16
+"""
+
+# a sine on the macro's vdd alone, once it has woken; the drivers and the sinks' loads stay on quiet supplies
+RIPPLE = """\
+Vdd steady 0 PWL(0 0 1u {vdd})
+Vripple vdd steady SIN(0 {amplitude} {frequency} {start})
+Vio vio 0 PWL(0 0 1u {vdd})
+Vload vload 0 PWL(0 0 1u {vdd})
+Vpd pdin 0 PWL(0 0 1u {vdd} 2u {vdd} 2.01u 0)
+Blp lpin 0 v={lp}*v(vio)
+Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code=16
 """
 
 # isrc0 and isnk0 are held by sources that ramp in turn; every other output keeps its testbench load
@@ -71,8 +98,9 @@ Vdd vdd 0 PWL(0 0 1u {{vdd}})
 Vio vio 0 PWL(0 0 1u {{vdd}})
 Vload vload 0 PWL(0 0 1u {{vdd}})
 Vpd pdin 0 PWL(0 0 1u {{vdd}} 2u {{vdd}} 2.01u 0)
-Xpins vio pdin pd trim0 trim1 trim2 trim3 trim4 fosgami_pins code=16
-Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami
+Vlp lpin 0 0
+Xpins vio pdin lpin pd trim0 trim1 trim2 trim3 trim4 lp fosgami_pins code=16
+Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 lp bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami
 Vsource isrc0 0 PWL(0 0 {start} 0 {middle} {{vdd}})
 Vsink isnk0 0 PWL(0 0 {middle} 0 {stop} {{vdd}})
 Xld1 isrc1 0 fosgami_source_load
@@ -88,7 +116,8 @@ Vdd vdd 0 PWL({supply})
 Vio vio 0 PWL({supply})
 Vload vload 0 PWL({supply})
 Vpd pdin 0 PWL(0 0 1u {low} 2u {low} 2.01u 0)
-Xtb vdd vio vload pdin bias_ok tg td fosgami_loaded code=16
+Vlp lpin 0 0
+Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code=16
 """
 
 
@@ -154,14 +183,44 @@ def transient_folder(base, kind, corner, netlists, pdk_root, vdd=None):
     return folder
 
 
-def wake(runner, base, netlists, pdk_root):
-    folder = transient_folder(base, "wake", "tt", netlists, pdk_root)
+def wake(runner, base, netlists, pdk_root, lp=0):
+    folder = transient_folder(base, "wake" if lp == 0 else "wake_lp", "tt", netlists, pdk_root)
     vdd = CORNERS["tt"][3]
-    trace = spice(runner, folder, "wake", WAKE.format(vdd=vdd), WAKE_STOP,
+    trace = spice(runner, folder, "wake", WAKE.format(vdd=vdd, lp=lp), WAKE_STOP,
                   ["v(vdd)", "v(xtb.pd)", "v(bias_ok)", "i(v.xtb.vsrc0)", "i(v.xtb.vsnk0)"], step="5n", limit="20n")
     release = crossing(trace["time"], trace["v(xtb.pd)"], vdd / 2, rising=False)
     ready = crossing(trace["time"], trace["v(bias_ok)"], vdd / 2, after=release)
     return {"trace": trace, "release": release, "ready": ready}
+
+
+def range_change(runner, base, netlists, pdk_root):
+    folder = transient_folder(base, "range", "tt", netlists, pdk_root)
+    vdd = CORNERS["tt"][3]
+    body = RANGE.format(vdd=vdd, up=f"{RANGE_UP:g}", up_end=f"{RANGE_UP + 10e-9:g}", down=f"{RANGE_DOWN:g}", down_end=f"{RANGE_DOWN + 10e-9:g}")
+    trace = spice(runner, folder, "range", body, RANGE_STOP,
+                  ["v(xtb.lp)", "v(bias_ok)", "i(v.xtb.vsrc0)", "i(v.xtb.vsnk0)"], step="5n", limit="20n")
+    edges = {"up": crossing(trace["time"], trace["v(xtb.lp)"], vdd / 2, after=RANGE_UP - 1e-6),
+             "down": crossing(trace["time"], trace["v(xtb.lp)"], vdd / 2, rising=False, after=RANGE_DOWN - 1e-6)}
+    ready = {edge: crossing(trace["time"], trace["v(bias_ok)"], vdd / 2, after=when + 0.2e-6) for edge, when in edges.items()}
+    return {"trace": trace, "edges": edges, "ready": ready}
+
+
+def ripple(runner, base, lp, frequency, netlists, pdk_root):
+    """Output ripple per volt of supply ripple at tt, read over three periods after two periods or 2 us of settling."""
+    folder = base / "ripple" / f"lp{lp}_{frequency:g}"
+    prepare(folder, "tt", CORNERS["tt"][4], CORNERS["tt"][3], netlists, pdk_root)
+    vdd = CORNERS["tt"][3]
+    period = 1 / frequency
+    start = RIPPLE_START + max(2 * period, 2e-6)
+    stop = start + 3 * period
+    body = RIPPLE.format(vdd=vdd, lp=lp, amplitude=RIPPLE_AMPLITUDE, frequency=f"{frequency:g}", start=f"{RIPPLE_START:g}")
+    limit = min(20e-9, period / 100)
+    trace = spice(runner, folder, "ripple", body, stop + period / 10, ["v(vdd)"] + [f"i(v.xtb.{name})" for name in OUTPUTS],
+                  step=f"{limit / 4:g}", limit=f"{limit:g}")
+    gains = {name: ripple_per_volt(trace["time"], np.abs(trace[f"i(v.xtb.{name})"]), trace["v(vdd)"], start, stop)
+             for name in OUTPUTS}
+    name = worst(OUTPUTS, lambda output: gains[output])
+    return {"lp": lp, "frequency": frequency, "pct_per_v": 100 * gains[name], "output": name}
 
 
 def compliance(runner, base, corner, netlists, pdk_root):
@@ -232,24 +291,31 @@ def save(figure, name, stamp):
     return path
 
 
-def plot_temperature(gm, model, stamp):
+def plot_temperature(gm, model, stamp, low_power=False):
     figure, axes = plt.subplots(figsize=(6, 4))
+    key = "lp_temperature" if low_power else "temperature"
     for corner in ORDER:
         code, points = model[corner]
         temps, values = zip(*points)
         axes.plot(temps, values, color=COLOURS[corner], linewidth=1, label=f"{corner} model, code {code}")
-        measured = np.array(gm[corner]["temperature"])
+        measured = np.array(gm[corner][key])
         axes.plot(measured[:, 0], measured[:, 1], "o", color=COLOURS[corner], markersize=4,
                   label=f"{corner} transistors, code {gm[corner]['code']}")
-    axes.axhspan(98, 102, color="grey", alpha=0.15, linewidth=0)
+    if low_power:
+        nominal = LOW_POWER_GM * 1e6
+        axes.axhspan(nominal * (1 - LOW_POWER_BAND), nominal * (1 + LOW_POWER_BAND), color="grey", alpha=0.15, linewidth=0)
+        axes.set_ylabel("gm with lp high at 3.3 V (uS)")
+        title = "gm with lp high against temperature, at the code trimmed with lp low at 27 C and 3.3 V"
+    else:
+        axes.axhspan(98, 102, color="grey", alpha=0.15, linewidth=0)
+        axes.set_ylabel("gm at 3.3 V (uS)")
+        title = "gm against temperature, trimmed at 27 C and 3.3 V"
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("gm at 3.3 V (uS)")
-    axes.set_title("gm against temperature, trimmed at 27 C and 3.3 V\n"
-                   f"tt, ss_cold and ff_hot process; model and {SOURCE}", fontsize=10)
+    axes.set_title(f"{title}\ntt, ss_cold and ff_hot process; model and {SOURCE}", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    return save(figure, "gm_temperature.png", stamp)
+    return save(figure, "gm_temperature_lp.png" if low_power else "gm_temperature.png", stamp)
 
 
 def plot_codes(gm, stamp):
@@ -267,7 +333,7 @@ def plot_codes(gm, stamp):
     return save(figure, "gm_codes.png", stamp)
 
 
-def plot_wake(result, stamp):
+def plot_wake(result, stamp, lp=0):
     trace = result["trace"]
     micro = trace["time"] * 1e6
     figure, (currents, logic) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=[2, 1])
@@ -285,9 +351,49 @@ def plot_wake(result, stamp):
     logic.set_xlabel("time (us)")
     logic.legend(loc="center right", fontsize=8)
     logic.grid(True, alpha=0.3)
-    figure.suptitle(f"Wake-up at tt, 3.3 V, 27 C, code 16 ({SOURCE})", fontsize=10)
+    figure.suptitle(f"Wake-up at tt, 3.3 V, 27 C, code 16{', lp high' if lp else ''} ({SOURCE})", fontsize=10)
     figure.tight_layout()
-    return save(figure, "wake_tt.png", stamp)
+    return save(figure, "wake_tt_lp.png" if lp else "wake_tt.png", stamp)
+
+
+def plot_range(result, stamp):
+    trace = result["trace"]
+    micro = trace["time"] * 1e6
+    figure, (currents, logic) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=[2, 1])
+    currents.plot(micro, trace["i(v.xtb.vsrc0)"] * 1e6, label="isrc0")
+    currents.plot(micro, trace["i(v.xtb.vsnk0)"] * 1e6, label="isnk0", linestyle="--")
+    currents.set_ylabel("output current (uA)")
+    currents.legend(loc="upper right", fontsize=8)
+    currents.grid(True, alpha=0.3)
+    logic.plot(micro, trace["v(xtb.lp)"], label="lp")
+    logic.plot(micro, trace["v(bias_ok)"], label="bias_ok")
+    for edge in list(result["edges"].values()) + list(result["ready"].values()):
+        logic.axvline(edge * 1e6, color="grey", linestyle=":", linewidth=0.8)
+    logic.set_ylabel("V")
+    logic.set_xlabel("time (us)")
+    logic.legend(loc="center right", fontsize=8)
+    logic.grid(True, alpha=0.3)
+    figure.suptitle(f"Range change at tt, 3.3 V, 27 C, code 16: lp up, then down ({SOURCE})", fontsize=10)
+    figure.tight_layout()
+    return save(figure, "range_change.png", stamp)
+
+
+def plot_rejection(results, stamp):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for lp, label in ((0, "lp low"), (1, "lp high")):
+        points = sorted((result["frequency"], result["pct_per_v"]) for result in results if result["lp"] == lp)
+        frequencies, values = zip(*points)
+        axes.loglog(frequencies, values, marker="o", markersize=4, label=label)
+    for frequency, limit in ((1e5, 5), (1e6, 30)):
+        axes.plot([frequency], [limit], marker="_", markersize=14, color="black")
+    axes.set_xlabel("supply ripple frequency (Hz)")
+    axes.set_ylabel("worst output ripple over its mean\nper volt of supply ripple (%/V)")
+    axes.set_title(f"Supply rejection at tt, 3.3 V, 27 C, code 16, 100 mV peak to peak ({SOURCE})\n"
+                   "bars: 5 %/V at 100 kHz and 30 %/V at 1 MHz", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    return save(figure, "supply_rejection.png", stamp)
 
 
 def plot_compliance(results, stamp):
@@ -352,6 +458,27 @@ def commit():
         raise PlotError(f"git rev-parse failed: {head.stderr.strip()}")
     changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/*.png"], cwd=ROOT, capture_output=True, text=True)
     return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
+def summary_low_power(gm, model, waking, changes, rejection):
+    print("gm with lp high at the trimmed code against temperature at 3.3 V (uS, change from the G_lp "
+          f"of {LOW_POWER_GM * 1e6:g} uS):")
+    for corner in ORDER:
+        points = dict((temp, value) for temp, value in gm[corner]["lp_temperature"])
+        text = ", ".join(f"{temp:g} C {value:.2f} ({100 * (value / (LOW_POWER_GM * 1e6) - 1):+.2f} %)" for temp, value in sorted(points.items()))
+        code, curve = model[corner]
+        temps, values = zip(*curve)
+        apart = max(abs(np.interp(temp, temps, values) / points[temp] - 1) for temp in points)
+        print(f"  {corner:8s} {text}; model code {code}, at most {100 * apart:.2f} % from the transistors")
+    print(f"wake-up at tt with lp high: pd falls at {waking['release'] * 1e6:.3f} us, "
+          f"bias_ok rises {(waking['ready'] - waking['release']) * 1e6:.3f} us later")
+    for edge in ("up", "down"):
+        print(f"range change at tt, lp {edge} at {changes['edges'][edge] * 1e6:.3f} us: bias_ok high again "
+              f"{(changes['ready'][edge] - changes['edges'][edge]) * 1e6:.3f} us later")
+    print("supply rejection at tt, worst output ripple over its mean per volt of supply ripple (%/V):")
+    for lp in (0, 1):
+        row = sorted((result["frequency"], result["pct_per_v"], result["output"]) for result in rejection if result["lp"] == lp)
+        print(f"  lp {'high' if lp else 'low '} " + ", ".join(f"{frequency:g} Hz {value:.2f} ({output})" for frequency, value, output in row))
 
 
 def summary(stamp, gm, model, waking, limits, steps, seconds):
@@ -421,6 +548,7 @@ def main(argv=None):
         if arguments.jobs < 1:
             raise PlotError("--jobs must be 1 or more")
         model = read_model(arguments.model)
+        model_lp = read_model(arguments.model, low_power=True)
         stamp = f"doc/plots.py on commit {commit()}"
         netlists = arguments.netlists.resolve()
         base = arguments.folder.resolve()
@@ -430,6 +558,11 @@ def main(argv=None):
             # the gm sessions take longest, so they go first
             jobs = {("gm", corner): pool.submit(gm_curves, runner, base, corner, netlists) for corner in ORDER}
             jobs[("wake", "tt")] = pool.submit(wake, runner, base, netlists, pdk_root)
+            jobs[("wake_lp", "tt")] = pool.submit(wake, runner, base, netlists, pdk_root, 1)
+            jobs[("range", "tt")] = pool.submit(range_change, runner, base, netlists, pdk_root)
+            for lp in (0, 1):
+                for frequency in RIPPLE_FREQUENCIES:
+                    jobs[("ripple", lp, frequency)] = pool.submit(ripple, runner, base, lp, frequency, netlists, pdk_root)
             for corner in ORDER:
                 jobs[("compliance", corner)] = pool.submit(compliance, runner, base, corner, netlists, pdk_root)
                 jobs[("step", corner)] = pool.submit(supply_step, runner, base, corner, netlists, pdk_root)
@@ -449,9 +582,13 @@ def main(argv=None):
                 raise PlotError(f"the model's table holds code {model[corner][0]} at {corner}, "
                                 f"where the extracted core trimmed to code {gm[corner]['code']}")
 
+        rejection = [result for key, result in results.items() if key[0] == "ripple"]
         summary(stamp, gm, model, results[("wake", "tt")], limits, steps, time.monotonic() - started)
+        summary_low_power(gm, model_lp, results[("wake_lp", "tt")], results[("range", "tt")], rejection)
         written = [plot_temperature(gm, model, stamp), plot_wake(results[("wake", "tt")], stamp), plot_codes(gm, stamp),
-                   plot_compliance(limits, stamp), plot_step(steps, stamp)]
+                   plot_compliance(limits, stamp), plot_step(steps, stamp), plot_temperature(gm, model_lp, stamp, low_power=True),
+                   plot_wake(results[("wake_lp", "tt")], stamp, lp=1), plot_range(results[("range", "tt")], stamp),
+                   plot_rejection(rejection, stamp)]
     except Exception as error:
         print(f"plots failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

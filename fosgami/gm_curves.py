@@ -10,11 +10,11 @@ from pathlib import Path
 from .instrument import TRIM_TEMP, TRIM_VDD
 from .ngspice import start_file
 from .runs import CORNERS, TOP, Run, header_text, open_instrument
-from .trim import CODES, read, trim
+from .trim import CODES, read, read_low_power, trim
 
-NETLISTS = ("fosgami_core.spice", "fosgami_out.schematic.spice", "fosgami_ready.schematic.spice")
+NETLISTS = ("fosgami_mode.schematic.spice", "fosgami_core.spice", "fosgami_out.schematic.spice", "fosgami_ready.schematic.spice")
 TEMPS = (-40.0, -10.0, 27.0, 65.0, 105.0)
-MODEL_COLUMNS = ["corner", "temp_c", "code", "gm_model_us", "gm_transistor_us"]
+MODEL_COLUMNS = ["corner", "temp_c", "code", "gm_model_us", "gm_transistor_us", "gm_lp_model_us", "gm_lp_transistor_us"]
 
 
 class ModelError(ValueError):
@@ -44,7 +44,7 @@ def prepare(folder, corner, temp, vdd, netlists, pdk_root):
 
 
 def curves(run, temps):
-    """gm at every code at 27 C and 3.3 V, the trimmed code, then gm at that code at each temperature."""
+    """gm at every code at 27 C and 3.3 V, the trimmed code, then gm at that code at each temperature in both ranges."""
     instrument = open_instrument(run)
     try:
         instrument.set_conditions(TRIM_TEMP, TRIM_VDD)
@@ -53,10 +53,12 @@ def curves(run, temps):
 
         # same session, so every reading is of the same die
         by_temp = {TRIM_TEMP: result.gm}
+        low_power = {TRIM_TEMP: result.low_power.gm}
         for temp in temps:
             if temp != TRIM_TEMP:
                 instrument.set_conditions(temp, TRIM_VDD)
                 by_temp[temp] = read(instrument, result.code, "temperature").gm
+                low_power[temp] = read_low_power(instrument, result.code, "temperature, low power").gm
     finally:
         instrument.close()
     return {
@@ -64,11 +66,15 @@ def curves(run, temps):
         "code": result.code,
         "search_code": result.search_code,
         "temperature": [[temp, by_temp[temp] * 1e6] for temp in sorted(by_temp)],
+        "lp_temperature": [[temp, low_power[temp] * 1e6] for temp in sorted(low_power)],
     }
 
 
-def read_model(path):
-    """The behavioural model's gm against temperature: {corner: (code, [(temp, gm_us), ...])}, temperatures rising."""
+def read_model(path, low_power=False):
+    """The behavioural model's gm against temperature: {corner: (code, [(temp, gm_us), ...])}, temperatures rising.
+
+    With low_power the points are the model's gm with lp high at the same code.
+    """
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} does not exist; the behavioural model's temperature table is needed for the gm "
@@ -90,9 +96,9 @@ def read_model(path):
         if corner not in CORNERS:
             raise ModelError(f"{path}, line {number}: unknown corner {corner!r}")
         try:
-            temp, code, gm = float(row[1]), int(row[2]), float(row[3])
+            temp, code, gm = float(row[1]), int(row[2]), float(row[5] if low_power else row[3])
         except ValueError:
-            raise ModelError(f"{path}, line {number}: {row[1:4]} are not a temperature, a code and a gm") from None
+            raise ModelError(f"{path}, line {number}: {row[1:6]} do not hold a temperature, a code and a gm") from None
         if not (math.isfinite(temp) and math.isfinite(gm) and gm > 0 and 0 <= code < CODES):
             raise ModelError(f"{path}, line {number}: temperature {temp}, code {code} or gm {gm} is out of range")
         known, points = table.setdefault(corner, (code, []))

@@ -130,3 +130,25 @@ def worst(items, key):
     if any(value is None or not math.isfinite(value) for value in keys):
         raise MeasureError(f"a figure is missing or not finite: {keys}")
     return items[keys.index(max(keys))]
+
+
+def ripple_per_volt(times, values, supply, start, stop):
+    """Peak-to-peak ripple of an output over its mean, per volt of peak-to-peak supply ripple, between start and stop.
+
+    The window should hold whole periods of the supply ripple. The mean is the time average over it.
+    """
+    times, values = _traces(times, values, "ripple")
+    _, supply = _traces(times, supply, "supply ripple")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the trace ({times[0]:g} to {times[-1]:g} s)")
+    chosen = (times >= start) & (times <= stop)
+    if np.count_nonzero(chosen) < 10:
+        raise MeasureError(f"{np.count_nonzero(chosen)} samples from {start:g} to {stop:g} s, ten or more needed")
+    window, output, rail = times[chosen], values[chosen], supply[chosen]
+    mean = float(np.trapezoid(output, window) / (window[-1] - window[0]))
+    if mean <= 0:
+        raise MeasureError(f"the output's mean is {mean:.4g}, not positive")
+    swing = float(np.ptp(rail))
+    if swing <= 0:
+        raise MeasureError("the supply does not move in the window")
+    return float(np.ptp(output)) / mean / swing

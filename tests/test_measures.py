@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from fosgami.measures import MeasureError, Step, band_edge, crossing, step_response, worst
+from fosgami.measures import MeasureError, Step, band_edge, crossing, ripple_per_volt, step_response, worst
 
 
 # crossing
@@ -210,3 +210,48 @@ def test_worst_compliance_in_both_orders():
 def test_worst_refuses_missing_figures(keys):
     with pytest.raises(MeasureError):
         worst(keys, lambda value: value)
+
+
+def sine_trace(amplitude, supply_amplitude, frequency=1e5, periods=3, points=3000, phase=0.0):
+    times = np.linspace(0, periods / frequency, points)
+    supply = 3.3 + supply_amplitude * np.sin(2 * np.pi * frequency * times)
+    values = 5e-6 * (1 + amplitude * np.sin(2 * np.pi * frequency * times + phase))
+    return times, values, supply
+
+
+def test_ripple_known_answer():
+    # 1 % of 5 uA against 50 mV of amplitude is 0.2 per volt, whatever the phase
+    times, values, supply = sine_trace(0.01, 0.05, phase=1.0)
+    assert ripple_per_volt(times, values, supply, 0.0, times[-1]) == pytest.approx(0.2, rel=2e-3)
+    times, values, supply = sine_trace(0.02, 0.05)
+    assert ripple_per_volt(times, values, supply, 0.0, times[-1]) == pytest.approx(0.4, rel=2e-3)
+
+
+def test_ripple_reads_only_its_window():
+    times, values, supply = sine_trace(0.01, 0.05, periods=4)
+    values = np.where(times < 1e-5, 10e-6, values)
+    assert ripple_per_volt(times, values, supply, 1.5e-5, 3.5e-5) == pytest.approx(0.2, rel=2e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-6, 2e-5), (1e-5, 1e-3), (2e-5, 1e-5)])
+def test_ripple_window_outside_the_trace_fails(start, stop):
+    times, values, supply = sine_trace(0.01, 0.05)
+    with pytest.raises(MeasureError):
+        ripple_per_volt(times, values, supply, start, stop)
+
+
+def test_ripple_refuses_a_dead_output_or_quiet_supply():
+    times, values, supply = sine_trace(0.01, 0.05)
+    with pytest.raises(MeasureError, match="not positive"):
+        ripple_per_volt(times, -values, supply, 0.0, times[-1])
+    with pytest.raises(MeasureError, match="does not move"):
+        ripple_per_volt(times, values, np.full_like(times, 3.3), 0.0, times[-1])
+
+
+def test_ripple_refuses_garbled_traces():
+    times, values, supply = sine_trace(0.01, 0.05)
+    with pytest.raises(MeasureError):
+        ripple_per_volt(times, values[:-1], supply, 0.0, times[-1])
+    values[5] = np.nan
+    with pytest.raises(MeasureError):
+        ripple_per_volt(times, values, supply, 0.0, times[-1])

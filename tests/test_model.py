@@ -349,12 +349,11 @@ def test_compiled_model_follows_its_equations_over_temperature(tmp_path):
 def test_compiled_model_follows_its_equations_with_lp_high(tmp_path):
     model = Model(UNITS, DRAIN, LADDER)
     compiled_model(tmp_path, model)
-    deck = model_temperature.model_deck(tmp_path, 16, 3.3)
-    assert "Vlp lp 0 0" in deck
-    text = model_bench.run_ngspice(tmp_path, deck.replace("Vlp lp 0 0", "Vlp lp 0 3.3"), "temperature")
+    # the temperature record's deck reads the low-power range after the normal one
+    text = model_bench.run_ngspice(tmp_path, model_temperature.model_deck(tmp_path, 16, 3.3), "temperature")
     step = model_temperature.STEP
     for temp in model_fit.TEMPS:
-        read = model_bench.figures(text, [f"gm_t{temp:g}"])[f"gm_t{temp:g}"]
+        read = model_bench.figures(text, [f"gm_lp_t{temp:g}"])[f"gm_lp_t{temp:g}"]
         unit = model.unit_at(temp)
         vbn = model_fit.model_gm(model, 16, temp, True)[2]
         expected = (model_fit.unit_current(unit, temp, vbn + step, 0.0, 1.0) - model_fit.unit_current(unit, temp, vbn - step, 0.0, 1.0)) / (2 * step)
