@@ -34,6 +34,8 @@ EXCLUDED = {
         **dict.fromkeys(["xbpc_short", "xbnc_short", "xpd_p", "xpd_n", "xclamp_bp", "xclamp_bpc", "xclamp_bn",
                          "xclamp_bnc", "xlp_p", "xlp_n"], SWITCH),
         "xreplica": "the tester's replica, whose drain only the tester drives",
+        "xrail_filter": "gate rail filter resistor, in triode with no current at dc",
+        "xrail_precharge": "gate rail precharge, off once the core runs",
     },
     "fosgami_kick": dict.fromkeys(["xcopy", "xreset", "xenable", "xinject_n", "xinject_c"],
                                   "kick-start, off once the core runs"),
@@ -51,7 +53,7 @@ EXCLUDED_CELLS = {"fosgami_ladder": "trim switches and their inverters", "fosgam
 CELL_OF_BLOCK = {"xcore": "fosgami_core", "xout": "fosgami_out", "xready": "fosgami_ready"}
 
 # the core's inner nets that the layout labels, so they keep their names once extracted
-LABELLED = ("p1", "p2", "n1", "n2", "src", "pdb")
+LABELLED = ("p1", "p2", "n1", "n2", "src", "pdb", "gate_rail")
 
 HEAD = """\
 fosgami headroom of every mirror and cascode device, running

@@ -62,10 +62,13 @@ foreach out vsrc0 vsrc1 vsrc2 vsrc3 vsnk0 vsnk1
 end
 
 meas tran vdd_pp pp v(vdd) from=$tfrom to=$tend
+meas tran rail_pp pp v(xtb.xdut.xcore.gate_rail) from=$tfrom to=$tend
 let vdd_pp_mv = 1000*vdd_pp
+let rail_pp_mv = 1000*rail_pp
 if failed = 0
   echo "ripple_pct_per_v = $&worst"
   echo "vdd_pp_mv = $&vdd_pp_mv"
+  echo "rail_pp_mv = $&rail_pp_mv"
 else
   echo "an output measure found no value"
 end

@@ -28,7 +28,7 @@ Xm2a n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u 
 Xm2b n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
 Xm2c n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
 Xm2d n2 vbn src vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
-Xladders src vdd vss trim0 trim1 trim2 trim3 trim4 lpb fosgami_ladders
+Xladders src gate_rail vss trim0 trim1 trim2 trim3 trim4 lpb fosgami_ladders
 
 * cascode bias
 Xbpc_sink vbpc vbn vss vss sg13_hv_nmos w=3.4u l=2u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u ; quarter unit, 2.5 ua
@@ -55,9 +55,21 @@ Xclamp_bpc vbpc pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 Xclamp_bn vbn pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xclamp_bnc vbnc pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* low-power range select
-Xlp_p lpb lp vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* low-power range select, on the gate rail because lpb drives the bypass switch
+Xlp_p lpb lp gate_rail gate_rail sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xlp_n lpb lp vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* gate rail
+* the ladders' switch gates would carry supply ripple into the ladder nodes, so
+* they sit on a copy of vdd filtered with about 35 us, which draws no current at dc
+Xrail_filter gate_rail vss vdd vdd sg13_hv_pmos w=0.3u l=96u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 3 mohm in triode, where rhigh would need over 1 mm
+Xrail_cap1 gate_rail vss cap_cmim w=36u l=40u ; 2.2 pf, more per um2 than a thick-oxide gate gives
+Xrail_cap2 gate_rail vss cap_cmim w=36u l=40u
+Xrail_cap3 gate_rail vss cap_cmim w=36u l=40u
+
+* the rail is held at vdd until sense rises, so the ladder is whole when the
+* core starts, and it returns to vdd through this device when vdd falls
+Xrail_precharge gate_rail sense vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small gate, little coupling into sense on a fast ramp
 
 Xkick vdd vss pd vbp vbn vbnc sense fosgami_kick
 .ends fosgami_core

@@ -10,7 +10,7 @@ proc u {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -242,10 +242,10 @@ proc ladder {prefix x0 top bottom} {
     }
     channel ${prefix}switch_ds 22.6 $nets
     set track(${prefix}switch_ds,vss) {29.6 metal1}
-    channel ${prefix}switch_gates 41.5 [concat vdd $gates]
+    channel ${prefix}switch_gates 41.5 [concat gate_rail $gates]
     set track(${prefix}switch_gates,vss) {45.7 metal1}
     channel ${prefix}drive 53.8 $gates
-    set track(${prefix}drive,vdd) {57.4 metal1}
+    set track(${prefix}drive,gate_rail) {57.4 metal1}
 
     # units and dummies
     for {set k 1} {$k <= 77} {incr k} {
@@ -311,7 +311,7 @@ proc ladder {prefix x0 top bottom} {
     for {set bit 0} {$bit < 5} {incr bit} {
         set end [expr {$bit == 4 ? $bottom : "${prefix}a[expr {$bit + 1}]"}]
         set x [expr {$x0 + 40.0 + 20.8 * $bit}]
-        mos ${prefix}on$bit sg13_hv_nmos $x 35.7 10 0.45 10 up [list ${prefix}m$bit vdd $end]
+        mos ${prefix}on$bit sg13_hv_nmos $x 35.7 10 0.45 10 up [list ${prefix}m$bit gate_rail $end]
         mos ${prefix}short$bit sg13_hv_nmos [expr {$x + 10.4}] 35.7 10 0.45 10 up [list ${prefix}a$bit ${prefix}gate$bit $end]
     }
 
@@ -321,7 +321,7 @@ proc ladder {prefix x0 top bottom} {
         row ${prefix}switch_gates trim
         mos ${prefix}inv_n$bit sg13_hv_nmos $x 47.2 1 1 1 up [list ${prefix}gate$bit trim$bit vss]
         row trim ${prefix}drive
-        mos ${prefix}inv_p$bit sg13_hv_pmos $x 52.6 1 1 1 down [list ${prefix}gate$bit trim$bit vdd]
+        mos ${prefix}inv_p$bit sg13_hv_pmos $x 52.6 1 1 1 down [list ${prefix}gate$bit trim$bit gate_rail]
         riser ${prefix}gate$bit [expr {$x + 1.6}]
     }
 }
@@ -331,7 +331,7 @@ rail switch_ds vss hvpsubdiffcont 29.6 0.25 [expr {$width - 0.25}]
 rail switch_gates vss hvpsubdiffcont 45.7 0.25 [expr {$width - 0.25}]
 channel trim 48.5 {trim0 trim1 trim2 trim3 trim4 lp}
 rect nwell 14.0 51.0 [expr {$ladder_b + 134.0}] 58.3
-rail drive vdd hvnsubdiffcont 57.4 14.8 [expr {$ladder_b + 133.2}]
+rail drive gate_rail hvnsubdiffcont 57.4 14.8 [expr {$ladder_b + 133.2}]
 
 # ladder a ends on mid, which runs on metal3 over the vss rail of the switch row
 set track(switch_ds,mid) {29.6 metal3}
@@ -348,8 +348,8 @@ mos bypass sg13_hv_nmos 144.0 35.7 10 0.45 10 up {mid lpb vss}
 row switch_gates trim
 mos lp_n sg13_hv_nmos 24.4 47.2 1 1 1 up {lpb lp vss}
 row trim drive
-mos lp_p sg13_hv_pmos 24.4 52.6 1 1 1 down {lpb lp vdd}
-riser vdd 17.0 [list [stack 17.0 57.4] [stack 17.0 92.3]]
+mos lp_p sg13_hv_pmos 24.4 52.6 1 1 1 down {lpb lp gate_rail}
+riser gate_rail 17.0 [list [stack 17.0 57.4]]
 
 # nmos array
 # dummy, M2, M2, M1, M2, M2, replica, dummy, so that the four M2 units centre on M1
@@ -467,6 +467,54 @@ plate_stack 97.2 96.0 103.6
 rect metal1 139.8 107.8 [expr {$core_width - 0.25}] 108.2
 plate_stack 140.0 108.0 113.4
 
+# gate rail filter
+# three capacitors stand above ladder b, with the filter and precharge devices in a well
+# of their own above them, and the rail drops to the drive band at the left end
+set rail_caps {166.0 212.0 258.0}
+foreach name {rail_cap1 rail_cap2 rail_cap3} x $rail_caps {
+    place cap_cmim $name $x 81.5 w 36 l 40 wmax 40 lmax 40
+}
+rect metal5 147.4 59.4 276.6 61.2
+plate_stack 188.0 59.6 189.0
+rect metal6 149.3 80.5 262.0 82.5
+
+# rail drop to the drive band
+plate_stack 147.5 57.4 150.0
+rect metal5 149.5 56.95 151.1 57.85
+via via5 150.3 57.4 0.62
+rect metal6 149.3 56.4 151.3 64.0
+
+# filter and precharge devices
+rect nwell 146.5 106.0 285.5 116.0
+channel rail_gates 104.7 {vss sense}
+set track(rail_top,gate_rail) {111.5 metal3}
+rail rail_top vdd hvnsubdiffcont 115.1 147.2 284.5
+row rail_gates rail_top
+mos rail_filter sg13_hv_pmos 210.0 108.5 0.3 96 1 down {gate_rail vss vdd}
+# the strips of a 0.3 um device are below the metal1 minimum area (M1.d) without these pads
+foreach x {161.81 258.19} {
+    rect metal1 [expr {$x - 0.13}] 108.6 [expr {$x + 0.13}] 109.1
+}
+mos rail_precharge sg13_hv_pmos 272.0 108.5 1 0.5 1 down {gate_rail sense vdd}
+
+# rail track to the capacitors, down between the first two
+top_stack 186.0 111.5 190.0
+lappend span(rail_top,gate_rail) 186.0
+rect metal6 186.5 80.5 190.0 112.5
+
+# sense on top metal from the hold capacitor, vss from the tie column, and vdd on metal2
+# from the pmos well's tie ring across the column
+top_stack 146.5 105.4 112.0
+rect metal6 147.0 104.4 149.0 106.4
+lappend span(rail_gates,sense) 146.5
+rect metal2 143.35 104.55 144.15 104.85
+via via1 143.5 104.7
+via via2 144.0 104.7
+lappend span(rail_gates,vss) 144.0
+rect metal2 97.05 114.95 147.65 115.25
+via via1 97.2 115.1
+via via1 147.5 115.1
+
 # spine
 set spine {src n1 n2 tg vbn vbp vbpc vbnc pd pdb sense p1 p2 lp lpb}
 proc spine_x {net} {
@@ -502,6 +550,7 @@ pin sense metal4 [spine_x sense] 80.0
 foreach {net y} {p1 96.0 p2 96.0 n1 65.0 n2 65.0 src 30.0 pdb 90.0} {
     tag $net metal4 [spine_x $net] $y
 }
+tag gate_rail metal3 200.0 [lindex $track(rail_top,gate_rail) 0]
 foreach {net channel} {xbnc array_ds xbpc mirror_ds} {
     tag $net metal3 [lindex [lsort -real $span($channel,$net)] 0] [lindex $track($channel,$net) 0]
 }
