@@ -68,7 +68,7 @@ Xrail_cap2 gate_rail vss cap_cmim w=36u l=40u
 Xrail_cap3 gate_rail vss cap_cmim w=36u l=40u
 
 * the rail is held at vdd until sense rises, so the ladder is whole when the
-* core starts, and it returns to vdd through this device when vdd falls
+* core starts
 Xrail_precharge gate_rail sense vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small gate, little coupling into sense on a fast ramp
 
 Xkick vdd vss pd vbp vbn vbnc sense fosgami_kick

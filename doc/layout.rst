@@ -17,8 +17,8 @@ The cell is built in horizontal bands, each a row of devices with its
 wiring channels above and below. The three lower bands hold the two ladders
 side by side and run across the whole width. Ladder A and its switches take
 x = 0 to 144 um and ladder B and its switches x = 143 to 287 um. The bands of
-the core proper lie above ladder A only, so the cell is L-shaped and the area
-above ladder B (143 um by 58 um) is left empty.
+the core proper lie above ladder A only, and the area above ladder B
+(143 um by 58 um) holds the gate rail of the ladders' switches.
 
 =============================== ========== ==================================================
 Band                            y (um)     Contents
@@ -29,6 +29,7 @@ Switch drive                    46 to 59   ten trim inverters and the lp inverte
 NMOS array and cascodes         59 to 91   unit row, cascode row, cascode bias, power-down, isolation resistor
 PMOS well                       91 to 116  mirror row, cascode row, cascode bias, clamps, kick-start
 Capacitors                      61 to 111  right-hand side of the core, x from 103 um
+Gate rail                       57 to 116  above ladder B, x from 146 um: three rail capacitors, the filter and precharge devices
 =============================== ========== ==================================================
 
 NMOS array
@@ -112,6 +113,24 @@ bottom plate vdd, and the hold capacitor's top plate is the sense node and
 its bottom plate vss. The kit's generator limits cap_cmim to 30 um a side,
 so the script raises that limit for the 36 um capacitor.
 
+Gate rail
+---------
+
+The switch gates of both ladders, their bit inverters and the lp inverter
+take their supply from gate_rail instead of vdd. The tie rail of the switch
+drive band, and so the n-well of its PMOS devices, is on gate_rail, and the
+switch gate tracks join it through a Metal4 riser at x = 17 um. Three
+cap_cmim of 36 um by 40 um stand in a row above ladder B with their top
+plates joined on TopMetal1 and their bottom plates joined on Metal5 to the
+vss tie rail below them. Nothing is drawn below them. Above the capacitors an
+n-well of its own, tied to vdd, holds the filter device (W = 0.3 um,
+L = 96 um) and the precharge device. vdd reaches that well on a Metal2 line
+from the PMOS well's tie ring, sense on a TopMetal1 strap from the hold
+capacitor, and vss from the tie column between the core and the rail. The
+rail drops to the drive band's tie rail through a via stack at x = 148 um.
+The narrow strips of the filter device carry Metal1 pads, since alone they
+are below the Metal1 minimum area.
+
 Wiring
 ------
 
@@ -155,10 +174,11 @@ vbpm           Metal3 gate track of the M1 branch mirror
 vbpc           Metal4 riser in the left column
 tg             Metal4 riser in the left column
 td             Metal3 drain track of the replica
+sense          Metal4 riser in the left column
 ============== ====== =========================================
 
 The internal nets p1, p2, n1, n2, src and pdb carry labels on their risers,
-and xbpc and xbnc on their Metal3 tracks. They are not ports, so testbenches
+and xbpc, xbnc and gate_rail on their Metal3 tracks. They are not ports, so testbenches
 can probe them by name in the extracted netlist (for instance
 v(xdut.xcore.p1)).
 
@@ -173,11 +193,14 @@ on the extracted netlist at the three corners.
 Check                               Result
 =================================== ==============================
 DRC                                 no violation
-LVS                                 237 devices and 16 ports match
+LVS                                 242 devices and 17 ports match
 core_loop_gain at tt                0.582
 core_loop_gain at ss_cold           0.584
 core_loop_gain at ff_hot            0.586
 =================================== ==============================
+
+The figures come from the run with the gate rail drawn, which ended in
+SIGNOFF PASS.
 
 The whole run (``signoff run signoff/fosgami_core.toml -j 2``), including
 the margin report and the planted layout fault, took 46 s.
