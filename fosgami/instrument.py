@@ -25,6 +25,7 @@ REPLICA_RANGE = (1e-6, 50e-6)
 
 # transient segments, in seconds
 POWER_RAMP = 2e-6
+PD_PULSE = 0.3e-6
 SETTLE_STEP = 1e-6
 SETTLE_STEPS = 40
 SETTLE_DRIFT = 2e-6
@@ -32,7 +33,7 @@ FORCE_TIME = 0.5e-6
 MAX_STEP = 20e-9
 STOP_TIME = 10e-3
 
-SAVED = ("tg", "vtg#branch", "vtd#branch", "vprobe#branch")
+SAVED = ("tg", "bias_ok", "vtg#branch", "vtd#branch", "vprobe#branch")
 
 
 def bits(code):
@@ -65,8 +66,11 @@ def deck_text(header, netlist, top, harness=HARNESS):
         f"Vdd vdd 0 PWL(0 0 {POWER_RAMP:g} {{supply}})",
         f"Vsink sink_supply 0 PWL(0 0 {POWER_RAMP:g} {{supply}})",
         "",
-        "* pins through the testbenches' own drivers, pd and lp low; lp is altered like a code bit",
-        "Vpd pd_in 0 0",
+        "* pins through the testbenches' own drivers, pd and lp low; both are altered like a code bit",
+        "Vpd pd_set 0 0",
+        "Rpd pd_set pd_level 10k",
+        "Cpd pd_level 0 1p",
+        "Bpd pd_in 0 V=v(vdd)*v(pd_level)",
         "Xdrvpd vdd 0 pd_in pd fosgami_pin_driver",
         "Vlp lp_set 0 0",
         "Rlp lp_set lp_level 10k",
@@ -115,8 +119,8 @@ class MacroInstrument:
     """The trim instrument on one ngspice session of the whole macro, in one running transient.
 
     The die is powered from zero once for each set of conditions. Each new code is then
-    altered into the running transient and settles from the state that the last code left,
-    as on a tester, because a fresh operating point at a new code can fail to converge.
+    altered into the running transient, pd is pulsed, and the macro wakes and settles as
+    on a tester, because a fresh operating point at a new code can fail to converge.
     """
 
     def __init__(self, folder, header, netlist, top):
@@ -132,9 +136,11 @@ class MacroInstrument:
         self.running = None
         self.time = 0.0
         self.settled = None
+        self.pulse_due = False
         self.probe_at_trim = None
         self.probe = None
         self.starts = 0
+        self.pulses = 0
         self.settle_steps = 0
 
     def close(self):
@@ -147,6 +153,7 @@ class MacroInstrument:
     def set_low_power(self, level):
         """Drive lp; the macro's mode block turns the edge into a power-down pulse, and the next reading settles."""
         self.low_power = bool(level)
+        self.settled = None
         if self.running is not None:
             self.session.command(f"alter vlp dc = {int(self.low_power)}")
 
@@ -158,7 +165,21 @@ class MacroInstrument:
             for bit, level in enumerate(levels):
                 self.session.command(f"alter vbit{bit} dc = {level}")
         self.code = code
-        self.settled = self._settle()
+        self.settled = None
+        self.pulse_due = True
+
+    def pulse_power_down(self):
+        """Hold pd high for a full power-down and release it; the macro wakes, and the next reading settles."""
+        if self.running != (self.temp, self.vdd):
+            raise SimulationError("pd was pulsed before a code was set at the present conditions")
+        self.session.command("alter vpd dc = 1")
+        try:
+            self._advance(PD_PULSE)
+        finally:
+            self.session.command("alter vpd dc = 0")
+        self.pulses += 1
+        self.settled = None
+        self.pulse_due = False
 
     def _power_up(self, levels):
         # reset re-reads the deck, which puts back the header's .temp, so the temperature is set after it
@@ -206,22 +227,23 @@ class MacroInstrument:
             "drawn": self.session.value("vtg#branch"),
             "replica": -self.session.value("vtd#branch"),
             "probe": -self.session.value("vprobe#branch"),
+            "ready": self.session.value("bias_ok") > 0.5 * self.vdd,
         }
 
     def _settle(self):
-        """Run on in steps until vbn holds still with the core running."""
+        """Run on in steps until vbn holds still with the core running and bias_ok high."""
         series = []
         for _ in range(SETTLE_STEPS):
             self._advance(SETTLE_STEP)
             self.settle_steps += 1
             state = self._state()
             series.append(state["tg"])
-            if settled(series) and self._running(state["replica"]):
+            if settled(series) and self._running(state["replica"]) and state["ready"]:
                 self._check_probe(state["probe"])
                 return state
         raise SimulationError(f"code {self.code}: the core has not settled {SETTLE_STEPS * SETTLE_STEP * 1e6:g} us after the code was set "
                               f"(replica current {state['replica']:.3g} A, tg moved {1e6 * (series[-1] - series[-2]):.3g} uV "
-                              f"in the last {SETTLE_STEP * 1e6:g} us)")
+                              f"in the last {SETTLE_STEP * 1e6:g} us, bias_ok {'high' if state['ready'] else 'low'})")
 
     def _check_probe(self, current):
         resistance = 1 / current
@@ -241,9 +263,15 @@ class MacroInstrument:
                                   f"{expected * 100:+.3f}% expected, so the temperature did not take effect")
 
     def read_vbn(self):
+        if self.pulse_due:
+            raise SimulationError(f"code {self.code}: vbn read without a pd pulse after the code was set")
+        if self.settled is None:
+            self.settled = self._settle()
         return self.settled["tg"], self.settled["drawn"]
 
     def force_tg(self, volts):
+        if self.settled is None:
+            raise SimulationError(f"code {self.code}: tg forced before vbn was read")
         volts = [float(value) for value in volts]
         steps = [after - before for before, after in zip(volts, volts[1:])]
         if len(volts) < 2 or any(abs(step - steps[0]) > 1e-9 or step <= 0 for step in steps):

@@ -87,14 +87,16 @@ def printed(path):
     return found
 
 
-def failure_cause(folder):
+def failure_cause(folder, missing=()):
     """The first line of a run's logs that names a failure, since later ones follow from it, or why there is none."""
     lines = []
     for log in sorted(folder.glob("*.log")):
         lines += [line.strip() for line in log.read_text(errors="replace").splitlines()
                   if FAILURE_LINE.search(line) and not PRINTED.match(line)]
     lines = [line for line in lines if not line.startswith(("OSDI(debug)", "Note:", "Warning:"))]
-    return lines[0] if lines else "no figure printed and no failure line in the logs"
+    if lines:
+        return lines[0]
+    return "; ".join(missing) if missing else "no figure printed and no failure line in the logs"
 
 
 def run_folder(runs, bench, seed):
@@ -112,7 +114,7 @@ def read_sample(runs, seed):
             sample.causes[bench] = "no run folder"
             continue
         columns = [column for column, (owner, _, _) in FIGURES.items() if owner == bench]
-        values, garbled = {}, []
+        values, garbled, missing = {}, [], []
         for column in columns:
             _, name, log = FIGURES[column]
             text = printed(folder / log).get(name) if (folder / log).exists() else None
@@ -124,10 +126,14 @@ def read_sample(runs, seed):
                 values[column] = value
             elif text is not None:
                 garbled.append(f"{name} printed as '{text}'")
+            else:
+                missing.append(f"{name} not printed")
         if len(values) == len(columns):
             sample.values.update(values)
+        elif garbled:
+            sample.causes[bench] = "; ".join(garbled + missing)
         else:
-            sample.causes[bench] = "; ".join(garbled) if garbled else failure_cause(folder)
+            sample.causes[bench] = failure_cause(folder, missing if values else ())
     return sample
 
 

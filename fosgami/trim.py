@@ -40,7 +40,10 @@ class LowPowerBandError(TrimError):
 
 class Instrument(Protocol):
     def set_code(self, code: int) -> None:
-        """Apply the trim code and let the core settle."""
+        """Apply the trim code."""
+
+    def pulse_power_down(self) -> None:
+        """Raise pd for a full power-down and release it; the macro wakes and settles before the next read."""
 
     def read_vbn(self) -> tuple[float, float]:
         """Read tg at zero forced current; return the voltage and the current that the read drew from tg."""
@@ -49,7 +52,7 @@ class Instrument(Protocol):
         """Force tg to each voltage in turn with remote sense; return the tg voltages read back and the td currents."""
 
     def set_low_power(self, level: bool) -> None:
-        """Drive lp; the macro restarts, and the next set_code lets it settle."""
+        """Drive lp; the macro restarts, and the next reading lets it settle."""
 
 
 @dataclass(frozen=True)
@@ -128,14 +131,24 @@ def _series(values, count, where):
     return values
 
 
+def pulse_power_down(instrument, where):
+    """The ladders' switch gates sit on a filtered rail that a code change pulls down and a power-down
+    precharges, so every code change is followed by a pd pulse before anything is read."""
+    try:
+        instrument.pulse_power_down()
+    except Exception as error:
+        raise TrimError(f"{where}: pulsing pd failed: {error}") from error
+
+
 def read(instrument, code, phase="search", gm_range=GM_RANGE):
-    """One reading: set the code, read vbn at zero current, force tg to vbn - 5 mV, vbn and vbn + 5 mV."""
+    """One reading: set the code, pulse pd, read vbn at zero current, force tg to vbn - 5 mV, vbn and vbn + 5 mV."""
     if not 0 <= code < CODES:
         raise TrimError(f"code {code} lies outside 0 to {CODES - 1}")
     where = f"code {code} ({phase})"
 
     try:
         instrument.set_code(code)
+        pulse_power_down(instrument, where)
         vbn, drawn = instrument.read_vbn()
     except TrimError:
         raise

@@ -14,7 +14,8 @@ def report(result, instrument, figures, band_error, run, seconds):
         f"corner {run.corner}, seed {run.seed or 'none'}, trimmed at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, read at {run.temp:g} C and {run.vdd:g} V",
         f"search code {result.search_code}, kept code {result.code}, gm {result.gm * 1e6:.4f} uS at trim",
         f"fitted law G = {result.gain * 1e6:.4f} uS, p = {result.exponent:.4f}",
-        f"starts from zero supply: {instrument.starts}, settling steps of {SETTLE_STEP * 1e6:g} us: {instrument.settle_steps}, "
+        f"starts from zero supply: {instrument.starts}, pd pulses: {instrument.pulses}, "
+        f"settling steps of {SETTLE_STEP * 1e6:g} us: {instrument.settle_steps}, "
         f"transient time {instrument.time * 1e6:.1f} us since the last start",
         f"rppd probe {instrument.probe_at_trim:.3f} ohm at {TRIM_TEMP:g} C, {instrument.probe:.3f} ohm at {run.temp:g} C "
         f"({(instrument.probe / instrument.probe_at_trim - 1) * 100:+.3f}%, {expected_probe_change(run.temp) * 100:+.3f}% from TC1 and TC2)",
@@ -37,6 +38,26 @@ def report(result, instrument, figures, band_error, run, seconds):
     (run.folder / "trim_report.txt").write_text("\n".join(lines) + "\n")
 
 
+def run_figures(instrument, result, run):
+    """gm in both ranges at the kept code and at code 16, at the run's conditions, in the trim's own session."""
+    if (run.temp, run.vdd) != (TRIM_TEMP, TRIM_VDD):
+        instrument.set_conditions(run.temp, run.vdd)
+        return {
+            "gm": read(instrument, result.code, "run").gm,
+            "gm_untrimmed": read(instrument, NOMINAL_CODE, "run").gm,
+            "lp_gm": read_low_power(instrument, result.code, "run, low power").gm,
+            "lp_gm_untrimmed": read_low_power(instrument, NOMINAL_CODE, "run, low power").gm,
+        }
+
+    # the trim has already read three of them at these conditions, and every reading costs a wake-up
+    untrimmed = [reading for reading in result.readings if reading.code == NOMINAL_CODE][-1]
+    if result.code == NOMINAL_CODE:
+        low_power_untrimmed = result.low_power
+    else:
+        low_power_untrimmed = read_low_power(instrument, NOMINAL_CODE, "run, low power")
+    return {"gm": result.gm, "gm_untrimmed": untrimmed.gm, "lp_gm": result.low_power.gm, "lp_gm_untrimmed": low_power_untrimmed.gm}
+
+
 def run_trim(run):
     started, cpu = time.monotonic(), time.process_time()
     instrument = open_instrument(run)
@@ -50,14 +71,7 @@ def run_trim(run):
             # the die is read on, so the low-power rows judge it
             result, band_error = error.result, str(error)
 
-        # same session, so the same mismatch draws, at the run's conditions
-        instrument.set_conditions(run.temp, run.vdd)
-        figures = {
-            "gm": read(instrument, result.code, "run").gm,
-            "gm_untrimmed": read(instrument, NOMINAL_CODE, "run").gm,
-            "lp_gm": read_low_power(instrument, result.code, "run, low power").gm,
-            "lp_gm_untrimmed": read_low_power(instrument, NOMINAL_CODE, "run, low power").gm,
-        }
+        figures = run_figures(instrument, result, run)
     finally:
         instrument.close()
     seconds = (time.monotonic() - started, time.process_time() - cpu)

@@ -17,7 +17,9 @@ class RecordedInstrument:
         self.readings = data["readings"]
         self.visits = {}
         self.codes = []
+        self.events = []
         self.present = None
+        self.pulse_due = False
 
     def set_code(self, code):
         repeats = self.readings.get(str(code))
@@ -26,9 +28,17 @@ class RecordedInstrument:
         visit = self.visits.get(code, 0)
         self.visits[code] = visit + 1
         self.codes.append(code)
+        self.events.append(("code", code))
         self.present = repeats[min(visit, len(repeats) - 1)]
+        self.pulse_due = True
+
+    def pulse_power_down(self):
+        self.events.append(("pulse",))
+        self.pulse_due = False
 
     def read_vbn(self):
+        if self.pulse_due:
+            raise RuntimeError(f"code {self.codes[-1]}: vbn read without a pd pulse after the code was set")
         return self.present["vbn"], self.present["read_current"]
 
     def force_tg(self, volts):

@@ -8,8 +8,9 @@ from fosgami.montecarlo import RecordError, Sample
 BOUNDS = {"gm_us": (98, 102), "lp_gm_us": (49.4, 54.6), "wake_us": (None, 10), "error_pct": (None, 2)}
 
 
-def trim_log(gm, code, untrimmed):
-    return (f"gm_us = {gm}\ngm_untrimmed_us = {untrimmed}\ngm_dev_pct = {gm - 100:.4f}\nlp_gm_us = {0.52 * gm:.4f}\n"
+def trim_log(gm, code, untrimmed, lp_gm=None):
+    lp_gm = f"{0.52 * gm:.4f}" if lp_gm is None else lp_gm
+    return (f"gm_us = {gm}\ngm_untrimmed_us = {untrimmed}\ngm_dev_pct = {gm - 100:.4f}\nlp_gm_us = {lp_gm}\n"
             f"code = {code}\n")
 
 
@@ -132,3 +133,47 @@ def test_netlists_name_schematic_and_extracted_blocks(tmp_path):
     for name in ("fosgami_core.spice", "fosgami_out.schematic.spice"):
         (folder / name).write_text("")
     assert montecarlo.netlists(tmp_path) == "fosgami_core (extracted from the drawn layout), fosgami_out (schematic)"
+
+
+# low-power gm at the trimmed code
+
+def low_power_runs(root):
+    return runs_tree(root, {
+        10001: trim_log(100.4, 18, 97.9, 52.21),
+        10002: trim_log(99.6, 15, 98.1, 55.02),
+        10003: trim_log(100.1, 16, 100.1, 49.07),
+        10004: trim_log(99.9, 17, 101.2, "nan"),
+        10005: "gm_us = 100.2\ngm_untrimmed_us = 100.2\ngm_dev_pct = 0.2\ncode = 16\n",
+    }, {seed: wake_log(1.9, 0.058) for seed in range(10001, 10006)})
+
+
+def test_low_power_gm_is_held_to_its_band(tmp_path):
+    samples = montecarlo.collect(low_power_runs(tmp_path), montecarlo.seeds(5, 1))
+    table = montecarlo.summary(samples, BOUNDS)["lp_gm_us"]
+    assert (table["least"], table["greatest"], table["measured"], table["within"]) == (49.07, 55.02, 3, 1)
+    assert table["worst"] == (55.02, 10002)
+    assert table["mean"] == pytest.approx((52.21 + 55.02 + 49.07) / 3, rel=1e-12)
+
+
+def test_low_power_worst_in_both_orders():
+    high, low = Sample(1, {"lp_gm_us": 54.7}), Sample(2, {"lp_gm_us": 49.2})
+    for ordered in ([high, low], [low, high]):
+        table = montecarlo.summary(ordered, {"lp_gm_us": (49.4, 54.6)})["lp_gm_us"]
+        assert table["worst"] == (49.2, 2)
+        assert table["within"] == 0
+
+
+def test_missing_or_garbled_low_power_gm_fails_the_sample(tmp_path):
+    samples = {sample.seed: sample for sample in montecarlo.collect(low_power_runs(tmp_path), montecarlo.seeds(5, 1))}
+    assert samples[10004].causes == {"trim": "lp_gm_us printed as 'nan'"}
+    assert samples[10005].causes == {"trim": "lp_gm_us not printed"}
+    assert "gm_us" not in samples[10005].values and "lp_gm_us" not in samples[10004].values
+
+
+def test_record_shows_the_low_power_gm_of_each_sample_and_its_limit(tmp_path):
+    samples = montecarlo.collect(low_power_runs(tmp_path), montecarlo.seeds(5, 1))
+    text = montecarlo.record(samples, BOUNDS, "fosgami_core (extracted from the drawn layout)", "signoff sim ...", 1)
+    assert re.search(r"^gm with lp high at the trimmed code +49\.4 to 54\.6 uS +49\.07 +55\.02 .* 3 +1 +55\.02 \(10002\)$", text, re.M)
+    assert re.search(r"^10001 +18 +97\.90 +100\.40 +52\.21 +1\.900 +0\.0580 *$", text, re.M)
+    assert re.search(r"^10005 .*failed$", text, re.M)
+    assert "lp_gm_trimmed_mismatch" in text

@@ -19,6 +19,7 @@ class Recorded(RecordedInstrument):
 
     def set_low_power(self, level):
         self.levels.append(level)
+        self.events.append(("lp", level))
         self.readings = self.low_power if level else self.normal
 
 
@@ -66,6 +67,38 @@ def test_vbn_is_read_at_every_code():
     result = trim.trim(instrument)
     vbn = {reading.code: reading.vbn for reading in result.readings}
     assert vbn[18] - vbn[19] == pytest.approx(100.3e-6 / 500e-6 * (1.05645 / 1.04032 - 1), rel=2e-3)
+
+
+# pd pulse after every code change
+
+def test_every_code_change_is_followed_by_exactly_one_pulse():
+    instrument = Recorded("clean_die")
+    result = trim.trim(instrument)
+    events = [event for event in instrument.events if event[0] != "lp"]
+    assert events[0::2] == [("code", code) for code in instrument.codes]
+    assert events[1::2] == [("pulse",)] * len(instrument.codes)
+    assert len(events) == 2 * (len(result.readings) + 1)
+
+
+def test_low_power_reading_is_pulsed_after_lp_and_the_code():
+    instrument = Recorded("clean_die")
+    trim.trim(instrument)
+    assert instrument.events[-4:] == [("lp", True), ("code", 19), ("pulse",), ("lp", False)]
+
+
+def test_procedure_without_the_pulse_fails(monkeypatch):
+    monkeypatch.setattr(trim, "pulse_power_down", lambda instrument, where: None)
+    with pytest.raises(TrimError, match=r"code 16 \(search\): reading vbn failed: code 16: vbn read without a pd pulse"):
+        run("clean_die")
+
+
+def test_failed_pulse_names_the_reading():
+    class Stuck(Recorded):
+        def pulse_power_down(self):
+            raise RuntimeError("pd driver stuck low")
+
+    with pytest.raises(TrimError, match=r"code 16 \(search\): pulsing pd failed: pd driver stuck low"):
+        trim.trim(Stuck("clean_die"))
 
 
 # design review cases

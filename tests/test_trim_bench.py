@@ -11,12 +11,12 @@ from test_trim_instrument import FakeSession, vbn_of
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
     """The trim bench's main on a stand-in simulator; returns its exit code, figures, error text and report."""
-    def run(capsys, **options):
+    def run(capsys, temp=27.0, vdd=3.3, **options):
         for name in ("header.spice", "cells.spice"):
             (tmp_path / name).write_text("")
         monkeypatch.setattr(instrument, "Session", lambda folder: FakeSession(folder, **options))
         monkeypatch.setattr(trim_bench, "bench_run", lambda argv, description, kind: runs.Run(
-            tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", runs.TOP, "tt", 27.0, 3.3, ""))
+            tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", runs.TOP, "tt", temp, vdd, ""))
         code = trim_bench.main([])
         captured = capsys.readouterr()
         values = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", captured.out, re.M)}
@@ -165,3 +165,29 @@ def test_bench_fails_on_a_missing_or_garbled_low_power_reading(bench, capsys, op
     assert code == 1
     assert values == {}
     assert re.search(message, error), error
+
+
+# figures at the run's conditions
+
+def report_count(report, name):
+    return int(re.search(rf"{name}: (\d+)", report)[1])
+
+
+def test_run_at_the_trim_conditions_reads_only_the_low_power_gm_at_code_16(bench, capsys):
+    code, values, error, report = bench(capsys)
+    assert code == 0, error
+    assert report_count(report, "starts from zero supply") == 1
+    # nine readings of the trim, its low-power reading, and lp high at code 16
+    assert report_count(report, "pd pulses") == 11
+    assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+    assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+    assert values["gm_us"] != values["gm_untrimmed_us"]
+
+
+def test_run_at_other_conditions_reads_all_four_figures_after_a_second_start(bench, capsys):
+    code, values, error, report = bench(capsys, temp=105.0, vdd=3.6)
+    assert code == 0, error
+    assert report_count(report, "starts from zero supply") == 2
+    assert report_count(report, "pd pulses") == 14
+    assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
+    assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)

@@ -13,6 +13,7 @@ BETA = 500e-6
 THRESHOLD = 0.62
 CORE_TAU = 0.3e-6
 FORCE_TAU = 5e-9
+READY_DELAY = 1.8e-6
 
 
 def vbn_of(code, gm_at_19=100.3e-6):
@@ -25,9 +26,10 @@ def low_power_vbn_of(code, gm_at_19=52.3e-6):
 
 
 class FakeSession:
-    """Stands in for ngspice: tg relaxes towards vbn of the present code and lp, or to the forced voltage."""
+    """Stands in for ngspice: tg relaxes towards vbn of the present code and lp, to the forced voltage, or to zero in power-down."""
 
-    def __init__(self, folder, vbn=vbn_of, replica_scale=1.0, low_power_vbn=low_power_vbn_of, low_power_replica_scale=1.0):
+    def __init__(self, folder, vbn=vbn_of, replica_scale=1.0, low_power_vbn=low_power_vbn_of, low_power_replica_scale=1.0,
+                 ready_delay=READY_DELAY):
         self.vbn = vbn
         self.replica_scale = replica_scale
         self.low_power_vbn = low_power_vbn
@@ -41,6 +43,9 @@ class FakeSession:
         self.stop = None
         self.forced = False
         self.force_volts = 0.0
+        self.power_down = 0
+        self.released = 0.0
+        self.ready_delay = ready_delay
 
     def command(self, text):
         self.commands.append(text)
@@ -48,6 +53,11 @@ class FakeSession:
             self.levels[int(match[1])] = int(match[2])
         elif match := re.fullmatch(r"alter vlp dc = (\d)", text):
             self.low_power = int(match[1])
+            self.released = self.time
+        elif match := re.fullmatch(r"alter vpd dc = (\d)", text):
+            if self.power_down and not int(match[1]):
+                self.released = self.time
+            self.power_down = int(match[1])
         elif match := re.fullmatch(r"alter rtg = (\S+)", text):
             self.forced = float(match[1]) < 1e3
         elif match := re.fullmatch(r"alter vtg dc = (\S+)", text):
@@ -57,7 +67,7 @@ class FakeSession:
         elif match := re.fullmatch(r"stop when time > (\S+)", text):
             self.stop = float(match[1])
         elif text.startswith("tran "):
-            self.time, self.tg = 0.0, 0.0
+            self.time, self.tg, self.released = 0.0, 0.0, 0.0
             return self._run()
         elif text == "resume":
             return self._run()
@@ -67,7 +77,12 @@ class FakeSession:
         step = self.stop + 1e-9 - self.time
         code = sum(level << bit for bit, level in enumerate(self.levels))
         vbn = self.low_power_vbn(code) if self.low_power else self.vbn(code)
-        target, tau = (self.force_volts, FORCE_TAU) if self.forced else (vbn, CORE_TAU)
+        if self.forced:
+            target, tau = self.force_volts, FORCE_TAU
+        elif self.power_down:
+            target, tau = 0.0, FORCE_TAU
+        else:
+            target, tau = vbn, CORE_TAU
         self.tg = target + (self.tg - target) * math.exp(-step / tau)
         self.time += step
         return [f"Doing analysis at TEMP = {self.temp:f} and TNOM = 27.000000"]
@@ -79,6 +94,8 @@ class FakeSession:
             return self.tg
         if name == "vtg#branch":
             return (self.force_volts - self.tg) / 1.0 if self.forced else (0 - self.tg) / instrument.OPEN_OHMS
+        if name == "bias_ok":
+            return 3.3 if not self.power_down and self.time - self.released > self.ready_delay else 0.0
         if name == "vtd#branch":
             scale = self.low_power_replica_scale if self.low_power else self.replica_scale
             return -scale * 0.5 * BETA * max(self.tg - THRESHOLD, 0) ** 2
@@ -105,7 +122,8 @@ def test_deck_powers_up_from_zero_with_pd_low():
     assert "Vdd vdd 0 PWL(0 0 2e-06 {supply})" in lines
     assert ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16" in lines
     assert "Vsink sink_supply 0 PWL(0 0 2e-06 {supply})" in lines
-    assert "Vpd pd_in 0 0" in lines
+    assert "Vpd pd_set 0 0" in lines
+    assert "Bpd pd_in 0 V=v(vdd)*v(pd_level)" in lines
     assert "Xdrvpd vdd 0 pd_in pd fosgami_pin_driver" in lines
     assert "Btrim3 trim3_in 0 V=v(vdd)*v(bit3)" in lines
     assert "Vbit3 bit3_set 0 0" in lines
@@ -113,6 +131,15 @@ def test_deck_powers_up_from_zero_with_pd_low():
     assert "Vlp lp_set 0 0" in lines
     assert "Blp lp_in 0 V=v(vdd)*v(lp_level)" in lines
     assert "Xdrvlp vdd 0 lp_in lp fosgami_pin_driver" in lines
+
+
+START = f"tran {instrument.MAX_STEP:g} {instrument.STOP_TIME:g} 0 {instrument.MAX_STEP:g}"
+
+
+def read_at(bench, code):
+    bench.set_code(code)
+    bench.pulse_power_down()
+    return bench.read_vbn()
 
 
 # code bits and settling
@@ -164,10 +191,10 @@ def test_trim_powers_up_once_and_settles_each_code_from_the_running_state(fake):
 
 def test_each_code_is_altered_into_the_running_transient(fake):
     bench = fake()
-    bench.set_code(16)
-    bench.set_code(19)
+    read_at(bench, 16)
+    read_at(bench, 19)
     commands = bench.session.commands
-    after = commands[commands.index("tran 2e-08 0.01 0 2e-08"):]
+    after = commands[commands.index(START):]
     assert [command for command in after if command.startswith("alter vbit")] == [
         "alter vbit0 dc = 1", "alter vbit1 dc = 1", "alter vbit2 dc = 0", "alter vbit3 dc = 0", "alter vbit4 dc = 1"]
     assert bench.read_vbn()[0] == pytest.approx(vbn_of(19), abs=20e-6)
@@ -175,11 +202,11 @@ def test_each_code_is_altered_into_the_running_transient(fake):
 
 def test_new_conditions_power_up_again_and_only_then(fake):
     bench = fake()
-    bench.set_code(16)
-    bench.set_code(17)
+    read_at(bench, 16)
+    read_at(bench, 17)
     bench.set_conditions(105.0, 3.6)
-    bench.set_code(17)
-    bench.set_code(16)
+    read_at(bench, 17)
+    read_at(bench, 16)
     commands = bench.session.commands
     assert bench.starts == 2
     assert commands.count("reset") == 2
@@ -189,8 +216,7 @@ def test_new_conditions_power_up_again_and_only_then(fake):
 
 def test_forced_readings_follow_the_force_and_reopen_the_meter(fake):
     bench = fake()
-    bench.set_code(19)
-    vbn = bench.read_vbn()[0]
+    vbn = read_at(bench, 19)[0]
     tg, td = bench.force_tg([vbn - 5e-3, vbn, vbn + 5e-3])
     assert tg == pytest.approx([vbn - 5e-3, vbn, vbn + 5e-3], abs=1e-9)
     assert (td[2] - td[0]) / (tg[2] - tg[0]) == pytest.approx(BETA * (vbn - THRESHOLD), rel=1e-6)
@@ -200,13 +226,53 @@ def test_forced_readings_follow_the_force_and_reopen_the_meter(fake):
 def test_core_that_never_settles_raises(fake):
     bench = fake(vbn=lambda code: 0.8 + 50.0 * bench.session.time)
     with pytest.raises(SimulationError, match=r"code 16: the core has not settled 40 us after the code was set"):
-        bench.set_code(16)
+        read_at(bench, 16)
 
 
 def test_stalled_core_raises(fake):
     bench = fake(replica_scale=1e-4)
     with pytest.raises(SimulationError, match=r"code 16: the core has not settled.*replica current 1\.\d+e-09 A"):
-        bench.set_code(16)
+        read_at(bench, 16)
+
+
+# pd pulse
+
+def test_pd_pulse_is_a_full_power_down_between_two_alters(fake):
+    bench = fake()
+    read_at(bench, 16)
+    commands = bench.session.commands
+    high, low = commands.index("alter vpd dc = 1"), commands.index("alter vpd dc = 0")
+    assert high < low
+    assert commands[high:low].count("resume") == 1
+    stop = next(command for command in commands[high:low] if command.startswith("stop when"))
+    assert float(stop.split()[-1]) == pytest.approx(instrument.POWER_RAMP + instrument.PD_PULSE, abs=2e-9)
+    assert 0.2e-6 <= instrument.PD_PULSE <= 0.5e-6
+    assert bench.pulses == 1
+
+
+def test_macro_wakes_and_settles_after_the_pulse(fake):
+    bench = fake()
+    vbn = read_at(bench, 19)[0]
+    assert vbn == pytest.approx(vbn_of(19), abs=20e-6)
+    assert bench.session.time - instrument.POWER_RAMP - instrument.PD_PULSE > READY_DELAY
+
+
+def test_read_without_a_pulse_raises(fake):
+    bench = fake()
+    bench.set_code(16)
+    with pytest.raises(SimulationError, match="code 16: vbn read without a pd pulse after the code was set"):
+        bench.read_vbn()
+
+
+def test_pulse_before_power_up_raises(fake):
+    with pytest.raises(SimulationError, match="pd was pulsed before a code was set"):
+        fake().pulse_power_down()
+
+
+def test_bias_ok_that_never_rises_raises(fake):
+    bench = fake(ready_delay=1.0)
+    with pytest.raises(SimulationError, match=r"code 16: the core has not settled.*bias_ok low"):
+        read_at(bench, 16)
 
 
 # low-power range
@@ -229,10 +295,10 @@ def test_lp_set_before_power_up_reaches_the_deck_at_the_start(fake):
     bench = fake()
     bench.set_low_power(True)
     assert bench.session.commands[-1] == "source " + str(bench.deck)
-    bench.set_code(16)
+    vbn = read_at(bench, 16)[0]
     commands = bench.session.commands
-    assert commands.index("alter vlp dc = 1") < commands.index("tran 2e-08 0.01 0 2e-08")
-    assert bench.read_vbn()[0] == pytest.approx(low_power_vbn_of(16), abs=20e-6)
+    assert commands.index("alter vlp dc = 1") < commands.index(START)
+    assert vbn == pytest.approx(low_power_vbn_of(16), abs=20e-6)
 
 
 @pytest.mark.parametrize("current, running", [

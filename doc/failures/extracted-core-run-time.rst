@@ -28,3 +28,106 @@ instead of 57.4 s and gave the same wake-up time (3.42609 us), and a trim
 search at tt took 27 to 31 s instead of 68 s with every figure unchanged
 (gm 100.18 uS at code 16, -3.72 % at 105 C). No testbench runs a noise
 analysis, where KLU is known to fail.
+
+Trim search with both ladders
+-----------------------------
+
+With ladder B drawn, the clean-clone CI runs took 2169 s and 2365 s on
+8 cores against an aim of 30 minutes, and the 108 trim searches took 83 to
+140 s each. One search of the instrument at commit 6633d76 was measured on
+the extracted core at tt on the netlists of ``signoff sim signoff/fosgami.toml trim --corner tt --samples 0
+--at temp=27 --at vdd=3.3`` and ``--samples 1``, with every call of the
+instrument timed in CPU time and ngspice's ``rusage all`` read at the end.
+The search powered the die up once, because the run's conditions were the
+trim's own.
+
+================================================ ============ ========
+Step (CPU seconds)                               Nominal die  Sample 1
+================================================ ============ ========
+Session start and deck load                      1.4          0.8
+Power-up from zero (2 us of ramp)                11.2         10.4
+Settling after 9 code changes                    27.7         27.6
+Forced readings (14 readings of 1.5 us)          10.7         10.6
+lp high at the kept code (restart and settling)  14.4         16.2
+Run readings with lp low (restart after lp)      17.4         16.7
+Run readings with lp high (restart on lp)        14.2         17.2
+Total                                            96.9         99.5
+================================================ ============ ========
+
+ngspice solved 4,259 equations at 12,530 time points (9,929 accepted),
+with 35,379 iterations, in 94.1 s of analysis. Loading the devices took
+73.0 s, factoring 10.9 s, solving 2.6 s and the truncation error 3.2 s
+(sample 1: 12,692 points, 97.7 s, of which 75.5 s loading). The time
+therefore goes to evaluating the PSP devices at each point, and it is spent
+where the circuit switches. The power-up and the three restarts on an lp
+edge take 57 % of the search, while a quiet microsecond at the 20 ns step
+limit costs about 0.2 s (50 points).
+
+Power-down pulse after every code
+---------------------------------
+
+The ladders' switch gates are being moved onto a filtered gate rail, which a
+code change pulls down while the macro runs and a power-down precharges. The
+trim procedure therefore pulses pd after every code it sets, and the
+instrument drives pd high for 0.3 us through the pd driver, releases it and
+lets the macro wake. A reading is taken once tg has settled as before, the
+replica carries a running current and bias_ok is high. Each pulse and
+wake-up costs about 1,200 accepted time points and 10 to 13 s of CPU, in
+four events: about 400 points in the 50 ns after pd rises, 350 in the
+100 ns after it falls, 120 where the core current returns and 120 at the
+bias_ok edge. The quiet part after the wake-up costs about 1 s.
+
+None of the following reduced that cost, so none was kept:
+
+- a step limit of 0.5 us, which saved nothing measurable and stopped the
+  search until a pair of breakpoints was set at every stop
+  (``trim-instrument-step-growth.rst``),
+- the ngspice defaults for abstol and chgtol, which stopped the power-up,
+- a pd edge of 50 ns instead of 10 ns at the driver's input (404 points
+  against 406 in the first 150 ns after pd rises),
+- trtol=20, which took 31 % fewer points but more iterations a point, and
+  saved about 10 % of the CPU time of a pulse at tt only, and itl4=50, which
+  saved nothing.
+
+At the trim's own conditions (27 C and 3.3 V) the testbench takes gm at the
+kept code and at code 16, and gm with lp high at the kept code, from the
+trim's own readings, and reads only gm with lp high at code 16 afresh. The
+figures are those of a fresh reading to within 0.0001 %. At other
+conditions it powers the die up again and reads all four, each after a pd
+pulse.
+
+The instrument with the pd pulse was compared with that of commit 6633d76
+on the extracted core, the earlier one first, with ``signoff sim
+signoff/fosgami.toml trim`` at each corner with ``--samples 0`` (and
+``--samples 2`` at tt for seeds 1 and 2), at 27 C and 3.3 V and at the
+conditions of gm_temperature. Every die kept its code, and no figure that
+the testbench prints (gm and gm with lp high, at the kept code and at
+code 16, and gm with lp high at trim) moved by more than 0.0006 %. Each
+search took 1.4 to 2.6 times the CPU time of the earlier one, because it
+holds 10 to 14 wake-ups, and a search that powers the die up again at the
+run's conditions takes 194 to 229 s.
+
+========= ============ ======= =================== ================= ============ =============
+Die       Read at      Code    gm (uS)             gm, lp high (uS)  Largest (%)  CPU (s)
+========= ============ ======= =================== ================= ============ =============
+tt        27 C, 3.3 V  16 / 16 100.0255 / 100.0254 52.3044 / 52.3044 0.0001       91.0 / 163.0
+tt        -40 C, 3.3 V 16 / 16 102.5090 / 102.5091 53.5773 / 53.5776 0.0006       82.9 / 200.6
+tt        105 C, 3.3 V 16 / 16 96.0967 / 96.0969   50.1798 / 50.1798 0.0002       79.7 / 205.3
+tt seed 1 27 C, 3.3 V  18 / 18 100.5807 / 100.5807 53.5716 / 53.5716 0.0002       102.6 / 146.7
+tt seed 2 27 C, 3.3 V  17 / 17 100.7059 / 100.7054 53.2235 / 53.2235 0.0005       81.8 / 158.7
+ss_cold   27 C, 3.3 V  10 / 10 100.3641 / 100.3641 52.4360 / 52.4361 0.0002       87.4 / 159.5
+ss_cold   -40 C, 2.7 V 10 / 10 102.7840 / 102.7840 53.6549 / 53.6549 0.0002       89.9 / 229.1
+ss_cold   105 C, 2.7 V 10 / 10 96.1682 / 96.1682   50.2030 / 50.2030 0.0002       89.8 / 194.2
+ff_hot    27 C, 3.3 V  23 / 23 99.9615 / 99.9614   52.3109 / 52.3109 0.0002       86.6 / 152.5
+ff_hot    -40 C, 3.6 V 23 / 23 102.5101 / 102.5101 53.6843 / 53.6843 0.0000       93.8 / 224.2
+ff_hot    105 C, 3.6 V 23 / 23 96.1741 / 96.1742   50.2787 / 50.2787 0.0001       81.3 / 213.2
+========= ============ ======= =================== ================= ============ =============
+
+Each pair reads before / after. Largest is the largest change among the
+five printed gm figures, and CPU is that of the whole search, two
+simulations sharing the machine. From these times the 108 trim searches of
+a whole sign-off run, of which 33 read at 27 C and 3.3 V, would take about
+21,000 s of CPU with the pulse against 11,268 s before it, or about
+44 minutes on 8 cores for those searches alone. The aim of 20 to 30 s a
+search is therefore out of reach while every code is followed by a
+wake-up. The whole sign-off run was not repeated.
