@@ -75,7 +75,24 @@ replica carries a running current and bias_ok is high. Each pulse and
 wake-up costs about 1,200 accepted time points and 10 to 13 s of CPU, in
 four events: about 400 points in the 50 ns after pd rises, 350 in the
 100 ns after it falls, 120 where the core current returns and 120 at the
-bias_ok edge. The quiet part after the wake-up costs about 1 s.
+bias_ok edge. The quiet part after the wake-up costs about 1 s. The same
+profile of a whole search with the pulse, at tt on the same netlists, gave
+the split below. Its ngspice run solved 20,343 time points (15,177 accepted)
+with 61,619 iterations, in 149.5 s of analysis, of which 116.0 s went to
+loading the devices and 17.8 s to factoring.
+
+============================================= ============ ========
+Step (CPU seconds)                            Nominal die  Sample 1
+============================================= ============ ========
+Session start and deck load                   0.9          0.8
+Power-up from zero (2 us of ramp)             10.3         10.5
+pd pulses of 0.3 us (10 and 11)               48.9         46.4
+Wake-up and settling after 9 codes            75.0         69.5
+lp high at the kept code (wake-up, settling)  8.4          7.6
+lp high at code 16 (wake-up, settling)                     8.0
+Forced readings (10 and 11)                   7.3          7.2
+Total                                         150.8        150.0
+============================================= ============ ========
 
 None of the following reduced that cost, so none was kept:
 
