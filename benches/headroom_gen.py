@@ -43,11 +43,12 @@ EXCLUDED = {
         **dict.fromkeys(["xmcm", "xmcc", "xmt", "xmtl", "xmcl"], "comparator, whose copy or sink leaves saturation at either decision"),
         **dict.fromkeys(["xms1", "xms2", "xms3", "xmk"], "threshold loop start-up, off once the loop runs"),
         **dict.fromkeys(["xmdm"], "delay copy, which leaves saturation once the delay capacitor is charged"),
+        "xmrs": SWITCH,
         **dict.fromkeys(["xip", "xin", "xlpp", "xlpn", "xgt", "xgz", "xgl", "xglz", "xmpu", "xmnd", "xmdr", "xmdz", "xsp1", "xsp2", "xsp3", "xsn1", "xsn2", "xsn3",
                          "xtp1", "xtp2", "xtp3", "xtn1", "xtn2", "xtn3", "xop1", "xop2", "xon1", "xon2"], SWITCH),
     },
 }
-EXCLUDED_CELLS = {"fosgami_ladder": "trim switches and their inverters", "fosgami_mode": "logic and its rc delay"}
+EXCLUDED_CELLS = {"fosgami_ladder": "trim switches and their inverters", "fosgami_mode": "logic, its one-shot latch and rc delays"}
 CELL_OF_BLOCK = {"xcore": "fosgami_core", "xout": "fosgami_out", "xready": "fosgami_ready"}
 
 # the core's inner nets that the layout labels, so they keep their names once extracted

@@ -46,6 +46,13 @@ XMS2 kick vn vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10
 XMS3 vp kick vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, limits the start-up current
 XMK kick pd vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, loses to the kick
 
+* kick-start re-arm
+* a pdi glitch of a few ns can cut the cascodes while vbp keeps its running level on its
+* capacitor, so the kick's sense copy stays on and holds the injectors off with no core
+* current. s1 is high whenever the comparator sees no core current, so this switch then
+* outpulls the copy and fires the kick again. it is off whenever the core runs.
+XMRS sense s1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, switch only
+
 * first schmitt trigger
 XSP1 sp1 cmp vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice xsn1 for a trip near mid-supply
 XSP2 s1 cmp sp1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
