@@ -44,26 +44,26 @@ XON3 o2 n2 vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u p
 * one-shot latch, set by o and held set while o is high
 * pdi is taken from the latch alone, never from o, because a runt on pd or lp either
 * flips the latch into a full pulse or leaves pdi low.
-XKP1 k1 o vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XKP1 k1 o vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair at twice the nmos width, trip near mid-supply
 XKP2 qb q k1 vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN1 qb o vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKN2 qb q vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XHP1 h1 r vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XHP1 h1 r vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xkp1
 XHP2 q qb h1 vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XHN1 q r vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHN2 q qb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pulse timer, 150 kohm and 1 pf charged from q
-XT1 q t1 vss rppd w=0.5u l=96u b=0
+XT1 q t1 vss rppd w=0.5u l=96u b=0 ; three segments of 50 kohm, 77 to 128 ns over the corners and crossings
 XT2 t1 t2 vss rppd w=0.5u l=96u b=0
 XT3 t2 tm vss rppd w=0.5u l=96u b=0
 XCT tm vss cap_cmim w=26u l=26u ; about 1 pf, as the lp delay
 XTZ tm qb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties xct at once, so an edge soon after a pulse gets a full pulse
-XMP tmb tm vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP tmb tm vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xdp1, so the timer trips where the lp delay does
 XMN tmb tm vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * reset once the timer has run out and o is low
-XRP1 rp tmb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRP1 rp tmb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, drives one gate
 XRP2 r o rp vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRN1 r tmb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRN2 r o vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
