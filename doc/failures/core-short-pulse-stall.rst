@@ -95,22 +95,23 @@ ss, 2.7 V, 105 C, res wcs   128 ns
 ff, 3.6 V, -40 C, res bcs   77 ns
 =========================== ================
 
-Long lp edges gave 77 to 150 ns, because in one direction the lp delay
-holds the set request beyond the timer. At ss_cold an lp pulse of 0.4 ns
-with lp low, and a low of 0.6 ns with lp high, set the latch, while lpi
-moved by at most 1.1 mV for every lp pulse up to 1.5 ns. The block still
-draws no static current.
+Long lp edges gave 77 to 150 ns, because in one direction the lp delay holds
+the set request beyond the timer. At ss_cold an lp pulse of 0.4 ns with lp
+low, and a low of 0.6 ns with lp high, set the latch, while lpi moved by at
+most 1.1 mV for every lp pulse up to 1.5 ns. The block still draws no static
+current.
 
 The ready detector also re-arms the kick-start. A minimum NMOS switch from
 the sense node to vss is driven by the output of the first Schmitt trigger,
 which is high whenever the comparison node reads no core current, so the
 switch outpulls the sense copy even while vbp floats at its running level
-and is off whenever the core runs. A tens-of-nA sink mirrored from the
-threshold loop was tried first and did not restart the stalled core, because
-the floating vbp keeps the copy at its full current. In the scratch run above
-with the switch added, bias_ok was high and every output within 2 % of its
-value 2.00 us after the end of the 1 ns pdi pulse. Without the switch the
-core did not come back within 26 us.
+and is off whenever the core runs. A sink of about 30 nA at tt mirrored from
+the threshold loop (W/L 0.5/2 on vn) was tried first in the same scratch
+run, and it did not restart the stalled core, because the floating vbp keeps
+the copy at its full current. With the switch added to the scratch run,
+bias_ok was high and every output within 2 % of its value 2.00 us after the
+end of the 1 ns pdi pulse. Without the switch the core did not come back
+within 26 us.
 
 After the fix, on the extracted core:
 
@@ -128,6 +129,14 @@ After the fix, on the extracted core:
 +-------------------------------------------+-------------------------------+
 | wake, tt, lp low / high                   | 1.75 / 1.85 us,               |
 |                                           | 0.051 / 0.063 % (1.87 / 1.99  |
+|                                           | us in CI)                     |
++-------------------------------------------+-------------------------------+
+| wake, ss_cold, lp low / high              | 2.32 / 2.49 us,               |
+|                                           | 0.032 / 0.050 % (2.51 / 2.73  |
+|                                           | us in CI)                     |
++-------------------------------------------+-------------------------------+
+| wake, ff_hot, lp low / high               | 1.27 / 1.33 us,               |
+|                                           | 0.036 / 0.167 % (1.37 / 1.44  |
 |                                           | us in CI)                     |
 +-------------------------------------------+-------------------------------+
 | pd_toggle, ss_cold                        | 4 rises, 0.034 %              |
@@ -149,11 +158,11 @@ The glitch figures are time_us and error_pct. Every pulse at every corner
 and range lowered bias_ok and ran the wake-up again, except the 0.5 ns low
 on lp at ss_cold with lp high, which did not set the latch. bias_ok stayed
 high there and the outputs stayed within 0.024 % of their value before the
-pulse. The runs used `signoff sim signoff/fosgami.toml BENCH --corner
-CORNER -j 1`, which also runs each row's lp = 1 condition, and the figures
-marked CI come from the clean-clone CI run of commit 7be6a72. The wake-up at tt
-is about 0.12 us shorter. The re-arm switch holds the kick on until the
-comparator reads core current, which is the likely reason, but this was not
-traced. An lp edge now reaches bias_ok about 0.5 ns later, through the latch
-and the lpi filter. Mismatch samples and the corner
-crossings were not run with the macro.
+pulse. The runs used `signoff sim signoff/fosgami.toml BENCH --corner CORNER
+-j 1`, which also runs each row's lp = 1 condition, and the figures marked
+CI come from the clean-clone CI run of commit 7be6a72. The wake-up is 0.10
+to 0.24 us shorter. The re-arm switch holds the kick on until the comparator
+reads core current, which is the likely reason, but this was not traced. An
+lp edge now reaches bias_ok about 0.5 ns later, through the latch and the
+lpi filter. Mismatch samples and the corner crossings were not run with the
+macro.
