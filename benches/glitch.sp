@@ -62,11 +62,12 @@ let tnext = time[1,$&last]
 let rising = (high[1,$&last] - high[0,$&before]) gt 0.5
 
 * each pulse is judged in its own window, from its start to the next pulse, against each
-* output's mean over the microsecond before it. time is from the end of the pulse to the
+* output's mean from 1 us to 0.1 us before it. time is from the end of the pulse to the
 * later of the last bias_ok rise and the last instant any output is outside 2 %. error is
 * the largest output error while bias_ok is high after the pulse, from its last rise, or
 * over the whole window if it never fell. a window whose last 0.2 us hold bias_ok low or
-* an output outside 2 % counts as missing, so a stalled core gives no figure.
+* an output outside 2 % counts as missing, so a stalled core gives no figure, and so does
+* a transient that stops early.
 let missing = 0
 let timemax = 0
 let errmax = 0
