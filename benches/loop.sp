@@ -12,13 +12,20 @@ Xpins vio pdin lpin pd trim0 trim1 trim2 trim3 trim4 lp fosgami_pins code={code}
 
 * the macro's blocks wired as in fosgami, with the loop opened between the
 * pmos diode (vbp) and the gate of the m1 branch mirror (vbpm)
-Xmode vdd 0 pd lp pdi lpi fosgami_mode
-Xcore vdd 0 pdi trim0 trim1 trim2 trim3 trim4 lpi vbn vbnc vbp vbpm vbpc tg td sense fosgami_core
-Xout vdd 0 pdi vbp vbpc vbn vbnc src0 src1 src2 src3 snk0 snk1 fosgami_out
+* the mode block is left out and the pin drivers feed pd and lp to the blocks, as the
+* mode block passes them while running, because its one-shot latch with the timer
+* around it has a mid-supply equilibrium at dc that a solve from scratch can land on
+Xcore vdd 0 pd trim0 trim1 trim2 trim3 trim4 lp vbn vbnc vbp vbpm vbpc tg td sense fosgami_core
+Xout vdd 0 pd vbp vbpc vbn vbnc src0 src1 src2 src3 snk0 snk1 fosgami_out
 * the ready detector is held in power-down, where its gates still load vbp and
 * vbpc, because its latches and its own self-biased loop often left the running
 * operating point without a solution
-Xready vdd 0 vdd lpi vbp vbpc bias_ok sense fosgami_ready
+Xready vdd 0 vdd lp vbp vbpc bias_ok sense fosgami_ready
+
+* the kick-start's sense node is held high, as the sense copy holds it at the running
+* fixed point, because the detector's re-arm switch in power-down would otherwise pull
+* it low and fire the kick, and at -40 C nothing else gives it a level on the idle end
+Vsense sense 0 {vdd}
 Cvbp vbp 0 40f
 Cvbpc vbpc 0 40f
 Cvbn vbn 0 30f

@@ -51,3 +51,25 @@ testbench with lp low at ff_cold (fast devices and low passives, 3.6 V,
 vdd - 0.6 or vdd - 0.9 V, or other first guesses for the gate lines, did not
 change that. The same crossing with lp high, and every sign-off corner in
 both ranges, solved.
+
+Kick-start re-arm and one-shot latch
+------------------------------------
+
+Once the ready detector pulled the kick-start's sense node low through its
+re-arm switch whenever its comparator reads no core current, the detector
+held in power-down kept that switch on, so the kick-start injected into vbn
+through the whole sweep. The mode block's one-shot, whose latch is reset
+through an RC timer, also has a DC equilibrium with the latch at mid-supply
+(q at 1.50 V, pdi at 3.04 V at tt), which the first step found, so the
+clamps held the core off and no fixed point was crossed at any corner with
+lp low.
+
+The testbench now feeds pd and lp from the pin drivers straight to the core,
+the outputs and the detector, as the mode block passes them while running,
+and holds the sense node at vdd from a source of its own, as the sense copy
+holds it at the running fixed point. That also gives the node a level at
+the idle end of the sweep, where at -40 C only femtoamps of leakage reach
+it, which is why the ff_cold case had failed. On the extracted core the loop
+gain then read 0.58222, 0.58414 and 0.58578 at tt, ss_cold and ff_hot with
+lp low, and 0.55256, 0.55927 and 0.55206 with lp high, and at ff_hot with
+-40 C 0.58483 and 0.56188, with no failed step.
