@@ -1,6 +1,6 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/fosgami.toml
-BENCHES := wake startup pd supply line pd_toggle range_change headroom loop trim model
+BENCHES := wake startup pd supply line pd_toggle range_change glitch ripple gm headroom loop trim model
 CORNERS := tt ss_cold ff_hot
 JOBS ?= 8
 SAMPLES ?= 300

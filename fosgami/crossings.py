@@ -10,7 +10,7 @@ from pathlib import Path
 CONFIG = Path("signoff/fosgami.toml")
 FOLDER = Path("build/crossings")
 RECORD = Path("doc/crossings.rst")
-BENCHES = ["wake", "range_change", "startup", "loop", "headroom", "trim"]
+BENCHES = ["wake", "range_change", "startup", "loop", "headroom", "glitch", "ripple", "trim"]
 
 # each crossing puts one corner's process against another's temperature,
 # supply or passives, which the three sign-off corners never combine
