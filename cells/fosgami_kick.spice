@@ -1,8 +1,8 @@
 .subckt fosgami_kick vdd vss pd vbp vbn vbnc sense
 
 * sense
-* nothing but pd discharges sense, so once the core runs the copy holds it at
-* vdd with no current and the injectors stay off
+* pd, and the ready detector's re-arm switch while it reads no core current, discharge
+* sense; once the core runs the copy holds it at vdd with no current and the injectors stay off
 Xcopy sense vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; an eighth of the unit, about 1.2 ua
 Xreset sense pd vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long for low leakage
 

@@ -354,3 +354,78 @@ of the outputs, the ready detector and the top cell, which is not built yet.
        than the 0.44 us of the normal range.
      - lp_wake_time, lp_wake_time_stretch and range_change_time at every
        corner on the extracted core: wake-up with lp high in 1.99, 2.73 and 1.44 us and range changes in at most 2.11, 2.87 and 1.53 us at tt, ss_cold and ff_hot in the clean-clone CI run of 7be6a72. In the crossings record of commit 943aed7 both rows hold at the five crossings, at most 2.08 and 2.22 us.
+
+Review of the low-power landing
+-------------------------------
+
+The landed low-power range was simulated on the extracted core in cases
+that no testbench covered, and the plan's new parts for pulses and supply
+disturbances were then reviewed by reading. X1 and X2 were found by
+simulation, X3 to X6 by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - A pd pulse of 0.5 or 1 ns at the pin at ss_cold, or an lp pulse of 1
+       to 3 ns, left the core at zero current with pd low and bias_ok low.
+       The clamps cut the cascodes within the pulse while vbp held its
+       running level on its capacitor, so the kick-start's sense copy kept
+       sense high and the injectors off.
+     - A one-shot in the mode block turns every pd rising edge and every lp
+       edge into an internal power-down of 77 to 150 ns (schematic, over the
+       corners and crossings), and a runt either sets it fully or leaves pdi
+       low. The kick-start re-arms through a switch in the ready detector
+       that pulls sense low whenever the comparator reads no core current.
+       A mirrored sink of some tens of nA, as first planned, did not restart
+       the stalled core, because the copy on the held vbp outpulls it.
+     - glitch testbench (glitch_time, glitch_error, lp_glitch_time,
+       lp_glitch_error) at every corner and at the crossings, failure note
+       core-short-pulse-stall.rst.
+   * - X2
+     - high
+     - With lp high, supply ripple gave 32 %/V at 100 kHz and 207 %/V at
+       1 MHz at tt, because the ladder switches' gates on vdd injected
+       C·dV/dt into the ladder nodes.
+     - The switch gates, their inverters and the lp inverter sit on a gate
+       rail filtered from vdd by a triode PMOS and 6.6 pF of MIM.
+     - ripple testbench (supply_ripple_100k, supply_ripple_1m and their lp
+       rows) at every corner, rail_filter_shorted fault, failure note
+       ladder-gate-ripple.rst.
+   * - X3
+     - high
+     - An RC rail of a few us passes about half of a 100 kHz ripple, so the
+       lp rows would miss 5 %/V.
+     - The rail's time constant is 34 to 37 us over the corners, read from
+       its own ripple.
+     - the same rows.
+   * - X4
+     - high
+     - A rail of 25 us or more is still charging when pd is released after
+       a 1 us ramp, and a code change while running pulls it down by up to
+       0.6 V.
+     - A PMOS gated by the kick-start's sense node holds the rail at vdd
+       whenever the core is not running, and the trim procedure pulses pd
+       after a code change that closes a switch.
+     - wake, startup and trim rows at every corner, glitch testbench, the
+       trim procedure's tests of its pulses.
+   * - X5
+     - medium
+     - With trim searches of 83 to 140 s, the 108 searches alone took 18.7
+       to 31.5 minutes on 8 cores.
+     - See the README's CI time and doc/failures/extracted-core-run-time.rst.
+     - the clean-clone CI run named in the README.
+   * - X6
+     - low
+     - Supply stripes on TopMetal1 across the macro would short the MIM
+       capacitors' top plates (vbp, sense, the gate rail).
+     - Supply stripes of the whole macro go on TopMetal2, or TopMetal1
+       bands are kept clear of every MIM.
+     - Open until the whole macro is drawn, whose top cell's LVS covers it.
