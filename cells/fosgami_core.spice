@@ -43,6 +43,11 @@ Xbnc_short xbnc lpb vbnc vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=
 * dominant pole on vbp, returned to vdd so that supply steps do not reach the gates
 Xcomp vbp vdd cap_cmim w=36u l=36u ; 1.9 pf, makes the vbp pole dominant
 
+* vbp follows vdd and has wiring and drain junctions to vss, so a supply swing draws
+* c dv/dt from the m2 diode, which m1 copies and the loop multiplies by 1/(1 - gain).
+* an equal capacitance on p1 takes the same current out of the m1 branch before vbn.
+Xbalance p1 vss cap_cmim w=7.5u l=11u ; 125 ff, nulls the extracted ripple at ss_cold with lp high
+
 * replica unit for trim
 Xreplica td tg vss vss sg13_hv_nmos w=13.5u l=2u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u ; equal to m1
 Xisolate vbn tg vss rppd w=0.5u l=197u b=0 ; 100 kohm

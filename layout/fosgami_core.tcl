@@ -515,6 +515,17 @@ rect metal2 97.05 114.95 147.65 115.25
 via via1 97.2 115.1
 via via1 147.5 115.1
 
+# p1 balance capacitor
+# it stands left of the spine with its vss plate down, so the plate screens the risers
+# below it; p1 leaves its lowest track westward and rises to the top plate
+place cap_cmim balance 5.15 100.5 w 7.5 l 11
+lappend span(mirror_ds,p1) 3.0
+top_stack 3.0 [lindex $track(mirror_ds,p1) 0] 5.5
+rect metal6 3.5 92.0 5.5 96.0
+rect metal1 0.25 107.3 1.4 107.7
+plate_stack 1.0 107.5 6.0
+rect metal5 5.0 106.0 6.0 107.7
+
 # spine
 set spine {src n1 n2 tg vbn vbp vbpc vbnc pd pdb sense p1 p2 lp lpb}
 proc spine_x {net} {
