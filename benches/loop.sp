@@ -35,7 +35,9 @@ Rdrive drive vbpm 1m
 .param guess_vbn=0.75 guess_vbp={vdd-1.3} guess_vbpc={vdd-1.6} guess_vbnc=1.1
 .nodeset v(vbn)={guess_vbn} v(vbp)={guess_vbp} v(vbpc)={guess_vbpc} v(vbnc)={guess_vbnc}
 
-.option reltol=1e-4 abstol=1e-13
+* a 1 Tohm shunt on every node, because without it the first operating point of the
+* sweep and of the frequency response depended on the extracted netlist's node order
+.option reltol=1e-4 abstol=1e-13 rshunt=1e12
 
 .control
 * dc gain: the slope of vbp at the point where vbp returns vbpm, which is found
