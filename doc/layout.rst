@@ -29,6 +29,7 @@ Switch drive                    46 to 59   ten trim inverters and the lp inverte
 NMOS array and cascodes         59 to 91   unit row, cascode row, cascode bias, power-down, isolation resistor
 PMOS well                       91 to 116  mirror row, cascode row, cascode bias, clamps, kick-start
 Capacitors                      61 to 111  right-hand side of the core, x from 103 um
+Balance capacitor               94 to 107  left of the spine beside the PMOS well, x from 1 to 10 um
 Gate rail                       57 to 116  above ladder B, x from 146 um: three rail capacitors, the filter and precharge devices
 =============================== ========== ==================================================
 
@@ -113,6 +114,13 @@ bottom plate vdd, and the hold capacitor's top plate is the sense node and
 its bottom plate vss. The kit's generator limits cap_cmim to 30 um a side,
 so the script raises that limit for the 36 um capacitor.
 
+The balance capacitor on p1 (7.5 um by 11 um, about 125 fF) stands left of
+the spine, over the upper ends of the risers. Its bottom plate is vss and
+lies between the risers and its top plate, so the risers see only vss. p1
+leaves its lowest Metal3 track westward, past the spine, and a via stack
+takes it to a TopMetal1 strap on the top plate. The bottom plate reaches
+the left tie column through a via stack at y = 107.5 um.
+
 Gate rail
 ---------
 
@@ -193,14 +201,15 @@ on the extracted netlist at the three corners.
 Check                               Result
 =================================== ==============================
 DRC                                 no violation
-LVS                                 242 devices and 17 ports match
+LVS                                 243 devices and 17 ports match
 core_loop_gain at tt                0.582
 core_loop_gain at ss_cold           0.584
 core_loop_gain at ff_hot            0.586
 =================================== ==============================
 
-The figures come from the run with the gate rail drawn, which ended in
-SIGNOFF PASS.
+The figures come from the run of commit da58c7d, with the balance
+capacitor drawn, which ended in SIGNOFF PASS. The space beside wide metal
+is 0.46 um above the rule there (1.18 um before the capacitor).
 
 The whole run (``signoff run signoff/fosgami_core.toml -j 2``), including
 the margin report and the planted layout fault, took 46 s.
