@@ -44,7 +44,7 @@ Rdrive drive vbpm 1m
 
 * a 1 Tohm shunt on every node, because without it the first operating point of the
 * sweep and of the frequency response depended on the extracted netlist's node order
-.option reltol=1e-4 abstol=1e-13 rshunt=1e12
+.option reltol=1e-4 abstol=1e-13
 
 .control
 * dc gain: the slope of vbp at the point where vbp returns vbpm, which is found

@@ -56,32 +56,15 @@ Operating point lost with the balance capacitor
 -----------------------------------------------
 
 After the balance capacitor on p1 was drawn (commit da58c7d), the testbench
-with lp low failed again at tt and ss_cold on the extracted core, with
-``Transient op failed, timestep too small`` at the first step of the DC
-sweep and trouble reported at the pd pin. lp high still solved. The same
-deck on commit 4b2fe53 solved at tt (0.58222). Scratch copies of the failing
-deck showed that the capacitor itself is not the cause. With its instance
-removed, or replaced by an ideal capacitor, the first step still failed, and
-neither itl1 = 1000 nor 50 gmin and source steps helped. A start at
-vdd - 0.7 V solved the sweep but not the operating point of the frequency
-response. The capacitor is open at DC, so only the extracted netlist's node
-order had changed.
-
-The deck now sets rshunt = 1e12, a 1 Tohm conductance from every node to
-ground. It draws at most a few pA at any node, against the microamperes of
-every branch. ``signoff sim signoff/fosgami.toml loop`` on commit 3d07d05
-read the following on the extracted core.
-
-=========== ============ ============ ============== ============ ============
-Corner      loop_gain    loop_peak    loop_running   lp_loop_gain lp_loop_peak
-=========== ============ ============ ============== ============ ============
-tt          0.582        0.582        48.4 uA        0.553        0.553
-ss_cold     0.584        0.584        37.3 uA        0.559        0.559
-ff_hot      0.586        0.586        65.9 uA        0.552        0.552
-=========== ============ ============ ============== ============ ============
-
-These equal the figures before the change in the README to the third
-digit. The ff_cold crossing was not run again.
+of that branch, which still held the ready detector in power-down with the
+mode block in place, failed again with lp low at tt and ss_cold on the
+extracted core, with ``Transient op failed, timestep too small`` at the
+first step of the DC sweep. The capacitor is open at DC, and the same
+failure followed with its instance removed, so only the extracted netlist's
+node order had changed. A shunt of 1 Tohm from every node to ground made it
+solve there. The cause is the one in the next section, which the node order
+exposed, and the deck as mended below solves at every corner and at ff with
+-40 C in both ranges without any shunt, so the shunt was not kept.
 
 Kick-start re-arm and one-shot latch
 ------------------------------------
