@@ -12,7 +12,11 @@ fosgami output line regulation from 2.7 to 3.6 V
 Vdd vdd 0 PWL(0 0 {tpower} {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
 Vio vio 0 PWL(0 0 {tpower} {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
 Vload vload 0 PWL(0 0 {tpower} {vdd} 25u {vdd} 27u {vlow} 45u {vlow} 47u {vhigh})
-Vpd pdin 0 PWL(0 0 {tpower} {vdd} 2u {vdd} 2.01u 0)
+
+* pd is pulsed for 0.3 us after each step, which precharges the ladders' gate rail to
+* the new supply, so each reading is the settled value and not the rail's 35 us tail
+Vpdlevel pdlevel 0 PWL(0 1 2u 1 2.01u 0 28u 0 28.01u 1 28.3u 1 28.31u 0 48u 0 48.01u 1 48.3u 1 48.31u 0)
+Bpd pdin 0 v=v(vio)*v(pdlevel)
 Blp lpin 0 v={lp}*v(vio)
 Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 
