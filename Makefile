@@ -38,17 +38,31 @@ crossings: venv
 	$(PYTHON) -m fosgami.crossings --jobs $(JOBS)
 
 # magic exits 0 after a tcl error or a missing rcfile, so its log decides
-layout: build/layout/fosgami_core.gds
+MAGIC_ERRORS := 'Error parsing\|Using technology "minimum"\|^Error\|invalid command name\|can.t read'
+
+layout: build/layout/fosgami_core.gds build/layout/fosgami_core_extracted.spice
 
 build/layout/fosgami_core.gds: layout/fosgami_core.tcl layout/extblock.py | build/venv/installed
 	@test -f $(MAGICRC) || { echo "no magic rcfile at $(MAGICRC)" >&2; exit 1; }
 	mkdir -p build/layout
 	rm -f build/layout/fosgami_core_raw.gds $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fosgami_core.tcl > magic.log 2>&1
-	@if grep -q 'Error parsing\|Using technology "minimum"\|^Error\|invalid command name\|can.t read' build/layout/magic.log \
+	@if grep -q $(MAGIC_ERRORS) build/layout/magic.log \
 		|| ! test -s build/layout/fosgami_core_raw.gds; then \
 		grep -m 5 'Error\|minimum\|invalid command\|can.t read' build/layout/magic.log >&2; exit 1; fi
 	$(PYTHON) layout/extblock.py build/layout/fosgami_core_raw.gds $@
+
+# magic's own extraction of the built gds, with parallel fingers merged into one device each
+build/layout/fosgami_core_extracted.spice: build/layout/fosgami_core.gds layout/extract.tcl layout/merge_fingers.py cells/fosgami_core.spice
+	@test -f $(MAGICRC) || { echo "no magic rcfile at $(MAGICRC)" >&2; exit 1; }
+	rm -rf build/layout/extract $@
+	mkdir -p build/layout/extract
+	cp build/layout/fosgami_core.gds build/layout/extract/
+	cd build/layout/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > magic.log 2>&1
+	@if grep -q $(MAGIC_ERRORS) build/layout/extract/magic.log \
+		|| ! test -s build/layout/extract/fosgami_core_magic.spice; then \
+		grep -m 5 'Error\|minimum\|invalid command\|can.t read' build/layout/extract/magic.log >&2; exit 1; fi
+	$(PYTHON) layout/merge_fingers.py build/layout/extract/fosgami_core_magic.spice cells/fosgami_core.spice $@
 
 layout-plot: layout
 	$(PYTHON) doc/layout_plot.py

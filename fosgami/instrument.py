@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from .ngspice import Session, SimulationError
+from .trim import closes_switch
 
 PORTS = "vdd vss pd trim0 trim1 trim2 trim3 trim4 lp bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td"
 BLOCKS = ("fosgami_mode.spice", "fosgami_core.spice", "fosgami_out.spice", "fosgami_ready.spice")
@@ -119,8 +120,10 @@ class MacroInstrument:
     """The trim instrument on one ngspice session of the whole macro, in one running transient.
 
     The die is powered from zero once for each set of conditions. Each new code is then
-    altered into the running transient, pd is pulsed, and the macro wakes and settles as
-    on a tester, because a fresh operating point at a new code can fail to converge.
+    altered into the running transient and the macro settles as on a tester, because a fresh
+    operating point at a new code can fail to converge. A code that closes a ladder switch
+    draws the gate rail down, and a reading is refused until a pd pulse or an lp edge has
+    been simulated since.
     """
 
     def __init__(self, folder, header, netlist, top):
@@ -133,10 +136,11 @@ class MacroInstrument:
         self.vdd = TRIM_VDD
         self.code = None
         self.low_power = False
+        self.simulated_low_power = False
         self.running = None
         self.time = 0.0
         self.settled = None
-        self.pulse_due = False
+        self.rail_low = False
         self.probe_at_trim = None
         self.probe = None
         self.starts = 0
@@ -164,9 +168,10 @@ class MacroInstrument:
         else:
             for bit, level in enumerate(levels):
                 self.session.command(f"alter vbit{bit} dc = {level}")
+            if closes_switch(self.code, code):
+                self.rail_low = True
         self.code = code
         self.settled = None
-        self.pulse_due = True
 
     def pulse_power_down(self):
         """Hold pd high for a full power-down and release it; the macro wakes, and the next reading settles."""
@@ -179,7 +184,7 @@ class MacroInstrument:
             self.session.command("alter vpd dc = 0")
         self.pulses += 1
         self.settled = None
-        self.pulse_due = False
+        self.rail_low = False
 
     def _power_up(self, levels):
         # reset re-reads the deck, which puts back the header's .temp, so the temperature is set after it
@@ -191,6 +196,8 @@ class MacroInstrument:
         self.session.command(f"alter vlp dc = {int(self.low_power)}")
         self.running = None
         self.time = 0.0
+        self.rail_low = False
+        self.simulated_low_power = self.low_power
         self.starts += 1
         self._advance(POWER_RAMP, start=True)
         self.running = (self.temp, self.vdd)
@@ -210,6 +217,11 @@ class MacroInstrument:
         if reached < target:
             raise SimulationError(f"the transient stopped at {reached:.4g} s, short of {target:.4g} s")
         self.time = reached
+
+        # an lp edge restarts the macro through the mode block's power-down, which precharges the rail
+        if self.low_power != self.simulated_low_power:
+            self.simulated_low_power = self.low_power
+            self.rail_low = False
 
     def _analysis(self, text):
         lines = self.session.command(text)
@@ -263,8 +275,9 @@ class MacroInstrument:
                                   f"{expected * 100:+.3f}% expected, so the temperature did not take effect")
 
     def read_vbn(self):
-        if self.pulse_due:
-            raise SimulationError(f"code {self.code}: vbn read without a pd pulse after the code was set")
+        if self.rail_low and self.low_power == self.simulated_low_power:
+            raise SimulationError(f"code {self.code}: vbn read with the gate rail drawn down by a code that closed a switch, "
+                                  "and no pd pulse or lp edge since")
         if self.settled is None:
             self.settled = self._settle()
         return self.settled["tg"], self.settled["drawn"]

@@ -42,6 +42,9 @@ class Instrument(Protocol):
     def set_code(self, code: int) -> None:
         """Apply the trim code."""
 
+    def set_conditions(self, temp: float, vdd: float) -> None:
+        """Set the temperature and supply; the die is powered up afresh at the next code."""
+
     def pulse_power_down(self) -> None:
         """Raise pd for a full power-down and release it; the macro wakes and settles before the next read."""
 
@@ -131,24 +134,84 @@ def _series(values, count, where):
     return values
 
 
-def pulse_power_down(instrument, where):
-    """The ladders' switch gates sit on a filtered rail that a code change pulls down and a power-down
-    precharges, so every code change is followed by a pd pulse before anything is read."""
-    try:
-        instrument.pulse_power_down()
-    except Exception as error:
-        raise TrimError(f"{where}: pulsing pd failed: {error}") from error
+def closes_switch(before, after):
+    """True where some trim bit goes from 1 to 0, whose inverter then charges that switch's gate from the gate rail."""
+    return bool(before & ~after)
+
+
+class Station:
+    """The die on the tester as the procedure left it.
+
+    The ladders' switch gates sit on a filtered rail that a power-up, a pd pulse or an lp edge
+    precharges. Only a code change that closes a switch draws the rail down, so the rail is
+    marked low then, and the next reading pulses pd first unless an lp edge comes with it.
+    An lp level is driven at the next reading, because two edges with no time between them
+    would restart nothing.
+    """
+
+    def __init__(self, instrument):
+        self.instrument = instrument
+        self.code = None
+        self.low_power = False
+        self.driven_low_power = False
+        self.rail_low = False
+        self.pulses = 0
+
+    def set_conditions(self, temp, vdd):
+        self.instrument.set_conditions(temp, vdd)
+        self.code = None
+        self.rail_low = False
+
+    def set_code(self, code):
+        if self.code is not None and closes_switch(self.code, code):
+            self.rail_low = True
+        self.instrument.set_code(code)
+        self.code = code
+
+    def set_low_power(self, level):
+        self.low_power = bool(level)
+
+    def prepare(self, where):
+        """Drive a changed lp level, or else pulse pd where the rail is low."""
+        if self.low_power != self.driven_low_power:
+            self.finish(where)
+            self.rail_low = False
+            return
+        if not self.rail_low:
+            return
+        try:
+            self.instrument.pulse_power_down()
+        except Exception as error:
+            raise TrimError(f"{where}: pulsing pd failed: {error}") from error
+        self.rail_low = False
+        self.pulses += 1
+
+    def finish(self, where="end of the procedure"):
+        if self.low_power == self.driven_low_power:
+            return
+        level = self.low_power
+        try:
+            self.instrument.set_low_power(level)
+        except Exception as error:
+            raise TrimError(f"{where}: setting lp {'high' if level else 'low'} failed: {error}") from error
+        self.driven_low_power = level
+
+
+def station_of(instrument):
+    return instrument if isinstance(instrument, Station) else Station(instrument)
 
 
 def read(instrument, code, phase="search", gm_range=GM_RANGE):
-    """One reading: set the code, pulse pd, read vbn at zero current, force tg to vbn - 5 mV, vbn and vbn + 5 mV."""
+    """One reading: set the code, pulse pd if the rail is low, read vbn at zero current, force tg to vbn - 5 mV, vbn and vbn + 5 mV."""
     if not 0 <= code < CODES:
         raise TrimError(f"code {code} lies outside 0 to {CODES - 1}")
     where = f"code {code} ({phase})"
+    station = station_of(instrument)
+    instrument = station.instrument
 
     try:
-        instrument.set_code(code)
-        pulse_power_down(instrument, where)
+        station.set_code(code)
+        station.prepare(where)
         vbn, drawn = instrument.read_vbn()
     except TrimError:
         raise
@@ -227,15 +290,13 @@ def check_law(readings):
 
 
 def read_low_power(instrument, code, phase="low power"):
-    """One reading with lp high at the code; lp is driven low again afterwards, even when the reading fails."""
+    """One reading with lp high at the code; lp is set low again afterwards, even when the reading fails."""
+    station = station_of(instrument)
+    station.set_low_power(True)
     try:
-        instrument.set_low_power(True)
-    except Exception as error:
-        raise TrimError(f"code {code} ({phase}): setting lp high failed: {error}") from error
-    try:
-        return read(instrument, code, phase, LOW_POWER_GM_RANGE)
+        return read(station, code, phase, LOW_POWER_GM_RANGE)
     finally:
-        instrument.set_low_power(False)
+        station.set_low_power(False)
 
 
 def low_power_deviation(gm):
@@ -254,10 +315,11 @@ def trim(instrument):
 
     A low-power reading outside its band raises LowPowerBandError, which carries the finished result.
     """
-    result = trim_normal(instrument)
+    station = station_of(instrument)
+    result = trim_normal(station)
 
     # low-power range at the kept code
-    result.low_power = read_low_power(instrument, result.code)
+    result.low_power = read_low_power(station, result.code)
     try:
         check_low_power(result.low_power)
     except TrimError as error:
@@ -267,6 +329,7 @@ def trim(instrument):
 
 def trim_normal(instrument):
     """Binary search for the code, then the final reads and the checks; returns a TrimResult or raises TrimError."""
+    instrument = station_of(instrument)
     readings = []
 
     # binary search, gm falling with code

@@ -3,8 +3,8 @@ import time
 
 from .instrument import SETTLE_STEP, TRIM_TEMP, TRIM_VDD, expected_probe_change
 from .runs import bench_run, open_instrument
-from .trim import (LOW_POWER_BAND, LOW_POWER_GM, NOMINAL_CODE, TARGET, LowPowerBandError, low_power_deviation, read, read_low_power,
-                   trim)
+from .trim import (LOW_POWER_BAND, LOW_POWER_GM, NOMINAL_CODE, TARGET, LowPowerBandError, Station, closes_switch, low_power_deviation,
+                   read, read_low_power, trim)
 
 
 def report(result, instrument, figures, band_error, run, seconds):
@@ -38,23 +38,35 @@ def report(result, instrument, figures, band_error, run, seconds):
     (run.folder / "trim_report.txt").write_text("\n".join(lines) + "\n")
 
 
-def run_figures(instrument, result, run):
+def run_order(kept):
+    """Codes and lp levels of the four run readings, in an order that needs the fewest lp edges and pd pulses."""
+    if kept == NOMINAL_CODE:
+        return [(kept, False), (kept, False), (kept, True), (kept, True)]
+    first, second = (NOMINAL_CODE, kept) if closes_switch(kept, NOMINAL_CODE) else (kept, NOMINAL_CODE)
+    return [(first, False), (first, True), (second, True), (second, False)]
+
+
+def run_figures(station, result, run):
     """gm in both ranges at the kept code and at code 16, at the run's conditions, in the trim's own session."""
     if (run.temp, run.vdd) != (TRIM_TEMP, TRIM_VDD):
-        instrument.set_conditions(run.temp, run.vdd)
-        return {
-            "gm": read(instrument, result.code, "run").gm,
-            "gm_untrimmed": read(instrument, NOMINAL_CODE, "run").gm,
-            "lp_gm": read_low_power(instrument, result.code, "run, low power").gm,
-            "lp_gm_untrimmed": read_low_power(instrument, NOMINAL_CODE, "run, low power").gm,
-        }
+        station.set_conditions(run.temp, run.vdd)
+        gms = {}
+        for code, low_power in run_order(result.code):
+            if low_power:
+                gms[code, low_power] = read_low_power(station, code, "run, low power").gm
+            else:
+                gms[code, low_power] = read(station, code, "run").gm
+        station.finish()
+        return {"gm": gms[result.code, False], "gm_untrimmed": gms[NOMINAL_CODE, False],
+                "lp_gm": gms[result.code, True], "lp_gm_untrimmed": gms[NOMINAL_CODE, True]}
 
-    # the trim has already read three of them at these conditions, and every reading costs a wake-up
+    # the trim has already read three of them at these conditions, and lp is still driven high
     untrimmed = [reading for reading in result.readings if reading.code == NOMINAL_CODE][-1]
     if result.code == NOMINAL_CODE:
         low_power_untrimmed = result.low_power
     else:
-        low_power_untrimmed = read_low_power(instrument, NOMINAL_CODE, "run, low power")
+        low_power_untrimmed = read_low_power(station, NOMINAL_CODE, "run, low power")
+    station.finish()
     return {"gm": result.gm, "gm_untrimmed": untrimmed.gm, "lp_gm": result.low_power.gm, "lp_gm_untrimmed": low_power_untrimmed.gm}
 
 
@@ -63,15 +75,16 @@ def run_trim(run):
     instrument = open_instrument(run)
     try:
         # trim conditions of the tester, whatever the corner
-        instrument.set_conditions(TRIM_TEMP, TRIM_VDD)
+        station = Station(instrument)
+        station.set_conditions(TRIM_TEMP, TRIM_VDD)
         band_error = None
         try:
-            result = trim(instrument)
+            result = trim(station)
         except LowPowerBandError as error:
             # the die is read on, so the low-power rows judge it
             result, band_error = error.result, str(error)
 
-        figures = run_figures(instrument, result, run)
+        figures = run_figures(station, result, run)
     finally:
         instrument.close()
     seconds = (time.monotonic() - started, time.process_time() - cpu)

@@ -21,6 +21,7 @@ class Recorded(RecordedInstrument):
         self.levels.append(level)
         self.events.append(("lp", level))
         self.readings = self.low_power if level else self.normal
+        self.edge()
 
 
 def run(name):
@@ -45,7 +46,12 @@ def test_clean_die_keeps_code_19():
 
 def test_clean_die_reads_low_power_once_at_the_kept_code():
     instrument = Recorded("clean_die")
-    result = trim.trim(instrument)
+    station = trim.Station(instrument)
+    result = trim.trim(station)
+    # lp is left driven high until the next reading or the end, and then driven low
+    assert instrument.levels == [True]
+    assert not station.low_power
+    station.finish()
     assert instrument.levels == [True, False]
     assert instrument.readings is instrument.normal
     assert result.low_power.code == 19
@@ -69,26 +75,55 @@ def test_vbn_is_read_at_every_code():
     assert vbn[18] - vbn[19] == pytest.approx(100.3e-6 / 500e-6 * (1.05645 / 1.04032 - 1), rel=2e-3)
 
 
-# pd pulse after every code change
+# pd pulse after a code that closes a switch
 
-def test_every_code_change_is_followed_by_exactly_one_pulse():
-    instrument = Recorded("clean_die")
-    result = trim.trim(instrument)
-    events = [event for event in instrument.events if event[0] != "lp"]
-    assert events[0::2] == [("code", code) for code in instrument.codes]
-    assert events[1::2] == [("pulse",)] * len(instrument.codes)
-    assert len(events) == 2 * (len(result.readings) + 1)
+@pytest.mark.parametrize("before, after, closes", [
+    (16, 17, False), (17, 16, True), (15, 16, True), (16, 15, True), (16, 24, False), (24, 16, True),
+    (0, 31, False), (31, 0, True), (19, 19, False), (18, 19, False), (19, 18, True),
+])
+def test_closes_switch_where_a_bit_falls(before, after, closes):
+    assert trim.closes_switch(before, after) is closes
 
 
-def test_low_power_reading_is_pulsed_after_lp_and_the_code():
+def test_pulses_follow_exactly_the_codes_that_close_a_switch():
     instrument = Recorded("clean_die")
     trim.trim(instrument)
-    assert instrument.events[-4:] == [("lp", True), ("code", 19), ("pulse",), ("lp", False)]
+    assert instrument.codes == [16, 24, 20, 18, 19, 18, 19, 19, 20, 19]
+    assert instrument.events == [
+        ("code", 16), ("code", 24), ("code", 20), ("pulse",), ("code", 18), ("pulse",), ("code", 19),
+        ("code", 18), ("pulse",), ("code", 19), ("code", 19), ("code", 20), ("pulse",),
+        ("code", 19), ("lp", True)]
 
 
-def test_procedure_without_the_pulse_fails(monkeypatch):
-    monkeypatch.setattr(trim, "pulse_power_down", lambda instrument, where: None)
-    with pytest.raises(TrimError, match=r"code 16 \(search\): reading vbn failed: code 16: vbn read without a pd pulse"):
+def test_repeated_code_is_read_again_without_a_pulse():
+    instrument = Recorded("clean_die")
+    result = trim.trim(instrument)
+    finals = [reading for reading in result.readings if reading.phase == "final"]
+    assert [reading.code for reading in finals] == [18, 19, 19, 20]
+    assert instrument.visits[19] == 4
+    window = instrument.events[7:12]
+    assert window == [("code", 18), ("pulse",), ("code", 19), ("code", 19), ("code", 20)]
+
+
+def test_low_power_reading_takes_the_lp_edge_in_place_of_a_pulse():
+    instrument = Recorded("clean_die")
+    trim.trim(instrument)
+    # 20 to 19 closes two switches, and the lp edge that comes with the code precharges the rail
+    assert instrument.events[-2:] == [("code", 19), ("lp", True)]
+
+
+@pytest.mark.parametrize("dropped", [(20, 18), (19, 18), (19, 20)])
+def test_procedure_that_skips_a_needed_pulse_fails(monkeypatch, dropped):
+    rule = trim.closes_switch
+    monkeypatch.setattr(trim, "closes_switch", lambda before, after: rule(before, after) and (before, after) != dropped)
+    with pytest.raises(TrimError, match=rf"code {dropped[1]} \((search|final)\): reading vbn failed: code {dropped[1]}: "
+                                        "vbn read with the gate rail drawn down"):
+        run("clean_die")
+
+
+def test_procedure_without_any_pulse_fails(monkeypatch):
+    monkeypatch.setattr(trim.Station, "prepare", lambda station, where: None)
+    with pytest.raises(TrimError, match=r"code 20 \(search\): reading vbn failed: code 20: vbn read with the gate rail drawn down"):
         run("clean_die")
 
 
@@ -97,7 +132,7 @@ def test_failed_pulse_names_the_reading():
         def pulse_power_down(self):
             raise RuntimeError("pd driver stuck low")
 
-    with pytest.raises(TrimError, match=r"code 16 \(search\): pulsing pd failed: pd driver stuck low"):
+    with pytest.raises(TrimError, match=r"code 20 \(search\): pulsing pd failed: pd driver stuck low"):
         trim.trim(Stuck("clean_die"))
 
 
@@ -183,11 +218,12 @@ def test_reading_that_is_not_a_number_raises():
 ])
 def test_low_power_gm_outside_its_band_raises(name, message):
     instrument = Recorded(name)
+    station = trim.Station(instrument)
     with pytest.raises(LowPowerBandError, match=message) as caught:
-        trim.trim(instrument)
+        trim.trim(station)
     assert caught.value.result.code == 19
     assert caught.value.result.gm == pytest.approx(100.3e-6, rel=1e-3)
-    assert instrument.levels == [True, False]
+    assert not station.low_power
 
 
 @pytest.mark.parametrize("name, message", [
@@ -196,10 +232,11 @@ def test_low_power_gm_outside_its_band_raises(name, message):
 ])
 def test_bad_low_power_reading_raises(name, message):
     instrument = Recorded(name)
+    station = trim.Station(instrument)
     with pytest.raises(TrimError, match=message) as caught:
-        trim.trim(instrument)
+        trim.trim(station)
     assert not isinstance(caught.value, LowPowerBandError)
-    assert instrument.levels == [True, False]
+    assert not station.low_power
 
 
 def test_instrument_without_lp_control_raises():

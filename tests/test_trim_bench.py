@@ -177,8 +177,8 @@ def test_run_at_the_trim_conditions_reads_only_the_low_power_gm_at_code_16(bench
     code, values, error, report = bench(capsys)
     assert code == 0, error
     assert report_count(report, "starts from zero supply") == 1
-    # nine readings of the trim, its low-power reading, and lp high at code 16
-    assert report_count(report, "pd pulses") == 11
+    # codes 24 to 20, 20 to 18, 19 to 18 and 19 to 20 close a switch, and so does 19 to 16 with lp high
+    assert report_count(report, "pd pulses") == 5
     assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
     assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
     assert values["gm_us"] != values["gm_untrimmed_us"]
@@ -188,6 +188,22 @@ def test_run_at_other_conditions_reads_all_four_figures_after_a_second_start(ben
     code, values, error, report = bench(capsys, temp=105.0, vdd=3.6)
     assert code == 0, error
     assert report_count(report, "starts from zero supply") == 2
-    assert report_count(report, "pd pulses") == 14
+    # the trim's four, and none at the run's conditions, where 16 is read before 19 in both ranges
+    assert report_count(report, "pd pulses") == 4
     assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
     assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+
+
+@pytest.mark.parametrize("kept, order", [
+    (19, [(16, False), (16, True), (19, True), (19, False)]),
+    (24, [(16, False), (16, True), (24, True), (24, False)]),
+    (0, [(0, False), (0, True), (16, True), (16, False)]),
+    (10, [(16, False), (16, True), (10, True), (10, False)]),
+    (16, [(16, False), (16, False), (16, True), (16, True)]),
+])
+def test_run_order_reads_every_figure_with_the_fewest_restarts(kept, order):
+    assert trim_bench.run_order(kept) == order
+    lp_edges = sum(first[1] != second[1] for first, second in zip(order, order[1:]))
+    assert lp_edges <= 2
+    pulses = sum(first[1] == second[1] and trim.closes_switch(first[0], second[0]) for first, second in zip(order, order[1:]))
+    assert pulses == (1 if kept == 10 else 0)

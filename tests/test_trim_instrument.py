@@ -257,10 +257,30 @@ def test_macro_wakes_and_settles_after_the_pulse(fake):
     assert bench.session.time - instrument.POWER_RAMP - instrument.PD_PULSE > READY_DELAY
 
 
-def test_read_without_a_pulse_raises(fake):
+def test_code_that_closes_a_switch_needs_a_pulse_or_an_lp_edge(fake):
     bench = fake()
     bench.set_code(16)
-    with pytest.raises(SimulationError, match="code 16: vbn read without a pd pulse after the code was set"):
+    assert bench.read_vbn()[0] == pytest.approx(vbn_of(16), abs=20e-6)
+    bench.set_code(17)
+    assert bench.read_vbn()[0] == pytest.approx(vbn_of(17), abs=20e-6)
+    bench.set_code(16)
+    with pytest.raises(SimulationError, match="code 16: vbn read with the gate rail drawn down by a code that closed a switch"):
+        bench.read_vbn()
+    bench.pulse_power_down()
+    assert bench.read_vbn()[0] == pytest.approx(vbn_of(16), abs=20e-6)
+    bench.set_code(8)
+    bench.set_low_power(True)
+    assert bench.read_vbn()[0] == pytest.approx(low_power_vbn_of(8), abs=20e-6)
+    assert bench.pulses == 1
+
+
+def test_lp_edges_with_no_time_between_precharge_nothing(fake):
+    bench = fake()
+    read_at(bench, 19)
+    bench.set_low_power(True)
+    bench.set_low_power(False)
+    bench.set_code(16)
+    with pytest.raises(SimulationError, match="code 16: vbn read with the gate rail drawn down"):
         bench.read_vbn()
 
 
@@ -284,11 +304,13 @@ def test_low_power_reading_follows_the_lp_edge_in_the_running_transient(fake):
     assert result.low_power.gm == pytest.approx(52.3e-6, rel=2e-3)
     assert result.gm == pytest.approx(100.3e-6, rel=2e-3)
     assert bench.starts == 1
+    # lp is driven back low at the next reading or at the end of the procedure
     edges = [command for command in commands if command.startswith("alter vlp")]
-    assert edges == ["alter vlp dc = 0", "alter vlp dc = 1", "alter vlp dc = 0"]
-    high, low = commands.index("alter vlp dc = 1"), len(commands) - 1 - commands[::-1].index("alter vlp dc = 0")
-    assert "resume" in commands[high:low]
-    assert bench.session.low_power == 0
+    assert edges == ["alter vlp dc = 0", "alter vlp dc = 1"]
+    high = commands.index("alter vlp dc = 1")
+    assert "resume" in commands[high:]
+    assert commands.index("alter vbit0 dc = 1", commands.index("alter vbit2 dc = 1") + 1) < high
+    assert bench.session.low_power == 1
 
 
 def test_lp_set_before_power_up_reaches_the_deck_at_the_start(fake):
@@ -311,10 +333,12 @@ def test_replica_range_takes_a_low_power_core_and_refuses_a_stalled_one(current,
 
 def test_stalled_core_with_lp_high_raises(fake):
     bench = fake(low_power_replica_scale=1e-4)
+    station = trim.Station(bench)
     with pytest.raises(TrimError, match=r"code 19 \(low power\): reading vbn failed: code 19: the core has not settled"):
-        trim.trim(bench)
-    assert bench.session.commands[-1] != "alter vlp dc = 1"
-    assert bench.session.low_power == 0
+        trim.trim(station)
+    assert not station.low_power
+    station.finish()
+    assert bench.session.commands[-1] == "alter vlp dc = 0"
 
 
 # ngspice itself
@@ -329,6 +353,7 @@ def test_resume_after_alter_continues_from_the_state(tmp_path):
     bench = MacroInstrument.__new__(MacroInstrument)
     bench.session = ngspice.Session(tmp_path)
     bench.temp, bench.time = 27.0, 0.0
+    bench.low_power = bench.simulated_low_power = False
     try:
         bench.session.command(f"source {deck}")
         bench._advance(20e-6, start=True)
