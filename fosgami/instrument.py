@@ -121,9 +121,9 @@ class MacroInstrument:
 
     The die is powered from zero once for each set of conditions. Each new code is then
     altered into the running transient and the macro settles as on a tester, because a fresh
-    operating point at a new code can fail to converge. A code that closes a ladder switch
-    draws the gate rail down, and a reading is refused until a pd pulse or an lp edge has
-    been simulated since.
+    operating point at a new code can fail to converge. The power-up and every code that
+    closes a ladder switch leave the gate rail low, and a reading is refused until a pd pulse
+    or an lp edge has been simulated since.
     """
 
     def __init__(self, folder, header, netlist, top):
@@ -196,7 +196,8 @@ class MacroInstrument:
         self.session.command(f"alter vlp dc = {int(self.low_power)}")
         self.running = None
         self.time = 0.0
-        self.rail_low = False
+        # sense rises before vdd has finished its ramp, which ends the precharge with the rail below vdd
+        self.rail_low = True
         self.simulated_low_power = self.low_power
         self.starts += 1
         self._advance(POWER_RAMP, start=True)
@@ -276,7 +277,7 @@ class MacroInstrument:
 
     def read_vbn(self):
         if self.rail_low and self.low_power == self.simulated_low_power:
-            raise SimulationError(f"code {self.code}: vbn read with the gate rail drawn down by a code that closed a switch, "
+            raise SimulationError(f"code {self.code}: vbn read with the gate rail low after the power-up or a code that closed a switch, "
                                   "and no pd pulse or lp edge since")
         if self.settled is None:
             self.settled = self._settle()

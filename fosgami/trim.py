@@ -142,11 +142,12 @@ def closes_switch(before, after):
 class Station:
     """The die on the tester as the procedure left it.
 
-    The ladders' switch gates sit on a filtered rail that a power-up, a pd pulse or an lp edge
-    precharges. Only a code change that closes a switch draws the rail down, so the rail is
-    marked low then, and the next reading pulses pd first unless an lp edge comes with it.
-    An lp level is driven at the next reading, because two edges with no time between them
-    would restart nothing.
+    The ladders' switch gates sit on a filtered rail that a pd pulse or an lp edge precharges.
+    A code change that closes a switch draws the rail down, and so does a power-up, whose
+    precharge ends when sense rises while vdd is still ramping. The rail is marked low then,
+    and the next reading pulses pd first unless an lp edge comes with it. A code change that
+    only opens switches leaves the rail alone. An lp level is driven at the next reading,
+    because two edges with no time between them would restart nothing.
     """
 
     def __init__(self, instrument):
@@ -163,7 +164,7 @@ class Station:
         self.rail_low = False
 
     def set_code(self, code):
-        if self.code is not None and closes_switch(self.code, code):
+        if self.code is None or closes_switch(self.code, code):
             self.rail_low = True
         self.instrument.set_code(code)
         self.code = code

@@ -13,8 +13,8 @@ FORCE_MATCH = 0.2e-3
 class RecordedInstrument:
     """Replays recorded readings by code; the n-th visit to a code gets its n-th repeat, or its last one.
 
-    The first code is taken as set at power-up. A later code that closes a switch draws the gate rail
-    down, and a read is refused until a pd pulse or an lp edge has followed.
+    The first code is taken as set at power-up. The power-up and a later code that closes a switch
+    leave the gate rail low, and a read is refused until a pd pulse or an lp edge has followed.
     """
 
     def __init__(self, name):
@@ -34,7 +34,7 @@ class RecordedInstrument:
         self.visits[code] = self.visit + 1
         self.codes.append(code)
         self.events.append(("code", code))
-        if len(self.codes) > 1 and closes_switch(self.codes[-2], code):
+        if len(self.codes) == 1 or closes_switch(self.codes[-2], code):
             self.rail_low = True
 
     def pulse_power_down(self):
@@ -46,7 +46,7 @@ class RecordedInstrument:
 
     def read_vbn(self):
         if self.rail_low:
-            raise RuntimeError(f"code {self.codes[-1]}: vbn read with the gate rail drawn down and no pd pulse or lp edge since")
+            raise RuntimeError(f"code {self.codes[-1]}: vbn read with the gate rail low and no pd pulse or lp edge since")
         # the table is chosen at the read, because an lp level is driven after the code
         repeats = self.readings.get(str(self.codes[-1]))
         if not repeats:

@@ -90,7 +90,7 @@ def test_pulses_follow_exactly_the_codes_that_close_a_switch():
     trim.trim(instrument)
     assert instrument.codes == [16, 24, 20, 18, 19, 18, 19, 19, 20, 19]
     assert instrument.events == [
-        ("code", 16), ("code", 24), ("code", 20), ("pulse",), ("code", 18), ("pulse",), ("code", 19),
+        ("code", 16), ("pulse",), ("code", 24), ("code", 20), ("pulse",), ("code", 18), ("pulse",), ("code", 19),
         ("code", 18), ("pulse",), ("code", 19), ("code", 19), ("code", 20), ("pulse",),
         ("code", 19), ("lp", True)]
 
@@ -101,7 +101,7 @@ def test_repeated_code_is_read_again_without_a_pulse():
     finals = [reading for reading in result.readings if reading.phase == "final"]
     assert [reading.code for reading in finals] == [18, 19, 19, 20]
     assert instrument.visits[19] == 4
-    window = instrument.events[7:12]
+    window = instrument.events[8:13]
     assert window == [("code", 18), ("pulse",), ("code", 19), ("code", 19), ("code", 20)]
 
 
@@ -117,13 +117,14 @@ def test_procedure_that_skips_a_needed_pulse_fails(monkeypatch, dropped):
     rule = trim.closes_switch
     monkeypatch.setattr(trim, "closes_switch", lambda before, after: rule(before, after) and (before, after) != dropped)
     with pytest.raises(TrimError, match=rf"code {dropped[1]} \((search|final)\): reading vbn failed: code {dropped[1]}: "
-                                        "vbn read with the gate rail drawn down"):
+                                        "vbn read with the gate rail low"):
         run("clean_die")
 
 
 def test_procedure_without_any_pulse_fails(monkeypatch):
     monkeypatch.setattr(trim.Station, "prepare", lambda station, where: None)
-    with pytest.raises(TrimError, match=r"code 20 \(search\): reading vbn failed: code 20: vbn read with the gate rail drawn down"):
+    # the power-up ends with the rail below vdd, so the first code needs its pulse too
+    with pytest.raises(TrimError, match=r"code 16 \(search\): reading vbn failed: code 16: vbn read with the gate rail low"):
         run("clean_die")
 
 
@@ -132,7 +133,7 @@ def test_failed_pulse_names_the_reading():
         def pulse_power_down(self):
             raise RuntimeError("pd driver stuck low")
 
-    with pytest.raises(TrimError, match=r"code 20 \(search\): pulsing pd failed: pd driver stuck low"):
+    with pytest.raises(TrimError, match=r"code 16 \(search\): pulsing pd failed: pd driver stuck low"):
         trim.trim(Stuck("clean_die"))
 
 

@@ -177,8 +177,8 @@ def test_run_at_the_trim_conditions_reads_only_the_low_power_gm_at_code_16(bench
     code, values, error, report = bench(capsys)
     assert code == 0, error
     assert report_count(report, "starts from zero supply") == 1
-    # codes 24 to 20, 20 to 18, 19 to 18 and 19 to 20 close a switch, and so does 19 to 16 with lp high
-    assert report_count(report, "pd pulses") == 5
+    # the power-up, and codes 24 to 20, 20 to 18, 19 to 18, 19 to 20 and 19 to 16 with lp high
+    assert report_count(report, "pd pulses") == 6
     assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
     assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
     assert values["gm_us"] != values["gm_untrimmed_us"]
@@ -188,8 +188,9 @@ def test_run_at_other_conditions_reads_all_four_figures_after_a_second_start(ben
     code, values, error, report = bench(capsys, temp=105.0, vdd=3.6)
     assert code == 0, error
     assert report_count(report, "starts from zero supply") == 2
-    # the trim's four, and none at the run's conditions, where 16 is read before 19 in both ranges
-    assert report_count(report, "pd pulses") == 4
+    # the trim's five and none more, because lp is still driven high after the trim and its edge to low
+    # after the second power-up precharges the rail, and 16 is read before 19 in both ranges
+    assert report_count(report, "pd pulses") == 5
     assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
     assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
 

@@ -257,21 +257,24 @@ def test_macro_wakes_and_settles_after_the_pulse(fake):
     assert bench.session.time - instrument.POWER_RAMP - instrument.PD_PULSE > READY_DELAY
 
 
-def test_code_that_closes_a_switch_needs_a_pulse_or_an_lp_edge(fake):
+def test_power_up_and_a_code_that_closes_a_switch_need_a_pulse_or_an_lp_edge(fake):
     bench = fake()
     bench.set_code(16)
+    with pytest.raises(SimulationError, match="code 16: vbn read with the gate rail low after the power-up or a code that closed a switch"):
+        bench.read_vbn()
+    bench.pulse_power_down()
     assert bench.read_vbn()[0] == pytest.approx(vbn_of(16), abs=20e-6)
     bench.set_code(17)
     assert bench.read_vbn()[0] == pytest.approx(vbn_of(17), abs=20e-6)
     bench.set_code(16)
-    with pytest.raises(SimulationError, match="code 16: vbn read with the gate rail drawn down by a code that closed a switch"):
+    with pytest.raises(SimulationError, match="code 16: vbn read with the gate rail low"):
         bench.read_vbn()
     bench.pulse_power_down()
     assert bench.read_vbn()[0] == pytest.approx(vbn_of(16), abs=20e-6)
     bench.set_code(8)
     bench.set_low_power(True)
     assert bench.read_vbn()[0] == pytest.approx(low_power_vbn_of(8), abs=20e-6)
-    assert bench.pulses == 1
+    assert bench.pulses == 2
 
 
 def test_lp_edges_with_no_time_between_precharge_nothing(fake):
@@ -280,7 +283,7 @@ def test_lp_edges_with_no_time_between_precharge_nothing(fake):
     bench.set_low_power(True)
     bench.set_low_power(False)
     bench.set_code(16)
-    with pytest.raises(SimulationError, match="code 16: vbn read with the gate rail drawn down"):
+    with pytest.raises(SimulationError, match="code 16: vbn read with the gate rail low"):
         bench.read_vbn()
 
 
