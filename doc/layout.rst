@@ -226,6 +226,40 @@ The blocks of neighbouring isolation resistor segments are merged, because
 they would otherwise lie 0.08 um apart (EXTB.b asks for 0.31 um). The
 configuration therefore reads the patched GDS, not a .mag.
 
+Extraction
+----------
+
+``make layout`` also extracts the built GDS with Magic (layout/extract.tcl),
+with capacitance only, and layout/merge_fingers.py turns Magic's flat
+netlist into build/layout/fosgami_core_extracted.spice. signoff/fosgami.toml
+names that file as the core's extracted netlist, so every testbench of the
+macro simulates it. signoff checks that it matches the schematic and holds at
+least half of the capacitance of signoff's own extraction.
+signoff/fosgami_core.toml keeps signoff's own extraction for the drawn core's
+DRC, LVS and loop gain.
+
+The script writes the ports in the schematic's order and merges the fingers
+of each drawn device. Fingers with the same model, gate, bulk, L and finger
+width, whose drain and source are the same two nets in either order, become
+one device with w, ng, and the drain and source areas and perimeters summed.
+A finger drawn with drain and source swapped adds its source area to the
+drain's. With no wiring resistance between the fingers, the merged device
+is the same circuit. Nets that reach no device, only wiring capacitance, are
+tied to vss through 1e15 ohm, so the operating point has no floating node.
+
+============================== ================ ===============
+Netlist of fosgami_core         MOS devices      Wiring (pF)
+============================== ================ ===============
+signoff's extraction            287              1.92
+Project extraction, merged      77               1.88
+============================== ================ ===============
+
+The twenty ladder switches (W = 100 um in ten fingers) give 200 of the 287
+fingers. Note that each merged device takes one mismatch draw, as a device
+with ng fingers does in the schematic, where the finger netlist drew each
+finger apart. The figures of both netlists are compared in
+doc/failures/extracted-core-run-time.rst.
+
 Planted faults
 --------------
 

@@ -148,3 +148,116 @@ a whole sign-off run, of which 33 read at 27 C and 3.3 V, would take about
 44 minutes on 8 cores for those searches alone. The aim of 20 to 30 s a
 search is therefore out of reach while every code is followed by a
 wake-up. The whole sign-off run was not repeated.
+
+Merged fingers
+--------------
+
+``make layout`` now writes the project's own extraction of the core with
+Magic, in which the fingers of each drawn device are merged into one device
+(layout.rst, Extraction), and signoff/fosgami.toml simulates it. The core
+holds 77 MOS devices instead of 287 fingers. Three netlists of the same GDS
+were compared at tt with ``signoff sim signoff/fosgami.toml gm`` and
+``wake --corner tt -j 1``: signoff's own extraction, the project's
+extraction with every finger kept, and the project's extraction merged.
+Times are wall times of each ``signoff sim``, two simulations sharing the
+machine.
+
+=============================== ============== ============== ==============
+Figure (tt)                     signoff's      Project,       Project,
+                                extraction     fingers        merged
+=============================== ============== ============== ==============
+gm (uS)                         100.026        100.026        100.026
+gm with lp high (uS)            52.303         52.303         52.303
+range_ratio                     0.522894       0.522894       0.522894
+gm testbench (s)                37.3           44.7           24.8
+Wake-up time (us)               1.8399         1.8499         1.8503
+Wake-up, code 31 at -40 C (us)  2.1609         2.1711         2.1718
+Wake-up with lp high (us)       1.9590         1.9677         1.9714
+Output current (uA)             5.0454         5.0454         5.0454
+wake testbench, 3 runs (s)      77.8           79.2           53.4
+=============================== ============== ============== ==============
+
+Merging moves the wake-up times by 0.02 to 0.2 %. The project's extraction
+gives wake-up times 0.4 to 0.6 % longer than signoff's, with or without the
+merge. Its capacitance to vss is 35 fF lower and its diffusion areas are
+Magic's own (layout-extraction-options.rst), and which of the two moves the
+wake-up was not traced. Every limit of the wake rows lies well away from
+these figures (10 us for the wake-up time).
+
+Each merged device takes one mismatch draw, as a device with ng fingers in
+the schematic does, where signoff's netlist drew each finger apart. A
+mismatch sample therefore trims differently on the two netlists, while the
+spread over samples is the same. Sample 1 at tt (seed 1) kept code 17 with
+gm 100.2248 uS on signoff's netlist and code 12 with gm 100.1784 uS on the
+merged one.
+
+Fewer pd pulses
+---------------
+
+A trim bit going from 1 to 0 closes its switch, and the bit's inverter then
+charges that switch's gate from the gate rail. A bit going from 0 to 1
+discharges its gate to vss and takes nothing from the rail. The procedure
+therefore pulses pd only where a code change takes some bit from 1 to 0, and
+reads a repeated code without a new pulse when nothing has changed since.
+An lp edge restarts the macro through the mode block's power-down, which
+precharges the rail as well, so a code set together with an lp edge needs no
+pulse. The instrument drives a changed lp level at the next reading, because
+two lp edges with no simulated time between them restart nothing.
+
+The power-up from zero also leaves the rail low. Its precharge ends when
+sense rises, while vdd is still ramping, and the rail then follows through
+the 35 us filter. A first try that skipped the pulse after the power-up read
+vbn 66 uV low at code 16 on the nominal die at tt (gm 99.9868 uS against
+100.0255 uS), which sent the binary search down another path. The first
+code after a power-up is pulsed as well.
+
+At conditions other than the trim's the testbench reads gm at the kept code
+and at code 16 in both ranges. It reads first the code from which the other
+one only opens switches, with lp low and then high, and then the second code
+with lp high and then low. This takes two lp edges and no pulse after the
+power-up, except where the kept code lies below 16 with some low bit set,
+which takes one. At the trim's own conditions only gm with lp high at code 16
+is read afresh, after one pulse where the kept code to 16 closes a switch.
+
+Every reading and check of the procedure is kept, and so are its conditions
+and its code sequence. The tests hold the rule: the recorded and the
+stand-in instruments refuse a reading after the power-up or a code that
+closed a switch without a pd pulse or an lp edge since, and a procedure that
+drops any one needed pulse fails.
+
+Search times with both changes
+------------------------------
+
+One search was run with ``signoff sim signoff/fosgami.toml trim -j 1`` at
+each condition below, three ways: before (commit a6db813, signoff's
+extraction, a pulse after every code), with the new procedure alone on
+signoff's extraction, and with both changes. Two simulations shared the
+machine with the runs of other work. CPU is that of the whole search as the
+trim report gives it.
+
+============ ============ ============== ========== =========== ============ ======== ======================
+Die          Read at      Code           gm (uS)    gm, lp high Largest (%)  Pulses   CPU (s)
+============ ============ ============== ========== =========== ============ ======== ======================
+tt           27 C, 3.3 V  16 / 16 / 16   100.0257   52.3027     0.0003       10 / 6   146.0 / 119.3 / 63.4
+tt           105 C, 3.3 V 16 / 16        96.0970    50.1791     0.0004       14 / 6   195.6 / 74.7
+ss_cold      27 C, 3.3 V  10 / 10        100.3643   52.4353     0.0002       11 / 6   153.1 / 59.3
+ss_cold      27 C, 2.7 V  10 / 10        100.2028   52.3589     0.0002       14 / 6   204.6 / 86.6
+tt seed 1    27 C, 3.3 V  17 / 17 / 12   100.2248   52.8765     0.0002       11 / 7   153.1 / 127.3 / 60.5
+tt seed 2    27 C, 3.3 V  13 / 13 / 16   100.5665   51.6069     0.0002       11 / 6   152.7 / 115.7 / 47.9
+============ ============ ============== ========== =========== ============ ======== ======================
+
+Codes and CPU read before / new procedure alone / both, where all three
+were run, and before / both otherwise. gm and gm with lp high are those at
+the kept code at the run's conditions, with both changes for the nominal
+dice and with the new procedure alone for the two seeds, whose samples draw
+differently on the merged netlist (seed 1 kept code 12 with gm 100.1784 uS
+and 51.2405 uS with lp high, seed 2 code 16 with 99.5739 uS and 52.2175 uS).
+Largest is the largest change, against the search before, among the five gm
+figures that the testbench prints, on the same netlist. Pulses read before /
+after the change of procedure, for the nominal netlist. Every die kept its
+code on the same netlist, and no figure moved by more than 0.0004 %.
+
+The new procedure alone saves 17 to 24 % of a search, and the merged fingers
+take roughly half of what is left. A search at the trim's conditions takes 48 to 64 s of
+CPU instead of 144 to 153 s, and one that powers the die up again at other
+conditions 75 to 87 s instead of 196 to 205 s.
