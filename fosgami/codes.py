@@ -3,7 +3,7 @@ import time
 
 from .instrument import TRIM_TEMP, TRIM_VDD
 from .runs import from_arguments, open_instrument, standalone_parser
-from .trim import CODES, fit_law, law, read
+from .trim import CODES, Station, fit_law, law, read
 
 
 def steps(gms):
@@ -17,12 +17,12 @@ def largest(steps_by_code):
 
 
 def sweep(run):
-    instrument = open_instrument(run)
+    station = Station(open_instrument(run))
     try:
-        instrument.set_conditions(TRIM_TEMP, TRIM_VDD)
-        return [read(instrument, code, "sweep").gm for code in range(CODES)]
+        station.set_conditions(TRIM_TEMP, TRIM_VDD)
+        return [read(station, code, "sweep").gm for code in range(CODES)]
     finally:
-        instrument.close()
+        station.instrument.close()
 
 
 def main(argv=None):

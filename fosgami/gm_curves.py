@@ -10,7 +10,7 @@ from pathlib import Path
 from .instrument import TRIM_TEMP, TRIM_VDD
 from .ngspice import start_file
 from .runs import CORNERS, TOP, Run, header_text, open_instrument
-from .trim import CODES, read, read_low_power, trim
+from .trim import CODES, Station, read, read_low_power, trim
 
 NETLISTS = ("fosgami_mode.schematic.spice", "fosgami_core.spice", "fosgami_out.schematic.spice", "fosgami_ready.schematic.spice")
 TEMPS = (-40.0, -10.0, 27.0, 65.0, 105.0)
@@ -45,22 +45,24 @@ def prepare(folder, corner, temp, vdd, netlists, pdk_root):
 
 def curves(run, temps):
     """gm at every code at 27 C and 3.3 V, the trimmed code, then gm at that code at each temperature in both ranges."""
-    instrument = open_instrument(run)
+    # one station for the whole session, so the lp level and the rail's state carry from reading to reading
+    station = Station(open_instrument(run))
     try:
-        instrument.set_conditions(TRIM_TEMP, TRIM_VDD)
-        codes = [read(instrument, code, "sweep").gm for code in range(CODES)]
-        result = trim(instrument)
+        station.set_conditions(TRIM_TEMP, TRIM_VDD)
+        codes = [read(station, code, "sweep").gm for code in range(CODES)]
+        result = trim(station)
 
         # same session, so every reading is of the same die
         by_temp = {TRIM_TEMP: result.gm}
         low_power = {TRIM_TEMP: result.low_power.gm}
         for temp in temps:
             if temp != TRIM_TEMP:
-                instrument.set_conditions(temp, TRIM_VDD)
-                by_temp[temp] = read(instrument, result.code, "temperature").gm
-                low_power[temp] = read_low_power(instrument, result.code, "temperature, low power").gm
+                station.set_conditions(temp, TRIM_VDD)
+                by_temp[temp] = read(station, result.code, "temperature").gm
+                low_power[temp] = read_low_power(station, result.code, "temperature, low power").gm
+        station.finish()
     finally:
-        instrument.close()
+        station.instrument.close()
     return {
         "codes_us": [gm * 1e6 for gm in codes],
         "code": result.code,

@@ -291,13 +291,17 @@ def check_law(readings):
 
 
 def read_low_power(instrument, code, phase="low power"):
-    """One reading with lp high at the code; lp is set low again afterwards, even when the reading fails."""
+    """One reading with lp high at the code; lp is set low again afterwards, even when the reading fails.
+
+    Given a bare instrument, which no later call could follow, lp is driven low before the return."""
     station = station_of(instrument)
     station.set_low_power(True)
     try:
         return read(station, code, phase, LOW_POWER_GM_RANGE)
     finally:
         station.set_low_power(False)
+        if station is not instrument:
+            station.finish()
 
 
 def low_power_deviation(gm):
@@ -317,10 +321,14 @@ def trim(instrument):
     A low-power reading outside its band raises LowPowerBandError, which carries the finished result.
     """
     station = station_of(instrument)
-    result = trim_normal(station)
+    try:
+        result = trim_normal(station)
 
-    # low-power range at the kept code
-    result.low_power = read_low_power(station, result.code)
+        # low-power range at the kept code
+        result.low_power = read_low_power(station, result.code)
+    finally:
+        if station is not instrument:
+            station.finish()
     try:
         check_low_power(result.low_power)
     except TrimError as error:

@@ -92,7 +92,7 @@ def test_pulses_follow_exactly_the_codes_that_close_a_switch():
     assert instrument.events == [
         ("code", 16), ("pulse",), ("code", 24), ("code", 20), ("pulse",), ("code", 18), ("pulse",), ("code", 19),
         ("code", 18), ("pulse",), ("code", 19), ("code", 19), ("code", 20), ("pulse",),
-        ("code", 19), ("lp", True)]
+        ("code", 19), ("lp", True), ("lp", False)]
 
 
 def test_repeated_code_is_read_again_without_a_pulse():
@@ -109,7 +109,7 @@ def test_low_power_reading_takes_the_lp_edge_in_place_of_a_pulse():
     instrument = Recorded("clean_die")
     trim.trim(instrument)
     # 20 to 19 closes two switches, and the lp edge that comes with the code precharges the rail
-    assert instrument.events[-2:] == [("code", 19), ("lp", True)]
+    assert instrument.events[-3:] == [("code", 19), ("lp", True), ("lp", False)]
 
 
 @pytest.mark.parametrize("dropped", [(20, 18), (19, 18), (19, 20)])
@@ -253,6 +253,15 @@ def test_low_power_band_edges():
     for gm in outside:
         with pytest.raises(TrimError, match="lies"):
             trim.check_low_power(reading(19, gm, "low power"))
+
+
+def test_bare_instrument_is_left_with_lp_low():
+    instrument = Recorded("clean_die")
+    trim.trim(instrument)
+    assert instrument.levels == [True, False]
+    trim.read_low_power(instrument, 19)
+    assert instrument.levels == [True, False, True, False]
+    assert instrument.readings is instrument.normal
 
 
 def test_normal_window_still_refuses_a_low_power_gm():

@@ -307,13 +307,13 @@ def test_low_power_reading_follows_the_lp_edge_in_the_running_transient(fake):
     assert result.low_power.gm == pytest.approx(52.3e-6, rel=2e-3)
     assert result.gm == pytest.approx(100.3e-6, rel=2e-3)
     assert bench.starts == 1
-    # lp is driven back low at the next reading or at the end of the procedure
+    # the code goes ahead of the lp edge, and lp is driven low again at the end
     edges = [command for command in commands if command.startswith("alter vlp")]
-    assert edges == ["alter vlp dc = 0", "alter vlp dc = 1"]
-    high = commands.index("alter vlp dc = 1")
-    assert "resume" in commands[high:]
+    assert edges == ["alter vlp dc = 0", "alter vlp dc = 1", "alter vlp dc = 0"]
+    high, low = commands.index("alter vlp dc = 1"), len(commands) - 1 - commands[::-1].index("alter vlp dc = 0")
+    assert "resume" in commands[high:low]
     assert commands.index("alter vbit0 dc = 1", commands.index("alter vbit2 dc = 1") + 1) < high
-    assert bench.session.low_power == 1
+    assert bench.session.low_power == 0
 
 
 def test_lp_set_before_power_up_reaches_the_deck_at_the_start(fake):

@@ -258,6 +258,6 @@ after the change of procedure, for the nominal netlist. Every die kept its
 code on the same netlist, and no figure moved by more than 0.0004 %.
 
 The new procedure alone saves 17 to 24 % of a search, and the merged fingers
-take roughly half of what is left. A search at the trim's conditions takes 48 to 64 s of
-CPU instead of 144 to 153 s, and one that powers the die up again at other
-conditions 75 to 87 s instead of 196 to 205 s.
+take roughly half of what is left. A search at the trim's conditions takes
+48 to 64 s of CPU instead of 144 to 153 s, and one that powers the die up
+again at other conditions 75 to 87 s instead of 196 to 205 s.
