@@ -231,12 +231,14 @@ Extraction
 
 ``make layout`` also extracts the built GDS with Magic (layout/extract.tcl),
 with capacitance only, and layout/merge_fingers.py turns Magic's flat
-netlist into build/layout/fosgami_core_extracted.spice. signoff/fosgami.toml
-names that file as the core's extracted netlist, so every testbench of the
-macro simulates it. signoff checks that it matches the schematic and holds at
-least half of the capacitance of signoff's own extraction.
-signoff/fosgami_core.toml keeps signoff's own extraction for the drawn core's
-DRC, LVS and loop gain.
+netlist into build/layout/fosgami_core_extracted.spice. signoff takes such a
+netlist in place of its own extraction when the core's cell in
+signoff/fosgami.toml names it (``extracted``), if it matches the schematic
+and holds at least half of the capacitance of signoff's own extraction. The
+configuration does not name it yet, because the loop testbench finds no
+operating point on it at tt and ss_cold with lp low
+(extracted-core-run-time.rst). signoff/fosgami_core.toml keeps signoff's
+own extraction for the drawn core's DRC, LVS and loop gain.
 
 The script writes the ports in the schematic's order and merges the fingers
 of each drawn device. Fingers with the same model, gate, bulk, L and finger

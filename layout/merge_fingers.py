@@ -36,13 +36,13 @@ def shown(value, unit):
 
 def logical_lines(text):
     lines = []
-    for number_, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+"):
             if not lines:
-                raise NetlistError(f"line {number_}: continuation with nothing to continue")
+                raise NetlistError(f"line {line_number}: continuation with nothing to continue")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
         else:
-            lines.append((number_, line))
+            lines.append((line_number, line))
     return lines
 
 

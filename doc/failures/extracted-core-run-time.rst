@@ -154,7 +154,7 @@ Merged fingers
 
 ``make layout`` now writes the project's own extraction of the core with
 Magic, in which the fingers of each drawn device are merged into one device
-(layout.rst, Extraction), and signoff/fosgami.toml simulates it. The core
+(layout.rst, Extraction). The core
 holds 77 MOS devices instead of 287 fingers. Three netlists of the same GDS
 were compared at tt with ``signoff sim signoff/fosgami.toml gm`` and
 ``wake --corner tt -j 1``: signoff's own extraction, the project's
@@ -261,3 +261,34 @@ The new procedure alone saves 17 to 24 % of a search, and the merged fingers
 take roughly half of what is left. A search at the trim's conditions takes
 48 to 64 s of CPU instead of 144 to 153 s, and one that powers the die up
 again at other conditions 75 to 87 s instead of 196 to 205 s.
+
+Whole sign-off run
+------------------
+
+``signoff run signoff/fosgami.toml -j 8`` was run once with both changes at
+commit fc7b8fb, with signoff/fosgami.toml naming the merged netlist as the
+core's extraction and three other workers sharing the machine. The commits
+that followed during the run change only documents, the code sweep, the gm
+curves and the procedure's path for a bare instrument, which the trim
+testbench does not take. It took 1724.6 s, of which 1488 s went to the rows and 235 s to
+the faults. The 108 trim searches took 8,854 s of CPU in all (49.3 to
+113.4 s each) against about 21,000 s before. The verdict was SIGNOFF FAIL
+with these failures:
+
+- loop_gain, loop_peak and loop_running gave no value at tt and ss_cold with
+  lp low. The loop testbench's operating point failed (dynamic gmin, true
+  gmin and source stepping, then 'Transient op failed, timestep too
+  small'). The same happens on the project's extraction with every finger
+  kept and with Magic's distributed junction areas (``ext2spice -d``), so
+  the cause lies in the project's extraction, not in the merge, and it was
+  not found. lp high and ff_hot pass (gain 0.5526 at tt with lp high, as on
+  signoff's extraction).
+- lp_supply_ripple_100k (6.54 %/V) and lp_supply_ripple_1m (39.2 %/V) at
+  ss_cold, which signoff/pending already lists (6.30 and 37.5 %/V on
+  signoff's extraction).
+- the faults diode_swap and rail_filter_shorted, because the rows that they
+  aim at (loop_gain, lp_supply_ripple_100k) fail without the fault too.
+
+signoff/fosgami.toml therefore does not name the merged netlist, and the
+sign-off simulates signoff's own extraction with the new procedure. That
+configuration was not run whole.
