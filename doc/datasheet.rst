@@ -18,11 +18,16 @@ ratio 1:4 shares one gate voltage, and the source resistor Rs of the larger
 side sets the current at which the unit's gm equals a fixed multiple of
 1/Rs. NMOS cascodes hold both drains at one voltage, and wide-swing
 cascoded PMOS mirrors close the loop. Rs is a ladder of rppd units that the
-trim pins set over ±25 % of its nominal value in 32 equal steps.
+trim pins set over ±25 % of its nominal value in 32 equal steps. The
+ladder's switches are driven from an internal gate rail, a copy of vdd
+filtered with a time constant of about 35 us, so supply ripple does not
+reach Rs through their gate capacitance, and a small capacitor on the M1
+branch balances the capacitance of the PMOS gate line to ground, so supply
+ripple does not circulate in the loop.
 
 A kick-start injects current into the core after every release of pd until
-the core carries current of its own, so the zero-current state cannot
-persist. The outputs mirror the core's PMOS and NMOS gate lines with
+the core carries current of its own, and again whenever the ready
+detector sees no core current, so the zero-current state cannot persist. The outputs mirror the core's PMOS and NMOS gate lines with
 cascodes of their own. The ready detector compares a copy of the core
 current with a threshold from a small beta multiplier of its own, and
 raises bias_ok after a delay that lets the outputs settle. A replica of
@@ -174,8 +179,17 @@ code and crossing, and at least 0.4 us after the outputs are within 2 %
 "bias_ok delay followed the trim code and the corner").
 
 When pd rises again, bias_ok falls at once and every branch is switched
-off. Because pd also resets the kick-start and the delay, the whole
-sequence runs again after every release, even after a pulse of 20 ns.
+off. Every rising edge of pd starts a one-shot in the macro, so the
+internal power-down lasts at least 77 ns (schematic, over the corners and
+crossings) whatever the width of the pulse at the pin, and resets the
+kick-start, the gate rail and the delay completely. The whole sequence
+therefore runs again after every release, for pulses of 0.5 ns upwards: in
+the glitch testbench on the extracted core, bias_ok was high again with
+every output within 2 % of its value before the pulse at most 2.61 us
+after a pulse of 0.5 to 20 ns on pd or lp, at every corner in both ranges.
+Should the core stop for any other reason while pd is low, the ready
+detector reads no core current, bias_ok falls, and the detector fires the
+kick-start again.
 
 The trim code is set before pd is released and then held.
 
@@ -211,10 +225,10 @@ Both ladders share their units, process and temperature, so one trim with
 lp low serves both ranges. After the trim the tester reads gm once with lp
 high at the kept code, and a die outside G_lp ± 5 % fails at test.
 
-An edge of lp in either direction makes an internal power-down pulse
-(83 ns at ff_hot to 117 ns at ss_cold inside the macro, from an RC delay of
-rppd and MIM in the mode block), so a range change runs the whole wake-up
-sequence again. bias_ok falls within 2 ns of the edge, the kick-start
+An edge of lp in either direction starts the same one-shot as pd (83 ns at
+ff_hot to 117 ns at ss_cold inside the macro, on the schematic), so a
+range change runs the whole wake-up sequence again, however short the lp
+pulse. bias_ok falls within 2 ns of the edge, the kick-start
 fires, and bias_ok rises once the outputs have settled in the new range,
 at most 2.9 us after the edge. The consumer must treat bias_ok low after
 an lp edge as it does after pd. pd keeps its meaning in either range.
@@ -233,8 +247,14 @@ tester holds td at 1.0 V and uses one force-measure unit on tg. The
 procedure is fosgami/trim.py in the project, and the trim testbench runs it
 on the simulated macro.
 
-At each code the tester sets the trim pins, waits for the core to settle,
-and reads tg with the force-measure unit at zero current. That voltage is
+At each code the tester sets the trim pins and waits for the core to
+settle. A code change that takes a trim bit from 1 to 0 closes a ladder
+switch, whose gate is then charged from the filtered gate rail and draws it
+down by up to 0.6 V, recovering with about 35 us. After such a change, and
+after the power-up, the tester therefore raises pd for 0.3 us (any pulse
+will do, because the macro stretches it) and reads once the macro has woken,
+which precharges the rail. A code change that only sets bits needs no
+pulse. The tester then reads tg with the force-measure unit at zero current. That voltage is
 the core's gate line vbn at this code. It then forces tg to vbn - 5 mV,
 vbn and vbn + 5 mV and takes gm from the td currents and the tg voltages
 read back at the outer two points. vbn is read afresh at every code.
@@ -290,8 +310,9 @@ Layout
 The core, its kick-start and its two trim ladders form one drawn cell,
 fosgami_core, of 287.0 um by 117.5 um (33,739 um²). Ladder B lies beside
 ladder A in the same rows and orientation, so both see the same gradients,
-and the cell is L-shaped, with the area above ladder B left free. The outputs and the
-ready detector are not part of the drawn cell. The floorplan, the
+and the area above ladder B holds the gate rail's filter and its three MIM
+capacitors. The mode block, the outputs and the ready detector are not part
+of the drawn cell. The floorplan, the
 common-centroid placement of the gm pair and the ladder are described in
 the Core layout document.
 

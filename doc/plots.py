@@ -333,15 +333,21 @@ def plot_codes(gm, stamp):
     return save(figure, "gm_codes.png", stamp)
 
 
-def plot_wake(result, stamp, lp=0):
-    trace = result["trace"]
+def output_panels(trace, legend):
+    """isrc0 and isnk0 over time above, an empty panel for the logic below."""
     micro = trace["time"] * 1e6
     figure, (currents, logic) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=[2, 1])
     currents.plot(micro, trace["i(v.xtb.vsrc0)"] * 1e6, label="isrc0")
     currents.plot(micro, trace["i(v.xtb.vsnk0)"] * 1e6, label="isnk0", linestyle="--")
     currents.set_ylabel("output current (uA)")
-    currents.legend(loc="lower right", fontsize=8)
+    currents.legend(loc=legend, fontsize=8)
     currents.grid(True, alpha=0.3)
+    return micro, figure, logic
+
+
+def plot_wake(result, stamp, lp=0):
+    trace = result["trace"]
+    micro, figure, logic = output_panels(trace, "lower right")
     logic.plot(micro, trace["v(vdd)"], label="vdd", color="grey", linewidth=0.8)
     logic.plot(micro, trace["v(xtb.pd)"], label="pd")
     logic.plot(micro, trace["v(bias_ok)"], label="bias_ok")
@@ -358,13 +364,7 @@ def plot_wake(result, stamp, lp=0):
 
 def plot_range(result, stamp):
     trace = result["trace"]
-    micro = trace["time"] * 1e6
-    figure, (currents, logic) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=[2, 1])
-    currents.plot(micro, trace["i(v.xtb.vsrc0)"] * 1e6, label="isrc0")
-    currents.plot(micro, trace["i(v.xtb.vsnk0)"] * 1e6, label="isnk0", linestyle="--")
-    currents.set_ylabel("output current (uA)")
-    currents.legend(loc="upper right", fontsize=8)
-    currents.grid(True, alpha=0.3)
+    micro, figure, logic = output_panels(trace, "upper right")
     logic.plot(micro, trace["v(xtb.lp)"], label="lp")
     logic.plot(micro, trace["v(bias_ok)"], label="bias_ok")
     for edge in list(result["edges"].values()) + list(result["ready"].values()):

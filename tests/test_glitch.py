@@ -1,33 +1,12 @@
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from fosgami import runs
-from fosgami.ngspice import start_file
+from standin import run_on_standin
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "glitch.sp"
 STARTS = [14, 26, 38, 50, 62, 74, 86, 98, 110, 122]
-
-# a macro stand-in whose flag and outputs follow fixed waveforms, so every figure is known
-STANDIN = """\
-.subckt fosgami vdd vss pd trim0 trim1 trim2 trim3 trim4 lp bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td
-Vshape shape 0 PWL({flag})
-Bok bias_ok 0 v=v(vdd)*v(shape)
-Rok bias_ok 0 1meg
-I0 vdd isrc0 PWL({out})
-I1 vdd isrc1 PWL({out})
-I2 vdd isrc2 PWL({out})
-I3 vdd isrc3 PWL({odd})
-I4 isnk0 0 PWL({out})
-I5 isnk1 0 PWL({out})
-Rtg tg 0 1meg
-Rtd td 0 1meg
-.ends fosgami
-"""
 
 
 def flag(stalled=(), filtered=()):
@@ -67,23 +46,7 @@ def output(late=None, level=5.5, filtered=(), lost=(), bump=()):
 
 
 def run(tmp_path, flag_text, odd_text, lp=0, out_text=None):
-    lines = DECK.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".include cells/fosgami.spice"):
-            body.append(STANDIN.format(flag=flag_text, out=out_text or output(), odd=odd_text))
-        elif line.startswith(".include"):
-            body.append(f".include {ROOT / line.split()[1]}")
-        else:
-            body.append(line)
-    header = runs.header_text("tt", 27.0, 3.3, "", os.environ.get("PDK_ROOT", "/opt/pdk"))
-    deck = "\n".join([lines[0], header, *body])
-    (tmp_path / "run.sp").write_text(deck.replace(".param lp=0", f".param lp={lp}"))
-    start_file(tmp_path, os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}, text
+    return run_on_standin(DECK, tmp_path, flag_text, out_text or output(), odd_text, lp)
 
 
 @pytest.mark.parametrize("lp", [0, 1])

@@ -1,32 +1,11 @@
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from fosgami import runs
-from fosgami.ngspice import start_file
+from standin import run_on_standin
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "range_change.sp"
-
-# a macro stand-in whose flag and outputs follow fixed waveforms, so every figure is known
-STANDIN = """\
-.subckt fosgami vdd vss pd trim0 trim1 trim2 trim3 trim4 lp bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td
-Vshape shape 0 PWL({flag})
-Bok bias_ok 0 v=v(vdd)*v(shape)
-Rok bias_ok 0 1meg
-I0 vdd isrc0 PWL({out})
-I1 vdd isrc1 PWL({out})
-I2 vdd isrc2 PWL({out})
-I3 vdd isrc3 PWL({late})
-I4 isnk0 0 PWL({out})
-I5 isnk1 0 PWL({out})
-Rtg tg 0 1meg
-Rtd td 0 1meg
-.ends fosgami
-"""
 
 # 5 ua, then 2.2 ua from 20.1 us and 2 ua from 24 us, 5 ua from 40.1 us, 2 ua from 60.1 us
 OUT = "0 0 2u 0 2.5u 5u 20.1u 5u 20.11u 2.2u 24u 2.2u 24.01u 2u 40.1u 2u 40.11u 5u 60.1u 5u 60.11u 2u"
@@ -38,23 +17,7 @@ FLAG = ("0 0 4u 0 4.01u 1 20.05u 1 20.06u 0 23u 0 23.01u 1 40.08u 1 40.09u 0 42u
 
 
 def run(tmp_path, flag, lp=0):
-    lines = DECK.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".include cells/fosgami.spice"):
-            body.append(STANDIN.format(flag=flag, out=OUT, late=LATE))
-        elif line.startswith(".include"):
-            body.append(f".include {ROOT / line.split()[1]}")
-        else:
-            body.append(line)
-    header = runs.header_text("tt", 27.0, 3.3, "", os.environ.get("PDK_ROOT", "/opt/pdk"))
-    deck = "\n".join([lines[0], header, f".param lp={lp}", *body])
-    (tmp_path / "run.sp").write_text(deck.replace(".param lp=0", f".param lp={lp}"))
-    start_file(tmp_path, os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}, text
+    return run_on_standin(DECK, tmp_path, flag, OUT, LATE, lp)
 
 
 @pytest.mark.parametrize("lp", [0, 1])

@@ -141,23 +141,23 @@ The pins are VDD-level CMOS inputs, so the integrator level-shifts them from the
 
 ## Design
 
-**Core (fosgami_core).** M1 is one NMOS unit (W = 13.5 um in two fingers, L = 2 um), diode-connected through its NMOS cascode. M2 is four such units, each its own instance, with Rs from their joined source to vss. The PMOS diode sits on the M2 side, which closes the loop with a positive-feedback gain of (gm2/gm1)/(1 + gm2·Rs), below 1. NMOS cascodes hold the drains of M1 and M2 at one voltage, so the supply does not reach the core current through M2's channel-length modulation. The PMOS mirrors are wide-swing cascodes whose gate bias comes from 2.5 uA branches into long diodes, sized for at least 50 mV of Vds - Vdsat on every mirror device. A 2 pF MIM capacitor on vbp makes the gate pole dominant over the zero of Rs with the ladder's switch capacitance. While pd is high, clamps pull vbp and vbpc to vdd and vbn and vbnc to vss. The replica unit equals M1 and shares its gate through the isolation resistor. The gate of the M1 branch mirror is a pin of its own (vbpm) that the top level joins to vbp, so a testbench can open the loop there.
+**Core (fosgami_core).** M1 is one NMOS unit (W = 13.5 um in two fingers, L = 2 um), diode-connected through its NMOS cascode. M2 is four such units, each its own instance, with Rs from their joined source to vss. The PMOS diode sits on the M2 side, which closes the loop with a positive-feedback gain of (gm2/gm1)/(1 + gm2·Rs), below 1. NMOS cascodes hold the drains of M1 and M2 at one voltage, so the supply does not reach the core current through M2's channel-length modulation. The PMOS mirrors are wide-swing cascodes whose gate bias comes from 2.5 uA branches into long diodes, sized for at least 50 mV of Vds - Vdsat on every mirror device. A 2 pF MIM capacitor on vbp makes the gate pole dominant over the zero of Rs with the ladder's switch capacitance. A 125 fF MIM capacitor from p1, the M1 branch between its mirror and its cascode, to vss balances the capacitance that vbp has to vss, so the displacement current that supply ripple drives through the M2 diode is drawn from the M1 branch too and does not circulate in the loop. While pd is high, clamps pull vbp and vbpc to vdd and vbn and vbnc to vss. The replica unit equals M1 and shares its gate through the isolation resistor. The gate of the M1 branch mirror is a pin of its own (vbpm) that the top level joins to vbp, so a testbench can open the loop there.
 
-**Kick-start (fosgami_kick).** Two long PMOS devices inject current into vbn and vbnc while a sense node is low. A small copy of the core current charges that node, which turns the injectors fully off once the core runs, and pd discharges it so the kick fires again on every release.
+**Kick-start (fosgami_kick).** Two long PMOS devices inject current into vbn and vbnc while a sense node is low. A small copy of the core current charges that node, which turns the injectors fully off once the core runs, and pd discharges it so the kick fires again on every release. The node is a port of the core, because the ready detector also discharges it whenever its comparator reads no core current, so the kick re-arms after a core that stopped for any reason.
 
-**Trim ladder (fosgami_ladder).** Rs is 77 equal rppd units in series. Code k gives Rs(k) = Rmin + k·Rlsb with Rmax/Rmin = 1.25/0.75. Each binary segment of 1, 2, 4, 8 and 16 units is shorted by an NMOS switch that a set bit opens, and carries an always-on switch of the same size in series. Every bit therefore adds exactly one on-resistance, whatever its state, and the step from code 15 to 16 is no larger than the others. The ladder netlist is written by `cells/ladder.py`.
+**Trim ladder (fosgami_ladder).** Rs is 77 equal rppd units in series. Code k gives Rs(k) = Rmin + k·Rlsb with Rmax/Rmin = 1.25/0.75. Each binary segment of 1, 2, 4, 8 and 16 units is shorted by an NMOS switch that a set bit opens, and carries an always-on switch of the same size in series. Every bit therefore adds exactly one on-resistance, whatever its state, and the step from code 15 to 16 is no larger than the others. The switches' gates, their bit inverters and the core's lp inverter are supplied from a gate rail, a copy of vdd filtered by a triode PMOS (0.3/96 um) and 6.6 pF of MIM with a time constant of 34 to 37 us, so supply ripple does not reach the ladder nodes through the gate capacitance. While sense is low (power-down, a supply ramp, a stalled core) a PMOS across the filter holds the rail at vdd, so the ladder is whole when the core starts. A code change that closes switches draws the rail down by up to 0.6 V (code 31 to 0), so the trim procedure pulses pd after such a change. The ladder netlist is written by `cells/ladder.py`.
 
 **Outputs (fosgami_out).** Four PMOS sources mirror vbp with cascodes on vbpc, and two NMOS sinks mirror vbn with cascodes on vbnc, each at half the unit current.
 
-**Low-power range and mode block (fosgami_mode).** With lp high a second ladder, ladder B, with the same units, segments and switches and the same trim bits, is placed in series with ladder A, so Rs is about doubled. The core current falls to about 0.37 of its normal value and the unit's gm to about 52 uS, since the units then sit in moderate inversion. While lp is low, one NMOS switch of the ladder switches' size shorts ladder B. Each cascode bias diode gets a series section that is shorted while lp is low, so the mirrors and cascodes keep their headroom at the lower current. pd and lp enter the mode block, where an XOR of lp with a copy delayed by 150 kΩ of rppd and 1 pF of MIM gives an internal power-down pulse of 80 to 120 ns on every lp edge. The internal power-down (pd or that pulse) drives the core's clamps, the kick-start, the outputs and the ready detector, so a range change runs the wake-up sequence again. The block draws no static current in any state of pd and lp.
+**Low-power range and mode block (fosgami_mode).** With lp high a second ladder, ladder B, with the same units, segments and switches and the same trim bits, is placed in series with ladder A, so Rs is about doubled. The core current falls to about 0.37 of its normal value and the unit's gm to about 52 uS, since the units then sit in moderate inversion. While lp is low, one NMOS switch of the ladder switches' size shorts ladder B. Each cascode bias diode gets a series section that is shorted while lp is low, so the mirrors and cascodes keep their headroom at the lower current. pd and lp enter the mode block. pd high, or an edge of lp found by an XOR of lp with a copy delayed by 150 kΩ of rppd and 1 pF of MIM, sets a latch, and the latch drives the internal power-down pdi. A second timer of 150 kΩ and 1 pF resets the latch once pd is low again, so every pd rising edge and every lp edge gives an internal power-down of 77 to 150 ns (schematic, over the corners and crossings), whatever the width of the pulse at the pin, and a runt either sets the latch fully or leaves pdi low. lpi follows lp through about 3 ns of RC. pdi drives the core's clamps, the kick-start, the outputs and the ready detector, so a range change, like any pd pulse, runs the wake-up sequence again. The block draws no static current in any state of pd and lp.
 
-**Ready detector (fosgami_ready).** A cascoded PMOS copy of the core current (2.5 uA at tt) is compared with a threshold of about 0.6 uA from a small weak-inversion beta multiplier of its own, so a core that carries no current reads as not ready. The threshold is a quarter of the typical copy and tracks it over temperature. A Schmitt trigger follows, then a delay in which a copy of the threshold loop's own current (about 0.3 uA at tt) charges a 0.2 pF MIM capacitor, a second Schmitt trigger and a NOR with pd that drives bias_ok. The delay current follows neither the trim code nor the core current, so the flag rises 1.3 to 2.7 us after pd falls at every corner, code and crossing, at least 0.4 us after the outputs settle. pd forces bias_ok low at once, discharges the delay capacitor, clamps the comparison node and cuts the threshold loop. With lp high the threshold sink is switched to half a unit of the threshold loop, about 0.16 uA at tt, because the copy of the core current then falls to 0.6 to 0.9 uA. The delay is the same in both ranges.
+**Ready detector (fosgami_ready).** A cascoded PMOS copy of the core current (2.5 uA at tt) is compared with a threshold of about 0.6 uA from a small weak-inversion beta multiplier of its own, so a core that carries no current reads as not ready. The threshold is a quarter of the typical copy and tracks it over temperature. A Schmitt trigger follows, then a delay in which a copy of the threshold loop's own current (about 0.3 uA at tt) charges a 0.2 pF MIM capacitor, a second Schmitt trigger and a NOR with pd that drives bias_ok. The delay current follows neither the trim code nor the core current, so the flag rises 1.3 to 2.7 us after pd falls at every corner, code and crossing, at least 0.4 us after the outputs settle. pd forces bias_ok low at once, discharges the delay capacitor, clamps the comparison node and cuts the threshold loop. A minimum NMOS switch driven by the first Schmitt trigger pulls the kick-start's sense node low while the comparator reads no core current and is off whenever the core runs. With lp high the threshold sink is switched to half a unit of the threshold loop, about 0.16 uA at tt, because the copy of the core current then falls to 0.6 to 0.9 uA. The delay is the same in both ranges.
 
 ## Trim procedure
 
-The tester powers the die at 27 C and 3.3 V with pd low and holds td at 1.0 V. At each code it reads tg with the force-measure unit at zero current (this is vbn at that code), then forces tg to vbn ± 5 mV and takes gm from the two td currents and the read-back tg voltages. vbn is read afresh at every code. A binary search over the five bits picks k, then k - 1, k twice and k + 1 are read and the code whose gm is nearest 100 uS is kept. The procedure stops with an error that names the reading when a reading is not finite, a current is not positive, a step does not raise the current, gm lies outside 50 to 200 uS, vbn does not move between codes, the readings are not monotonic, the two readings of k differ by more than 0.3 %, a reading departs by more than 0.5 % from the fitted law gm = G·(Rs(16)/Rs(k))^p, a vbn read draws more than 1 nA, or the kept gm lies more than 1 % from 100 uS.
+The tester powers the die at 27 C and 3.3 V with pd low and holds td at 1.0 V. The ladders' switch gates sit on the filtered gate rail, which a code change that takes a trim bit from 1 to 0 draws down, and which the power-up leaves below vdd, because its precharge ends when sense rises during the ramp. After the power-up and after every such code change the tester raises pd for 0.3 us, releases it and reads once the macro has woken. A code change that only sets bits, a second reading of the same code, or a reading that follows an lp edge (whose internal power-down precharges the rail too) needs no pulse. At each code it reads tg with the force-measure unit at zero current (this is vbn at that code), then forces tg to vbn ± 5 mV and takes gm from the two td currents and the read-back tg voltages. vbn is read afresh at every code. A binary search over the five bits picks k, then k - 1, k twice and k + 1 are read and the code whose gm is nearest 100 uS is kept. The procedure stops with an error that names the reading when a reading is not finite, a current is not positive, a step does not raise the current, gm lies outside 50 to 200 uS, vbn does not move between codes, the readings are not monotonic, the two readings of k differ by more than 0.3 %, a reading departs by more than 0.5 % from the fitted law gm = G·(Rs(16)/Rs(k))^p, a vbn read draws more than 1 nA, or the kept gm lies more than 1 % from 100 uS.
 
-The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro, with the testbenches' pin drivers and loads, which also keeps a mismatch sample's draws. Like a tester, it powers the die up from zero once and then holds one transient running. Each new code is altered into that transient and settles from the state that the last code left, in steps of 1 us until tg moves by less than 2 uV in a step, and tg is forced in the same transient. No operating point is solved at a new code. The instrument trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session, after a second start from zero if those differ. After the trim the procedure drives lp high, reads gm once at the kept code and drives lp low again. A reading outside G_lp ± 5 % (G_lp = 52.0 uS) stops it with an error that names the reading, while the trim testbench still prints the figure, so the row fails on its limit. The tests give the procedure recorded readings from `tests/cases/`, and give the instrument a stand-in simulator.
+The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro, with the testbenches' pin drivers and loads, which also keeps a mismatch sample's draws. Like a tester, it powers the die up from zero once and then holds one transient running. Each new code is altered into that transient, pd is pulsed through the pd driver where the rule above asks for it, and the macro settles from the state that the last code left, in steps of 1 us until tg moves by less than 2 uV in a step, with the replica running and bias_ok high. tg is forced in the same transient. No operating point is solved at a new code. The instrument trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session, after a second start from zero if those differ. After the trim the procedure drives lp high, reads gm once at the kept code and drives lp low again with the next reading or at the end. At the trim's own conditions the testbench takes gm at the kept code and at code 16, and gm with lp high at the kept code, from the trim's readings, and reads only gm with lp high at code 16 again. At other conditions it reads gm at the kept code and at code 16 in both ranges, first the code from which the other only sets bits, with lp low and then high, then the other code with lp high and then low. A reading outside G_lp ± 5 % (G_lp = 52.0 uS) stops it with an error that names the reading, while the trim testbench still prints the figure, so the row fails on its limit. The tests give the procedure recorded readings from `tests/cases/`, and give the instrument a stand-in simulator.
 
 ## Testbenches
 
@@ -167,15 +167,18 @@ The procedure is `fosgami/trim.py` and talks to an instrument object. The trim t
 | startup | supply ramps of 1 us and 1 ms with pd low | startup, lp_startup |
 | pd | transient with pd high | pd_current, lp_pd_current |
 | supply | transient, outputs loaded | supply_current, lp_supply_current |
-| line | supply stepped from 2.7 to 3.6 V, outputs loaded | line_regulation, lp_line_regulation |
-| loop | loop opened at vbpm and driven: a DC sweep from the idle end finds the fixed point and the DC slope there, then the frequency response at that point; the ready detector is held in power-down there, where its gates still load vbp and vbpc | loop_gain, loop_peak, loop_running, lp_loop_gain, lp_loop_peak |
+| line | supply stepped from the corner's value to 2.7 V and then 3.6 V, outputs loaded; pd is pulsed after each step, which precharges the gate rail, so every reading is the settled value | line_regulation, lp_line_regulation |
+| loop | loop opened at vbpm and driven: a DC sweep from the idle end finds the fixed point and the DC slope there, then the frequency response at that point; the ready detector is held in power-down, where its gates still load vbp and vbpc, the mode block is left out (the pin drivers feed pd and lp to the blocks as it passes them while running) and sense is held high, as the sense copy holds it at the running fixed point | loop_gain, loop_peak, loop_running, lp_loop_gain, lp_loop_peak |
 | headroom | Vds - Vdsat of every mirror and cascode device after a transient, the core's read from shadow copies on its labelled nets | headroom, lp_headroom |
 | pd_toggle | pd pulses of 20 ns, 200 ns and 5 us while running | pd_toggle_error, pd_toggle_rises |
 | range_change | lp toggled up, down and up while running, 20 us apart; prints the bias_ok rises, the error at each rise, the longest time from an edge to bias_ok low and to bias_ok high with every output within 2 % of its new value | range_change_rises, range_change_error, range_change_fall, range_change_time |
+| glitch | after the wake-up, pd pulses of 0.5, 1, 2, 5 and 20 ns at the pd driver's input, then lp pulses of the same widths, 12 us apart, in either range; each pulse is judged from its start to the next pulse against each output's mean from 1 us to 0.1 us before it; time_us is the longest time from the end of a pulse to the later of the last bias_ok rise and the last instant any output is outside 2 %, error_pct the largest output error while bias_ok is high after the pulse; a window that ends with bias_ok low or an output outside 2 % gives no figure | glitch_time, lp_glitch_time, glitch_error, lp_glitch_error |
+| ripple | after the wake-up, a 50 mV sine on vdd alone (the drivers' and the sinks' supplies stay quiet) at {freq}, 40 periods to settle and 4 read; the worst output's peak-to-peak ripple over its mean, per volt of peak-to-peak supply ripple | supply_ripple_100k, supply_ripple_1m, lp_supply_ripple_100k, lp_supply_ripple_1m |
+| gm | the replica's gm at code 16 read as the tester reads it (tg at zero current, then forced 5 mV either side, td at 1.0 V), with lp low and then, after an lp edge, with lp high; prints their ratio | range_ratio |
 | trim | the trim procedure on the whole macro, then gm at the run's conditions in both ranges | gm_trimmed, gm_trimmed_mismatch, gm_untrimmed, gm_temperature, lp_gm_trimmed, lp_gm_trimmed_mismatch, lp_gm_temperature |
 | model | block runs of the unit, the cascode bias and both ladders, the model's fit, the transistors' trim and the model read at the same code in both ranges, and both wake-ups | model_agreement, model_agreement_lp |
 
-Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each sink a diode-connected sg13_hv PMOS on a separate supply with 1 pF, and bias_ok a next-stage inverter. pd and the trim pins are driven by sg13_hv inverters on their own supply, so the current into vdd is the macro's own. Loads and drivers are in `benches/harness.spice`. Every testbench that begins in power-down (wake, pd, supply, line, headroom, pd_toggle, range_change) powers the macro up as a die is powered, with every supply and pd rising from 0 V in 1 us, and releases pd at 2 us. Its first operating point then has every node at zero.
+Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each sink a diode-connected sg13_hv PMOS on a separate supply with 1 pF, and bias_ok a next-stage inverter. pd and the trim pins are driven by sg13_hv inverters on their own supply, so the current into vdd is the macro's own. Loads and drivers are in `benches/harness.spice`. Every testbench that begins in power-down (wake, pd, supply, line, headroom, pd_toggle, range_change, glitch, ripple, gm) powers the macro up as a die is powered, with every supply and pd rising from 0 V in 1 us, and releases pd at 2 us. Its first operating point then has every node at zero.
 
 `benches/headroom.sp` is written by `benches/headroom_gen.py`. The extracted core keeps only its ports and labelled nets (p1, p2, n1, n2, src, pdb) by name, so the testbench reads each core device from a shadow copy of the same size whose terminals follow those nets through unity VCVS and draw nothing from the macro. The generator stops on a core device with a net that is neither a port nor labelled. The devices of fosgami_out and fosgami_ready are read by instance. Every MOS of the macro's cells is either read or listed as left out with its reason (switches and logic, diodes, the kick-start, the comparator, the whole mode block and the ladders' switches), and the generator stops on a device that is neither and on a listed name that no cell holds.
 
@@ -191,7 +194,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 | benches | testbench decks and the shared harness |
 | fosgami | the trim procedure, its ngspice instrument, the code sweep, the crossings, the mismatch record, the model's fit, testbench, temperature record and trim-yield record, the plots' gm sessions and measures, and the datasheet's table of characteristics |
 | model | the Verilog-A model of the macro (doc/model.rst) |
-| layout | the Magic script that draws the core, the EXTBlock patch for its GDS and the margin report |
+| layout | the Magic script that draws the core, the EXTBlock patch for its GDS, the project's extraction of the core with its parallel fingers merged, and the margin report |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest suite, recorded readings in `tests/cases`, planted faults in `tests/faults` |
 | doc | datasheet with its plots, design review, core layout with its picture, the model, crossings, mismatch, model temperature and trim-yield records, and design failure notes |
