@@ -58,7 +58,7 @@ pdi of about 1 ns. A scratch run on the extracted core at ss_cold, with pdi
 driven directly by a 1 ns pulse, shows what follows. The clamps pulled vbn
 and vbnc to vss within the pulse and vbpc to 2.5 V within 0.5 us after it,
 which cuts the PMOS cascodes, while vbp stayed at 1.65 V on its 2 pF. The
-reset device lowered the kick-start's sense node to 0.38 V, and the brief
+reset device lowered the kick-start's sense node to 0.38 V, and the short
 kick lifted vbn back to 0.6 V, but no current flowed through the cut
 cascodes. vbp floated near its running level, so the sense copy, whose gate
 is vbp, charged sense back to vdd within 0.5 us and held the injectors off.
