@@ -79,8 +79,9 @@ def from_arguments(arguments, kind="trim"):
     folder = (arguments.folder or ROOT / "build" / kind / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
+    # klu, as the sign-off configuration sets, without which a search on the extracted core takes several times longer
     header = folder / "header.spice"
-    header.write_text(header_text(arguments.corner, temp, vdd, arguments.seed, pdk_root))
+    header.write_text(header_text(arguments.corner, temp, vdd, arguments.seed, pdk_root) + ".option klu\n")
     netlist = arguments.netlist
     if netlist is None:
         for block in BLOCKS:
