@@ -115,7 +115,16 @@ def applies(row, crossing, result):
     # a range's rows judge only the runs in that range
     if float(at.get("lp", 0)) != float(result.at.get("lp", 0)):
         return False
-    return all(key in ("temp", "vdd") or key in result.at for key in at)
+    return all(key in ("temp", "vdd", "lp") or (key in result.at and any(same(value, result.at[key]) for value in as_list(at[key])))
+               for key in at)
+
+
+def same(value, printed):
+    """A row's setting against the run's printed one, as numbers where both read as numbers (31 and 31.0)."""
+    try:
+        return abs(float(value) - float(printed)) < 1e-9
+    except (TypeError, ValueError):
+        return str(value) == str(printed)
 
 
 def judge(rows, crossing, results):
@@ -187,12 +196,16 @@ def read_log(path):
     return path.read_text()
 
 
-def netlist_note(text, cells):
-    """which blocks ran extracted, from signoff's list of those that stayed schematic"""
+def netlist_note(text, cells, drawn=None):
+    """which blocks ran extracted, from signoff's list of those that stayed schematic
+
+    Only the drawn cells can have run extracted, because a testbench may leave a block out.
+    """
+    drawn = cells if drawn is None else drawn
     for line in text.splitlines():
         if line.startswith("Not a sign-off. Schematic of "):
             schematic = line.removeprefix("Not a sign-off. Schematic of ").split(";")[0].split(", ")
-            extracted = [cell for cell in cells if cell not in schematic]
+            extracted = [cell for cell in cells if cell in drawn and cell not in schematic]
             parts = [f"{', '.join(extracted)} extracted from the drawn layout"] if extracted else []
             parts += [f"{', '.join(cell for cell in cells if cell in schematic)} schematic"]
             return "; ".join(parts)
@@ -219,11 +232,11 @@ def write_record(path, crossings, rows, tables, failures, notes, origin="not sta
         "=========",
         "",
         "Each crossing combines one corner's process with another's temperature, supply or passives.",
-        "The wake, range change, startup, loop, headroom and trim testbenches run once at each crossing,",
-        "at its own temperature and supply, and every row that reads their figures is judged against its",
-        "limit. A row that sets a trim code or lp also runs at that setting, and the rows of each range",
-        "judge only the runs in that range. Rows held at 27 C only and rows over mismatch samples are not",
-        "judged here.",
+        f"The {', '.join(BENCHES[:-1])} and {BENCHES[-1]} testbenches run once at each crossing, at its own",
+        "temperature and supply, and every row that reads their figures is judged against its limit. A row",
+        "that sets a trim code, a frequency or lp also runs at that setting and judges only the runs at it,",
+        "and the rows of each range judge only the runs in that range. Rows held at 27 C only and rows over",
+        "mismatch samples are not judged here. The loop testbench leaves the mode block out.",
         "",
         "Netlists: " + "; ".join(sorted(set(notes))) + ".",
         "",
@@ -295,7 +308,9 @@ def main(argv=None):
     config = FOLDER / "crossings.toml"
     config.write_text(configuration(CONFIG, CROSSINGS))
     rows = load_rows(CONFIG)
-    cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
+    settings = tomllib.loads(CONFIG.read_text())
+    cells = settings["library"]["cells"]
+    drawn = [cell["name"] for cell in settings.get("cell", []) if "layout" in cell]
 
     pairs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
     if arguments.from_logs:
@@ -316,7 +331,7 @@ def main(argv=None):
             try:
                 errors = []
                 results = parse_output(text, bench, crossing["name"], errors)
-                notes.append(netlist_note(text, cells))
+                notes.append(netlist_note(text, cells, drawn))
                 failures += [f"{error} (see {FOLDER / (crossing['name'] + '.' + bench + '.log')})" for error in errors]
             except CrossingError as error:
                 failures.append(f"{error} (see {FOLDER / (crossing['name'] + '.' + bench + '.log')})")

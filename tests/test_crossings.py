@@ -66,6 +66,18 @@ startup ss_hot temp=105 vdd=2.7 tramp=1m lp=1: iout_min_ua=0.4
         ("startup", "tramp=1u", "met"), ("lp_startup", "tramp=1u lp=1", "met"), ("lp_startup", "tramp=1m lp=1", "missed")]
 
 
+def test_a_row_judges_only_runs_at_its_own_settings():
+    rows = [{"name": "ripple_100k", "figure": "ripple.pct", "max": 5, "at": {"freq": "100k"}},
+            {"name": "ripple_1m", "figure": "ripple.pct", "max": 30, "at": {"freq": "1meg"}},
+            {"name": "wake_code", "figure": "wake.t_us", "max": 10, "at": {"code": 31}}]
+    text = "ripple ss_hot temp=105 vdd=2.7 freq=100k: pct=4\nripple ss_hot temp=105 vdd=2.7 freq=1meg: pct=20\n"
+    judged = judge(rows, HOT, parse_output(text, "ripple", "ss_hot"))
+    assert [(item.row, item.value, item.status) for item in judged] == [("ripple_100k", 4, "met"), ("ripple_1m", 20, "met")]
+    wake = parse_output("wake ss_hot temp=105 vdd=2.7 code=31.0: t_us=3.3\nwake ss_hot temp=105 vdd=2.7 code=16: t_us=2\n",
+                        "wake", "ss_hot")
+    assert [(item.row, item.value) for item in judge(rows, HOT, wake)] == [("wake_code", 3.3)]
+
+
 def test_missing_figure_is_not_measured():
     wake = parse_output("wake ss_hot temp=105 vdd=2.7: ok_us=3.3\n", "wake", "ss_hot")
     judged = judge(ROWS, HOT, wake)
@@ -123,5 +135,8 @@ def test_netlist_note_names_the_extracted_blocks():
     assert netlist_note(STARTUP, cells) == "fosgami_core, fosgami_out, fosgami_ready schematic"
     text = "Not a sign-off. Schematic of fosgami_out, fosgami_ready; runs in build/x\n"
     assert netlist_note(text, cells) == "fosgami_core extracted from the drawn layout; fosgami_out, fosgami_ready schematic"
+    # a testbench that leaves the mode block out names no extracted mode block
+    cells = ["fosgami_mode", "fosgami_core", "fosgami_out", "fosgami_ready"]
+    assert netlist_note(text, cells, ["fosgami_core"]) == "fosgami_core extracted from the drawn layout; fosgami_out, fosgami_ready schematic"
     with pytest.raises(CrossingError):
         netlist_note("row startup, met\n", cells)
