@@ -395,10 +395,18 @@ simulation, X3 to X6 by reading.
        1 MHz at tt, because the ladder switches' gates on vdd injected
        C·dV/dt into the ladder nodes.
      - The switch gates, their inverters and the lp inverter sit on a gate
-       rail filtered from vdd by a triode PMOS and 6.6 pF of MIM.
+       rail filtered from vdd by a triode PMOS and 6.6 pF of MIM. With the
+       rail alone the lp rows still read 6.30 and 37.5 %/V at ss_cold on
+       the extracted core, because vbp's capacitance to vss made the M2
+       diode carry a displacement current that the loop amplified. A
+       125 fF MIM capacitor from p1 to vss balances it, which brought the
+       worst figure to 2.6 %/V at 100 kHz and 14.3 %/V at 1 MHz (ss_cold,
+       lp high).
      - ripple testbench (supply_ripple_100k, supply_ripple_1m and their lp
-       rows) at every corner, rail_filter_shorted fault, failure note
-       ladder-gate-ripple.rst.
+       rows) at every corner and at the crossings, rail_filter_shorted
+       fault, failure note ladder-gate-ripple.rst. The line testbench now
+       pulses pd after each supply step, because the rail's tail had made
+       it read too low (bench-line-rail-tail.rst).
    * - X3
      - high
      - An RC rail of a few us passes about half of a 100 kHz ripple, so the
@@ -413,7 +421,9 @@ simulation, X3 to X6 by reading.
        0.6 V.
      - A PMOS gated by the kick-start's sense node holds the rail at vdd
        whenever the core is not running, and the trim procedure pulses pd
-       after a code change that closes a switch.
+       after the power-up and after a code change that closes a switch
+       (a bit from 1 to 0). A code change from 31 to 0 drew the rail down
+       by 0.60 V, one from 0 to 31 by 34 mV.
      - wake, startup and trim rows at every corner, glitch testbench, the
        trim procedure's tests of its pulses.
    * - X5
