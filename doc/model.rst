@@ -243,10 +243,14 @@ read at 27 C and the corner's supply.
 
 The model's gm against temperature at each corner is recorded by ``make model-temperature`` in the
 model temperature record, in 5 C steps from -40 to 105 C, beside the transistors' gm on the extracted
-core at -40, 27 and 105 C. On commit 3990531, with the charge-based law and both ladders, the two
-agree within 0.48 % at all nine points (doc/failures/model-temperature-terms.rst has the first
-record, which did not agree). The record says "with local changes" because the crossings record
-was being written in the same tree while it ran. The record holds the normal range only.
+core at -40, 27 and 105 C, in both ranges. On commit 2f0475d, with the charge-based law, both
+ladders and the gate rail, the two agree within 0.48 % at all nine points with lp low
+(doc/failures/model-temperature-terms.rst has the first record, which did not agree). With lp high
+they agree within 0.75 % at 27 C and 0.15 % at 105 C, while at -40 C the model reads 0.9 to 1.4 %
+low (53.57 against 52.99 uS at tt), so the model's low-power temperature term at the cold end is
+good to about 1.5 % only. No row holds the model with lp high away from 27 C. The record says
+"with local changes" because the crossings record's judge was being edited in the same tree while
+it ran; no circuit or testbench differed from that commit.
 
 Trim yield
 ----------

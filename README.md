@@ -107,9 +107,9 @@ Both set up the Python environment in `build/venv` first. `bash .ci/run` is what
 
 `make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
 
-`make plots` writes the datasheet's plots in `doc/`. It first runs `signoff sim` on the wake testbench at tt to get the netlists (the core extracted from `build/layout`, the other blocks as schematics), then `doc/plots.py`, which trims each corner once and reads gm over code and temperature, simulates the wake-up, the output compliance and a supply step, and prints every figure it plotted with the commit it ran on. It needs the behavioural model's table `doc/model_temperature.csv` (MODEL sets another) and runs PLOT_JOBS simulations at once (2 by default), in about 5 minutes.
+`make plots` writes the datasheet's plots in `doc/`. It first runs `signoff sim` on the wake testbench at tt to get the netlists (the core extracted from `build/layout`, the other blocks as schematics), then `doc/plots.py`, which trims each corner once and reads gm over code and temperature in both ranges, simulates the wake-up in both ranges, a range change, the output compliance, a supply step and the supply rejection from 10 kHz to 10 MHz in both ranges, and prints every figure it plotted with the commit it ran on. It needs the behavioural model's table `doc/model_temperature.csv` (MODEL sets another) and runs PLOT_JOBS simulations at once (2 by default), in about 5 minutes.
 
-The drawn core is built from its Magic script and signed off alone, with DRC, LVS and the core's loop gain on the extracted netlist:
+`make layout` builds the core's GDS from its Magic script and then the project's own extraction of it, `build/layout/fosgami_core_extracted.spice`: Magic extracts the GDS with capacitance only, and `layout/merge_fingers.py` merges the fingers that lie exactly in parallel (the same four nets, model, L and finger width) into one device each, which halves the time of every testbench. Every testbench of `signoff/fosgami.toml` simulates that netlist. The drawn core is signed off alone, with DRC, LVS and the core's loop gain on signoff's own extraction:
 
 ```
 make layout
@@ -118,9 +118,9 @@ signoff run signoff/fosgami_core.toml
 
 `make layout-plot` redraws `doc/layout.png` from the built GDS.
 
-`make crossings` runs the wake, range change, startup, loop, headroom and trim testbenches once at each of five corner crossings, in both ranges, (ss at 105 C, ff at -40 C, ff at 2.7 V and 105 C, and slow or fast devices against the opposite passives), from a configuration that it writes under `build/crossings`, and writes the generated record `doc/crossings.rst` with every figure against its limit.
+`make crossings` runs the wake, range change, startup, loop, headroom, glitch, ripple and trim testbenches once at each of five corner crossings, in both ranges, (ss at 105 C, ff at -40 C, ff at 2.7 V and 105 C, and slow or fast devices against the opposite passives), from a configuration that it writes under `build/crossings`, and writes the generated record `doc/crossings.rst` with every figure against its limit.
 
-`make montecarlo` trims and wakes 300 mismatch samples at tt through `signoff sim` (seeds 10001 to 10300, outside CI's 1 to 30) and writes the generated record `doc/montecarlo.rst` with every sample's code, gm before and after trim, wake-up time and output error, the failures with their cause, and a summary against the specification's limits. SAMPLES, JOBS and DRAW set the sample count, the parallel simulations (8 by default) and signoff's `--seed`, which gives sample n the seed DRAW·10000 + n.
+`make montecarlo` trims and wakes 300 mismatch samples at tt through `signoff sim` (seeds 10001 to 10300, outside CI's 1 to 30) and writes the generated record `doc/montecarlo.rst` with every sample's code, gm before and after trim, wake-up time and output error, the failures with their cause, and a summary against the specification's limits, with each sample's gm with lp high at its trimmed code against G_lp ± 5 %. SAMPLES, JOBS and DRAW set the sample count, the parallel simulations (8 by default) and signoff's `--seed`, which gives sample n the seed DRAW·10000 + n.
 
 ## Pins
 
