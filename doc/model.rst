@@ -247,7 +247,7 @@ core at -40, 27 and 105 C, in both ranges. On commit 2f0475d, with the charge-ba
 ladders and the gate rail, the two agree within 0.48 % at all nine points with lp low
 (doc/failures/model-temperature-terms.rst has the first record, which did not agree). With lp high
 they agree within 0.75 % at 27 C and 0.15 % at 105 C, while at -40 C the model reads 0.9 to 1.4 %
-low (53.57 against 52.99 uS at tt), so the model's low-power temperature term at the cold end is
+low (52.99 against the transistors' 53.57 uS at tt), so the model's low-power temperature term at the cold end is
 good to about 1.5 % only. No row holds the model with lp high away from 27 C. The record says
 "with local changes" because the crossings record's judge was being edited in the same tree while
 it ran; no circuit or testbench differed from that commit.
