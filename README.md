@@ -184,7 +184,7 @@ Each source drives a diode-connected sg13_hv NMOS unit with 1 pF of MIM, each si
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. It holds one row, signoff_table_extracted, a finding about signoff's table that is described there. Every row of the low-power range is met. The mode block, the outputs, the ready detector and the top cell are not drawn yet, so the findings W2 and W3 of the design review stay open until they are. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, the model in `doc/model.rst`, and each design failure met so far has a note in `doc/failures/`.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. It holds one row, signoff_table_extracted, a finding about signoff's table that is described there. Every row of both ranges is met, the rows of short pulses and supply ripple included. The mode block, the outputs, the ready detector and the top cell are not drawn yet, so the findings W2, W3 and X6 of the design review stay open until they are. The design review with its findings and their covering tests is `doc/design_review.rst`, the core layout is described in `doc/layout.rst`, the model in `doc/model.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
 
