@@ -1,4 +1,7 @@
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -127,9 +130,13 @@ def test_start_file_written_from_kit_root(monkeypatch, tmp_path):
 
 
 def test_session_refuses_a_start_file_without_models(tmp_path):
+    # libngspice keeps the models of an earlier session in the process, so the session starts in a fresh one
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    with pytest.raises(SimulationError, match="loads no OSDI model"):
-        ngspice.Session(tmp_path)
+    code = "import sys; from fosgami import ngspice; ngspice.Session(sys.argv[1])"
+    result = subprocess.run([sys.executable, "-c", code, str(tmp_path)], cwd=Path(__file__).resolve().parents[1],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "loads no OSDI model" in result.stderr
 
 
 # low-power figures on a stand-in simulator
