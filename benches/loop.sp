@@ -51,7 +51,7 @@ Rdrive drive vbpm 1m
 * even where that point is unstable and the closed loop would latch away from it.
 * the sweep runs down from the nearly idle end, where a first step from scratch
 * converged at every corner, and every later step starts from the one before
-let vtop = @vdd[dc] - 0.75
+let vtop = @vdd[dc] - 0.5
 let vbottom = @vdd[dc] - 2.0
 set vtop = $&vtop
 set vbottom = $&vbottom

@@ -24,47 +24,56 @@ The figures below come from `bash .ci/run` on a clean clone of commit 7be6a72 wi
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| function_typical: output error at the bias_ok edge | at most 2 % | 0.052 % | | | extracted core |
-| function_corners: output error at the bias_ok edge | at most 2 % | 0.052 % | 0.032 % | 0.042 % | extracted core |
-| gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 99.87 / 100.03 / 100.11 uS | 100.20 / 100.36 / 100.44 uS | 99.80 / 99.96 / 100.07 uS | extracted core |
-| gm_trimmed_mismatch: 30 samples at tt, each trimmed, three supplies | 98 to 102 uS | 99.17 to 100.79 uS | | | extracted core |
-| gm_untrimmed: gm at code 16, 27 C (stretch, no limit) | | 100.03 uS | 91.26 uS | 110.44 uS | extracted core |
-| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | +2.51 / -3.90 % | +2.78 / -3.83 % | +2.51 / -3.83 % | extracted core |
-| gm_temperature_stretch | ±5 % | +2.51 / -3.90 % | +2.78 / -3.83 % | +2.51 / -3.83 % | extracted core |
-| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 1.87 us | 2.51 us | 1.37 us | extracted core |
-| wake_time_stretch | at most 3 us | 1.87 us | 2.51 us | 1.37 us | extracted core |
-| startup: smallest output after a 1 us / 1 ms supply ramp | at least 2.5 uA | 5.04 / 5.04 uA | 3.88 / 3.88 uA | 6.88 / 6.88 uA | extracted core |
-| pd_current: supply current in power-down | at most 100 nA | | | 2.11 nA | extracted core |
-| supply_current: outputs loaded | at most 120 uA | 47.1 uA | | | extracted core |
-| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.60 %/V | 0.59 %/V | 0.62 %/V | extracted core |
-| loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.582 | 0.584 | 0.586 | extracted core |
-| loop_peak: largest loop gain magnitude | at most 0.9 | 0.582 | 0.584 | 0.586 | extracted core |
-| model_agreement: model against transistors at the transistors' code, 27 C | at most 1 % | 0.037 % (code 16) | 0.183 % (code 10) | 0.113 % (code 23) | model and extracted core |
-| core_area (stretch): drawn core, kick-start and both ladders | | 287.0 um x 117.5 um, 33,739 um² | | | layout |
-| headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 99.0 mV | 82.3 mV | 105.9 mV | extracted core |
-| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.052 % | 0.036 % | 0.047 % | extracted core |
+| function_typical: output error at the bias_ok edge | at most 2 % | 0.0527 % |  |  | extracted core |
+| function_corners: output error at the bias_ok edge | at most 2 % | 0.0527 % | 0.03131 % | 0.03804 % | extracted core |
+| gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 99.87 to 100.1 uS | 100.2 to 100.4 uS | 99.8 to 100.1 uS | extracted core |
+| gm_trimmed_mismatch: 30 samples at tt, each trimmed, three supplies | 98 to 102 uS | 99.07 to 100.8 uS |  |  | extracted core |
+| gm_untrimmed: gm at code 16, 27 C (stretch, no limit) |  | 100 uS | 91.26 uS | 110.4 uS | extracted core |
+| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | -3.903 to 2.508 % | -3.831 to 2.783 % | -3.826 to 2.51 % | extracted core |
+| gm_temperature_stretch | ±5 % | -3.903 to 2.508 % | -3.831 to 2.783 % | -3.826 to 2.51 % | extracted core |
+| wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 1.768 us | 2.341 us | 1.295 us | extracted core |
+| wake_time_stretch | at most 3 us | 1.768 us | 2.341 us | 1.295 us | extracted core |
+| startup: smallest output after a 1 us / 1 ms supply ramp | at least 2.5 uA | 5.041 to 5.042 uA | 3.881 to 3.882 uA | 6.88 to 6.881 uA | extracted core |
+| pd_current: supply current in power-down | at most 100 nA |  |  | 2.659 nA | extracted core |
+| supply_current: outputs loaded | at most 120 uA | 47.05 uA |  |  | extracted core |
+| line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.595 %/V | 0.592 %/V | 0.6184 %/V | extracted core |
+| loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.5822 | 0.5841 | 0.5858 | extracted core |
+| loop_peak: largest loop gain magnitude | at most 0.9 | 0.5822 | 0.5841 | 0.5858 | extracted core |
+| model_agreement: model against transistors at the transistors' code, 27 C | at most 1 % | 0.03684 % | 0.182 % | 0.1141 % | model and extracted core |
+| core_area (stretch): drawn core, kick-start, both ladders and the gate rail | | 287.0 um x 117.5 um, 33,739 um² | | | layout |
+| headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 98.96 mV | 82.29 mV | 105.9 mV | extracted core |
+| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.0527 % | 0.03589 % | 0.0412 % | extracted core |
 | pd_toggle_rises (project): bias_ok rises, one per release | exactly 4 | 4 | 4 | 4 | extracted core |
-| wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % | | | 0.097 % | extracted core |
-| wake_fast_cold_time (project) | at most 10 us | | | 1.82 us | extracted core |
-| loop_running (project): supply current at the loop testbench's fixed point | at least 10 uA | 48.4 uA | 37.3 uA | 65.9 uA | extracted core |
-| lp_function_corners (project): output error at the bias_ok edge, lp high | at most 2 % | 0.093 % | 0.059 % | 0.057 % | extracted core |
-| lp_wake_time (project): wake-up with lp high | at most 10 us | 1.99 us | 2.73 us | 1.44 us | extracted core |
-| lp_wake_time_stretch (project) | at most 3 us | 1.99 us | 2.73 us | 1.44 us | extracted core |
-| lp_gm_trimmed (project): gm with lp high at the code trimmed with lp low, 27 C, 2.7 / 3.3 / 3.6 V | G_lp ± 5 %, 49.4 to 54.6 uS | 52.23 / 52.30 / 52.38 uS | 52.36 / 52.44 / 52.50 uS | 52.23 / 52.31 / 52.41 uS | extracted core |
-| lp_gm_trimmed_mismatch (project): 30 samples at tt, each trimmed, three supplies | 49.4 to 54.6 uS | 50.64 to 54.04 uS | | | extracted core |
-| lp_gm_temperature (project): gm error from G_lp at -40 / 105 C with the 27 C code | ±8 % | +3.03 / -3.50 % | +3.18 / -3.46 % | +3.24 / -3.31 % | extracted core |
-| lp_startup (project): smallest output after 1 us / 1 ms ramps, lp high | at least 0.5 uA | 1.82 / 1.82 uA | 1.38 / 1.38 uA | 2.48 / 2.48 uA | extracted core |
-| lp_supply_current (project): outputs loaded, lp high | at most 20 uA | 17.3 uA | | | extracted core |
-| lp_line_regulation (project) | at most 2 %/V | 0.74 %/V | 0.73 %/V | 0.74 %/V | extracted core |
-| lp_loop_gain (project) | at most 0.8 | 0.553 | 0.559 | 0.552 | extracted core |
-| lp_loop_peak (project) | at most 0.9 | 0.553 | 0.559 | 0.552 | extracted core |
-| lp_headroom (project) | at least 50 mV | 118.4 mV | 99.3 mV | 69.2 mV | extracted core |
-| lp_pd_current (project): power-down, lp high | at most 100 nA | | | 2.13 nA | extracted core |
+| wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % |  |  | 0.09949 % | extracted core |
+| wake_fast_cold_time (project) | at most 10 us |  |  | 1.736 us | extracted core |
+| loop_running (project): supply current at the loop testbench's fixed point | at least 10 uA | 48.37 uA | 37.28 uA | 65.87 uA | extracted core |
+| lp_function_corners (project): output error at the bias_ok edge, lp high | at most 2 % | 0.08534 % | 0.05858 % | 0.1195 % | extracted core |
+| lp_wake_time (project): wake-up with lp high | at most 10 us | 1.861 us | 2.508 us | 1.344 us | extracted core |
+| lp_wake_time_stretch (project) | at most 3 us | 1.861 us | 2.508 us | 1.344 us | extracted core |
+| lp_gm_trimmed (project): gm with lp high at the code trimmed with lp low, 27 C, 2.7 / 3.3 / 3.6 V | G_lp ± 5 %, 49.4 to 54.6 uS | 52.23 to 52.38 uS | 52.36 to 52.5 uS | 52.23 to 52.41 uS | extracted core |
+| lp_gm_trimmed_mismatch (project): 30 samples at tt, each trimmed, three supplies | 49.4 to 54.6 uS | 51.13 to 53.54 uS |  |  | extracted core |
+| lp_gm_temperature (project): gm error from G_lp at -40 / 105 C with the 27 C code | ±8 % | -3.503 to 3.027 % | -3.457 to 3.179 % | -3.311 to 3.238 % | extracted core |
+| lp_startup (project): smallest output after 1 us / 1 ms ramps, lp high | at least 0.5 uA | 1.819 to 1.821 uA | 1.381 to 1.382 uA | 2.476 to 2.478 uA | extracted core |
+| lp_supply_current (project): outputs loaded, lp high | at most 20 uA | 17.32 uA |  |  | extracted core |
+| lp_line_regulation (project) | at most 2 %/V | 0.7377 %/V | 0.7321 %/V | 0.7384 %/V | extracted core |
+| lp_loop_gain (project) | at most 0.8 | 0.5526 | 0.5593 | 0.5521 | extracted core |
+| lp_loop_peak (project) | at most 0.9 | 0.5526 | 0.5593 | 0.5521 | extracted core |
+| lp_headroom (project) | at least 50 mV | 118.4 mV | 99.31 mV | 69.22 mV | extracted core |
+| lp_pd_current (project): power-down, lp high | at most 100 nA |  |  | 2.672 nA | extracted core |
 | range_change_rises (project): bias_ok rises after lp up, down and up | exactly 3 | 3 | 3 | 3 | extracted core |
-| range_change_error (project): output error at each of those rises | at most 2 % | 0.091 % | 0.055 % | 0.058 % | extracted core |
-| range_change_fall (project): longest lp edge to bias_ok low | at most 100 ns | 1.23 ns | 1.51 ns | 1.19 ns | extracted core |
-| range_change_time (project): longest lp edge to bias_ok high, outputs within 2 % | at most 10 us | 2.11 us | 2.87 us | 1.53 us | extracted core |
-| model_agreement_lp (project): model against transistors with lp high | at most 1 % | 0.53 % | 0.38 % | 0.76 % | model and extracted core |
+| range_change_error (project): output error at each of those rises | at most 2 % | 0.07986 % | 0.0588 % | 0.1167 % | extracted core |
+| range_change_fall (project): longest lp edge to bias_ok low | at most 100 ns | 1.63 ns | 2.03 ns | 1.58 ns | extracted core |
+| range_change_time (project): longest lp edge to bias_ok high, outputs within 2 % | at most 10 us | 1.97 us | 2.64 us | 1.428 us | extracted core |
+| glitch_time (project): longest pulse end to bias_ok high, outputs within 2 % | at most 10 us | 1.843 us | 2.433 us | 1.354 us | extracted core |
+| lp_glitch_time (project): the same with lp high | at most 10 us | 1.944 us | 2.607 us | 1.41 us | extracted core |
+| glitch_error (project): output error while bias_ok is high after each pulse | at most 2 % | 0.05289 % | 0.03425 % | 0.04866 % | extracted core |
+| lp_glitch_error (project) | at most 2 % | 0.1026 % | 0.06237 % | 0.1794 % | extracted core |
+| supply_ripple_100k (project): output ripple per volt of supply ripple, 100 kHz | at most 5 %/V | 0.5359 %/V | 0.5993 %/V | 0.4795 %/V | extracted core |
+| lp_supply_ripple_100k (project) | at most 5 %/V | 1.994 %/V | 2.623 %/V | 1.25 %/V | extracted core |
+| supply_ripple_1m (project): the same at 1 MHz | at most 30 %/V | 4.798 %/V | 5.218 %/V | 4.178 %/V | extracted core |
+| lp_supply_ripple_1m (project) | at most 30 %/V | 11.48 %/V | 12.64 %/V | 9.987 %/V | extracted core |
+| range_ratio (project): gm with lp high over gm with lp low, code 16, 27 C, 3.3 V | 0.494 to 0.546 | 0.5229 | 0.5236 | 0.5221 | extracted core |
+| model_agreement_lp (project): model against transistors with lp high | at most 1 % | 0.524 % | 0.3764 % | 0.754 % | model and extracted core |
 | core_loop_gain (signoff/fosgami_core.toml): loop gain of the core alone | at most 0.8 | 0.582 | 0.584 | 0.586 | extracted core |
 | lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | 12.0 um | layout |
 | wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | 1.18 um | layout |
