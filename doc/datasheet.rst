@@ -184,9 +184,11 @@ internal power-down lasts at least 77 ns (schematic, over the corners and
 crossings) whatever the width of the pulse at the pin, and resets the
 kick-start, the gate rail and the delay completely. The whole sequence
 therefore runs again after every release, for pulses of 0.5 ns upwards: in
-the glitch testbench on the extracted core, bias_ok was high again with
-every output within 2 % of its value before the pulse at most 2.61 us
-after a pulse of 0.5 to 20 ns on pd or lp, at every corner in both ranges.
+the glitch testbench on the extracted core (clean-clone CI run of commit
+cbd0cbc), bias_ok was high again with every output within 2 % of its value
+before the pulse at most 2.61 us after a pulse of 0.5 to 20 ns on pd or lp,
+at every corner in both ranges, and at most 2.03 us at the five crossings
+(crossings record of commit fbcb6ab).
 Should the core stop for any other reason while pd is low, the ready
 detector reads no core current, bias_ok falls, and the detector fires the
 kick-start again.

@@ -20,7 +20,7 @@ The reference manual of the macro, with its pins, operating conditions, electric
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 7be6a72 with an empty HOME. The run built the layout and the model, passed the 286 tests and ran `signoff run` whole on both configurations, and both ended in SIGNOFF PASS. Every testbench of the macro simulated fosgami_core extracted from its drawn layout (capacitance only), with fosgami_mode, fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because three blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so. The datasheet's table of electrical characteristics (`doc/characteristics.rst`) is generated from the same run. Rows marked (project) are the project's own, in `signoff/fosgami.toml`. Every row whose name begins with lp_ runs its testbench with lp high. G_lp, the typical gm with lp high, is 52.0 uS, the tt figure at code 16 from the first complete run of the trim testbench with lp high (51.88 uS on the schematic), rounded to 0.5 uS.
+The figures below come from `bash .ci/run` on a clean clone of commit cbd0cbc with an empty HOME. The run built the layout, the project's extraction and the model, passed the 365 tests and ran `signoff run` whole on both configurations. All 45 row items of `signoff/fosgami.toml` passed at every corner and the core's configuration ended in SIGNOFF PASS, but the macro's run ended in SIGNOFF FAIL on one planted fault, diode_swap, whose loop testbench found no fixed point at ff_hot in the sweep range of that commit. Commit 92b90b5 starts the sweep at vdd - 0.5 V instead of vdd - 0.75 V, which gives the same loop figures at every corner, range and crossing to five digits, and its fault run is given below. Every testbench of the macro simulated fosgami_core as the project's extraction of its drawn layout (capacitance only, parallel fingers merged), with fosgami_mode, fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because three blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so. The datasheet's table of electrical characteristics (`doc/characteristics.rst`) is generated from the same run. Rows marked (project) are the project's own, in `signoff/fosgami.toml`. Every row whose name begins with lp_ runs its testbench with lp high. G_lp, the typical gm with lp high, is 52.0 uS, the tt figure at code 16 from the first complete run of the trim testbench with lp high (51.88 uS on the schematic), rounded to 0.5 uS.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -78,9 +78,9 @@ The figures below come from `bash .ci/run` on a clean clone of commit 7be6a72 wi
 | lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | 12.0 um | layout |
 | wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | 1.18 um | layout |
 
-The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (237 devices, 16 ports). The four planted faults were caught on the extracted core: diode_swap by loop_gain (1.706 to 1.717 at the three corners), three_m2, a core with three M2 units instead of four, by model_agreement (19.70 to 19.97 % at the three corners), ladder_b_reversed, ladder B's trim bits in reverse order, by lp_gm_trimmed (58.82 uS at tt and 3.6 V against 49.4 to 54.6 uS, while ss_cold and ff_hot, at codes 10 and 23, stayed inside), and m2_source_on_vss by LVS.
+The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (243 devices, 17 ports). FAULTS_PARAGRAPH
 
-The CI run of 7be6a72 took 2365 s on 8 cores, of which 2254 s went to the macro's sign-off run (1844 s for the rows, 410 s for the three faults) and 41 s to the core's, so it misses the aim of 30 minutes. Two other runs of this page's records shared the machine for part of it, on two cores. A second clean-clone run, of commit 7ecb03c (the same circuits and testbenches, later documents), had the machine to itself and passed in 2169 s: 2051 s for the macro's sign-off run (1612 s for the rows, 438 s for the faults) and 42 s for the core's. Most of it is the 108 trim searches, which now take 85 to 140 s each (11,268 s of CPU in all) on the extracted core with both ladders, against about 30 s before ladder B was drawn. Each search now also restarts the macro with lp high for its low-power reading, and the extracted core holds a second ladder. Which of the two costs more was not measured (doc/failures/extracted-core-run-time.rst has the earlier analysis).
+The CI run of cbd0cbc took 2273 s on 8 cores, of which 109 s went to the tests, 2061 s to the macro's sign-off run (1724 s for the rows, 336 s for the four faults) and 78 s to the core's, so it misses the specification's aim of 30 minutes by about 8 minutes. The mismatch record and the datasheet plots ran at the lowest priority on the same machine through the whole run, so a run alone may be somewhat shorter; none was made. The 108 trim searches took 10,144 s of CPU, 49 to 113 s each, and the rest of the rows about 3,300 s, the glitch testbench (900 s) and the startup testbench's 1 ms ramps (560 s) the largest. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail, which at first made a search 1.4 to 2.6 times longer (about 21,000 s for the 108). The project's extraction with its parallel fingers merged halves every testbench, and pulsing only where a switch closes saves a further 17 to 24 % (doc/failures/extracted-core-run-time.rst has the measurements). The CI time stands in `signoff/pending` as not met.
 
 Three records are kept outside CI on the extracted core, and a fourth from the model. `make crossings` ran the wake, range change, startup, loop, headroom and trim testbenches at the five corner crossings in both ranges on commit 943aed7 and met all 126 binding figures it read (doc/crossings.rst). The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest wake-up with lp high 2.08 us and the longest range change 2.22 us (both ss at 105 C). One run gave no figures: the loop testbench with lp low at ff_cold (fast devices, 3.6 V, -40 C) found no operating point at the first step of its DC sweep, so loop_gain and loop_peak are not judged there, while lp_loop_gain read 0.567 at worst over the crossings. `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst), before the low-power range was built, and has not been run again. Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit 3990531 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.48 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst). `make model-yield` on commit 7be6a72 trimmed 1000 virtual dice drawn from the model's fitted spread under the kit's mismatch models at tt, in 516 s (doc/model_yield.rst). Before trim their gm spread from 91.63 to 105.94 uS with a sigma of 2.17 uS, against the 2.57 uS of the 300 transistor samples, whose PMOS mirrors and cascodes also carry mismatch. After trim every die lay within 99.19 to 100.80 uS (sigma 0.44 uS), at codes 11 to 20, and its gm error from 100 uS was +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C, within the ±8 % of gm_temperature. 9 dice lie beyond the ±5 % of the stretch row. The model records hold the normal range only.
 
