@@ -82,7 +82,7 @@ The drawn core has no DRC violation in the kit's KLayout deck and matches its sc
 
 The CI run of cbd0cbc took 2273 s on 8 cores, of which 109 s went to the tests, 2061 s to the macro's sign-off run (1724 s for the rows, 336 s for the four faults) and 78 s to the core's, so it misses the specification's aim of 30 minutes by about 8 minutes. The mismatch record and the datasheet plots ran at the lowest priority on the same machine through the whole run, so a run alone may be somewhat shorter; none was made. The 108 trim searches took 10,144 s of CPU, 49 to 113 s each, and the rest of the rows about 3,300 s, the glitch testbench (900 s) and the startup testbench's 1 ms ramps (560 s) the largest. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail, which at first made a search 1.4 to 2.6 times longer (about 21,000 s for the 108). The project's extraction with its parallel fingers merged halves every testbench, and pulsing only where a switch closes saves a further 17 to 24 % (doc/failures/extracted-core-run-time.rst has the measurements). The CI time stands in `signoff/pending` as not met.
 
-Three records are kept outside CI on the extracted core, and a fourth from the model. `make crossings` ran the wake, range change, startup, loop, headroom and trim testbenches at the five corner crossings in both ranges on commit 943aed7 and met all 126 binding figures it read (doc/crossings.rst). The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest wake-up with lp high 2.08 us and the longest range change 2.22 us (both ss at 105 C). One run gave no figures: the loop testbench with lp low at ff_cold (fast devices, 3.6 V, -40 C) found no operating point at the first step of its DC sweep, so loop_gain and loop_peak are not judged there, while lp_loop_gain read 0.567 at worst over the crossings. `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fff3517 (doc/montecarlo.rst), before the low-power range was built, and has not been run again. Every sample trimmed to 99.23 to 100.77 uS and woke in 1.76 to 2.09 us with at most 0.066 % error, and none failed to simulate. `make model-temperature` on commit 3990531 read the model's gm from -40 to 105 C in 5 C steps at each corner, within 0.48 % of the transistors at -40, 27 and 105 C (doc/model_temperature.rst). `make model-yield` on commit 7be6a72 trimmed 1000 virtual dice drawn from the model's fitted spread under the kit's mismatch models at tt, in 516 s (doc/model_yield.rst). Before trim their gm spread from 91.63 to 105.94 uS with a sigma of 2.17 uS, against the 2.57 uS of the 300 transistor samples, whose PMOS mirrors and cascodes also carry mismatch. After trim every die lay within 99.19 to 100.80 uS (sigma 0.44 uS), at codes 11 to 20, and its gm error from 100 uS was +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C, within the ±8 % of gm_temperature. 9 dice lie beyond the ±5 % of the stretch row. The model records hold the normal range only.
+Three records are kept outside CI on the extracted core, and two from the model. `make crossings` ran the wake, range change, startup, loop, headroom, glitch, ripple and trim testbenches at the five corner crossings in both ranges on commit fbcb6ab and met all 169 binding figures it read (doc/crossings.rst). The loop testbench gave figures at every crossing in both ranges, at most 0.589 (ss with low passives at -40 C) with lp low and 0.567 with lp high. The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest return after a pulse 2.03 us with lp high (ff with high passives at 105 C), and the worst supply ripple 2.54 %/V at 100 kHz and 15.1 %/V at 1 MHz, both with lp high at ss with low passives and -40 C. MONTECARLO_SENTENCE `make model-temperature` on commit 2f0475d read the model's gm from -40 to 105 C in 5 C steps at each corner in both ranges, within 0.48 % of the transistors at -40, 27 and 105 C with lp low, and within 0.75 % at 27 and 105 C but 0.9 to 1.4 % low at -40 C with lp high (doc/model_temperature.rst). `make model-yield` was last run on commit 7be6a72, before the gate rail and the balance capacitor, and holds the normal range only (doc/model_yield.rst): it trimmed 1000 virtual dice drawn from the model's fitted spread to 99.19 to 100.80 uS, with a gm error of +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C.
 
 The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic. The plots below come from the run of `doc/plots.py` on commit e83ae0a, with fosgami_core extracted from its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance, supply-step and temperature plots and the figures that the run printed.
 
