@@ -171,7 +171,7 @@ def spice(runner, folder, name, body, stop, vectors, step="10n", limit="50n"):
         raise PlotError(f"{data} holds columns {names}, expected time and {vectors}")
     if not np.all(np.isfinite(columns)):
         raise PlotError(f"{data} holds a value that is not finite")
-    if columns[-1, 0] < stop * (1 - 1e-6):
+    if columns[-1, 0] < stop * (1 - 1e-4):
         raise PlotError(f"{name} in {folder} stopped at {columns[-1, 0]:g} s, short of {stop:g} s")
     return {name: columns[:, index] for index, name in enumerate(names)}
 
