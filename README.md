@@ -78,7 +78,7 @@ The figures below come from `bash .ci/run` on a clean clone of commit cbd0cbc wi
 | lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | 12.0 um | layout |
 | wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | 1.18 um | layout |
 
-The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (243 devices, 17 ports). FAULTS_PARAGRAPH
+The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (243 devices, 17 ports). The planted faults were run on the extracted core. In the CI run of cbd0cbc, three_m2, a core with three M2 units instead of four, was caught by model_agreement (19.70 to 19.97 % at the three corners), ladder_b_reversed, ladder B's trim bits in reverse order, by range_ratio (0.587 to 0.588 against 0.494 to 0.546), rail_filter_shorted, the gate rail's precharge held on so that the rail follows vdd, by lp_supply_ripple_100k (27.1 to 47.0 %/V against 5 %/V), and m2_source_on_vss by LVS. diode_swap was not caught there, because its loop testbench found no fixed point at ff_hot in that commit's sweep range. With the sweep of commit 92b90b5, `signoff sim` of the loop testbench on the diode-swapped core read 1.706 to 1.717 at the three corners with lp low and 1.791 to 1.811 with lp high, against 0.8. A planted-fault run of `signoff run` on 92b90b5 was started and stopped unfinished to free the machine for the mismatch record, so the catch of diode_swap rests on that `signoff sim` run, and the landing's CI is its first whole run.
 
 The CI run of cbd0cbc took 2273 s on 8 cores, of which 109 s went to the tests, 2061 s to the macro's sign-off run (1724 s for the rows, 336 s for the four faults) and 78 s to the core's, so it misses the specification's aim of 30 minutes by about 8 minutes. The mismatch record and the datasheet plots ran at the lowest priority on the same machine through the whole run, so a run alone may be somewhat shorter; none was made. The 108 trim searches took 10,144 s of CPU, 49 to 113 s each, and the rest of the rows about 3,300 s, the glitch testbench (900 s) and the startup testbench's 1 ms ramps (560 s) the largest. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail, which at first made a search 1.4 to 2.6 times longer (about 21,000 s for the 108). The project's extraction with its parallel fingers merged halves every testbench, and pulsing only where a switch closes saves a further 17 to 24 % (doc/failures/extracted-core-run-time.rst has the measurements). The CI time stands in `signoff/pending` as not met.
 
