@@ -214,7 +214,7 @@ def ripple(runner, base, lp, frequency, netlists, pdk_root):
     start = RIPPLE_START + max(2 * period, 2e-6)
     stop = start + 3 * period
     body = RIPPLE.format(vdd=vdd, lp=lp, amplitude=RIPPLE_AMPLITUDE, frequency=f"{frequency:g}", start=f"{RIPPLE_START:g}")
-    limit = min(20e-9, period / 100)
+    limit = min(20e-9, period / 40)
     trace = spice(runner, folder, "ripple", body, stop + period / 10, ["v(vdd)"] + [f"i(v.xtb.{name})" for name in OUTPUTS],
                   step=f"{limit / 4:g}", limit=f"{limit:g}")
     gains = {name: ripple_per_volt(trace["time"], np.abs(trace[f"i(v.xtb.{name})"]), trace["v(vdd)"], start, stop)
