@@ -134,9 +134,10 @@ Further characteristics
 ========================== =============================== ============= ===================== ============= ==========================================
 Parameter                  Conditions                      Min           Typical               Max           Run and source
 ========================== =============================== ============= ===================== ============= ==========================================
-gm before trim, mismatch   code 16, 300 samples at tt      92.81 uS      99.86 uS (mean)       107.25 uS     make montecarlo on fff3517, extracted core
-gm after trim, mismatch    300 samples at tt, each trimmed 99.23 uS      99.99 uS (mean)       100.77 uS     make montecarlo on fff3517, extracted core
-Wake-up time, mismatch     300 samples at tt, code 16      1.763 us      1.895 us (mean)       2.086 us      make montecarlo on fff3517, extracted core
+gm before trim, mismatch   code 16, 296 samples at tt      91.86 uS      99.67 uS (mean)       107.41 uS     make montecarlo on fbcb6ab, extracted core
+gm after trim, mismatch    296 samples at tt, each trimmed 99.23 uS      100.01 uS (mean)      100.81 uS     make montecarlo on fbcb6ab, extracted core
+gm with lp high, mismatch  296 samples, trimmed code       50.00 uS      52.28 uS (mean)       54.35 uS      make montecarlo on fbcb6ab, extracted core
+Wake-up time, mismatch     300 samples at tt, code 16      1.628 us      1.765 us (mean)       1.944 us      make montecarlo on fbcb6ab, extracted core
 gm after trim, model dice  1000 virtual dice at tt         99.19 uS      99.99 uS (mean)       100.80 uS     make model-yield on 7be6a72, model
 gm change, model dice      -40 and 105 C, 27 C code        -5.39 %       +2.14, -3.73 % (mean) +3.75 %       make model-yield on 7be6a72, model
 gm at code 0               27 C, 3.3 V                     120.65 uS     132.12 uS             145.84 uS     doc/plots.py on e83ae0a, extracted core

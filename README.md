@@ -82,7 +82,7 @@ The drawn core has no DRC violation in the kit's KLayout deck and matches its sc
 
 The CI run of cbd0cbc took 2273 s on 8 cores, of which 109 s went to the tests, 2061 s to the macro's sign-off run (1724 s for the rows, 336 s for the four faults) and 78 s to the core's, so it misses the specification's aim of 30 minutes by about 8 minutes. The mismatch record and the datasheet plots ran at the lowest priority on the same machine through the whole run, so a run alone may be somewhat shorter; none was made. The 108 trim searches took 10,144 s of CPU, 49 to 113 s each, and the rest of the rows about 3,300 s, the glitch testbench (900 s) and the startup testbench's 1 ms ramps (560 s) the largest. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail, which at first made a search 1.4 to 2.6 times longer (about 21,000 s for the 108). The project's extraction with its parallel fingers merged halves every testbench, and pulsing only where a switch closes saves a further 17 to 24 % (doc/failures/extracted-core-run-time.rst has the measurements). The CI time stands in `signoff/pending` as not met.
 
-Three records are kept outside CI on the extracted core, and two from the model. `make crossings` ran the wake, range change, startup, loop, headroom, glitch, ripple and trim testbenches at the five corner crossings in both ranges on commit fbcb6ab and met all 169 binding figures it read (doc/crossings.rst). The loop testbench gave figures at every crossing in both ranges, at most 0.589 (ss with low passives at -40 C) with lp low and 0.567 with lp high. The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest return after a pulse 2.03 us with lp high (ff with high passives at 105 C), and the worst supply ripple 2.54 %/V at 100 kHz and 15.1 %/V at 1 MHz, both with lp high at ss with low passives and -40 C. MONTECARLO_SENTENCE `make model-temperature` on commit 2f0475d read the model's gm from -40 to 105 C in 5 C steps at each corner in both ranges, within 0.48 % of the transistors at -40, 27 and 105 C with lp low, and within 0.75 % at 27 and 105 C but 0.9 to 1.4 % low at -40 C with lp high (doc/model_temperature.rst). `make model-yield` was last run on commit 7be6a72, before the gate rail and the balance capacitor, and holds the normal range only (doc/model_yield.rst): it trimmed 1000 virtual dice drawn from the model's fitted spread to 99.19 to 100.80 uS, with a gm error of +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C.
+Three records are kept outside CI on the extracted core, and two from the model. `make crossings` ran the wake, range change, startup, loop, headroom, glitch, ripple and trim testbenches at the five corner crossings in both ranges on commit fbcb6ab and met all 169 binding figures it read (doc/crossings.rst). The loop testbench gave figures at every crossing in both ranges, at most 0.589 (ss with low passives at -40 C) with lp low and 0.567 with lp high. The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest return after a pulse 2.03 us with lp high (ff with high passives at 105 C), and the worst supply ripple 2.54 %/V at 100 kHz and 15.1 %/V at 1 MHz, both with lp high at ss with low passives and -40 C. `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fbcb6ab (doc/montecarlo.rst, 7855 s on six simulations at once). 296 samples trimmed to 99.23 to 100.81 uS, and their gm with lp high at the trimmed code lay within 50.00 to 54.35 uS, inside G_lp ± 5 %. All 300 woke in 1.63 to 1.94 us with at most 0.057 % error. Four trim searches gave no figure: two stopped with 'timestep too small' at the edge of the instrument's pd or lp driver, and two printed nothing and left no failure line. Those two ran at the lowest priority while the CI run had the machine, and their cause was not traced. `make model-temperature` on commit 2f0475d read the model's gm from -40 to 105 C in 5 C steps at each corner in both ranges, within 0.48 % of the transistors at -40, 27 and 105 C with lp low, and within 0.75 % at 27 and 105 C but 0.9 to 1.4 % low at -40 C with lp high (doc/model_temperature.rst). `make model-yield` was last run on commit 7be6a72, before the gate rail and the balance capacitor, and holds the normal range only (doc/model_yield.rst): it trimmed 1000 virtual dice drawn from the model's fitted spread to 99.19 to 100.80 uS, with a gm error of +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C.
 
 The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic. The plots below come from the run of `doc/plots.py` on commit e83ae0a, with fosgami_core extracted from its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance, supply-step and temperature plots and the figures that the run printed.
 
