@@ -95,7 +95,8 @@ def failure_cause(folder, missing=()):
                   if FAILURE_LINE.search(line) and not PRINTED.match(line)]
     lines = [line for line in lines if not line.startswith(("OSDI(debug)", "Note:", "Warning:"))]
     if lines:
-        return lines[0]
+        # paths of this checkout are given from its root, so the record names no machine
+        return lines[0].replace(f"{ROOT}/", "")
     return "; ".join(missing) if missing else "no figure printed and no failure line in the logs"
 
 
