@@ -210,7 +210,7 @@ def grid(header, rows):
     return lines + [rule]
 
 
-def record(samples, bounds, netlists, command, draw, seconds=None):
+def record(samples, bounds, netlists, command, draw, seconds=None, origin=None):
     bounds = {column: bounds.get(column, (None, None)) for column in NAMES}
     table = summary(samples, bounds)
     failed = [sample for sample in samples if sample.causes]
@@ -233,6 +233,8 @@ def record(samples, bounds, netlists, command, draw, seconds=None):
     ]
     if seconds is not None:
         lines += [f"It took {seconds:.0f} s.", ""]
+    if origin:
+        lines += [f"Source: {origin}.", ""]
     lines += [
         "Summary",
         "-------",
@@ -279,6 +281,7 @@ def main(argv=None):
     parser.add_argument("--draw", type=int, default=1, help="signoff's --seed; sample n of draw d has seed d*10000 + n")
     parser.add_argument("--record", type=Path, default=RECORD)
     parser.add_argument("--from-runs", action="store_true", help="write the record again from the last run's folders")
+    parser.add_argument("--origin", help="with --from-runs, the commit that the runs were made on, where the folder does not say")
     arguments = parser.parse_args(argv)
     if arguments.samples < 1 or arguments.draw < 1:
         parser.error("--samples and --draw must be at least 1")
@@ -296,7 +299,14 @@ def main(argv=None):
                 raise RecordError(f"no earlier run in {FOLDER}")
             seconds, command = (FOLDER / "run.txt").read_text().split("\n", 1)
             seconds, command = float(seconds), command.split()
+            source = FOLDER / "source.txt"
+            origin = arguments.origin or (source.read_text().strip() if source.is_file() else None)
+            if not origin:
+                raise RecordError(f"no source.txt in {FOLDER}, so --origin must name the commit of the runs")
         else:
+            origin = "commit " + subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                                text=True).stdout.strip()
+            (FOLDER / "source.txt").write_text(origin + "\n")
             print(" ".join(command), flush=True)
             started = time.monotonic()
             status = subprocess.run(command, cwd=ROOT).returncode
@@ -304,7 +314,7 @@ def main(argv=None):
             print(f"signoff sim exited with {status} after {seconds:.0f} s", flush=True)
             (FOLDER / "run.txt").write_text(f"{seconds:.0f}\n{' '.join(command)}\n")
         samples = collect(runs, seeds(arguments.samples, arguments.draw))
-        text = record(samples, limits(), netlists(runs), " ".join(command), arguments.draw, seconds)
+        text = record(samples, limits(), netlists(runs), " ".join(command), arguments.draw, seconds, origin)
     except RecordError as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 1
