@@ -330,33 +330,32 @@ fosgami_core extracted from its drawn layout (capacitance only) and with the
 outputs and the ready detector as schematics, except where a caption names
 the behavioural model. The run that made a plot is named in its lower right
 corner, and every figure below comes from the run of doc/plots.py on commit
-e83ae0a (extracted core) or from the model temperature record of
-``make model-temperature`` on commit e577d42 (model).
+df086cc (extracted core) or from the model temperature record of
+``make model-temperature`` on commit 2f0475d (model).
 
 .. image:: gm_temperature.png
 
 gm of the replica unit against temperature at 3.3 V, with the code that
 the trim procedure chose at 27 C at each process corner, from the
 transistors (points) and from the behavioural model (lines). The grey band
-is 98 to 102 uS. Against its value at 27 C, the transistors' gm is 2.40 to
-2.51 % higher at -40 C and 3.84 to 3.94 % lower at 105 C over the three
+is 98 to 102 uS. Against its value at 27 C, the transistors' gm is 2.42 to
+2.55 % higher at -40 C and 3.88 to 3.98 % lower at 105 C over the three
 corners. The model, fitted at each corner from the block runs of the model
-testbench and read at each corner's own supply, lies within 0.24 % of the
+testbench and read at each corner's own supply, lies within 0.36 % of the
 transistors at every point read.
 
 .. image:: gm_codes.png
 
 gm of the replica unit at every trim code at 27 C and 3.3 V, at each
-process corner. gm falls from 132.1 to 82.1 uS over the codes at tt, from
-120.6 to 75.0 uS at ss_cold and from 145.8 to 90.5 uS at ff_hot, and the
+process corner. gm falls from 131.9 to 82.0 uS over the codes at tt, from
+120.4 to 74.9 uS at ss_cold and from 145.5 to 90.4 uS at ff_hot, and the
 trim procedure chose codes 16, 10 and 23.
 
 .. image:: wake_tt.png
 
 Wake-up at tt, 3.3 V and 27 C with code 16. The supplies rise from 0 V in
-1 us with pd high, and pd is released at 2 us. The outputs are within 2 %
-of their final value 0.73 us after pd falls, and bias_ok rises 1.89 us
-after it.
+1 us with pd high, and pd is released at 2 us. bias_ok rises 1.77 us
+after pd falls.
 
 .. image:: compliance.png
 
@@ -368,9 +367,9 @@ dotted lines mark where the current leaves its band.
 ============ ================ ======================= ================ ========================
 Corner       isrc0 at vdd/2   isrc0 within 2 % up to  isnk0 at vdd/2   isnk0 within 2 % down to
 ============ ================ ======================= ================ ========================
-tt           5.054 uA         vdd - 0.356 V           5.061 uA         0.248 V
-ss_cold      3.890 uA         vdd - 0.281 V           3.894 uA         0.210 V
-ff_hot       6.902 uA         vdd - 0.466 V           6.911 uA         0.308 V
+tt           5.042 uA         vdd - 0.356 V           5.048 uA         0.248 V
+ss_cold      3.882 uA         vdd - 0.281 V           3.886 uA         0.210 V
+ff_hot       6.881 uA         vdd - 0.465 V           6.890 uA         0.308 V
 ============ ================ ======================= ================ ========================
 
 .. image:: supply_step.png
@@ -378,7 +377,34 @@ ff_hot       6.902 uA         vdd - 0.466 V           6.911 uA         0.308 V
 Change of isrc0 and isnk0 from their values before each edge when every
 supply steps from 2.7 to 3.6 V in 1 us and back, at code 16 and each
 corner's own temperature, with bias_ok below. The outputs move most while
-the supply is moving, by at most 4.86 % (a dip of isrc0 at ss_cold on
-the rising edge), and stay within 0.5 % of their settled values from 1.32 us
-after the start of an edge at the latest. The settled values at 3.6 V lie 0.34 to
-0.51 % above those at 2.7 V. bias_ok stayed high at every corner.
+the supply is moving, by at most 1.22 % (isrc0 at ff_hot on the falling
+edge), and stay within 0.5 % of their settled values from 2.09 us after the
+start of an edge at the latest. bias_ok stayed high at every corner. The
+gate rail follows the step with its 35 us time constant, so the outputs'
+settled values here are read before the rail has settled.
+
+.. image:: wake_tt_lp.png
+
+Wake-up at tt, 3.3 V and 27 C with code 16 and lp high. bias_ok rises
+1.86 us after pd falls.
+
+.. image:: range_change.png
+
+A range change at tt with code 16: lp rises at 10 us and falls at 25 us.
+Each edge is an internal power-down, bias_ok falls within about 2 ns, and it
+is high again 1.97 us after lp rises and 1.85 us after lp falls.
+
+.. image:: gm_temperature_lp.png
+
+gm with lp high at the code trimmed with lp low at 27 C and 3.3 V, from the
+transistors (points) and the model (lines). The grey band is G_lp ± 5 %
+(49.4 to 54.6 uS). The transistors read 53.57 to 53.72 uS at -40 C and
+50.18 to 50.29 uS at 105 C, and the model lies within 1.18 % of them.
+
+.. image:: supply_rejection.png
+
+Supply rejection at tt with code 16: the worst output's peak-to-peak ripple
+over its mean, per volt of peak-to-peak ripple on vdd (100 mV), from 10 kHz
+to 10 MHz. With lp low it reads 0.54 %/V at 100 kHz and 4.80 %/V at 1 MHz,
+with lp high 2.00 and 11.5 %/V, and 28.9 and 69.1 %/V at 10 MHz. The bars
+mark the rows' limits of 5 %/V at 100 kHz and 30 %/V at 1 MHz.
