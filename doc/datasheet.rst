@@ -140,14 +140,14 @@ gm with lp high, mismatch  296 samples, trimmed code       50.00 uS      52.28 u
 Wake-up time, mismatch     300 samples at tt, code 16      1.628 us      1.765 us (mean)       1.944 us      make montecarlo on fbcb6ab, extracted core
 gm after trim, model dice  1000 virtual dice at tt         99.19 uS      99.99 uS (mean)       100.80 uS     make model-yield on 7be6a72, model
 gm change, model dice      -40 and 105 C, 27 C code        -5.39 %       +2.14, -3.73 % (mean) +3.75 %       make model-yield on 7be6a72, model
-gm at code 0               27 C, 3.3 V                     120.65 uS     132.12 uS             145.84 uS     doc/plots.py on e83ae0a, extracted core
-gm at code 31              27 C, 3.3 V                     75.03 uS      82.08 uS              90.50 uS      doc/plots.py on e83ae0a, extracted core
-Output current before trim code 16, output at vdd/2        3.890 uA      5.054 uA              6.911 uA      doc/plots.py on e83ae0a, extracted core
-Source compliance          isrc0 within 2 %, code 16       vdd - 0.466 V vdd - 0.356 V         vdd - 0.281 V doc/plots.py on e83ae0a, extracted core
-Sink compliance            isnk0 within 2 %, code 16       0.210 V       0.248 V               0.308 V       doc/plots.py on e83ae0a, extracted core
-Supply step response       2.7 to 3.6 V in 1 us and back   -4.86 %       -3.86 %               +4.79 %       doc/plots.py on e83ae0a, extracted core
-Supply step settling       to 0.5 % of the settled value   1.21 us       1.26 us               1.32 us       doc/plots.py on e83ae0a, extracted core
-Model against transistors  gm at -40, 27 and 105 C         -0.48 %       +0.03 %               +0.35 %       make model-temperature on 3990531, model
+gm at code 0               27 C, 3.3 V                     120.41 uS     131.85 uS             145.53 uS     doc/plots.py on df086cc, extracted core
+gm at code 31              27 C, 3.3 V                     74.94 uS      81.98 uS              90.39 uS      doc/plots.py on df086cc, extracted core
+Output current before trim code 16, output at vdd/2        3.882 uA      5.042 uA              6.881 uA      doc/plots.py on df086cc, extracted core
+Source compliance          isrc0 within 2 %, code 16       vdd - 0.465 V vdd - 0.356 V         vdd - 0.281 V doc/plots.py on df086cc, extracted core
+Sink compliance            isnk0 within 2 %, code 16       0.210 V       0.248 V               0.308 V       doc/plots.py on df086cc, extracted core
+Supply step response       2.7 to 3.6 V in 1 us and back   +0.60 %       +1.18 %               +1.22 %       doc/plots.py on df086cc, extracted core
+Supply step settling       to 0.5 % of the settled value   2.02 us       2.08 us               2.09 us       doc/plots.py on df086cc, extracted core
+Model against transistors  gm at -40, 27 and 105 C, lp low -0.48 %       +0.03 %               +0.34 %       make model-temperature on 2f0475d, model
 ========================== =============================== ============= ===================== ============= ==========================================
 
 The model dice are drawn from the spread of the model's parameters that
