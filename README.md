@@ -84,7 +84,7 @@ The CI run of cbd0cbc took 2273 s on 8 cores, of which 109 s went to the tests, 
 
 Three records are kept outside CI on the extracted core, and two from the model. `make crossings` ran the wake, range change, startup, loop, headroom, glitch, ripple and trim testbenches at the five corner crossings in both ranges on commit fbcb6ab and met all 169 binding figures it read (doc/crossings.rst). The loop testbench gave figures at every crossing in both ranges, at most 0.589 (ss with low passives at -40 C) with lp low and 0.567 with lp high. The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest return after a pulse 2.03 us with lp high (ff with high passives at 105 C), and the worst supply ripple 2.54 %/V at 100 kHz and 15.1 %/V at 1 MHz, both with lp high at ss with low passives and -40 C. `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fbcb6ab (doc/montecarlo.rst, 7855 s on six simulations at once). 296 samples trimmed to 99.23 to 100.81 uS, and their gm with lp high at the trimmed code lay within 50.00 to 54.35 uS, inside G_lp ± 5 %. All 300 woke in 1.63 to 1.94 us with at most 0.057 % error. Four trim searches gave no figure: two stopped with 'timestep too small' at the edge of the instrument's pd or lp driver, and two printed nothing and left no failure line. Those two ran at the lowest priority while the CI run had the machine, and their cause was not traced. `make model-temperature` on commit 2f0475d read the model's gm from -40 to 105 C in 5 C steps at each corner in both ranges, within 0.48 % of the transistors at -40, 27 and 105 C with lp low, and within 0.75 % at 27 and 105 C but 0.9 to 1.4 % low at -40 C with lp high (doc/model_temperature.rst). `make model-yield` was last run on commit 7be6a72, before the gate rail and the balance capacitor, and holds the normal range only (doc/model_yield.rst): it trimmed 1000 virtual dice drawn from the model's fitted spread to 99.19 to 100.80 uS, with a gm error of +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C.
 
-The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic. The plots below come from the run of `doc/plots.py` on commit e83ae0a, with fosgami_core extracted from its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance, supply-step and temperature plots and the figures that the run printed.
+The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process and resistor models) gives a largest step of 2.04 % (tt), 2.04 % (ss) and 2.05 % (ff), each from code 0 to code 1, where Rs is smallest. The step from code 15 to 16 is 1.49 % at all three, no larger than its neighbours. The code law gm = G·(Rs(16)/Rs(k))^p fits every code within 0.11 % with p from 0.929 to 0.933. These figures come from the schematic, on an earlier commit, and were not run again. The plots below come from the run of `doc/plots.py` on commit df086cc, with fosgami_core as the project's extraction of its drawn layout and the other blocks as schematics. The datasheet holds them with the compliance, supply-step, temperature, low-power and supply-rejection plots and the figures that the run printed.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
@@ -116,7 +116,7 @@ Both set up the Python environment in `build/venv` first. `bash .ci/run` is what
 
 `make codes` reads gm at all 32 trim codes at each corner and prints the largest step between neighbouring codes.
 
-`make plots` writes the datasheet's plots in `doc/`. It first runs `signoff sim` on the wake testbench at tt to get the netlists (the core extracted from `build/layout`, the other blocks as schematics), then `doc/plots.py`, which trims each corner once and reads gm over code and temperature in both ranges, simulates the wake-up in both ranges, a range change, the output compliance, a supply step and the supply rejection from 10 kHz to 10 MHz in both ranges, and prints every figure it plotted with the commit it ran on. It needs the behavioural model's table `doc/model_temperature.csv` (MODEL sets another) and runs PLOT_JOBS simulations at once (2 by default), in about 5 minutes.
+`make plots` writes the datasheet's plots in `doc/`. It first runs `signoff sim` on the wake testbench at tt to get the netlists (the core extracted from `build/layout`, the other blocks as schematics), then `doc/plots.py`, which trims each corner once and reads gm over code and temperature in both ranges, simulates the wake-up in both ranges, a range change, the output compliance, a supply step and the supply rejection from 10 kHz to 10 MHz in both ranges, and prints every figure it plotted with the commit it ran on. It needs the behavioural model's table `doc/model_temperature.csv` (MODEL sets another) and runs PLOT_JOBS simulations at once (2 by default). With four at once it took 496 s on commit df086cc, beside the mismatch record.
 
 `make layout` builds the core's GDS from its Magic script and then the project's own extraction of it, `build/layout/fosgami_core_extracted.spice`: Magic extracts the GDS with capacitance only, and `layout/merge_fingers.py` merges the fingers that lie exactly in parallel (the same four nets, model, L and finger width) into one device each, which halves the time of every testbench. Every testbench of `signoff/fosgami.toml` simulates that netlist. The drawn core is signed off alone, with DRC, LVS and the core's loop gain on signoff's own extraction:
 
