@@ -76,7 +76,7 @@ The figures below come from `bash .ci/run` on a clean clone of commit cbd0cbc wi
 | model_agreement_lp (project): model against transistors with lp high | at most 1 % | 0.524 % | 0.3764 % | 0.754 % | model and extracted core |
 | core_loop_gain (signoff/fosgami_core.toml): loop gain of the core alone | at most 0.8 | 0.582 | 0.584 | 0.586 | extracted core |
 | lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | 12.0 um | layout |
-| wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 1.18 um | 1.18 um | 1.18 um | layout |
+| wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 0.46 um | 0.46 um | 0.46 um | layout |
 
 The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (243 devices, 17 ports). The planted faults were run on the extracted core. In the CI run of cbd0cbc, three_m2, a core with three M2 units instead of four, was caught by model_agreement (19.70 to 19.97 % at the three corners), ladder_b_reversed, ladder B's trim bits in reverse order, by range_ratio (0.587 to 0.588 against 0.494 to 0.546), rail_filter_shorted, the gate rail's precharge held on so that the rail follows vdd, by lp_supply_ripple_100k (27.1 to 47.0 %/V against 5 %/V), and m2_source_on_vss by LVS. diode_swap was not caught there, because its loop testbench found no fixed point at ff_hot in that commit's sweep range. With the sweep of commit 92b90b5, `signoff sim` of the loop testbench on the diode-swapped core read 1.706 to 1.717 at the three corners with lp low and 1.791 to 1.811 with lp high, against 0.8. A planted-fault run of `signoff run` on 92b90b5 was started and stopped unfinished to free the machine for the mismatch record, so the catch of diode_swap rests on that `signoff sim` run, and the landing's CI is its first whole run.
 
