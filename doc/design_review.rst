@@ -401,7 +401,10 @@ simulation, X3 to X6 by reading.
        diode carry a displacement current that the loop amplified. A
        125 fF MIM capacitor from p1 to vss balances it, which brought the
        worst figure to 2.6 %/V at 100 kHz and 14.3 %/V at 1 MHz (ss_cold,
-       lp high).
+       lp high). The capacitor cancels vbp's present capacitance to vss,
+       65 fF of it the wire estimates of the top cell, the outputs and the
+       detector, so the supply ripple rows must be run again, and the
+       capacitor resized if needed, once the whole macro is drawn.
      - ripple testbench (supply_ripple_100k, supply_ripple_1m and their lp
        rows) at every corner and at the crossings, rail_filter_shorted
        fault, failure note ladder-gate-ripple.rst. The line testbench now
