@@ -34,6 +34,12 @@ FORCE_TIME = 0.5e-6
 MAX_STEP = 20e-9
 STOP_TIME = 10e-3
 
+# the core's gate rail as ngspice names it in the flattened deck (instance xdut, its core xcore), and the
+# instrument resistor that puts on it the precharge that a pd pulse gives; 1 kohm charges the rail's
+# 6.6 pF in some 7 ns, so the pulse's 0.3 us leave it at vdd
+RAIL_NODE = "xdut.xcore.gate_rail"
+PRECHARGE_OHMS = 1e3
+
 SAVED = ("tg", "bias_ok", "vtg#branch", "vtd#branch", "vprobe#branch")
 
 
@@ -102,6 +108,11 @@ def deck_text(header, netlist, top, harness=HARNESS):
         f"Rtg tg_force tg {OPEN_OHMS:g}",
         f"Vtd td 0 {TD_VOLTS}",
         "",
+        "* a pd pulse precharges the gate rail, and the macro then wakes to the running state it",
+        "* left. The instrument gives the pulse's lasting effect alone, the rail at vdd, through",
+        "* this resistor on the core's rail node, and leaves the wake-up to the testbenches",
+        f"Rprecharge vdd {RAIL_NODE} {OPEN_OHMS:g}",
+        "",
         "* rppd probe that confirms the simulation temperature",
         "Vprobe probe 0 1",
         "XRprobe probe 0 0 rppd w=2u l=40u b=0",
@@ -116,6 +127,38 @@ def expected_probe_change(temp):
     return RPPD_TC1 * delta + RPPD_TC2 * delta * delta
 
 
+def netlist_lines(path):
+    """The lines of a netlist with its .include lines expanded, paths taken from the including file's folder."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            lines += netlist_lines(path.parent / words[1].strip().strip('"'))
+        else:
+            lines.append(line)
+    return lines
+
+
+def check_rail_node(netlist, top):
+    """The precharge resistor reaches the core's rail only if the core holds a net of that name and the top cell calls it xcore."""
+    name = RAIL_NODE.split(".")[-1]
+    body, inside = [], False
+    for line in netlist_lines(netlist):
+        words = line.lower().split()
+        if words[:2] == [".subckt", "fosgami_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside:
+            body += words
+    if not body or name not in " ".join(body).replace("=", " ").split():
+        raise SimulationError(f"{netlist} holds no fosgami_core with a net {name}, so the instrument can't precharge the gate rail")
+    calls = [line.split() for line in Path(top).read_text().lower().splitlines()]
+    if not any(words[:1] == ["xcore"] and words[-1] == "fosgami_core" for words in calls):
+        raise SimulationError(f"{top} does not call fosgami_core as xcore, so {RAIL_NODE} is not the core's rail")
+
+
 class MacroInstrument:
     """The trim instrument on one ngspice session of the whole macro, in one running transient.
 
@@ -124,11 +167,17 @@ class MacroInstrument:
     operating point at a new code can fail to converge. The power-up and every code that
     closes a ladder switch leave the gate rail low, and a reading is refused until a pd pulse
     or an lp edge has been simulated since.
+
+    A pd pulse is given by its lasting effect: the rail precharged to vdd while the core
+    runs on, with no power-down and wake-up, which cost some 1,000 time points a pulse.
+    After a real pulse the macro wakes to the same running state, which the glitch, wake and
+    pd_toggle testbenches hold at every corner. lp edges and the power-ups are simulated whole.
     """
 
     def __init__(self, folder, header, netlist, top):
         self.folder = Path(folder)
         self.deck = self.folder / "trim.sp"
+        check_rail_node(netlist, top)
         self.deck.write_text(deck_text(header, netlist, top))
         self.session = Session(self.folder)
         self.session.command(f"source {self.deck}")
@@ -174,14 +223,14 @@ class MacroInstrument:
         self.settled = None
 
     def pulse_power_down(self):
-        """Hold pd high for a full power-down and release it; the macro wakes, and the next reading settles."""
+        """A pd pulse by its lasting effect: the gate rail precharged to vdd for the pulse's time; the next reading settles."""
         if self.running != (self.temp, self.vdd):
             raise SimulationError("pd was pulsed before a code was set at the present conditions")
-        self.session.command("alter vpd dc = 1")
+        self.session.command(f"alter rprecharge = {PRECHARGE_OHMS:g}")
         try:
             self._advance(PD_PULSE)
         finally:
-            self.session.command("alter vpd dc = 0")
+            self.session.command(f"alter rprecharge = {OPEN_OHMS:g}")
         self.pulses += 1
         self.settled = None
         self.rail_low = False

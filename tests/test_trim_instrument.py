@@ -1,6 +1,8 @@
 import math
 import os
 import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -44,6 +46,7 @@ class FakeSession:
         self.forced = False
         self.force_volts = 0.0
         self.power_down = 0
+        self.precharging = False
         self.released = 0.0
         self.ready_delay = ready_delay
 
@@ -58,6 +61,8 @@ class FakeSession:
             if self.power_down and not int(match[1]):
                 self.released = self.time
             self.power_down = int(match[1])
+        elif match := re.fullmatch(r"alter rprecharge = (\S+)", text):
+            self.precharging = float(match[1]) < 1e6
         elif match := re.fullmatch(r"alter rtg = (\S+)", text):
             self.forced = float(match[1]) < 1e3
         elif match := re.fullmatch(r"alter vtg dc = (\S+)", text):
@@ -107,11 +112,22 @@ class FakeSession:
         pass
 
 
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "cells" / "fosgami.spice"
+
+
+def project_netlist(folder):
+    """A netlist of the project's four blocks, through .include lines as a standalone run writes it."""
+    path = Path(folder, "cells.spice")
+    path.write_text("".join(f'.include "{ROOT / "cells" / block}"\n' for block in instrument.BLOCKS))
+    return path
+
+
 @pytest.fixture
 def fake(monkeypatch, tmp_path):
     def make(**options):
         monkeypatch.setattr(instrument, "Session", lambda folder: FakeSession(folder, **options))
-        return MacroInstrument(tmp_path, "/run/header.spice", "/run/cells.spice", "/project/cells/fosgami.spice")
+        return MacroInstrument(tmp_path, "/run/header.spice", project_netlist(tmp_path), TOP)
     return make
 
 
@@ -131,6 +147,7 @@ def test_deck_powers_up_from_zero_with_pd_low():
     assert "Vlp lp_set 0 0" in lines
     assert "Blp lp_in 0 V=v(vdd)*v(lp_level)" in lines
     assert "Xdrvlp vdd 0 lp_in lp fosgami_pin_driver" in lines
+    assert "Rprecharge vdd xdut.xcore.gate_rail 1e+15" in lines
 
 
 START = f"tran {instrument.MAX_STEP:g} {instrument.STOP_TIME:g} 0 {instrument.MAX_STEP:g}"
@@ -237,24 +254,27 @@ def test_stalled_core_raises(fake):
 
 # pd pulse
 
-def test_pd_pulse_is_a_full_power_down_between_two_alters(fake):
+def test_pd_pulse_precharges_the_rail_between_two_alters_and_leaves_pd_low(fake):
     bench = fake()
     read_at(bench, 16)
     commands = bench.session.commands
-    high, low = commands.index("alter vpd dc = 1"), commands.index("alter vpd dc = 0")
-    assert high < low
-    assert commands[high:low].count("resume") == 1
-    stop = next(command for command in commands[high:low] if command.startswith("stop when"))
+    on, off = commands.index("alter rprecharge = 1000"), commands.index("alter rprecharge = 1e+15")
+    assert on < off
+    assert commands[on:off].count("resume") == 1
+    stop = next(command for command in commands[on:off] if command.startswith("stop when"))
     assert float(stop.split()[-1]) == pytest.approx(instrument.POWER_RAMP + instrument.PD_PULSE, abs=2e-9)
     assert 0.2e-6 <= instrument.PD_PULSE <= 0.5e-6
+    # 40 time constants of the rail's 6.6 pF and more
+    assert instrument.PD_PULSE > 40 * instrument.PRECHARGE_OHMS * 6.6e-12
+    assert not any(command.startswith("alter vpd") for command in commands)
     assert bench.pulses == 1
 
 
-def test_macro_wakes_and_settles_after_the_pulse(fake):
+def test_macro_settles_after_the_pulse(fake):
     bench = fake()
     vbn = read_at(bench, 19)[0]
     assert vbn == pytest.approx(vbn_of(19), abs=20e-6)
-    assert bench.session.time - instrument.POWER_RAMP - instrument.PD_PULSE > READY_DELAY
+    assert bench.session.time > instrument.POWER_RAMP + instrument.PD_PULSE + instrument.SETTLE_STEP
 
 
 def test_power_up_and_a_code_that_closes_a_switch_need_a_pulse_or_an_lp_edge(fake):
@@ -344,7 +364,60 @@ def test_stalled_core_with_lp_high_raises(fake):
     assert bench.session.commands[-1] == "alter vlp dc = 0"
 
 
+# the rail node
+
+def test_rail_node_found_in_the_project_cells_through_includes(tmp_path):
+    instrument.check_rail_node(project_netlist(tmp_path), TOP)
+
+
+def test_rail_node_found_in_an_extracted_core(tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text("* extracted\n.subckt fosgami_core vdd vss pd sense\nX1 gate_rail vss cap_cmim l=40u w=36u\n.ends\n")
+    instrument.check_rail_node(netlist, TOP)
+
+
+@pytest.mark.parametrize("body", [
+    ".subckt fosgami_core vdd vss pd sense\nX1 rail vss cap_cmim l=40u w=36u\n.ends\n",
+    ".subckt fosgami_ready vdd vss gate_rail\n.ends\n.subckt fosgami_core vdd vss pd sense\nX1 a vss cap_cmim l=40u w=36u\n.ends\n",
+    "",
+])
+def test_netlist_without_the_rail_in_its_core_is_refused(tmp_path, body):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(body)
+    with pytest.raises(SimulationError, match="holds no fosgami_core with a net gate_rail"):
+        instrument.check_rail_node(netlist, TOP)
+
+
+def test_top_that_names_the_core_otherwise_is_refused(tmp_path):
+    top = tmp_path / "fosgami.spice"
+    top.write_text(TOP.read_text().replace("Xcore ", "Xbias "))
+    with pytest.raises(SimulationError, match="does not call fosgami_core as xcore"):
+        instrument.check_rail_node(project_netlist(tmp_path), top)
+
+
+def test_missing_include_is_an_error(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text('.include "nowhere.spice"\n')
+    with pytest.raises(FileNotFoundError):
+        instrument.check_rail_node(netlist, TOP)
+
+
 # ngspice itself
+
+def test_a_top_level_element_reaches_a_subcircuit_node_by_its_flattened_name(tmp_path):
+    # the inner node of xa.xb has 1 kohm to its own 2 V source and 1 kohm to ground, so 1 V alone; a top-level
+    # 1 kohm from 3 V to xa.xb.inner makes it 5/3 V, where an unmerged new node would leave it at 1 V
+    deck = tmp_path / "merge.sp"
+    deck.write_text("* merge\n.subckt inner_cell out\nV1 drive 0 2\nR1 drive inner 1k\nR2 inner 0 1k\nR3 inner out 1\n.ends\n"
+                    ".subckt outer_cell out\nXb out inner_cell\n.ends\n"
+                    "Xa probe outer_cell\nVtop top 0 3\nRtop top xa.xb.inner 1k\n"
+                    ".control\nop\nprint v(probe) v(xa.xb.inner)\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "-n", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = {match[1]: float(match[2]) for match in re.finditer(r"^v\((\S+)\) = (\S+)$", result.stdout, re.M)}
+    assert values.keys() == {"probe", "xa.xb.inner"}, result.stdout + result.stderr
+    assert values["probe"] == pytest.approx(5 / 3, abs=1e-6)
+    assert values["xa.xb.inner"] == pytest.approx(5 / 3, abs=1e-6)
+
 
 def test_resume_after_alter_continues_from_the_state(tmp_path):
     # an RC of 1 us charged to 1 V, then driven to 2 V for one time constant: 2 - e^-1 from the state, 2*(1 - e^-1) from zero
