@@ -39,17 +39,22 @@ def report(result, instrument, figures, band_error, run, seconds):
 
 
 def run_order(kept):
-    """Codes and lp levels of the four run readings, in an order that needs the fewest lp edges and pd pulses."""
+    """Codes and lp levels of the run readings. The die powers up with lp high, so one lp edge serves all four, and
+    the code from which the other only opens switches is read first in each range, so the change of code needs no
+    pd pulse; the lp edge comes with the change back."""
     if kept == NOMINAL_CODE:
-        return [(kept, False), (kept, False), (kept, True), (kept, True)]
+        return [(kept, True), (kept, False)]
     first, second = (NOMINAL_CODE, kept) if closes_switch(kept, NOMINAL_CODE) else (kept, NOMINAL_CODE)
-    return [(first, False), (first, True), (second, True), (second, False)]
+    return [(first, True), (second, True), (first, False), (second, False)]
 
 
 def run_figures(station, result, run):
     """gm in both ranges at the kept code and at code 16, at the run's conditions, in the trim's own session."""
     if (run.temp, run.vdd) != (TRIM_TEMP, TRIM_VDD):
         station.set_conditions(run.temp, run.vdd)
+        # the die powers up with lp high, as the trim left it
+        station.set_low_power(True)
+        station.finish("power-up at the run's conditions")
         gms = {}
         for code, low_power in run_order(result.code):
             if low_power:

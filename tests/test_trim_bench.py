@@ -8,15 +8,15 @@ import pytest
 from fosgami import codes, instrument, ngspice, runs, trim, trim_bench
 from fosgami.instrument import MacroInstrument
 from fosgami.ngspice import SimulationError
-from test_trim_instrument import FakeSession, vbn_of
+from test_trim_instrument import FakeSession, project_netlist, vbn_of
 
 
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
     """The trim bench's main on a stand-in simulator; returns its exit code, figures, error text and report."""
     def run(capsys, temp=27.0, vdd=3.3, **options):
-        for name in ("header.spice", "cells.spice"):
-            (tmp_path / name).write_text("")
+        (tmp_path / "header.spice").write_text("")
+        project_netlist(tmp_path)
         monkeypatch.setattr(instrument, "Session", lambda folder: FakeSession(folder, **options))
         monkeypatch.setattr(trim_bench, "bench_run", lambda argv, description, kind: runs.Run(
             tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", runs.TOP, "tt", temp, vdd, ""))
@@ -195,23 +195,27 @@ def test_run_at_other_conditions_reads_all_four_figures_after_a_second_start(ben
     code, values, error, report = bench(capsys, temp=105.0, vdd=3.6)
     assert code == 0, error
     assert report_count(report, "starts from zero supply") == 2
-    # the trim's five and none more, because lp is still driven high after the trim and its edge to low
-    # after the second power-up precharges the rail, and 16 is read before 19 in both ranges
-    assert report_count(report, "pd pulses") == 5
+    # the trim's five and one after the second power-up, which the die makes with lp high; 16 is read
+    # before 19 in both ranges, so no change of code closes a switch, and the lp edge comes with 19 to 16
+    assert report_count(report, "pd pulses") == 6
     assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
+    assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+    assert values["lp_gm_us"] == pytest.approx(52.3, rel=2e-3)
     assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
 
 
 @pytest.mark.parametrize("kept, order", [
-    (19, [(16, False), (16, True), (19, True), (19, False)]),
-    (24, [(16, False), (16, True), (24, True), (24, False)]),
-    (0, [(0, False), (0, True), (16, True), (16, False)]),
-    (10, [(16, False), (16, True), (10, True), (10, False)]),
-    (16, [(16, False), (16, False), (16, True), (16, True)]),
+    (19, [(16, True), (19, True), (16, False), (19, False)]),
+    (24, [(16, True), (24, True), (16, False), (24, False)]),
+    (0, [(0, True), (16, True), (0, False), (16, False)]),
+    (10, [(16, True), (10, True), (16, False), (10, False)]),
+    (16, [(16, True), (16, False)]),
 ])
 def test_run_order_reads_every_figure_with_the_fewest_restarts(kept, order):
     assert trim_bench.run_order(kept) == order
+    assert sorted(set(order)) == sorted({(kept, False), (kept, True), (16, False), (16, True)})
+    assert order[0][1] is True
     lp_edges = sum(first[1] != second[1] for first, second in zip(order, order[1:]))
-    assert lp_edges <= 2
+    assert lp_edges == 1
     pulses = sum(first[1] == second[1] and trim.closes_switch(first[0], second[0]) for first, second in zip(order, order[1:]))
-    assert pulses == (1 if kept == 10 else 0)
+    assert pulses == (2 if kept == 10 else 0)
