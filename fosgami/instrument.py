@@ -58,7 +58,7 @@ def settled(values, tolerance=SETTLE_DRIFT):
     return len(values) >= 2 and abs(values[-1] - values[-2]) < tolerance
 
 
-def deck_text(header, netlist, top, harness=HARNESS):
+def deck_text(header, netlist, top, harness=HARNESS, precharge=True):
     lines = [
         "* fosgami trim instrument",
         f'.include "{header}"',
@@ -108,11 +108,16 @@ def deck_text(header, netlist, top, harness=HARNESS):
         f"Rtg tg_force tg {OPEN_OHMS:g}",
         f"Vtd td 0 {TD_VOLTS}",
         "",
-        "* a pd pulse precharges the gate rail, and the macro then wakes to the running state it",
-        "* left. The instrument gives the pulse's lasting effect alone, the rail at vdd, through",
-        "* this resistor on the core's rail node, and leaves the wake-up to the testbenches",
-        f"Rprecharge vdd {RAIL_NODE} {OPEN_OHMS:g}",
-        "",
+    ]
+    if precharge:
+        lines += [
+            "* a pd pulse precharges the gate rail, and the macro then wakes to the running state it",
+            "* left. The instrument gives the pulse's lasting effect alone, the rail at vdd, through",
+            "* this resistor on the core's rail node, and leaves the wake-up to the testbenches",
+            f"Rprecharge vdd {RAIL_NODE} {OPEN_OHMS:g}",
+            "",
+        ]
+    lines += [
         "* rppd probe that confirms the simulation temperature",
         "Vprobe probe 0 1",
         "XRprobe probe 0 0 rppd w=2u l=40u b=0",
@@ -172,13 +177,16 @@ class MacroInstrument:
     runs on, with no power-down and wake-up, which cost some 1,000 time points a pulse.
     After a real pulse the macro wakes to the same running state, which the glitch, wake and
     pd_toggle testbenches hold at every corner. lp edges and the power-ups are simulated whole.
+    The behavioural model has no gate rail, and its pulses are simulated whole (precharge=False).
     """
 
-    def __init__(self, folder, header, netlist, top):
+    def __init__(self, folder, header, netlist, top, precharge=True):
         self.folder = Path(folder)
         self.deck = self.folder / "trim.sp"
-        check_rail_node(netlist, top)
-        self.deck.write_text(deck_text(header, netlist, top))
+        self.precharge = precharge
+        if precharge:
+            check_rail_node(netlist, top)
+        self.deck.write_text(deck_text(header, netlist, top, precharge=precharge))
         self.session = Session(self.folder)
         self.session.command(f"source {self.deck}")
         self.temp = TRIM_TEMP
@@ -223,14 +231,17 @@ class MacroInstrument:
         self.settled = None
 
     def pulse_power_down(self):
-        """A pd pulse by its lasting effect: the gate rail precharged to vdd for the pulse's time; the next reading settles."""
+        """A pd pulse: the gate rail precharged to vdd for the pulse's time, or, on a macro without the rail, pd held
+        high through its driver and released; the next reading settles."""
         if self.running != (self.temp, self.vdd):
             raise SimulationError("pd was pulsed before a code was set at the present conditions")
-        self.session.command(f"alter rprecharge = {PRECHARGE_OHMS:g}")
+        on, off = (f"alter rprecharge = {PRECHARGE_OHMS:g}", f"alter rprecharge = {OPEN_OHMS:g}") if self.precharge else \
+            ("alter vpd dc = 1", "alter vpd dc = 0")
+        self.session.command(on)
         try:
             self._advance(PD_PULSE)
         finally:
-            self.session.command(f"alter rprecharge = {OPEN_OHMS:g}")
+            self.session.command(off)
         self.pulses += 1
         self.settled = None
         self.rail_low = False

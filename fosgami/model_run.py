@@ -7,7 +7,8 @@ from .trim import TrimError, read, read_low_power, trim_normal
 
 def main(argv=None):
     folder, header, card, top, code, temp, vdd = sys.argv[1:] if argv is None else argv
-    instrument = MacroInstrument(folder, header, card, top)
+    # the model has no gate rail, so its pd pulses are simulated whole, which costs little on the model
+    instrument = MacroInstrument(folder, header, card, top, precharge=False)
     try:
         instrument.set_conditions(TRIM_TEMP, TRIM_VDD)
         try:

@@ -395,6 +395,19 @@ def test_top_that_names_the_core_otherwise_is_refused(tmp_path):
         instrument.check_rail_node(project_netlist(tmp_path), top)
 
 
+def test_model_without_a_rail_pulses_pd_through_its_driver(monkeypatch, tmp_path):
+    card = tmp_path / "card.spice"
+    card.write_text(".model fosgami_va fosgami\n")
+    monkeypatch.setattr(instrument, "Session", lambda folder: FakeSession(folder))
+    bench = MacroInstrument(tmp_path, "/run/header.spice", card, TOP, precharge=False)
+    assert not any(line.startswith("Rprecharge") for line in bench.deck.read_text().splitlines())
+    read_at(bench, 16)
+    commands = bench.session.commands
+    assert commands.index("alter vpd dc = 1") < commands.index("alter vpd dc = 0")
+    assert not any("rprecharge" in command for command in commands)
+    assert bench.pulses == 1
+
+
 def test_missing_include_is_an_error(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text('.include "nowhere.spice"\n')
