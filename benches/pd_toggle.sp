@@ -18,7 +18,8 @@ Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
-tran 2n 75u 0 10n
+* at most 50 ns a step between events; each edge sets its own smaller steps
+tran 2n 75u 0 50n
 let points = length(v(vdd))
 let last = points - 1
 let before = points - 2

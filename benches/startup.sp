@@ -20,9 +20,10 @@ Rtramp ramp 0 1meg
 op
 let tramp = v(ramp)
 let tend = tramp + 30u
+* a ramp is stepped at most 1/200 of its time and 500 ns; the core's start and the flag's edge set their own steps
 let tmax = tramp/200
-if tmax > 50n
-  let tmax = 50n
+if tmax > 500n
+  let tmax = 500n
 end
 let tfrom = tend - 2u
 set tstop = $&tend
