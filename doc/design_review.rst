@@ -433,7 +433,13 @@ simulation, X3 to X6 by reading.
      - medium
      - With trim searches of 83 to 140 s, the 108 searches alone took 18.7
        to 31.5 minutes on 8 cores.
-     - See the README's CI time and doc/failures/extracted-core-run-time.rst.
+     - The project's extraction with parallel fingers merged, pd pulses only
+       where a code closes a switch, then each pulse given in the trim
+       instrument by its lasting effect, the gate rail precharged, with the
+       wake-up left to the glitch, wake and pd_toggle testbenches; larger
+       step limits in the glitch, pd_toggle, range_change and startup
+       testbenches; the tests beside the core's run in CI
+       (doc/failures/extracted-core-run-time.rst).
      - the clean-clone CI run named in the README.
    * - X6
      - low

@@ -292,3 +292,131 @@ with these failures:
 signoff/fosgami.toml therefore does not name the merged netlist, and the
 sign-off simulates signoff's own extraction with the new procedure. That
 configuration was not run whole.
+
+The loop testbench's failure above was mended later
+(``bench-loop-operating-point.rst``), and signoff/fosgami.toml names the
+merged netlist since.
+
+A pd pulse by its lasting effect
+--------------------------------
+
+The clean-clone CI runs that followed took 2273 s (commit cbd0cbc) and
+2167 s (the landing of ee20baa) on 8 cores, against 30 minutes. A trim
+search at tt was then timed alone with ``signoff sim signoff/fosgami.toml
+trim --corner tt --samples 0 --at temp=27 --at vdd=3.3``: 122 s of CPU, of
+which each of the six pd pulses and the wake-up after it took 10.6 to
+13.7 s. A profile of one pulse on the same netlists, taken by saving the
+time points of a pulse at code 16, gave 1,030 points in the 4.3 us after pd
+rose, 198 of them in the 5 ns where pdi rises and the core collapses, 214 in
+the 20 ns after pd falls, 87 where sense rises and 112 at the bias_ok edge.
+The quiet parts are held by the 20 ns step limit and cost little.
+
+These were tried first and not kept:
+
+- DC solutions at each code instead of the transient. A fresh operating
+  point of the whole macro at code 16 lands in the mode block's mid-supply
+  latch state (pdi at 3.04 V) or fails outright, also with nodesets on the
+  latch. With nodesets of every node from the running transient it
+  converged in 28 iterations (0.5 s) to tg 0.764410 V, the transient's
+  figure. Continuation to other codes, by a DC sweep that moves the trim
+  pins from code 16 to the new code, failed at codes 24, 15, 31 and at -40 C
+  (singular matrix at the ladder nodes whose switch opens, then no operating
+  point), and with 1 pS from every node to ground (rshunt) it converged to
+  the stalled core instead. Its gm also moved by 0.005 % with the sweep's
+  step.
+- Looser tolerances. abstol 1e-12 and chgtol 1e-15 read every figure the
+  same and saved 20 % of a search; chgtol 1e-14 saved some 50 %, but one of
+  two searches stopped with 'timestep too small' at lp, and so did the
+  glitch testbench at tt at the end of a 20 ns pd pulse with the same
+  tolerances. Options given with the ``option`` command between two
+  segments do not reach a transient that is resumed (the same 3,243 points
+  with reltol 1e-2).
+- The trim pins, pd and lp driven by ideal sources instead of the pin
+  drivers saved 12 %, and one search stopped with 'timestep too small' at
+  the lp buffer.
+- The trapezoidal rule moved gm by 0.06 % and changed the search's path.
+
+What was kept: the instrument gives a pd pulse by its lasting effect alone.
+A pulse precharges the gate rail to vdd while the core is powered down, and
+the macro then wakes to the running state that it left. The instrument
+puts 1 kohm from vdd on the core's rail node for the pulse's 0.3 us, and
+leaves pd low, so the core runs on through the pulse. The rail's node is
+reached by its flattened name, xdut.xcore.gate_rail; the instrument refuses
+a netlist whose fosgami_core holds no net of that name, or a top cell that
+does not call it xcore, and a test shows on ngspice that a top-level
+element reaches a subcircuit's node by that name. The power-ups and the lp
+edges are still simulated whole, and the procedure, its readings, checks,
+conditions, code sequence and its rule of where to pulse are unchanged.
+The wake-up after a pulse is held by the glitch, wake and pd_toggle
+testbenches at every corner, not by the trim testbench.
+
+At conditions other than the trim's, the testbench now powers the die up
+with lp high, as the trim leaves it, and reads both codes with lp high and
+then both with lp low, the code from which the other only opens switches
+first in each range, so one lp edge serves the four readings where three
+served before.
+
+One search each was run with ``python -m fosgami.trim_bench`` on the same
+netlist of the project's extraction, two to five simulations sharing the
+machine, before (commit ee20baa) and after:
+
+============ ============== ======== ======== =================== ===================== ================
+Die          Read at        Code     Pulses   gm (uS)             gm, lp high (uS)      CPU (s)
+============ ============== ======== ======== =================== ===================== ================
+tt           27 C, 3.3 V    16 / 16  6 / 6    100.0253 / 100.0256 52.3019 / 52.3019     136.2 / 66.1
+ss_cold      -40 C, 2.7 V   10 / 10  6 / 8    102.7830 / 102.7828 53.6529 / 53.6540     205.4 / 90.4
+ff_hot       105 C, 3.6 V   23 / 23  4 / 5    96.1743 / 96.1749   50.2784 / 50.2804     166.5 / 79.4
+============ ============== ======== ======== =================== ===================== ================
+
+Each pair reads before / after; gm and gm with lp high are those at the
+kept code at the run's conditions. Every reading of the searches agreed
+within 0.0007 %, and the run's figures with lp high within 0.004 %, where
+the readings after a simulated pulse had been taken on a rail whose tail
+was still settling. A search takes about half the CPU time it took.
+
+The glitch testbench, the largest of the other testbenches (522 s of CPU
+for its two runs at tt), now steps at most 50 ns instead of 10 ns between
+its pulses, which took 337 s with the same return times (1.8433 and
+1.944 us) and errors of 0.0530 and 0.0993 % against 0.0529 and 0.1026 %.
+
+``signoff run signoff/fosgami.toml`` was then run whole with these changes
+(commit 163d9d3) on this machine, alone. The rows took 2416 s and the
+faults 282 s. Summed over the run folders by their files' times, the 108
+trim searches took 12,470 s (77 to 91 s at the trim's own conditions and
+103 to 149 s at others, eight simulations sharing the machine), the glitch
+testbench 1,467 s, startup 1,371 s, ripple 915 s, range_change 691 s, the
+model testbench 519 s, line 505 s and pd_toggle 396 s, 19,127 s in all,
+which is eight times the rows' time. Every row item passed except the two
+of the model testbench, whose instrument refused the model's netlist for
+its want of a gate rail; the model's pulses are simulated whole again
+since.
+
+A search on this machine takes about twice as long as on the one of the
+earlier measurements: the search at tt with the instrument of commit
+ee20baa took 122 s of CPU here, alone, against 63.4 s there with another
+simulation beside it. The times of this section compare with each other,
+not with the CI times above.
+
+Two more step limits were then tried at tt on the same netlists. The trim
+instrument at 100 ns instead of 20 ns took 69.5 and 100.1 s at tt and
+ss_cold against 66.1 and 90.4 s, and stopped at ff_hot with 'timestep too
+small' at lp, 39 us into the search, so it stays at 20 ns. pd_toggle and
+range_change at 50 ns instead of 10 ns took 248 s together against 362 s
+in the whole run, with the same rises, fall time (1.63 ns) and return time
+(1.96989 us) and errors of 0.0529 and 0.0805 % against 0.0527 and 0.0823 %.
+The startup testbench steps a slow ramp at 1/200 of the ramp's time, which
+its cap of 50 ns held to 20,000 steps for the 1 ms ramp; with a cap of
+500 ns its four runs at tt took 165 s against some 456 s, with the smallest
+outputs 5.0414 and 1.8193 uA against 5.04138 and 1.81928 uA. Both are kept.
+
+The whole run was repeated with both and the model's pulses (commit
+ba8fb78): SIGNOFF PASS, every one of the 45 row items met at every corner on
+the extracted core and the four faults caught, in 2594 s (rows 2300 s,
+faults 294 s). The run folders summed to 18,189 s: trim 12,582 s, glitch
+1,499 s, ripple 932 s, range_change 597 s, model 528 s, startup 503 s, line
+477 s and pd_toggle 290 s.
+
+To set these times against the CI times above, the gm testbench at tt was
+timed as in the table of merged fingers, two simulations at once: 46.8 s
+here against 24.8 s there, so this machine runs these simulations about
+1.9 times slower than the one of those measurements.

@@ -166,7 +166,7 @@ The pins are VDD-level CMOS inputs, so the integrator level-shifts them from the
 
 The tester powers the die at 27 C and 3.3 V with pd low and holds td at 1.0 V. The ladders' switch gates sit on the filtered gate rail, which a code change that takes a trim bit from 1 to 0 draws down, and which the power-up leaves below vdd, because its precharge ends when sense rises during the ramp. After the power-up and after every such code change the tester raises pd for 0.3 us, releases it and reads once the macro has woken. A code change that only sets bits, a second reading of the same code, or a reading that follows an lp edge (whose internal power-down precharges the rail too) needs no pulse. At each code it reads tg with the force-measure unit at zero current (this is vbn at that code), then forces tg to vbn ± 5 mV and takes gm from the two td currents and the read-back tg voltages. vbn is read afresh at every code. A binary search over the five bits picks k, then k - 1, k twice and k + 1 are read and the code whose gm is nearest 100 uS is kept. The procedure stops with an error that names the reading when a reading is not finite, a current is not positive, a step does not raise the current, gm lies outside 50 to 200 uS, vbn does not move between codes, the readings are not monotonic, the two readings of k differ by more than 0.3 %, a reading departs by more than 0.5 % from the fitted law gm = G·(Rs(16)/Rs(k))^p, a vbn read draws more than 1 nA, or the kept gm lies more than 1 % from 100 uS.
 
-The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro, with the testbenches' pin drivers and loads, which also keeps a mismatch sample's draws. Like a tester, it powers the die up from zero once and then holds one transient running. Each new code is altered into that transient, pd is pulsed through the pd driver where the rule above asks for it, and the macro settles from the state that the last code left, in steps of 1 us until tg moves by less than 2 uV in a step, with the replica running and bias_ok high. tg is forced in the same transient. No operating point is solved at a new code. The instrument trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session, after a second start from zero if those differ. After the trim the procedure drives lp high, reads gm once at the kept code and drives lp low again with the next reading or at the end. At the trim's own conditions the testbench takes gm at the kept code and at code 16, and gm with lp high at the kept code, from the trim's readings, and reads only gm with lp high at code 16 again. At other conditions it reads gm at the kept code and at code 16 in both ranges, first the code from which the other only sets bits, with lp low and then high, then the other code with lp high and then low. A reading outside G_lp ± 5 % (G_lp = 52.0 uS) stops it with an error that names the reading, while the trim testbench still prints the figure, so the row fails on its limit. The tests give the procedure recorded readings from `tests/cases/`, and give the instrument a stand-in simulator.
+The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro, with the testbenches' pin drivers and loads, which also keeps a mismatch sample's draws. Like a tester, it powers the die up from zero once and then holds one transient running. Each new code is altered into that transient. Where the rule above asks for a pd pulse, the instrument gives the pulse by its lasting effect: it puts 1 kohm from vdd on the core's gate rail for 0.3 us, which leaves the rail where a pulse and the wake-up after it leave it, while the core runs on, because simulating the power-down and wake-up cost some 1,000 time points a pulse (doc/failures/extracted-core-run-time.rst). The glitch, wake and pd_toggle testbenches hold the wake-up. The power-ups and the lp edges are simulated whole, and so are the pulses of the behavioural model, which has no gate rail. The macro settles from the state that the last code left, in steps of 1 us until tg moves by less than 2 uV in a step, with the replica running and bias_ok high. tg is forced in the same transient. No operating point is solved at a new code. The instrument trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session, after a second start from zero if those differ. After the trim the procedure drives lp high, reads gm once at the kept code and drives lp low again with the next reading or at the end. At the trim's own conditions the testbench takes gm at the kept code and at code 16, and gm with lp high at the kept code, from the trim's readings, and reads only gm with lp high at code 16 again. At other conditions it powers the die up with lp high, as the trim leaves it, and reads gm at the kept code and at code 16 with lp high and then with lp low, in each range first the code from which the other only sets bits, so that one lp edge serves the four readings. A reading outside G_lp ± 5 % (G_lp = 52.0 uS) stops it with an error that names the reading, while the trim testbench still prints the figure, so the row fails on its limit. The tests give the procedure recorded readings from `tests/cases/`, and give the instrument a stand-in simulator.
 
 ## Testbenches
 
