@@ -448,3 +448,17 @@ simulation, X3 to X6 by reading.
      - Supply stripes of the whole macro go on TopMetal2, or TopMetal1
        bands are kept clear of every MIM.
      - Open until the whole macro is drawn, whose top cell's LVS covers it.
+   * - X7
+     - low
+     - A glitch on a trim pin while the macro runs moves a switch gate,
+       which takes charge from the gate rail or changes Rs for a moment.
+       One ngspice run at tt on the extracted core of commit 2b02640, from a
+       deck written for that run and not kept, at code 16 (trim4 low
+       for 20 ns, trim3 high for 20 ns, trim0 high for 2 ns, 40 us apart):
+       bias_ok stayed high, the rail fell by 0.13 to 0.16 V, the source
+       output's current rose by up to 19 % and was back within 2 % 120 to
+       230 ns after the glitch began, and its mean was 0.037 to 0.050 % low 2 us after, 0.001 to 0.019 % low
+       35 us after, as the rail recharged. No stall.
+     - None; the trim pins are static in use, and the error stays far
+       inside 2 %.
+     - No testbench; the single run above.

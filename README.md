@@ -94,7 +94,7 @@ The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process an
 
 The project needs ngspice 45, Magic, netgen, KLayout, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), python3 with venv, GNU make and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The main job builds the layout and the model, then simulates the whole macro at the typical corner, one testbench after another, in both ranges, and prints every figure. It leaves out the rows over mismatch samples, which are thirty trim searches of their own. Its time on a fresh clone has not been measured since the glitch, ripple and gm testbenches were added:
+The main job builds the layout and the model, then simulates the whole macro at the typical corner, one testbench after another, in both ranges, and prints every figure. It leaves out the rows over mismatch samples, which are thirty trim searches of their own. On a fresh clone of commit 2b02640 with an empty HOME it took 980 s on this machine's 8 cores (the Python environment, the layout, the extraction and the model included), with one other ngspice run beside it for about four minutes; this machine runs the simulations about 1.9 times slower than the one of the earlier CI times (see Results):
 
 ```
 make typical
