@@ -416,7 +416,19 @@ faults 294 s). The run folders summed to 18,189 s: trim 12,582 s, glitch
 1,499 s, ripple 932 s, range_change 597 s, model 528 s, startup 503 s, line
 477 s and pd_toggle 290 s.
 
-To set these times against the CI times above, the gm testbench at tt was
-timed as in the table of merged fingers, two simulations at once: 46.8 s
-here against 24.8 s there, so this machine runs these simulations about
-1.9 times slower than the one of those measurements.
+To set these times against the CI times above, the gm and wake testbenches
+at tt were timed as in the table of merged fingers, two simulations at
+once: 46.8 s here against 24.8 s there for gm, and 81.7 s against 53.4 s
+for the wake testbench's three runs (with ``-j 1``). The circuit has
+changed a little since that table (the wake-up at tt reads 1.7675 us
+against 1.8503 us), so this machine runs these simulations some 1.5 to 1.9
+times slower than the one of those measurements.
+
+The clean-clone CI run of commit 2b02640 (``bash .ci/run``, empty HOME)
+took 2721 s here: 41 s of build, 114 s for the tests with the core's run
+beside them, and 2566 s for the macro's run (rows 2259 s, faults 305 s),
+both configurations SIGNOFF PASS. By the factors above the same run would
+take some 1,430 to 1,780 s on the machine of the earlier CI times, under
+the specification's 30 minutes but not under the 20 minutes aimed at. That
+is an estimate; the CI time stays open in signoff/pending until a run on
+that machine gives it.

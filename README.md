@@ -80,7 +80,7 @@ The figures below come from `bash .ci/run` on a clean clone of commit 2b02640 wi
 
 The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (243 devices, 17 ports). The planted faults were run on the extracted core. In the CI run of 2b02640, diode_swap, both diode connections of the core swapped, was caught by loop_gain (1.706 to 1.717 at the three corners against 0.8), three_m2, a core with three M2 units instead of four, by model_agreement (19.70 to 19.97 %), ladder_b_reversed, ladder B's trim bits in reverse order, by range_ratio (0.587 to 0.588 against 0.494 to 0.546), rail_filter_shorted, the gate rail's precharge held on so that the rail follows vdd, by lp_supply_ripple_100k (27.1 to 47.0 %/V against 5 %/V), and m2_source_on_vss by LVS.
 
-The CI run of 2b02640 took 2721 s on this machine's 8 cores: 41 s to build the layout, the extraction and the model, 114 s for the tests with the core's sign-off run beside them (both 114 s), and 2566 s for the macro's sign-off run (2259 s for the rows, 305 s for the four faults). This machine runs the simulations about 1.9 times slower than the one on which the earlier CI times were taken (the gm testbench at tt, two at once, 46.8 s against 24.8 s), where the same run would take some 1,430 s. That is an estimate, not a measurement, so `signoff/pending` keeps the CI time open until a run on that machine gives it. The runs of the rows summed to about 18,000 s, of which the 108 trim searches took some 12,500 s, eight simulations sharing the machine. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail. The instrument gives each such pulse by its lasting effect, the rail precharged to vdd, instead of simulating the power-down and wake-up, and at conditions other than the trim's it powers the die up with lp high, so that one lp edge serves its four readings. A search takes about half the CPU time of the one of commit ee20baa, every reading within 0.0007 %. The glitch, pd_toggle and range_change testbenches step at most 50 ns between their events instead of 10 ns, and the startup testbench's 1 ms ramp at most 500 ns instead of 50 ns, with the same return and wake-up times and output errors that moved by at most 0.004 percentage points (doc/failures/extracted-core-run-time.rst has the measurements and the attempts that were not kept).
+The CI run of 2b02640 took 2721 s on this machine's 8 cores: 41 s to build the layout, the extraction and the model, 114 s for the tests with the core's sign-off run beside them (both 114 s), and 2566 s for the macro's sign-off run (2259 s for the rows, 305 s for the four faults). This machine runs the simulations 1.5 to 1.9 times slower than the one on which the earlier CI times were taken (at tt, two at once, the wake testbench's three runs took 81.7 s against 53.4 s and the gm testbench 46.8 s against 24.8 s, the circuit having changed a little since), where the same run would take some 1,430 to 1,780 s. That is an estimate, not a measurement, so `signoff/pending` keeps the CI time open until a run on that machine gives it. The runs of the rows summed to about 18,000 s, of which the 108 trim searches took some 12,500 s, eight simulations sharing the machine. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail. The instrument gives each such pulse by its lasting effect, the rail precharged to vdd, instead of simulating the power-down and wake-up, and at conditions other than the trim's it powers the die up with lp high, so that one lp edge serves its four readings. A search takes about half the CPU time of the one of commit ee20baa, every reading within 0.0007 %. The glitch, pd_toggle and range_change testbenches step at most 50 ns between their events instead of 10 ns, and the startup testbench's 1 ms ramp at most 500 ns instead of 50 ns, with the same return and wake-up times and output errors that moved by at most 0.004 percentage points (doc/failures/extracted-core-run-time.rst has the measurements and the attempts that were not kept).
 
 Three records are kept outside CI on the extracted core, and two from the model. `make crossings` ran the wake, range change, startup, loop, headroom, glitch, ripple and trim testbenches at the five corner crossings in both ranges on commit fbcb6ab and met all 169 binding figures it read (doc/crossings.rst). The loop testbench gave figures at every crossing in both ranges, at most 0.589 (ss with low passives at -40 C) with lp low and 0.567 with lp high. The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest return after a pulse 2.03 us with lp high (ff with high passives at 105 C), and the worst supply ripple 2.54 %/V at 100 kHz and 15.1 %/V at 1 MHz, both with lp high at ss with low passives and -40 C. `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fbcb6ab (doc/montecarlo.rst, 7855 s on six simulations at once). 296 samples trimmed to 99.23 to 100.81 uS, and their gm with lp high at the trimmed code lay within 50.00 to 54.35 uS, inside G_lp ± 5 %. All 300 woke in 1.63 to 1.94 us with at most 0.057 % error. Four trim searches gave no figure: two stopped with 'timestep too small' at the edge of the instrument's pd or lp driver, and two printed nothing and left no failure line. Those two ran at the lowest priority while the CI run had the machine, and their cause was not traced. With the trim instrument of commit 2b02640, which gives pd pulses by their lasting effect, the trim testbench run alone on each of the four seeds at 27 C and 3.3 V, with signoff's header for a sample, trimmed all four (codes 15, 17, 15 and 11, gm 99.81 to 100.59 uS, gm with lp high 51.18 to 52.72 uS). The record itself was not made again on that instrument, and `signoff/pending` lists the four. `make model-temperature` on commit 2f0475d read the model's gm from -40 to 105 C in 5 C steps at each corner in both ranges, within 0.48 % of the transistors at -40, 27 and 105 C with lp low, and within 0.75 % at 27 and 105 C but 0.9 to 1.4 % low at -40 C with lp high (doc/model_temperature.rst). `make model-yield` was last run on commit 7be6a72, before the gate rail and the balance capacitor, and holds the normal range only (doc/model_yield.rst): it trimmed 1000 virtual dice drawn from the model's fitted spread to 99.19 to 100.80 uS, with a gm error of +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C.
 
@@ -94,7 +94,7 @@ The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process an
 
 The project needs ngspice 45, Magic, netgen, KLayout, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), python3 with venv, GNU make and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The main job builds the layout and the model, then simulates the whole macro at the typical corner, one testbench after another, in both ranges, and prints every figure. It leaves out the rows over mismatch samples, which are thirty trim searches of their own. On a fresh clone of commit 2b02640 with an empty HOME it took 980 s on this machine's 8 cores (the Python environment, the layout, the extraction and the model included), with one other ngspice run beside it for about four minutes; this machine runs the simulations about 1.9 times slower than the one of the earlier CI times (see Results):
+The main job builds the layout and the model, then simulates the whole macro at the typical corner, one testbench after another, in both ranges, and prints every figure. It leaves out the rows over mismatch samples, which are thirty trim searches of their own. On a fresh clone of commit 2b02640 with an empty HOME it took 980 s on this machine's 8 cores (the Python environment, the layout, the extraction and the model included), with one other ngspice run beside it for about four minutes; this machine runs the simulations 1.5 to 1.9 times slower than the one of the earlier CI times (see Results):
 
 ```
 make typical
