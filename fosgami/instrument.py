@@ -25,14 +25,29 @@ PROBE_SPREAD = 0.3
 REPLICA_RANGE = (1e-6, 50e-6)
 
 # transient segments, in seconds
-POWER_RAMP = 2e-6
+POWER_RAMP = 0.5e-6
+SUPPLY_RAMP = 2e-6
 PD_PULSE = 0.3e-6
 SETTLE_STEP = 1e-6
 SETTLE_STEPS = 40
 SETTLE_DRIFT = 2e-6
 FORCE_TIME = 0.5e-6
-MAX_STEP = 20e-9
+MAX_STEP = 100e-9
 STOP_TIME = 10e-3
+
+# every pin, the supply and the precharge are altered just past a breakpoint, where the step is some
+# 0.1 ns. An alter met with the quiet part's step of up to 100 ns ran into ngspice's smallest step at
+# an lp edge
+LANDING = 1e-9
+
+# a search first runs with ten times the testbenches' abstol and chgtol, which read every figure within
+# 0.005 % and take a quarter fewer iterations. Some searches in twenty then stop with 'timestep too
+# small' at an lp edge, a power-up or a supply change, because ngspice's smallest step is 1e-11 of the
+# step limit, so such a search is run again from the start with the testbenches' tolerances, and then
+# at a 20 ns step limit as well
+TOLERANCES = ("abstol=1e-12 chgtol=1e-15", "abstol=1e-13 chgtol=1e-16")
+ATTEMPTS = ((MAX_STEP, TOLERANCES[0]), (MAX_STEP, TOLERANCES[1]), (20e-9, TOLERANCES[1]))
+STALLED = "Timestep too small"
 
 # the core's gate rail as ngspice names it in the flattened deck (instance xdut, its core xcore), and the
 # instrument resistor that puts on it the precharge that a pd pulse gives; 1 kohm charges the rail's
@@ -58,7 +73,7 @@ def settled(values, tolerance=SETTLE_DRIFT):
     return len(values) >= 2 and abs(values[-1] - values[-2]) < tolerance
 
 
-def deck_text(header, netlist, top, harness=HARNESS, precharge=True):
+def deck_text(header, netlist, top, harness=HARNESS, precharge=True, tolerances=TOLERANCES[0]):
     lines = [
         "* fosgami trim instrument",
         f'.include "{header}"',
@@ -67,32 +82,37 @@ def deck_text(header, netlist, top, harness=HARNESS, precharge=True):
         f'.include "{harness}"',
         "",
         f".param supply={TRIM_VDD}",
-        ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16",
+        f".option method=gear reltol=1e-4 {tolerances}",
         "",
         "* supplies rise from zero, so the first operating point has every node at zero",
         f"Vdd vdd 0 PWL(0 0 {POWER_RAMP:g} {{supply}})",
         f"Vsink sink_supply 0 PWL(0 0 {POWER_RAMP:g} {{supply}})",
         "",
-        "* pins through the testbenches' own drivers, pd and lp low; both are altered like a code bit",
+        "* tester pin drivers, pd and lp low; each level is altered between transient segments and",
+        "* reaches its pin through a 1 ns edge. The testbenches' on-die pin drivers are left out, because",
+        "* their 28 devices cost a fifth of each step and slower edges of 10 to 50 ns drew the gate rail",
+        "* down through the bit inverters enough to move a reading by 10 uV at ff_hot. A source straight",
+        "* on a pin stopped one search in ten at the lp buffer with 'timestep too small', so each drives",
+        "* its pin through 1 ohm",
         "Vpd pd_set 0 0",
         "Rpd pd_set pd_level 10k",
-        "Cpd pd_level 0 1p",
+        "Cpd pd_level 0 0.1p",
         "Bpd pd_in 0 V=v(vdd)*v(pd_level)",
-        "Xdrvpd vdd 0 pd_in pd fosgami_pin_driver",
+        "Rpdout pd_in pd 1",
         "Vlp lp_set 0 0",
         "Rlp lp_set lp_level 10k",
-        "Clp lp_level 0 1p",
+        "Clp lp_level 0 0.1p",
         "Blp lp_in 0 V=v(vdd)*v(lp_level)",
-        "Xdrvlp vdd 0 lp_in lp fosgami_pin_driver",
+        "Rlpout lp_in lp 1",
         "",
-        "* code bits are altered between transient segments and reach the drivers through 10 ns edges",
+        "* code bits",
     ]
     for bit in range(5):
         lines += [f"Vbit{bit} bit{bit}_set 0 0",
                   f"Rbit{bit} bit{bit}_set bit{bit} 10k",
-                  f"Cbit{bit} bit{bit} 0 1p",
+                  f"Cbit{bit} bit{bit} 0 0.1p",
                   f"Btrim{bit} trim{bit}_in 0 V=v(vdd)*v(bit{bit})",
-                  f"Xdrv{bit} vdd 0 trim{bit}_in trim{bit} fosgami_pin_driver"]
+                  f"Rtrim{bit}out trim{bit}_in trim{bit} 1"]
     lines += [
         "",
         "* macro and its next-stage loads",
@@ -180,14 +200,17 @@ class MacroInstrument:
     The behavioural model has no gate rail, and its pulses are simulated whole (precharge=False).
     """
 
-    def __init__(self, folder, header, netlist, top, precharge=True):
+    def __init__(self, folder, header, netlist, top, precharge=True, session=None, max_step=MAX_STEP, tolerances=TOLERANCES[0]):
         self.folder = Path(folder)
         self.deck = self.folder / "trim.sp"
         self.precharge = precharge
+        self.max_step = max_step
         if precharge:
             check_rail_node(netlist, top)
-        self.deck.write_text(deck_text(header, netlist, top, precharge=precharge))
-        self.session = Session(self.folder)
+        self.tolerances = tolerances
+        self.deck.write_text(deck_text(header, netlist, top, precharge=precharge, tolerances=tolerances))
+        # libngspice holds one session a process, so a search run again sources its deck into the same one
+        self.session = session or Session(self.folder)
         self.session.command(f"source {self.deck}")
         self.temp = TRIM_TEMP
         self.vdd = TRIM_VDD
@@ -198,9 +221,13 @@ class MacroInstrument:
         self.time = 0.0
         self.settled = None
         self.rail_low = False
+        self.landed = False
         self.probe_at_trim = None
         self.probe = None
         self.starts = 0
+        self.supply_changes = 0
+        self.lp_edges = 0
+        self.supply = None
         self.pulses = 0
         self.settle_steps = 0
 
@@ -213,6 +240,9 @@ class MacroInstrument:
 
     def set_low_power(self, level):
         """Drive lp; the macro's mode block turns the edge into a power-down pulse, and the next reading settles."""
+        # the landing runs before the new level is noted, so its nanosecond is not taken for an lp edge
+        if self.running is not None:
+            self._land()
         self.low_power = bool(level)
         self.settled = None
         if self.running is not None:
@@ -220,9 +250,12 @@ class MacroInstrument:
 
     def set_code(self, code):
         levels = bits(code)
-        if self.running != (self.temp, self.vdd):
+        if self.running is None or self.running[0] != self.temp:
             self._power_up(levels)
         else:
+            if self.running[1] != self.vdd:
+                self._change_supply()
+            self._land()
             for bit, level in enumerate(levels):
                 self.session.command(f"alter vbit{bit} dc = {level}")
             if closes_switch(self.code, code):
@@ -237,17 +270,35 @@ class MacroInstrument:
             raise SimulationError("pd was pulsed before a code was set at the present conditions")
         on, off = (f"alter rprecharge = {PRECHARGE_OHMS:g}", f"alter rprecharge = {OPEN_OHMS:g}") if self.precharge else \
             ("alter vpd dc = 1", "alter vpd dc = 0")
+        self._land()
         self.session.command(on)
         try:
-            self._advance(PD_PULSE)
+            self._advance(PD_PULSE, land=True)
         finally:
             self.session.command(off)
         self.pulses += 1
         self.settled = None
         self.rail_low = False
 
+    def _change_supply(self):
+        """Ramp vdd to the new supply in 2 us while the die runs, as a tester moves it, which saves a second start.
+
+        The rail lags the ramp, so the next reading needs a pd pulse. A change of temperature powers up again.
+        """
+        self._land()
+        start, end = self.time, self.time + SUPPLY_RAMP
+        for source in ("vdd", "vsink"):
+            self.session.command(f"alter @{source}[pwl] = [ 0 0 {POWER_RAMP:g} {self.supply:.9g} {start:.12g} {self.supply:.9g} "
+                                 f"{end:.12g} {self.vdd:.9g} ]")
+        self._advance(SUPPLY_RAMP)
+        self.supply = self.vdd
+        self.running = (self.temp, self.vdd)
+        self.rail_low = True
+        self.supply_changes += 1
+
     def _power_up(self, levels):
         # reset re-reads the deck, which puts back the header's .temp, so the temperature is set after it
+        self.supply = self.vdd
         self.session.command(f"alterparam supply={self.vdd:g}")
         self.session.command("reset")
         self.session.command(f"option temp={self.temp:g}")
@@ -263,26 +314,44 @@ class MacroInstrument:
         self._advance(POWER_RAMP, start=True)
         self.running = (self.temp, self.vdd)
 
-    def _advance(self, duration, start=False):
-        """Run the transient on by the duration from where it stopped, or from zero supply if told to start."""
+    def _land(self):
+        """End on a breakpoint unless the last segment did, so the next alter meets a short step."""
+        if not self.landed:
+            self._advance(LANDING, land=True)
+
+    def _advance(self, duration, start=False, land=False):
+        """Run the transient on by the duration from where it stopped, or from zero supply if told to start.
+
+        A landed segment puts breakpoints at its end and a nanosecond later, and stops at the first
+        point past the first, which lies within a tenth of a nanosecond of it.
+        """
         target = self.time + duration
 
         # delete all clears the save list as well as the stop, so the saves are given again at each start
         self.session.command("delete all")
         if start:
             self.session.command("save " + " ".join(SAVED))
-        self.session.command(f"stop when time > {target:.9g}")
-        self._analysis(f"tran {MAX_STEP:g} {STOP_TIME:g} 0 {MAX_STEP:g}" if start else "resume")
+        elif land:
+            self.session.breakpoint(target)
+            self.session.breakpoint(target + LANDING)
+
+        # a point that lands on the breakpoint must not end the segment, so the stop lies just past it
+        self.session.command(f"stop when time > {target + (LANDING / 100 if land else 0):.12g}")
+        self._analysis(f"tran {self.max_step:g} {STOP_TIME:g} 0 {self.max_step:g}" if start else "resume")
 
         reached = self.session.value("time")
         if reached < target:
             raise SimulationError(f"the transient stopped at {reached:.4g} s, short of {target:.4g} s")
+        if land and reached > target + LANDING:
+            raise SimulationError(f"the transient stopped at {reached:.9g} s, past its breakpoints at {target:.9g} s")
         self.time = reached
+        self.landed = land
 
         # an lp edge restarts the macro through the mode block's power-down, which precharges the rail
         if self.low_power != self.simulated_low_power:
             self.simulated_low_power = self.low_power
             self.rail_low = False
+            self.lp_edges += 1
 
     def _analysis(self, text):
         lines = self.session.command(text)
@@ -351,6 +420,7 @@ class MacroInstrument:
         if len(volts) < 2 or any(abs(step - steps[0]) > 1e-9 or step <= 0 for step in steps):
             raise ValueError(f"force_tg needs rising, evenly spaced voltages, got {volts}")
 
+        # a step of 5 mV on tg needs no landing, which would double the points of a forced reading
         tg, td = [], []
         self.session.command(f"alter rtg = {FORCE_OHMS:g}")
         try:

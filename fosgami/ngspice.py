@@ -96,6 +96,8 @@ class Session:
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+        self.library.ngSpice_SetBkpt.restype = ctypes.c_bool
 
         self._callbacks = (
             SEND_CHAR(self._on_text),
@@ -149,6 +151,11 @@ class Session:
         if not all(math.isfinite(value) for value in values):
             raise SimulationError(f"ngspice vector '{name}' holds a value that is not finite: {values}")
         return values
+
+    def breakpoint(self, time):
+        """Put a breakpoint into the transient; a step lands on it and the step after it is a tenth as long."""
+        if not self.library.ngSpice_SetBkpt(time):
+            raise SimulationError(f"ngspice refused a breakpoint at {time:.9g} s")
 
     def value(self, name):
         return self.vector(name)[-1]

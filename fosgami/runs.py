@@ -93,11 +93,11 @@ def from_arguments(arguments, kind="trim"):
     return Run(folder, header, Path(netlist).resolve(), Path(arguments.top).resolve(), arguments.corner, temp, vdd, arguments.seed)
 
 
-def open_instrument(run):
+def open_instrument(run, **options):
     for path in (run.header, run.netlist, run.top):
         if not path.exists():
             raise FileNotFoundError(f"{path} does not exist")
-    return MacroInstrument(run.folder, run.header, run.netlist, run.top)
+    return MacroInstrument(run.folder, run.header, run.netlist, run.top, **options)
 
 
 def bench_run(argv, description, kind):

@@ -1,25 +1,29 @@
 import sys
 import time
 
-from .instrument import SETTLE_STEP, TRIM_TEMP, TRIM_VDD, expected_probe_change
+from .instrument import ATTEMPTS, SETTLE_STEP, STALLED, TRIM_TEMP, TRIM_VDD, expected_probe_change
+from .ngspice import SimulationError
 from .runs import bench_run, open_instrument
-from .trim import (LOW_POWER_BAND, LOW_POWER_GM, NOMINAL_CODE, TARGET, LowPowerBandError, Station, closes_switch, low_power_deviation,
-                   read, read_low_power, trim)
+from .trim import (LOW_POWER_BAND, LOW_POWER_GM, NOMINAL_CODE, TARGET, Station, TrimError, check_low_power, closes_switch,
+                   low_power_deviation, read, read_low_power, trim_normal)
 
 
-def report(result, instrument, figures, band_error, run, seconds):
+def report(result, instrument, figures, band_error, run, seconds, stops=()):
     gm, gm_untrimmed = figures["gm"], figures["gm_untrimmed"]
     low_power = result.low_power
     lines = [
         f"corner {run.corner}, seed {run.seed or 'none'}, trimmed at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, read at {run.temp:g} C and {run.vdd:g} V",
         f"search code {result.search_code}, kept code {result.code}, gm {result.gm * 1e6:.4f} uS at trim",
         f"fitted law G = {result.gain * 1e6:.4f} uS, p = {result.exponent:.4f}",
-        f"starts from zero supply: {instrument.starts}, pd pulses: {instrument.pulses}, "
+        f"starts from zero supply: {instrument.starts}, supply changes while running: {instrument.supply_changes}, "
+        f"lp edges: {instrument.lp_edges}, pd pulses: {instrument.pulses}, "
         f"settling steps of {SETTLE_STEP * 1e6:g} us: {instrument.settle_steps}, "
         f"transient time {instrument.time * 1e6:.1f} us since the last start",
         f"rppd probe {instrument.probe_at_trim:.3f} ohm at {TRIM_TEMP:g} C, {instrument.probe:.3f} ohm at {run.temp:g} C "
         f"({(instrument.probe / instrument.probe_at_trim - 1) * 100:+.3f}%, {expected_probe_change(run.temp) * 100:+.3f}% from TC1 and TC2)",
         f"wall time {seconds[0]:.2f} s, cpu time {seconds[1]:.2f} s",
+        f"step limit {instrument.max_step * 1e9:g} ns, searches stopped and run again: {len(stops)}",
+        *[f"  stopped {stop}" for stop in stops],
         "",
         "code  phase   vbn (V)    gm (uS)",
     ]
@@ -39,9 +43,9 @@ def report(result, instrument, figures, band_error, run, seconds):
 
 
 def run_order(kept):
-    """Codes and lp levels of the run readings. The die powers up with lp high, so one lp edge serves all four, and
-    the code from which the other only opens switches is read first in each range, so the change of code needs no
-    pd pulse; the lp edge comes with the change back."""
+    """Codes and lp levels of the run readings. The die powers up with lp high, so one lp edge serves all four.
+    The code from which the other only sets bits is read first in each range, so the change needs no pd pulse
+    where one exists; the lp edge comes with the change back."""
     if kept == NOMINAL_CODE:
         return [(kept, True), (kept, False)]
     first, second = (NOMINAL_CODE, kept) if closes_switch(kept, NOMINAL_CODE) else (kept, NOMINAL_CODE)
@@ -75,25 +79,63 @@ def run_figures(station, result, run):
     return {"gm": result.gm, "gm_untrimmed": untrimmed.gm, "lp_gm": result.low_power.gm, "lp_gm_untrimmed": low_power_untrimmed.gm}
 
 
+def supply_readings(kept):
+    """Codes and lp levels of the readings at a new supply, lp low first, ending with lp high at the kept code."""
+    if kept == NOMINAL_CODE:
+        return [(kept, False), (kept, True)]
+    return [(kept, False), (NOMINAL_CODE, False), (NOMINAL_CODE, True), (kept, True)]
+
+
+def search(instrument, run):
+    """The trim at the tester's conditions, whatever the corner, then the run's figures.
+
+    A run at another supply and the trim's temperature ramps the supply while the die runs and takes its four
+    readings between the search and the trim's own reading with lp high, which then needs no lp edge of its own.
+    """
+    station = Station(instrument)
+    station.set_conditions(TRIM_TEMP, TRIM_VDD)
+    result = trim_normal(station)
+
+    figures = None
+    if run.temp == TRIM_TEMP and run.vdd != TRIM_VDD:
+        station.set_conditions(run.temp, run.vdd)
+        gms = {}
+        for code, low_power in supply_readings(result.code):
+            reading = read_low_power(station, code, "run, low power") if low_power else read(station, code, "run")
+            gms[code, low_power] = reading.gm
+        figures = {"gm": gms[result.code, False], "gm_untrimmed": gms[NOMINAL_CODE, False],
+                   "lp_gm": gms[result.code, True], "lp_gm_untrimmed": gms[NOMINAL_CODE, True]}
+        station.set_conditions(TRIM_TEMP, TRIM_VDD)
+
+    # the trim's reading with lp high at the kept code; a die outside its band is read on, so the low-power rows judge it
+    result.low_power = read_low_power(station, result.code)
+    band_error = None
+    try:
+        check_low_power(result.low_power)
+    except TrimError as error:
+        band_error = str(error)
+    return result, band_error, figures or run_figures(station, result, run)
+
+
 def run_trim(run):
     started, cpu = time.monotonic(), time.process_time()
-    instrument = open_instrument(run)
+    stops, session = [], None
     try:
-        # trim conditions of the tester, whatever the corner
-        station = Station(instrument)
-        station.set_conditions(TRIM_TEMP, TRIM_VDD)
-        band_error = None
-        try:
-            result = trim(station)
-        except LowPowerBandError as error:
-            # the die is read on, so the low-power rows judge it
-            result, band_error = error.result, str(error)
-
-        figures = run_figures(station, result, run)
+        for max_step, tolerances in ATTEMPTS:
+            instrument = open_instrument(run, session=session, max_step=max_step, tolerances=tolerances)
+            session = instrument.session
+            try:
+                result, band_error, figures = search(instrument, run)
+                break
+            except (TrimError, SimulationError) as error:
+                if STALLED not in str(error) or (max_step, tolerances) == ATTEMPTS[-1]:
+                    raise
+                stops.append(f"at a step limit of {max_step * 1e9:g} ns and {tolerances}: {error}")
     finally:
-        instrument.close()
+        if session is not None:
+            session.close()
     seconds = (time.monotonic() - started, time.process_time() - cpu)
-    report(result, instrument, figures, band_error, run, seconds)
+    report(result, instrument, figures, band_error, run, seconds, stops)
     return {
         "gm_us": figures["gm"] * 1e6,
         "gm_untrimmed_us": figures["gm_untrimmed"] * 1e6,

@@ -57,7 +57,7 @@ def test_deck_includes_header_netlist_and_top_in_order():
     assert "Xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 lp bias_ok isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 tg td fosgami" in lines
     assert "Vtd td 0 1.0" in lines
     assert "Rtg tg_force tg 1e+15" in lines
-    assert "Xdrv4 vdd 0 trim4_in trim4 fosgami_pin_driver" in lines
+    assert "Btrim4 trim4_in 0 V=v(vdd)*v(bit4)" in lines
     assert ".param supply=3.3" in lines
     assert lines[-1] == ".end"
 
@@ -184,6 +184,7 @@ def test_run_at_the_trim_conditions_reads_only_the_low_power_gm_at_code_16(bench
     code, values, error, report = bench(capsys)
     assert code == 0, error
     assert report_count(report, "starts from zero supply") == 1
+    assert report_count(report, "lp edges") == 1
     # the power-up, and codes 24 to 20, 20 to 18, 19 to 18, 19 to 20 and 19 to 16 with lp high
     assert report_count(report, "pd pulses") == 6
     assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
@@ -195,6 +196,7 @@ def test_run_at_other_conditions_reads_all_four_figures_after_a_second_start(ben
     code, values, error, report = bench(capsys, temp=105.0, vdd=3.6)
     assert code == 0, error
     assert report_count(report, "starts from zero supply") == 2
+    assert report_count(report, "lp edges") == 2
     # the trim's five and one after the second power-up, which the die makes with lp high; 16 is read
     # before 19 in both ranges, so no change of code closes a switch, and the lp edge comes with 19 to 16
     assert report_count(report, "pd pulses") == 6
@@ -202,6 +204,16 @@ def test_run_at_other_conditions_reads_all_four_figures_after_a_second_start(ben
     assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
     assert values["lp_gm_us"] == pytest.approx(52.3, rel=2e-3)
     assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+
+
+@pytest.mark.parametrize("kept, order", [
+    (19, [(19, False), (16, False), (16, True), (19, True)]),
+    (16, [(16, False), (16, True)]),
+])
+def test_readings_at_a_new_supply_end_at_the_kept_code_with_one_lp_edge(kept, order):
+    assert trim_bench.supply_readings(kept) == order
+    assert order[-1] == (kept, True)
+    assert sum(first[1] != second[1] for first, second in zip(order, order[1:])) == 1
 
 
 @pytest.mark.parametrize("kept, order", [
@@ -219,3 +231,58 @@ def test_run_order_reads_every_figure_with_the_fewest_restarts(kept, order):
     assert lp_edges == 1
     pulses = sum(first[1] == second[1] and trim.closes_switch(first[0], second[0]) for first, second in zip(order, order[1:]))
     assert pulses == (2 if kept == 10 else 0)
+
+
+# a search that stops with 'timestep too small'
+
+def test_search_stopped_at_the_first_step_limit_is_run_again_at_the_next(bench, capsys):
+    code, values, error, report = bench(capsys, stall_steps=(instrument.MAX_STEP,))
+    assert code == 0, error
+    assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
+    assert values["lp_gm_us"] == pytest.approx(52.3, rel=2e-3)
+    assert "step limit 20 ns, searches stopped and run again: 2" in report
+    assert re.search(r"stopped at a step limit of 100 ns and abstol=1e-12 chgtol=1e-15: code 19 \(low power\): .*Timestep too small",
+                     report)
+    assert re.search(r"stopped at a step limit of 100 ns and abstol=1e-13 chgtol=1e-16: code 19 \(low power\): .*Timestep too small",
+                     report)
+
+
+def test_search_runs_with_loose_tolerances_and_again_with_the_testbench_ones(bench, capsys, monkeypatch):
+    decks = []
+    deck_text = instrument.deck_text
+    monkeypatch.setattr(instrument, "deck_text", lambda *arguments, **options: decks.append(options) or deck_text(*arguments, **options))
+    code, _, error, report = bench(capsys)
+    assert code == 0, error
+    assert [options["tolerances"] for options in decks] == ["abstol=1e-12 chgtol=1e-15"]
+    assert instrument.ATTEMPTS[0] == (instrument.MAX_STEP, "abstol=1e-12 chgtol=1e-15")
+    assert instrument.ATTEMPTS[1] == (instrument.MAX_STEP, "abstol=1e-13 chgtol=1e-16")
+    assert instrument.ATTEMPTS[2] == (20e-9, "abstol=1e-13 chgtol=1e-16")
+
+
+def test_search_stopped_at_every_step_limit_fails(bench, capsys):
+    code, values, error, _ = bench(capsys, stall_steps=(instrument.MAX_STEP, 20e-9))
+    assert code == 1 and values == {}
+    assert "Timestep too small" in error
+
+
+def test_other_failure_is_not_run_again(bench, capsys, monkeypatch):
+    searches = []
+    search = trim_bench.search
+    monkeypatch.setattr(trim_bench, "search", lambda *arguments: searches.append(1) or search(*arguments))
+    code, _, error, _ = bench(capsys, low_power_replica_scale=1e-4)
+    assert code == 1 and "has not settled" in error
+    assert len(searches) == 1
+
+
+def test_run_at_a_new_supply_ramps_the_supply_while_running(bench, capsys):
+    code, values, error, report = bench(capsys, temp=27.0, vdd=2.7)
+    assert code == 0, error
+    assert report_count(report, "starts from zero supply") == 1
+    # there and back, with the run's four readings between the search and the trim's reading with lp high
+    assert report_count(report, "supply changes while running") == 2
+    assert report_count(report, "lp edges") == 1
+    assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
+    assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+    assert values["lp_gm_us"] == pytest.approx(52.3, rel=2e-3)
+    assert "lp high at trim: gm 52.3" in report
+    assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)

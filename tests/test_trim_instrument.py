@@ -31,7 +31,9 @@ class FakeSession:
     """Stands in for ngspice: tg relaxes towards vbn of the present code and lp, to the forced voltage, or to zero in power-down."""
 
     def __init__(self, folder, vbn=vbn_of, replica_scale=1.0, low_power_vbn=low_power_vbn_of, low_power_replica_scale=1.0,
-                 ready_delay=READY_DELAY):
+                 ready_delay=READY_DELAY, stall_steps=()):
+        self.stall_steps = stall_steps
+        self.stalling = False
         self.vbn = vbn
         self.replica_scale = replica_scale
         self.low_power_vbn = low_power_vbn
@@ -46,12 +48,16 @@ class FakeSession:
         self.forced = False
         self.force_volts = 0.0
         self.power_down = 0
-        self.precharging = False
         self.released = 0.0
         self.ready_delay = ready_delay
+        self.breakpoints = []
+        self.landed = False
+        self.alters = []
 
     def command(self, text):
         self.commands.append(text)
+        if text.startswith("alter ") and self.time > 0:
+            self.alters.append((text, self.landed))
         if match := re.fullmatch(r"alter vbit(\d) dc = (\d)", text):
             self.levels[int(match[1])] = int(match[2])
         elif match := re.fullmatch(r"alter vlp dc = (\d)", text):
@@ -61,8 +67,6 @@ class FakeSession:
             if self.power_down and not int(match[1]):
                 self.released = self.time
             self.power_down = int(match[1])
-        elif match := re.fullmatch(r"alter rprecharge = (\S+)", text):
-            self.precharging = float(match[1]) < 1e6
         elif match := re.fullmatch(r"alter rtg = (\S+)", text):
             self.forced = float(match[1]) < 1e3
         elif match := re.fullmatch(r"alter vtg dc = (\S+)", text):
@@ -71,15 +75,30 @@ class FakeSession:
             self.temp = float(match[1])
         elif match := re.fullmatch(r"stop when time > (\S+)", text):
             self.stop = float(match[1])
+        elif text == "reset":
+            self.time = 0.0
         elif text.startswith("tran "):
             self.time, self.tg, self.released = 0.0, 0.0, 0.0
+            self.stalling = float(text.split()[1]) in self.stall_steps
             return self._run()
         elif text == "resume":
+            # a transient at a stalling step limit stops at its first lp edge, as ngspice does
+            if self.stalling and self.low_power:
+                raise SimulationError(f"ngspice command 'resume' failed: doAnalyses: TRAN:  Timestep too small; time = {self.time:g}, "
+                                      "timestep = 1.25e-19: trouble with node \"lp\"")
             return self._run()
         return []
 
+    def breakpoint(self, time):
+        self.breakpoints.append(time)
+
     def _run(self):
-        step = self.stop + 1e-9 - self.time
+        # a breakpoint just short of the stop is landed on, and the step after it is a tenth of a nanosecond
+        landing = [point for point in self.breakpoints if self.stop - 1e-10 < point <= self.stop + 1e-9]
+        end = min(landing) + 1e-10 if landing else self.stop + 1e-9
+        self.breakpoints = [point for point in self.breakpoints if point > end]
+        self.landed = bool(landing)
+        step = end - self.time
         code = sum(level << bit for bit, level in enumerate(self.levels))
         vbn = self.low_power_vbn(code) if self.low_power else self.vbn(code)
         if self.forced:
@@ -135,19 +154,32 @@ def fake(monkeypatch, tmp_path):
 
 def test_deck_powers_up_from_zero_with_pd_low():
     lines = instrument.deck_text("/run/header.spice", "/run/cells.spice", "/project/cells/fosgami.spice").splitlines()
-    assert "Vdd vdd 0 PWL(0 0 2e-06 {supply})" in lines
-    assert ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16" in lines
-    assert "Vsink sink_supply 0 PWL(0 0 2e-06 {supply})" in lines
+    assert "Vdd vdd 0 PWL(0 0 5e-07 {supply})" in lines
+    assert ".option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-15" in lines
+    tight = instrument.deck_text("/run/header.spice", "/run/cells.spice", "/project/cells/fosgami.spice", tolerances=instrument.TOLERANCES[1])
+    assert ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16" in tight.splitlines()
+    assert "Vsink sink_supply 0 PWL(0 0 5e-07 {supply})" in lines
     assert "Vpd pd_set 0 0" in lines
     assert "Bpd pd_in 0 V=v(vdd)*v(pd_level)" in lines
-    assert "Xdrvpd vdd 0 pd_in pd fosgami_pin_driver" in lines
+    assert "Rpdout pd_in pd 1" in lines
     assert "Btrim3 trim3_in 0 V=v(vdd)*v(bit3)" in lines
+    assert "Rtrim3out trim3_in trim3 1" in lines
     assert "Vbit3 bit3_set 0 0" in lines
     assert "Xlk1 isnk1 sink_supply 0 fosgami_sink_load" in lines
     assert "Vlp lp_set 0 0" in lines
     assert "Blp lp_in 0 V=v(vdd)*v(lp_level)" in lines
-    assert "Xdrvlp vdd 0 lp_in lp fosgami_pin_driver" in lines
+    assert "Rlpout lp_in lp 1" in lines
     assert "Rprecharge vdd xdut.xcore.gate_rail 1e+15" in lines
+    assert not any("fosgami_pin_driver" in line for line in lines)
+
+
+def test_pin_edges_last_a_nanosecond():
+    lines = instrument.deck_text("/run/header.spice", "/run/cells.spice", "/project/cells/fosgami.spice").splitlines()
+    for name in ("pd", "lp", "bit0", "bit4"):
+        resistor = next(line for line in lines if line.startswith("R") and line.split()[1] == f"{name}_set")
+        capacitor = next(line for line in lines if line.startswith("C") and line.split()[1] == f"{name}_level" or
+                         line.startswith("C") and line.split()[1] == name)
+        assert resistor.split()[3] == "10k" and capacitor.split()[3] == "0.1p"
 
 
 START = f"tran {instrument.MAX_STEP:g} {instrument.STOP_TIME:g} 0 {instrument.MAX_STEP:g}"
@@ -231,6 +263,33 @@ def test_new_conditions_power_up_again_and_only_then(fake):
     assert sum(command.startswith("tran ") for command in commands) == 2
 
 
+def test_new_supply_at_the_same_temperature_is_ramped_while_running(fake):
+    bench = fake()
+    read_at(bench, 16)
+    bench.set_conditions(27.0, 2.7)
+    bench.set_code(16)
+    with pytest.raises(SimulationError, match="gate rail low"):
+        bench.read_vbn()
+    bench.pulse_power_down()
+    assert bench.read_vbn()[0] == pytest.approx(vbn_of(16), abs=20e-6)
+    bench.set_conditions(27.0, 3.6)
+    read_at(bench, 17)
+    commands = bench.session.commands
+    assert bench.starts == 1 and bench.supply_changes == 2
+    assert commands.count("reset") == 1
+    ramps = [command.split("= [")[1].split() for command in commands if command.startswith("alter @vdd[pwl]")]
+    sinks = [command.split("= [")[1] for command in commands if command.startswith("alter @vsink[pwl]")]
+    assert len(ramps) == 2 and sinks == [command.split("= [")[1] for command in commands if command.startswith("alter @vdd[pwl]")]
+    for ramp, (before, after) in zip(ramps, [(3.3, 2.7), (2.7, 3.6)]):
+        values = [float(value) for value in ramp[:-1]]
+        assert values[:4] == [0, 0, instrument.POWER_RAMP, before]
+        assert values[5] == before and values[7] == after
+        assert values[6] - values[4] == pytest.approx(instrument.SUPPLY_RAMP)
+    bench.set_conditions(105.0, 3.6)
+    read_at(bench, 17)
+    assert bench.starts == 2 and commands.count("reset") == 2
+
+
 def test_forced_readings_follow_the_force_and_reopen_the_meter(fake):
     bench = fake()
     vbn = read_at(bench, 19)[0]
@@ -262,7 +321,7 @@ def test_pd_pulse_precharges_the_rail_between_two_alters_and_leaves_pd_low(fake)
     assert on < off
     assert commands[on:off].count("resume") == 1
     stop = next(command for command in commands[on:off] if command.startswith("stop when"))
-    assert float(stop.split()[-1]) == pytest.approx(instrument.POWER_RAMP + instrument.PD_PULSE, abs=2e-9)
+    assert float(stop.split()[-1]) == pytest.approx(instrument.POWER_RAMP + instrument.PD_PULSE, abs=3 * instrument.LANDING)
     assert 0.2e-6 <= instrument.PD_PULSE <= 0.5e-6
     # 40 time constants of the rail's 6.6 pF and more
     assert instrument.PD_PULSE > 40 * instrument.PRECHARGE_OHMS * 6.6e-12
@@ -305,6 +364,27 @@ def test_lp_edges_with_no_time_between_precharge_nothing(fake):
     bench.set_code(16)
     with pytest.raises(SimulationError, match="code 16: vbn read with the gate rail low"):
         bench.read_vbn()
+
+
+def test_every_pin_supply_and_precharge_alter_meets_a_landed_stop(fake):
+    bench = fake()
+    station = trim.Station(bench)
+    trim.trim(station)
+    station.set_conditions(27.0, 2.7)
+    trim.read(station, 16)
+    station.set_conditions(105.0, 3.6)
+    trim.read(station, 16)
+    alters = [(text.split()[1], landed) for text, landed in bench.session.alters]
+    assert {name for name, _ in alters} >= {"vbit0", "vbit4", "vlp", "rprecharge", "@vdd[pwl]", "@vsink[pwl]", "rtg", "vtg"}
+    assert [name for name, landed in alters if not landed and name not in ("rtg", "vtg")] == []
+
+
+def test_stop_past_the_breakpoints_raises(fake):
+    bench = fake()
+    read_at(bench, 16)
+    bench.session.breakpoint = lambda time: None
+    with pytest.raises(SimulationError, match="past its breakpoints"):
+        bench.set_code(19)
 
 
 def test_pulse_before_power_up_raises(fake):
@@ -395,7 +475,7 @@ def test_top_that_names_the_core_otherwise_is_refused(tmp_path):
         instrument.check_rail_node(project_netlist(tmp_path), top)
 
 
-def test_model_without_a_rail_pulses_pd_through_its_driver(monkeypatch, tmp_path):
+def test_model_without_a_rail_pulses_pd_at_its_pin(monkeypatch, tmp_path):
     card = tmp_path / "card.spice"
     card.write_text(".model fosgami_va fosgami\n")
     monkeypatch.setattr(instrument, "Session", lambda folder: FakeSession(folder))
@@ -441,16 +521,23 @@ def test_resume_after_alter_continues_from_the_state(tmp_path):
     deck.write_text("* rc\nVtg drive 0 1\nR1 drive tg 1meg\nC1 tg 0 1p\n.ic v(tg)=0\n.end\n")
     bench = MacroInstrument.__new__(MacroInstrument)
     bench.session = ngspice.Session(tmp_path)
-    bench.temp, bench.time = 27.0, 0.0
+    bench.temp, bench.time, bench.max_step = 27.0, 0.0, instrument.MAX_STEP
     bench.low_power = bench.simulated_low_power = False
     try:
         bench.session.command(f"source {deck}")
         bench._advance(20e-6, start=True)
         assert bench.session.value("tg") == pytest.approx(1.0, abs=1e-4)
+        bench.landed = False
+        bench._land()
+        landed = bench.time
+        assert landed - 20e-6 <= instrument.MAX_STEP + 2 * instrument.LANDING
         bench.session.command("alter vtg dc = 2")
+        bench._advance(1e-6, land=True)
+        assert landed + 1e-6 <= bench.time <= landed + 1e-6 + 0.2 * instrument.LANDING
+        assert bench.session.value("tg") == pytest.approx(2 - math.exp(-(bench.time - landed) / 1e-6), abs=1e-3)
         start = bench.time
         bench._advance(1e-6)
         assert bench.time == pytest.approx(start + 1e-6, abs=2 * instrument.MAX_STEP)
-        assert bench.session.value("tg") == pytest.approx(2 - math.exp(-(bench.time - start) / 1e-6), abs=2e-3)
+        assert bench.session.value("tg") == pytest.approx(2 - math.exp(-(bench.time - landed) / 1e-6), abs=2e-3)
     finally:
         bench.session.close()
