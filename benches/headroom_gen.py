@@ -83,7 +83,7 @@ CONTROL = """
 * operating point from a transient, so the kick-start has run
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
-tran 10n 25u 0 50n
+tran 10n 25u 0 200n
 let margin = 1
 """
 

@@ -22,7 +22,7 @@ Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
-tran 10n 65u 0 50n
+tran 10n 65u 0 200n
 
 * change from 2.7 to 3.6 V as a share of the current at the corner's supply
 let worst = 0

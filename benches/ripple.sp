@@ -31,9 +31,17 @@ let freq = v(freq_value)
 let swing = 2*v(amplitude_value)
 set swing = $&swing
 
-* forty periods let the slow gate rail settle before four periods are read
-let tfrom = 20u + 40/freq
+* forty periods let the slow gate rail settle before four periods are read. the wait stops
+* at 240 us, seven of the rail's 35 us time constants, past which the ripple figure moves
+* by less than 1e-4 of itself.
+let wait = 40/freq
+if wait > 240u
+  let wait = 240u
+end
+let tfrom = 20u + wait
 let tend = tfrom + 4/freq
+
+* a 64th of a period is too coarse at 100 kHz, where it moves the ripple figure by 0.2 %
 let tmax = 1/(64*freq)
 if tmax > 50n
   let tmax = 50n

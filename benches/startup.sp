@@ -15,15 +15,23 @@ Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 Vtramp ramp 0 {tramp}
 Rtramp ramp 0 1meg
 
+* breakpoints every 200th of a ramp shorter than 10 us hold its steps short while the 30 us
+* after it is stepped at 50 ns. no width is zero, because ngspice reads a zero width as the default.
+Vpace pace 0 PULSE(0 1 0 {tramp/200} {tramp/200} {tramp/200} {tramp/50} {tramp < 10u ? 50 : 1})
+Rpace pace 0 1meg
+
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 op
 let tramp = v(ramp)
 let tend = tramp + 30u
-* a ramp is stepped at most 1/200 of its time and 500 ns; the core's start and the flag's edge set their own steps
+* a ramp is stepped at most 1/200 of its time and 500 ns, a short one through vpace; the core's start and the flag's edge set their own steps
 let tmax = tramp/200
 if tmax > 500n
   let tmax = 500n
+end
+if tmax < 50n
+  let tmax = 50n
 end
 let tfrom = tend - 2u
 set tstop = $&tend

@@ -15,7 +15,7 @@ Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
-tran 10n 30u 0 50n
+tran 10n 30u 0 200n
 meas tran ivdd avg i(vdd) from=25u to=30u
 let ivdd_ua = -1e6*ivdd
 echo "ivdd_ua = $&ivdd_ua"
