@@ -186,7 +186,7 @@ crossings) whatever the width of the pulse at the pin, and resets the
 kick-start, the gate rail and the delay completely. The whole sequence
 therefore runs again after every release, for pulses of 0.5 ns upwards: in
 the glitch testbench on the extracted core (clean-clone CI run of commit
-2b02640), bias_ok was high again with every output within 2 % of its value
+d3c3eea), bias_ok was high again with every output within 2 % of its value
 before the pulse at most 2.61 us after a pulse of 0.5 to 20 ns on pd or lp,
 at every corner in both ranges, and at most 2.03 us at the five crossings
 (crossings record of commit fbcb6ab).

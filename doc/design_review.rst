@@ -438,7 +438,11 @@ simulation, X3 to X6 by reading.
        instrument by its lasting effect, the gate rail precharged, with the
        wake-up left to the glitch, wake and pd_toggle testbenches; larger
        step limits in the glitch, pd_toggle, range_change and startup
-       testbenches; the tests beside the core's run in CI
+       testbenches; then a 100 ns step limit in the instrument with every
+       alter landed past a breakpoint, tester pin sources, a new supply
+       ramped while running, looser tolerances with a rerun at the
+       testbenches' on 'timestep too small', larger step limits in line,
+       supply and headroom, and the tests beside the macro's rows in CI
        (doc/failures/extracted-core-run-time.rst).
      - the clean-clone CI run named in the README.
    * - X6

@@ -432,3 +432,116 @@ take some 1,430 to 1,780 s on the machine of the earlier CI times, under
 the specification's 30 minutes but not under the 20 minutes aimed at. That
 is an estimate; the CI time stays open in signoff/pending until a run on
 that machine gives it.
+
+Fewer time points in a search
+-----------------------------
+
+The CI run at the landing of commit 4a98ac0 took 2745 s, on a machine as
+slow as this one. A trim search at tt at the trim's conditions, profiled
+alone on that commit, solved 9,024 time points (7,176 accepted) with 25,570
+iterations in 57.8 s, 40.9 s of it loading the devices. The power-up took
+1,272 points, the lp edge and the settling after it 1,630, the code changes
+with their emulated pulses 1,559, the other settling 1,553 and the forced
+readings 1,162. A quiet microsecond sat at the 20 ns step limit (53
+points), and of the 230 points of a code change, 111 lay within 5 ns of the
+bit edge, where the pin driver, the bit inverter and the switch gate turn.
+
+These changes were kept. The procedure, its readings, checks, tester
+conditions and rule of where to pulse are those of before.
+
+- The step limit is 100 ns. Every alter of a pin, of the supply and of the
+  precharge resistor is made just past a pair of breakpoints 1 ns apart,
+  which libngspice sets through ``ngSpice_SetBkpt``, so the step that meets
+  the change is some 0.1 ns. The 5 mV steps of a forced reading are not
+  landed, which would double their points. Without the landing the 100 ns
+  limit stopped at an lp edge at ff_hot with 'timestep too small'.
+- The instrument drives pd, lp and the trim pins from its own sources
+  through 1 ohm with 1 ns edges, instead of the testbenches' on-die pin
+  drivers, whose 28 devices cost a fifth of each step.
+- The supply rises from zero in 0.5 us instead of 2 us, which took 956
+  points at tt against 1,266.
+- At a new supply and the trim's temperature, vdd is ramped to the new
+  value in 2 us while the die runs, by altering the points of its PWL
+  source, as a tester moves its supply, instead of powering the die up
+  again (48 points against some 1,300). The run's four readings, lp low
+  first, then come between the search and the trim's own reading with lp
+  high, which is taken after a ramp back to 3.3 V, so such a run has one lp
+  edge (some 1,450 points) instead of two. A change of temperature still
+  powers the die up from zero.
+- A search first runs with abstol 1e-12 and chgtol 1e-15, ten times the
+  testbenches', which takes a quarter fewer iterations and read every
+  figure of the trial runs within 0.005 %. ngspice's smallest step is
+  1e-11 of the step limit, 1e-18 s at 100 ns, and in trial runs with these
+  tolerances and a 2 us power-up 4 of 88 searches stopped with 'timestep
+  too small' at 1.25e-19 s, in a power-up or at a run reading, with node
+  names in the mode block or at a pin. A search that stops so is run again
+  from the start in the same ngspice session with the testbenches'
+  tolerances, with which 60 searches in a row and the five that had
+  stopped ran through, and then at a 20 ns step limit. The trim report
+  names each stop.
+
+These were tried and not kept:
+
+- reltol 3e-4: 1 or 2 of 16 mismatch samples stopped at the lp edge, and
+  reltol 1e-3 stopped every power-up.
+- A step limit of 200 ns: the power-up with lp high at tt and -40 C
+  stopped.
+- Sources straight on the pins, with no series resistor: 2 of 2 samples
+  that stopped at the lp buffer passed with 1 ohm.
+- Pin edges of 10 ns and 50 ns. The bit inverters' crowbar current draws
+  the gate rail down while a slow edge passes, so 10 ns edges read vbn up
+  to 11 uV low at ff_hot after a code change with no pd pulse (gm 0.011 %
+  low), and with 50 ns edges a reading at 105 C did not settle within
+  40 us.
+- The new supply through an rc and a controlled source in series with vdd:
+  its quiet microseconds cost some 30 times the CPU time of the PWL ramp.
+- A power-up with pd high, released at the end of the ramp: 1,324 points
+  against 1,266, because the wake-up that follows costs what the start
+  during the ramp did.
+- The gate rail held at vdd through the precharge resistor throughout, so
+  that no pulse would be simulated: the same number of points, because the
+  code change itself costs them.
+
+``signoff sim signoff/fosgami.toml trim -j 8`` ran the 108 searches of a
+whole sign-off run with the final instrument (commit 889b7bc) in 12.0
+minutes, with the tests running beside it for 11 of them. The searches
+summed to 5,364 s of CPU against 12,470 to 12,582 s in the whole runs
+before: 46 s on average at the trim's conditions (40 to 54 s), 50 s at a
+new supply (42 to 58 s) and 63 s at a new temperature (57 to 69 s),
+against 77 to 91 s and 103 to 149 s. No search stopped, and every row
+of the trim testbench was met at every corner: gm_trimmed 99.80 to
+100.44 uS, gm_trimmed_mismatch 99.11 to 100.84 uS, gm_temperature -3.90
+to 2.78 %, lp_gm_trimmed 52.23 to 52.50 uS, lp_gm_trimmed_mismatch 51.11
+to 53.60 uS and lp_gm_temperature -3.50 to 3.23 %. The figures of the
+nominal dice agree with the earlier ones within 0.005 % (tt at 105 C
+96.097 uS, ss_cold at -40 C and 2.7 V 102.78 uS, ff_hot at 105 C and 3.6 V
+96.17 uS).
+
+Of the plain testbenches, line, supply and headroom now step at most 200 ns
+instead of 50 ns, with the same figures to six digits. The startup
+testbench's 1 us ramp keeps its 5 ns steps through a pulse source whose
+breakpoints pace the ramp, and the 30 us after it steps at 50 ns instead of
+5 ns, which halved its time at every corner with the same currents to six
+digits. The ripple testbench waits at most 240 us, seven time constants of
+the gate rail, instead of forty periods (400 us at 100 kHz), which moved
+its figure by at most 3e-5 of itself. The glitch, range_change, pd_toggle
+and wake testbenches were tried at larger step limits too: they were no
+faster, because their points lie in their events, and some figures moved,
+so they are unchanged. The tests and the core's configuration now run
+beside the macro's rows in .ci/run.
+
+The on-die pin drivers took 28 mismatch draws ahead of the macro's, so a
+seed now draws a different die in the trim testbench than before. The
+mismatch rows and the mismatch record are therefore new draws of the same
+statistics, not the same dice.
+
+The clean-clone CI run of commit d3c3eea (``bash .ci/run``, empty HOME)
+took 1642 s on this machine's 8 cores, under the specification's 30
+minutes: some 42 s of build, then 1600 s for the macro's run (rows 1410 s,
+faults 190 s), with the tests (182 s) and the core's configuration (139 s)
+beside the rows. Both configurations ended in SIGNOFF PASS, with all 45
+row items met at every corner on the extracted core and the five faults
+caught. The trim searches ran first and held the machine for its first 12
+minutes. The six glitch runs of some four minutes each, the gm runs and
+the twelve ripple runs came last and ended within a minute of each other,
+23 minutes into the rows. The 20 minutes aimed at are not reached.

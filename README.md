@@ -20,17 +20,17 @@ The reference manual of the macro, with its pins, operating conditions, electric
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 2b02640 with an empty HOME. The run built the layout, the project's extraction and the model, passed the 374 tests and ran `signoff run` whole on both configurations, and both ended in SIGNOFF PASS: all 45 row items of `signoff/fosgami.toml` passed at every corner, and the five planted faults were caught. Every testbench of the macro simulated fosgami_core as the project's extraction of its drawn layout (capacitance only, parallel fingers merged), with fosgami_mode, fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because three blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so. The datasheet's table of electrical characteristics (`doc/characteristics.rst`) is generated from the same run. Rows marked (project) are the project's own, in `signoff/fosgami.toml`. Every row whose name begins with lp_ runs its testbench with lp high. G_lp, the typical gm with lp high, is 52.0 uS, the tt figure at code 16 from the first complete run of the trim testbench with lp high (51.88 uS on the schematic), rounded to 0.5 uS.
+The figures below come from `bash .ci/run` on a clean clone of commit d3c3eea with an empty HOME. The run built the layout, the project's extraction and the model, passed the 385 tests and ran `signoff run` whole on both configurations, and both ended in SIGNOFF PASS: all 45 row items of `signoff/fosgami.toml` passed at every corner, and the five planted faults were caught. Every testbench of the macro simulated fosgami_core as the project's extraction of its drawn layout (capacitance only, parallel fingers merged), with fosgami_mode, fosgami_out and fosgami_ready as schematics, so the From column says "extracted core" for those rows. Note that signoff's own table marks them "met on the schematic" because three blocks stay schematic. Its notes and netlists show the core extracted, and signoff/pending says so. The datasheet's table of electrical characteristics (`doc/characteristics.rst`) is generated from the same run. Rows marked (project) are the project's own, in `signoff/fosgami.toml`. Every row whose name begins with lp_ runs its testbench with lp high. G_lp, the typical gm with lp high, is 52.0 uS, the tt figure at code 16 from the first complete run of the trim testbench with lp high (51.88 uS on the schematic), rounded to 0.5 uS.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| function_typical: output error at the bias_ok edge | at most 2 % | 0.0527 % |  |  | extracted core |
-| function_corners: output error at the bias_ok edge | at most 2 % | 0.0527 % | 0.03193 % | 0.03804 % | extracted core |
+| function_typical: output error at the bias_ok edge | at most 2 % | 0.05268 % |  |  | extracted core |
+| function_corners: output error at the bias_ok edge | at most 2 % | 0.05268 % | 0.03159 % | 0.03804 % | extracted core |
 | gm_trimmed: gm after trim at 27 C, 2.7 / 3.3 / 3.6 V | 98 to 102 uS | 99.87 to 100.1 uS | 100.2 to 100.4 uS | 99.8 to 100.1 uS | extracted core |
-| gm_trimmed_mismatch: 30 samples at tt, each trimmed, three supplies | 98 to 102 uS | 99.07 to 100.8 uS |  |  | extracted core |
+| gm_trimmed_mismatch: 30 samples at tt, each trimmed, three supplies | 98 to 102 uS | 99.11 to 100.8 uS |  |  | extracted core |
 | gm_untrimmed: gm at code 16, 27 C (stretch, no limit) |  | 100 uS | 91.26 uS | 110.4 uS | extracted core |
-| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | -3.903 to 2.508 % | -3.832 to 2.783 % | -3.825 to 2.511 % | extracted core |
-| gm_temperature_stretch | ±5 % | -3.903 to 2.508 % | -3.832 to 2.783 % | -3.825 to 2.511 % | extracted core |
+| gm_temperature: gm error at -40 / 105 C with the 27 C code | ±8 % | -3.903 to 2.508 % | -3.832 to 2.783 % | -3.826 to 2.51 % | extracted core |
+| gm_temperature_stretch | ±5 % | -3.903 to 2.508 % | -3.832 to 2.783 % | -3.826 to 2.51 % | extracted core |
 | wake_time: pd falling to bias_ok high and outputs within 2 % | at most 10 us | 1.768 us | 2.341 us | 1.295 us | extracted core |
 | wake_time_stretch | at most 3 us | 1.768 us | 2.341 us | 1.295 us | extracted core |
 | startup: smallest output after a 1 us / 1 ms supply ramp | at least 2.5 uA | 5.041 to 5.042 uA | 3.881 to 3.882 uA | 6.88 to 6.881 uA | extracted core |
@@ -39,48 +39,48 @@ The figures below come from `bash .ci/run` on a clean clone of commit 2b02640 wi
 | line_regulation: output change from 2.7 to 3.6 V | at most 2 %/V | 0.595 %/V | 0.592 %/V | 0.6184 %/V | extracted core |
 | loop_gain: positive-feedback loop gain at DC | at most 0.8 | 0.5822 | 0.5841 | 0.5858 | extracted core |
 | loop_peak: largest loop gain magnitude | at most 0.9 | 0.5822 | 0.5841 | 0.5858 | extracted core |
-| model_agreement: model against transistors at the transistors' code, 27 C | at most 1 % | 0.03657 % | 0.1824 % | 0.1143 % | model and extracted core |
+| model_agreement: model against transistors at the transistors' code, 27 C | at most 1 % | 0.03657 % | 0.1824 % | 0.1137 % | model and extracted core |
 | core_area (stretch): drawn core, kick-start, both ladders and the gate rail | | 287.0 um x 117.5 um, 33,739 um² | | | layout |
 | headroom (project): smallest Vds - Vdsat of mirror and cascode devices | at least 50 mV | 98.96 mV | 82.29 mV | 105.9 mV | extracted core |
-| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.05292 % | 0.03242 % | 0.04246 % | extracted core |
+| pd_toggle_error (project): output error at every bias_ok rise after pd pulses | at most 2 % | 0.05292 % | 0.03239 % | 0.04246 % | extracted core |
 | pd_toggle_rises (project): bias_ok rises, one per release | exactly 4 | 4 | 4 | 4 | extracted core |
 | wake_fast_cold (project): ff, res bcs, -40 C, 3.6 V, code 31 | at most 2 % |  |  | 0.09949 % | extracted core |
 | wake_fast_cold_time (project) | at most 10 us |  |  | 1.736 us | extracted core |
 | loop_running (project): supply current at the loop testbench's fixed point | at least 10 uA | 48.37 uA | 37.28 uA | 65.87 uA | extracted core |
-| lp_function_corners (project): output error at the bias_ok edge, lp high | at most 2 % | 0.08523 % | 0.05822 % | 0.1195 % | extracted core |
+| lp_function_corners (project): output error at the bias_ok edge, lp high | at most 2 % | 0.08512 % | 0.05873 % | 0.1195 % | extracted core |
 | lp_wake_time (project): wake-up with lp high | at most 10 us | 1.861 us | 2.508 us | 1.344 us | extracted core |
 | lp_wake_time_stretch (project) | at most 3 us | 1.861 us | 2.508 us | 1.344 us | extracted core |
-| lp_gm_trimmed (project): gm with lp high at the code trimmed with lp low, 27 C, 2.7 / 3.3 / 3.6 V | G_lp ± 5 %, 49.4 to 54.6 uS | 52.23 to 52.38 uS | 52.36 to 52.5 uS | 52.23 to 52.41 uS | extracted core |
-| lp_gm_trimmed_mismatch (project): 30 samples at tt, each trimmed, three supplies | 49.4 to 54.6 uS | 51.13 to 53.54 uS |  |  | extracted core |
-| lp_gm_temperature (project): gm error from G_lp at -40 / 105 C with the 27 C code | ±8 % | -3.502 to 3.029 % | -3.456 to 3.181 % | -3.307 to 3.244 % | extracted core |
+| lp_gm_trimmed (project): gm with lp high at the code trimmed with lp low, 27 C, 2.7 / 3.3 / 3.6 V | G_lp ± 5 %, 49.4 to 54.6 uS | 52.23 to 52.38 uS | 52.36 to 52.5 uS | 52.23 to 52.4 uS | extracted core |
+| lp_gm_trimmed_mismatch (project): 30 samples at tt, each trimmed, three supplies | 49.4 to 54.6 uS | 51.11 to 53.6 uS |  |  | extracted core |
+| lp_gm_temperature (project): gm error from G_lp at -40 / 105 C with the 27 C code | ±8 % | -3.503 to 3.027 % | -3.456 to 3.181 % | -3.312 to 3.233 % | extracted core |
 | lp_startup (project): smallest output after 1 us / 1 ms ramps, lp high | at least 0.5 uA | 1.819 to 1.821 uA | 1.381 to 1.382 uA | 2.476 to 2.478 uA | extracted core |
 | lp_supply_current (project): outputs loaded, lp high | at most 20 uA | 17.32 uA |  |  | extracted core |
-| lp_line_regulation (project) | at most 2 %/V | 0.7377 %/V | 0.7321 %/V | 0.7384 %/V | extracted core |
+| lp_line_regulation (project) | at most 2 %/V | 0.7378 %/V | 0.7321 %/V | 0.7384 %/V | extracted core |
 | lp_loop_gain (project) | at most 0.8 | 0.5526 | 0.5593 | 0.5521 | extracted core |
 | lp_loop_peak (project) | at most 0.9 | 0.5526 | 0.5593 | 0.5521 | extracted core |
 | lp_headroom (project) | at least 50 mV | 118.4 mV | 99.31 mV | 69.22 mV | extracted core |
 | lp_pd_current (project): power-down, lp high | at most 100 nA |  |  | 2.672 nA | extracted core |
 | range_change_rises (project): bias_ok rises after lp up, down and up | exactly 3 | 3 | 3 | 3 | extracted core |
-| range_change_error (project): output error at each of those rises | at most 2 % | 0.08178 % | 0.06277 % | 0.1133 % | extracted core |
+| range_change_error (project): output error at each of those rises | at most 2 % | 0.08079 % | 0.06256 % | 0.1133 % | extracted core |
 | range_change_fall (project): longest lp edge to bias_ok low | at most 100 ns | 1.63 ns | 2.03 ns | 1.58 ns | extracted core |
 | range_change_time (project): longest lp edge to bias_ok high, outputs within 2 % | at most 10 us | 1.97 us | 2.64 us | 1.428 us | extracted core |
 | glitch_time (project): longest pulse end to bias_ok high, outputs within 2 % | at most 10 us | 1.843 us | 2.433 us | 1.354 us | extracted core |
 | lp_glitch_time (project): the same with lp high | at most 10 us | 1.944 us | 2.607 us | 1.41 us | extracted core |
-| glitch_error (project): output error while bias_ok is high after each pulse | at most 2 % | 0.05308 % | 0.0344 % | 0.05037 % | extracted core |
-| lp_glitch_error (project) | at most 2 % | 0.09927 % | 0.06131 % | 0.1757 % | extracted core |
-| supply_ripple_100k (project): output ripple per volt of supply ripple, 100 kHz | at most 5 %/V | 0.5359 %/V | 0.5993 %/V | 0.4795 %/V | extracted core |
+| glitch_error (project): output error while bias_ok is high after each pulse | at most 2 % | 0.05304 % | 0.03458 % | 0.05037 % | extracted core |
+| lp_glitch_error (project) | at most 2 % | 0.09905 % | 0.06132 % | 0.1757 % | extracted core |
+| supply_ripple_100k (project): output ripple per volt of supply ripple, 100 kHz | at most 5 %/V | 0.5359 %/V | 0.5994 %/V | 0.4795 %/V | extracted core |
 | lp_supply_ripple_100k (project) | at most 5 %/V | 1.994 %/V | 2.623 %/V | 1.25 %/V | extracted core |
-| supply_ripple_1m (project): the same at 1 MHz | at most 30 %/V | 4.796 %/V | 5.218 %/V | 4.178 %/V | extracted core |
+| supply_ripple_1m (project): the same at 1 MHz | at most 30 %/V | 4.798 %/V | 5.218 %/V | 4.178 %/V | extracted core |
 | lp_supply_ripple_1m (project) | at most 30 %/V | 11.49 %/V | 12.64 %/V | 9.987 %/V | extracted core |
 | range_ratio (project): gm with lp high over gm with lp low, code 16, 27 C, 3.3 V | 0.494 to 0.546 | 0.5229 | 0.5236 | 0.5221 | extracted core |
-| model_agreement_lp (project): model against transistors with lp high | at most 1 % | 0.524 % | 0.3776 % | 0.7585 % | model and extracted core |
+| model_agreement_lp (project): model against transistors with lp high | at most 1 % | 0.524 % | 0.3777 % | 0.7513 % | model and extracted core |
 | core_loop_gain (signoff/fosgami_core.toml): loop gain of the core alone | at most 0.8 | 0.5822 | 0.5841 | 0.5858 | extracted core |
 | lub_margin (project, core): 20 um less the farthest N+ to a substrate tie | at least 0 um | 12.0 um | 12.0 um | 12.0 um | layout |
 | wide_metal_margin (project, core): space beside wide metal less the rule | at least 0 um | 0.46 um | 0.46 um | 0.46 um | layout |
 
-The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (243 devices, 17 ports). The planted faults were run on the extracted core. In the CI run of 2b02640, diode_swap, both diode connections of the core swapped, was caught by loop_gain (1.706 to 1.717 at the three corners against 0.8), three_m2, a core with three M2 units instead of four, by model_agreement (19.70 to 19.97 %), ladder_b_reversed, ladder B's trim bits in reverse order, by range_ratio (0.587 to 0.588 against 0.494 to 0.546), rail_filter_shorted, the gate rail's precharge held on so that the rail follows vdd, by lp_supply_ripple_100k (27.1 to 47.0 %/V against 5 %/V), and m2_source_on_vss by LVS.
+The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (243 devices, 17 ports). The planted faults were run on the extracted core. In the CI run of d3c3eea, diode_swap, both diode connections of the core swapped, was caught by loop_gain (1.706 to 1.717 at the three corners against 0.8), three_m2, a core with three M2 units instead of four, by model_agreement (19.70 to 19.97 %), ladder_b_reversed, ladder B's trim bits in reverse order, by range_ratio (0.587 to 0.588 against 0.494 to 0.546), rail_filter_shorted, the gate rail's precharge held on so that the rail follows vdd, by lp_supply_ripple_100k (27.1 to 47.0 %/V against 5 %/V), and m2_source_on_vss by LVS.
 
-The CI run of 2b02640 took 2721 s on this machine's 8 cores: 41 s to build the layout, the extraction and the model, 114 s for the tests with the core's sign-off run beside them (both 114 s), and 2566 s for the macro's sign-off run (2259 s for the rows, 305 s for the four faults). This machine runs the simulations 1.5 to 1.9 times slower than the one on which the earlier CI times were taken (at tt, two at once, the wake testbench's three runs took 81.7 s against 53.4 s and the gm testbench 46.8 s against 24.8 s, the circuit having changed a little since), where the same run would take some 1,430 to 1,780 s. That is an estimate, not a measurement, so `signoff/pending` keeps the CI time open until a run on that machine gives it. The runs of the rows summed to about 18,000 s, of which the 108 trim searches took some 12,500 s, eight simulations sharing the machine. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail. The instrument gives each such pulse by its lasting effect, the rail precharged to vdd, instead of simulating the power-down and wake-up, and at conditions other than the trim's it powers the die up with lp high, so that one lp edge serves its four readings. A search takes about half the CPU time of the one of commit ee20baa, every reading within 0.0007 %. The glitch, pd_toggle and range_change testbenches step at most 50 ns between their events instead of 10 ns, and the startup testbench's 1 ms ramp at most 500 ns instead of 50 ns, with the same return and wake-up times and output errors that moved by at most 0.004 percentage points (doc/failures/extracted-core-run-time.rst has the measurements and the attempts that were not kept).
+The CI run of d3c3eea took 1642 s on this machine's 8 cores, under the specification's 30 minutes: some 42 s to build the layout, the extraction and the model, then 1600 s for the macro's sign-off run (1410 s for the rows, 190 s for the four faults), with the tests (182 s) and the core's sign-off run (139 s) beside the macro's rows. The landing of commit 4a98ac0 had taken 2745 s on the CI machine and 2844 s here, so the two machines run at about the same speed. The 108 trim searches are most of the rows' time. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail, and the instrument gives each such pulse by its lasting effect, the rail precharged to vdd, instead of simulating the power-down and wake-up. It steps at most 100 ns, with each pin, supply and precharge change landed just past a breakpoint, drives the pins from its own sources, ramps a new supply at 27 C while the die runs, and runs first with looser tolerances. A whole set of 108 searches took 5,364 s of CPU against some 12,500 s before, 46 s on average at the trim's conditions, eight simulations sharing the machine. The line, supply and headroom testbenches step at most 200 ns, the startup testbench's short ramp paces its own steps, and the ripple testbench waits at most 240 us, each with the same figures to four digits or better (doc/failures/extracted-core-run-time.rst has the measurements and the attempts that were not kept).
 
 Three records are kept outside CI on the extracted core, and two from the model. `make crossings` ran the wake, range change, startup, loop, headroom, glitch, ripple and trim testbenches at the five corner crossings in both ranges on commit fbcb6ab and met all 169 binding figures it read (doc/crossings.rst). The loop testbench gave figures at every crossing in both ranges, at most 0.589 (ss with low passives at -40 C) with lp low and 0.567 with lp high. The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest return after a pulse 2.03 us with lp high (ff with high passives at 105 C), and the worst supply ripple 2.54 %/V at 100 kHz and 15.1 %/V at 1 MHz, both with lp high at ss with low passives and -40 C. `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit fbcb6ab (doc/montecarlo.rst, 7855 s on six simulations at once). 296 samples trimmed to 99.23 to 100.81 uS, and their gm with lp high at the trimmed code lay within 50.00 to 54.35 uS, inside G_lp ± 5 %. All 300 woke in 1.63 to 1.94 us with at most 0.057 % error. Four trim searches gave no figure: two stopped with 'timestep too small' at the edge of the instrument's pd or lp driver, and two printed nothing and left no failure line. Those two ran at the lowest priority while the CI run had the machine, and their cause was not traced. With the trim instrument of commit 2b02640, which gives pd pulses by their lasting effect, the trim testbench run alone on each of the four seeds at 27 C and 3.3 V, with signoff's header for a sample, trimmed all four (codes 15, 17, 15 and 11, gm 99.81 to 100.59 uS, gm with lp high 51.18 to 52.72 uS). The record itself was not made again on that instrument, and `signoff/pending` lists the four. `make model-temperature` on commit 2f0475d read the model's gm from -40 to 105 C in 5 C steps at each corner in both ranges, within 0.48 % of the transistors at -40, 27 and 105 C with lp low, and within 0.75 % at 27 and 105 C but 0.9 to 1.4 % low at -40 C with lp high (doc/model_temperature.rst). `make model-yield` was last run on commit 7be6a72, before the gate rail and the balance capacitor, and holds the normal range only (doc/model_yield.rst): it trimmed 1000 virtual dice drawn from the model's fitted spread to 99.19 to 100.80 uS, with a gm error of +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C.
 
@@ -94,7 +94,7 @@ The code sweep (`make codes`, gm at 27 C and 3.3 V with each corner's process an
 
 The project needs ngspice 45, Magic, netgen, KLayout, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), python3 with venv, GNU make and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The main job builds the layout and the model, then simulates the whole macro at the typical corner, one testbench after another, in both ranges, and prints every figure. It leaves out the rows over mismatch samples, which are thirty trim searches of their own. On a fresh clone of commit 2b02640 with an empty HOME it took 980 s on this machine's 8 cores (the Python environment, the layout, the extraction and the model included), with one other ngspice run beside it for about four minutes; this machine runs the simulations 1.5 to 1.9 times slower than the one of the earlier CI times (see Results):
+The main job builds the layout and the model, then simulates the whole macro at the typical corner, one testbench after another, in both ranges, and prints every figure. It leaves out the rows over mismatch samples, which are thirty trim searches of their own. On a fresh clone of commit 2b02640 with an empty HOME it took 980 s on this machine's 8 cores (the Python environment, the layout, the extraction and the model included), with one other ngspice run beside it for about four minutes, on the trim instrument before the changes of commit 889b7bc, which were not timed in this job:
 
 ```
 make typical
@@ -166,7 +166,7 @@ The pins are VDD-level CMOS inputs, so the integrator level-shifts them from the
 
 The tester powers the die at 27 C and 3.3 V with pd low and holds td at 1.0 V. The ladders' switch gates sit on the filtered gate rail, which a code change that takes a trim bit from 1 to 0 draws down, and which the power-up leaves below vdd, because its precharge ends when sense rises during the ramp. After the power-up and after every such code change the tester raises pd for 0.3 us, releases it and reads once the macro has woken. A code change that only sets bits, a second reading of the same code, or a reading that follows an lp edge (whose internal power-down precharges the rail too) needs no pulse. At each code it reads tg with the force-measure unit at zero current (this is vbn at that code), then forces tg to vbn ± 5 mV and takes gm from the two td currents and the read-back tg voltages. vbn is read afresh at every code. A binary search over the five bits picks k, then k - 1, k twice and k + 1 are read and the code whose gm is nearest 100 uS is kept. The procedure stops with an error that names the reading when a reading is not finite, a current is not positive, a step does not raise the current, gm lies outside 50 to 200 uS, vbn does not move between codes, the readings are not monotonic, the two readings of k differ by more than 0.3 %, a reading departs by more than 0.5 % from the fitted law gm = G·(Rs(16)/Rs(k))^p, a vbn read draws more than 1 nA, or the kept gm lies more than 1 % from 100 uS.
 
-The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro, with the testbenches' pin drivers and loads, which also keeps a mismatch sample's draws. Like a tester, it powers the die up from zero once and then holds one transient running. Each new code is altered into that transient. Where the rule above asks for a pd pulse, the instrument gives the pulse by its lasting effect: it puts 1 kohm from vdd on the core's gate rail for 0.3 us, which leaves the rail where a pulse and the wake-up after it leave it, while the core runs on, because simulating the power-down and wake-up cost some 1,000 time points a pulse (doc/failures/extracted-core-run-time.rst). The glitch, wake and pd_toggle testbenches hold the wake-up. The power-ups and the lp edges are simulated whole, and so are the pulses of the behavioural model, which has no gate rail. The macro settles from the state that the last code left, in steps of 1 us until tg moves by less than 2 uV in a step, with the replica running and bias_ok high. tg is forced in the same transient. No operating point is solved at a new code. The instrument trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session, after a second start from zero if those differ. After the trim the procedure drives lp high, reads gm once at the kept code and drives lp low again with the next reading or at the end. At the trim's own conditions the testbench takes gm at the kept code and at code 16, and gm with lp high at the kept code, from the trim's readings, and reads only gm with lp high at code 16 again. At other conditions it powers the die up with lp high, as the trim leaves it, and reads gm at the kept code and at code 16 with lp high and then with lp low, in each range first the code from which the other only sets bits, so that one lp edge serves the four readings. A reading outside G_lp ± 5 % (G_lp = 52.0 uS) stops it with an error that names the reading, while the trim testbench still prints the figure, so the row fails on its limit. The tests give the procedure recorded readings from `tests/cases/`, and give the instrument a stand-in simulator.
+The procedure is `fosgami/trim.py` and talks to an instrument object. The trim testbench (`python -m fosgami.trim_bench`) gives it an instrument that runs one ngspice session through libngspice on the whole macro, with the testbenches' loads, which also keeps a mismatch sample's draws. Its own sources drive pd, lp and the trim pins through 1 ohm with 1 ns edges, as a tester's pin electronics do, instead of the on-die pin drivers of the testbenches. Like a tester, it powers the die up from zero once, in 0.5 us, and then holds one transient running. Each new code is altered into that transient, at most 100 ns a step, just past a pair of breakpoints, so the step that meets the change is some 0.1 ns. Where the rule above asks for a pd pulse, the instrument gives the pulse by its lasting effect: it puts 1 kohm from vdd on the core's gate rail for 0.3 us, which leaves the rail where a pulse and the wake-up after it leave it, while the core runs on, because simulating the power-down and wake-up cost some 1,000 time points a pulse (doc/failures/extracted-core-run-time.rst). The glitch, wake and pd_toggle testbenches hold the wake-up. The power-ups and the lp edges are simulated whole, and so are the pulses of the behavioural model, which has no gate rail. The macro settles from the state that the last code left, in steps of 1 us until tg moves by less than 2 uV in a step, with the replica running and bias_ok high. tg is forced in the same transient. No operating point is solved at a new code. The instrument trims at 27 C and 3.3 V whatever the corner, then reads gm at the run's temperature and supply in the same session. A new temperature takes a second start from zero. A new supply at 27 C is ramped in 2 us while the die runs, the run's four readings (lp low first) are taken between the search and the trim's reading with lp high, and the supply is ramped back to 3.3 V for that reading, so such a run has one lp edge. After the trim the procedure drives lp high, reads gm once at the kept code and drives lp low again with the next reading or at the end. At the trim's own conditions the testbench takes gm at the kept code and at code 16, and gm with lp high at the kept code, from the trim's readings, and reads only gm with lp high at code 16 again. At another temperature it powers the die up with lp high, as the trim leaves it, and reads gm at the kept code and at code 16 with lp high and then with lp low, in each range first the code from which the other only sets bits, so that one lp edge serves the four readings. A search runs first with abstol and chgtol ten times the testbenches'. One whose transient stops with 'timestep too small', which ngspice's smallest step of 1e-11 of the step limit lets happen, is run again from the start in the same session with the testbenches' tolerances and then at a 20 ns step limit, and the trim report names each stop. A reading outside G_lp ± 5 % (G_lp = 52.0 uS) stops it with an error that names the reading, while the trim testbench still prints the figure, so the row fails on its limit. The tests give the procedure recorded readings from `tests/cases/`, and give the instrument a stand-in simulator.
 
 ## Testbenches
 
