@@ -180,6 +180,14 @@ def report_count(report, name):
     return int(re.search(rf"{name}: (\d+)", report)[1])
 
 
+def assert_four_figures(values):
+    """gm in both ranges at the kept code 19 and at code 16 of the stand-in die."""
+    assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
+    assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+    assert values["lp_gm_us"] == pytest.approx(52.3, rel=2e-3)
+    assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+
+
 def test_run_at_the_trim_conditions_reads_only_the_low_power_gm_at_code_16(bench, capsys):
     code, values, error, report = bench(capsys)
     assert code == 0, error
@@ -192,18 +200,23 @@ def test_run_at_the_trim_conditions_reads_only_the_low_power_gm_at_code_16(bench
     assert values["gm_us"] != values["gm_untrimmed_us"]
 
 
-def test_run_at_other_conditions_reads_all_four_figures_after_a_second_start(bench, capsys):
-    code, values, error, report = bench(capsys, temp=105.0, vdd=3.6)
+@pytest.mark.parametrize("temp, vdd, starts, supply_changes, lp_edges, pulses", [
+    # a second power-up, which the die makes with lp high; 16 is read before 19 in both ranges, so no
+    # change of code closes a switch, and the lp edge comes with 19 to 16
+    (105.0, 3.6, 2, 0, 2, 6),
+    # the supply there and back, the run's readings between the search and the trim's reading with lp
+    # high; pulses after each ramp and after 19 to 16
+    (27.0, 2.7, 1, 2, 1, 8),
+])
+def test_run_at_other_conditions_reads_all_four_figures(bench, capsys, temp, vdd, starts, supply_changes, lp_edges, pulses):
+    code, values, error, report = bench(capsys, temp=temp, vdd=vdd)
     assert code == 0, error
-    assert report_count(report, "starts from zero supply") == 2
-    assert report_count(report, "lp edges") == 2
-    # the trim's five and one after the second power-up, which the die makes with lp high; 16 is read
-    # before 19 in both ranges, so no change of code closes a switch, and the lp edge comes with 19 to 16
-    assert report_count(report, "pd pulses") == 6
-    assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
-    assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
-    assert values["lp_gm_us"] == pytest.approx(52.3, rel=2e-3)
-    assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
+    assert report_count(report, "starts from zero supply") == starts
+    assert report_count(report, "supply changes while running") == supply_changes
+    assert report_count(report, "lp edges") == lp_edges
+    assert report_count(report, "pd pulses") == pulses
+    assert_four_figures(values)
+    assert "lp high at trim: gm 52.3" in report
 
 
 @pytest.mark.parametrize("kept, order", [
@@ -272,17 +285,3 @@ def test_other_failure_is_not_run_again(bench, capsys, monkeypatch):
     code, _, error, _ = bench(capsys, low_power_replica_scale=1e-4)
     assert code == 1 and "has not settled" in error
     assert len(searches) == 1
-
-
-def test_run_at_a_new_supply_ramps_the_supply_while_running(bench, capsys):
-    code, values, error, report = bench(capsys, temp=27.0, vdd=2.7)
-    assert code == 0, error
-    assert report_count(report, "starts from zero supply") == 1
-    # there and back, with the run's four readings between the search and the trim's reading with lp high
-    assert report_count(report, "supply changes while running") == 2
-    assert report_count(report, "lp edges") == 1
-    assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
-    assert values["gm_untrimmed_us"] == pytest.approx(100.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
-    assert values["lp_gm_us"] == pytest.approx(52.3, rel=2e-3)
-    assert "lp high at trim: gm 52.3" in report
-    assert values["lp_gm_untrimmed_us"] == pytest.approx(52.3 * trim.resistance(19) / trim.resistance(16), rel=2e-3)
