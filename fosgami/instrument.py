@@ -41,8 +41,8 @@ STOP_TIME = 10e-3
 LANDING = 1e-9
 
 # a search first runs with ten times the testbenches' abstol and chgtol, which read every figure within
-# 0.005 % and take a quarter fewer iterations. Some searches in twenty then stop with 'timestep too
-# small' at an lp edge, a power-up or a supply change, because ngspice's smallest step is 1e-11 of the
+# 0.005 % and take a quarter fewer iterations. About three searches in a hundred then stop with 'timestep
+# too small' at an lp edge, a power-up or a supply change, because ngspice's smallest step is 1e-11 of the
 # step limit, so such a search is run again from the start with the testbenches' tolerances, and then
 # at a 20 ns step limit as well
 TOLERANCES = ("abstol=1e-12 chgtol=1e-15", "abstol=1e-13 chgtol=1e-16")

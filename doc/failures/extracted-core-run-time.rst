@@ -545,3 +545,9 @@ caught. The trim searches ran first and held the machine for its first 12
 minutes. The six glitch runs of some four minutes each, the gm runs and
 the twelve ripple runs came last and ended within a minute of each other,
 23 minutes into the rows. The 20 minutes aimed at are not reached.
+
+The mismatch record that followed (``make montecarlo``, commit d3c3eea)
+ran 301 trim searches at tt. 8 of them stopped with 'timestep too small'
+in their first attempt, four some 2 us in, just after the power-up, and
+four at the lp edge of the trim's reading with lp high, and all 8 ran
+through with the testbenches' tolerances. All 300 samples trimmed.
