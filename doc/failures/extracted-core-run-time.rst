@@ -548,6 +548,6 @@ the twelve ripple runs came last and ended within a minute of each other,
 
 The mismatch record that followed (``make montecarlo``, commit d3c3eea)
 ran 301 trim searches at tt. 8 of them stopped with 'timestep too small'
-in their first attempt, four some 2 us in, just after the power-up, and
+in their first attempt, four some 2 us in, while the first reading settled, and
 four at the lp edge of the trim's reading with lp high, and all 8 ran
 through with the testbenches' tolerances. All 300 samples trimmed.
