@@ -17,8 +17,10 @@ Xtb vdd vio vload pdin lpin bias_ok tg td fosgami_loaded code={code}
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
-* at most 50 ns a step between events; each edge sets its own smaller steps
-tran 2n 80u 0 50n
+* at most 20 ns a step between events; each edge sets its own smaller steps. at 50 ns, whose
+* smallest step is 1e-11 of that, slow devices with low passives at -40 c and 2.7 v stopped with
+* 'timestep too small' where pd is released
+tran 2n 80u 0 20n
 let points = length(v(vdd))
 let last = points - 1
 let before = points - 2
