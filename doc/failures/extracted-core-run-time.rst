@@ -551,3 +551,15 @@ ran 301 trim searches at tt. 8 of them stopped with 'timestep too small'
 in their first attempt, four some 2 us in, while the first reading settled, and
 four at the lp edge of the trim's reading with lp high, and all 8 ran
 through with the testbenches' tolerances. All 300 samples trimmed.
+
+The crossings record that followed (``make crossings``) stopped the
+range_change testbench at the crossing of slow devices with low passives
+(-40 C, 2.7 V) with 'timestep too small' at 2.40 us, where pd is released,
+at the 50 ns step limit that commit ba8fb78 had set. ngspice's smallest
+step was then 5e-19 s, and the step needed was 6.25e-20 s. At 20 ns and
+at 10 ns the same run passed with the same rises, fall time (2.05 ns) and
+return time (1.8328 us), its error at 0.0505 % and 0.0310 %, and the run at
+20 ns took 161 s against 173 s for a run at 50 ns at ss_cold. The
+testbench steps at most 20 ns since (commit 47da96d), and the record met
+all 169 binding figures with its five range_change runs made again.
+
