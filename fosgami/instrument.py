@@ -73,6 +73,16 @@ def settled(values, tolerance=SETTLE_DRIFT):
     return len(values) >= 2 and abs(values[-1] - values[-2]) < tolerance
 
 
+def pin_source(name, pin, level, driver=None):
+    """A level source altered as v<name>, its 1 ns rc, and the vdd-scaled source that drives pin through 1 ohm."""
+    driver = driver or name
+    return [f"V{name} {name}_set 0 0",
+            f"R{name} {name}_set {level} 10k",
+            f"C{name} {level} 0 0.1p",
+            f"B{driver} {pin}_in 0 V=v(vdd)*v({level})",
+            f"R{pin}out {pin}_in {pin} 1"]
+
+
 def deck_text(header, netlist, top, harness=HARNESS, precharge=True, tolerances=TOLERANCES[0]):
     lines = [
         "* fosgami trim instrument",
@@ -94,25 +104,13 @@ def deck_text(header, netlist, top, harness=HARNESS, precharge=True, tolerances=
         "* down through the bit inverters enough to move a reading by 10 uV at ff_hot. A source straight",
         "* on a pin stopped one search in ten at the lp buffer with 'timestep too small', so each drives",
         "* its pin through 1 ohm",
-        "Vpd pd_set 0 0",
-        "Rpd pd_set pd_level 10k",
-        "Cpd pd_level 0 0.1p",
-        "Bpd pd_in 0 V=v(vdd)*v(pd_level)",
-        "Rpdout pd_in pd 1",
-        "Vlp lp_set 0 0",
-        "Rlp lp_set lp_level 10k",
-        "Clp lp_level 0 0.1p",
-        "Blp lp_in 0 V=v(vdd)*v(lp_level)",
-        "Rlpout lp_in lp 1",
+        *pin_source("pd", "pd", "pd_level"),
+        *pin_source("lp", "lp", "lp_level"),
         "",
         "* code bits",
     ]
     for bit in range(5):
-        lines += [f"Vbit{bit} bit{bit}_set 0 0",
-                  f"Rbit{bit} bit{bit}_set bit{bit} 10k",
-                  f"Cbit{bit} bit{bit} 0 0.1p",
-                  f"Btrim{bit} trim{bit}_in 0 V=v(vdd)*v(bit{bit})",
-                  f"Rtrim{bit}out trim{bit}_in trim{bit} 1"]
+        lines += pin_source(f"bit{bit}", f"trim{bit}", f"bit{bit}", f"trim{bit}")
     lines += [
         "",
         "* macro and its next-stage loads",

@@ -22,7 +22,7 @@ def report(result, instrument, figures, band_error, run, seconds, stops=()):
         f"rppd probe {instrument.probe_at_trim:.3f} ohm at {TRIM_TEMP:g} C, {instrument.probe:.3f} ohm at {run.temp:g} C "
         f"({(instrument.probe / instrument.probe_at_trim - 1) * 100:+.3f}%, {expected_probe_change(run.temp) * 100:+.3f}% from TC1 and TC2)",
         f"wall time {seconds[0]:.2f} s, cpu time {seconds[1]:.2f} s",
-        f"step limit {instrument.max_step * 1e9:g} ns, searches stopped and run again: {len(stops)}",
+        f"step limit {instrument.max_step * 1e9:g} ns, {instrument.tolerances}, searches stopped and run again: {len(stops)}",
         *[f"  stopped {stop}" for stop in stops],
         "",
         "code  phase   vbn (V)    gm (uS)",

@@ -253,7 +253,7 @@ def test_search_stopped_at_the_first_step_limit_is_run_again_at_the_next(bench, 
     assert code == 0, error
     assert values["gm_us"] == pytest.approx(100.3, rel=2e-3)
     assert values["lp_gm_us"] == pytest.approx(52.3, rel=2e-3)
-    assert "step limit 20 ns, searches stopped and run again: 2" in report
+    assert "step limit 20 ns, abstol=1e-13 chgtol=1e-16, searches stopped and run again: 2" in report
     assert re.search(r"stopped at a step limit of 100 ns and abstol=1e-12 chgtol=1e-15: code 19 \(low power\): .*Timestep too small",
                      report)
     assert re.search(r"stopped at a step limit of 100 ns and abstol=1e-13 chgtol=1e-16: code 19 \(low power\): .*Timestep too small",
