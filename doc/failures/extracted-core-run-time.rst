@@ -563,3 +563,6 @@ return time (1.8328 us), its error at 0.0505 % and 0.0310 %, and the run at
 testbench steps at most 20 ns since (commit 47da96d), and the record met
 all 169 binding figures with its five range_change runs made again.
 
+The clean-clone CI run of commit 0f538b5, with the range_change testbench
+at 20 ns, took 1547 s (macro's run 1508 s: rows 1338 s, faults 169 s),
+both configurations SIGNOFF PASS.
