@@ -72,7 +72,8 @@ trim2      input     vdd CMOS     trim code
 trim3      input     vdd CMOS     trim code
 trim4      input     vdd CMOS     trim code, most significant bit; code 16 is nominal
 lp         input     vdd CMOS     low-power range while high; an edge restarts the macro
-bias_ok    output    vdd CMOS     high once the outputs have settled, low at once when pd rises
+bias_ok    output    vdd CMOS     high once the outputs have settled (see Operating
+                                  conditions), low at once when pd rises
 isrc0      output    analog       5 uA sourced from vdd
 isrc1      output    analog       5 uA sourced from vdd
 isrc2      output    analog       5 uA sourced from vdd
@@ -104,9 +105,15 @@ Source output load               to vss           within the source compliance r
 Sink output load                 to a supply      within the sink compliance range
 ================================ ================ =====================================
 
-bias_ok is valid only while vdd lies within 2.7 to 3.6 V. During the
-power-up ramp and below 2.7 V its level means nothing, so the consumer
-must qualify it with its own supply monitor.
+bias_ok is valid only while vdd lies within 2.7 to 3.6 V and has stayed
+there since pd was last released. During the power-up ramp and below 2.7 V
+its level means nothing. After vdd has left that range with pd low,
+bias_ok can read high before the outputs have settled, because the ladder
+switches' gate rail follows vdd down and recharges with its time constant
+of about 35 us while the core runs on. The consumer therefore raises pd
+once its own supply monitor reports vdd back in range, and waits for
+bias_ok: the power-down precharges the gate rail, and the wake-up runs as
+after any release.
 
 The figures of this manual were simulated with every source output driving
 a diode-connected sg13_hv NMOS unit with 1 pF to vss, every sink drawing
@@ -173,11 +180,27 @@ copy of a quarter of the core current, so about 2.4 uA of core current at
 tt), a Schmitt trigger switches and a copy of the detector's threshold loop
 (about 0.3 uA at tt) charges a 0.2 pF capacitor. bias_ok rises when that
 capacitor passes the threshold of a second Schmitt trigger, about 1.4 us
-later at tt. The delay current does not follow the trim code or the core
-current, so the flag rises 1.3 to 2.7 us after pd falls at every corner,
-code and crossing, and at least 0.4 us after the outputs are within 2 %
-(wake testbench on the extracted core, recorded in the design failure note
-"bias_ok delay followed the trim code and the corner").
+later at tt. The delay current follows neither the trim code nor the core
+current, and the delay outlasts the outputs' settling in both ranges, so
+every output is within 2 % when bias_ok rises. The wake testbench on the
+extracted core gave the times below, from the fall of pd to bias_ok high
+with every output within 2 % of its settled value, and the largest output
+error at the rise of bias_ok.
+
+=================================== ==== =============== ===================== ====================================
+Conditions                          lp   Time            Error at bias_ok rise Run
+=================================== ==== =============== ===================== ====================================
+tt, ss_cold, ff_hot, code 16        low  1.30 to 2.34 us at most 0.053 %       clean-clone CI run of commit d3c3eea
+ff_hot at -40 C, code 31            low  1.74 us         0.099 %               clean-clone CI run of commit d3c3eea
+tt, ss_cold, ff_hot, code 16        high 1.34 to 2.51 us at most 0.120 %       clean-clone CI run of commit d3c3eea
+five crossings, codes 16 and 31     low  1.19 to 1.90 us at most 0.099 %       crossings record of commit 47da96d
+five crossings, code 16             high 1.24 to 1.93 us at most 0.298 %       crossings record of commit 47da96d
+300 mismatch samples at tt, code 16 low  1.63 to 1.94 us at most 0.057 %       mismatch record of commit d3c3eea
+=================================== ==== =============== ===================== ====================================
+
+The shortest times are at ff_low_hot (fast devices, low passives, 2.7 V,
+105 C), where the delay current is largest, and the longest at ss_cold
+with lp high.
 
 When pd rises again, bias_ok falls at once and every branch is switched
 off. Every rising edge of pd starts a one-shot in the macro, so the

@@ -466,3 +466,10 @@ simulation, X3 to X6 by reading.
      - None; the trim pins are static in use, and the error stays far
        inside 2 %.
      - No testbench; the single run above.
+   * - X8
+     - low
+     - After vdd sags to 0.6 to 1.8 V with pd low, bias_ok is high on
+       return while the recharging gate rail holds outputs several percent
+       off.
+     - Datasheet: raise pd once vdd is back in range.
+     - No testbench.

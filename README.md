@@ -140,7 +140,7 @@ signoff run signoff/fosgami_core.toml
 | pd | input | VDD CMOS | power-down, active high; every branch is cut while it is high |
 | trim0 .. trim4 | input | VDD CMOS | static binary trim code, trim4 the most significant bit; code 16 is nominal |
 | lp | input | VDD CMOS | low-power range while high (gm 52.0 uS, outputs about 1.8 uA); every edge restarts the macro |
-| bias_ok | output | VDD CMOS | high once the output currents are settled; low at once when pd rises |
+| bias_ok | output | VDD CMOS | high once the output currents are settled, valid while vdd has stayed within 2.7 to 3.6 V since pd was last released; low at once when pd rises |
 | isrc0 .. isrc3 | output | analog | 5 uA sourced from vdd, compliance up to vdd - 0.7 V |
 | isnk0 .. isnk1 | output | analog | 5 uA sunk to vss, compliance down to 0.5 V |
 | tg | test | analog | gate of the replica unit, joined to vbn through 100 kΩ of rppd; left open in use |
@@ -160,7 +160,7 @@ The pins are VDD-level CMOS inputs, so the integrator level-shifts them from the
 
 **Low-power range and mode block (fosgami_mode).** With lp high a second ladder, ladder B, with the same units, segments and switches and the same trim bits, is placed in series with ladder A, so Rs is about doubled. The core current falls to about 0.37 of its normal value and the unit's gm to about 52 uS, since the units then sit in moderate inversion. While lp is low, one NMOS switch of the ladder switches' size shorts ladder B. Each cascode bias diode gets a series section that is shorted while lp is low, so the mirrors and cascodes keep their headroom at the lower current. pd and lp enter the mode block. pd high, or an edge of lp found by an XOR of lp with a copy delayed by 150 kΩ of rppd and 1 pF of MIM, sets a latch, and the latch drives the internal power-down pdi. A second timer of 150 kΩ and 1 pF resets the latch once pd is low again, so every pd rising edge and every lp edge gives an internal power-down of 77 to 150 ns (schematic, over the corners and crossings), whatever the width of the pulse at the pin, and a runt either sets the latch fully or leaves pdi low. lpi follows lp through about 3 ns of RC. pdi drives the core's clamps, the kick-start, the outputs and the ready detector, so a range change, like any pd pulse, runs the wake-up sequence again. The block draws no static current in any state of pd and lp.
 
-**Ready detector (fosgami_ready).** A cascoded PMOS copy of the core current (2.5 uA at tt) is compared with a threshold of about 0.6 uA from a small weak-inversion beta multiplier of its own, so a core that carries no current reads as not ready. The threshold is a quarter of the typical copy and tracks it over temperature. A Schmitt trigger follows, then a delay in which a copy of the threshold loop's own current (about 0.3 uA at tt) charges a 0.2 pF MIM capacitor, a second Schmitt trigger and a NOR with pd that drives bias_ok. The delay current follows neither the trim code nor the core current, so the flag rises 1.3 to 2.7 us after pd falls at every corner, code and crossing, at least 0.4 us after the outputs settle. pd forces bias_ok low at once, discharges the delay capacitor, clamps the comparison node and cuts the threshold loop. A minimum NMOS switch driven by the first Schmitt trigger pulls the kick-start's sense node low while the comparator reads no core current and is off whenever the core runs. With lp high the threshold sink is switched to half a unit of the threshold loop, about 0.16 uA at tt, because the copy of the core current then falls to 0.6 to 0.9 uA. The delay is the same in both ranges.
+**Ready detector (fosgami_ready).** A cascoded PMOS copy of the core current (2.5 uA at tt) is compared with a threshold of about 0.6 uA from a small weak-inversion beta multiplier of its own, so a core that carries no current reads as not ready. The threshold is a quarter of the typical copy and tracks it over temperature. A Schmitt trigger follows, then a delay in which a copy of the threshold loop's own current (about 0.3 uA at tt) charges a 0.2 pF MIM capacitor, a second Schmitt trigger and a NOR with pd that drives bias_ok. The delay current follows neither the trim code nor the core current, and the delay outlasts the outputs' settling in both ranges, so every output is within 2 % when the flag rises; the datasheet's section Wake-up sequence gives the recorded times. pd forces bias_ok low at once, discharges the delay capacitor, clamps the comparison node and cuts the threshold loop. A minimum NMOS switch driven by the first Schmitt trigger pulls the kick-start's sense node low while the comparator reads no core current and is off whenever the core runs. With lp high the threshold sink is switched to half a unit of the threshold loop, about 0.16 uA at tt, because the copy of the core current then falls to 0.6 to 0.9 uA. The delay is the same in both ranges.
 
 ## Trim procedure
 
