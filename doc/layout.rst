@@ -257,6 +257,11 @@ A finger drawn with drain and source swapped adds its source area to the
 drain's. With no wiring resistance between the fingers, the merged device
 is the same circuit. Nets that reach no device, only wiring capacitance, are
 tied to vss through 1e15 ohm, so the operating point has no floating node.
+Magic writes the wiring capacitors in another order at every extraction, so
+the script sorts the two nets of each capacitor and the capacitors by nets
+and value: the same layout always gives the same netlist and the same
+simulation (design failure note "Project extraction of the core changed its
+order from one build to the next").
 
 ============================== ================ ===============
 Netlist of fosgami_core         MOS devices      Wiring (pF)

@@ -170,10 +170,16 @@ def netlist(text, ports):
 
     lines = [f"* {CELL}, extracted by Magic, parallel fingers merged", f".subckt {CELL} {' '.join(ports)}"]
     lines += [device_line(device, renamed) for device in merged]
+    # Magic writes the coupling capacitors in an order, and each pair of nets in an order,
+    # that change from one extraction of the same layout to the next. ngspice numbers its
+    # nodes and sums its matrix in netlist order, so each capacitor is written with its nets
+    # sorted, the capacitors sorted by nets and value and named in that order: the same
+    # layout then always gives the same netlist and the same simulation
+    wiring = sorted((*sorted((clean(first, renamed), clean(second, renamed))), value)
+                    for _, first, second, value in capacitors)
     floating = []
-    for name, first, second, value in capacitors:
-        first, second = clean(first, renamed), clean(second, renamed)
-        lines.append(f"{name} {first} {second} {shown(value, 'f')}")
+    for index, (first, second, value) in enumerate(wiring):
+        lines.append(f"C{index} {first} {second} {shown(value, 'f')}")
         floating += [node for node in (first, second) if node not in connected and node not in floating]
     # nets that touch only wiring capacitance get a path to vss, so the operating point has no floating node
     lines += [f"Rfloat{index} {node} vss {FLOAT_OHMS}" for index, node in enumerate(floating)]

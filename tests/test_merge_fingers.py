@@ -91,6 +91,18 @@ def test_ports_follow_the_schematic_and_passives_and_wiring_stay(tmp_path):
     assert lines[-1] == ".ends fosgami_core"
 
 
+def test_wiring_is_written_in_one_order_whatever_order_magic_gives():
+    body = mos("X0", "a", "g", "b") + "\n" + SUPPLY + "\n"
+    wiring = ["C0 y/z stub 1f", "C1 vdd a 12.5f", "C2 a b 3f", "C3 a vdd 2f"]
+    texts = [merge_fingers.netlist(body + "\n".join(order) + "\n", PORTS)[0]
+             for order in (wiring, wiring[::-1], [wiring[2], wiring[0], wiring[3], wiring[1]])]
+    assert texts[0] == texts[1] == texts[2]
+    lines = texts[0].splitlines()
+    # nets sorted within each capacitor, capacitors by nets and then by value, not by text
+    assert lines[-7:-1] == ["C0 a b 3f", "C1 a vdd 2f", "C2 a vdd 12.5f", "C3 stub y_z 1f",
+                            "Rfloat0 stub vss 1e15", "Rfloat1 y_z vss 1e15"]
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "holds no MOS device"),
     ("X1 a b vss rppd l=2.5u w=5.2u\n", "holds no MOS device"),
