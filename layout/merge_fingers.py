@@ -170,11 +170,8 @@ def netlist(text, ports):
 
     lines = [f"* {CELL}, extracted by Magic, parallel fingers merged", f".subckt {CELL} {' '.join(ports)}"]
     lines += [device_line(device, renamed) for device in merged]
-    # Magic writes the coupling capacitors in an order, and each pair of nets in an order,
-    # that change from one extraction of the same layout to the next. ngspice numbers its
-    # nodes and sums its matrix in netlist order, so each capacitor is written with its nets
-    # sorted, the capacitors sorted by nets and value and named in that order: the same
-    # layout then always gives the same netlist and the same simulation
+    # Magic's order of the capacitors, and of each one's nets, changes at every extraction;
+    # sorted, the same layout always gives the same netlist and so the same simulation
     wiring = sorted((*sorted((clean(first, renamed), clean(second, renamed))), value)
                     for _, first, second, value in capacitors)
     floating = []

@@ -25,7 +25,14 @@ gave the same set of capacitors and values and differed in 2,187 lines.
 ngspice numbers its nodes and sums its matrix in netlist order, so each
 build rounds differently, and at a few fast edges a time step that one
 build takes is cut below ngspice's smallest step in another. The stops
-were a property of the build, not of the testbench or the circuit.
+were a property of the build, not of the testbench or the circuit. On the
+sorted netlist, the glitch run at tt with lp high (written out from 0 to
+30 us with ngspice on signoff's deck) shows the instant where the other
+order stopped: 0.48 us after the 0.5 ns pd pulse the core is restarting,
+with vbn at its peak of 0.80 V, vbp falling fast from 3.07 V and the
+source output on its way to a 3.4 uA overshoot. bias_ok rose again at
+15.95 us with the output back at 1.821 uA. ngspice took 1,062 steps
+between 14.0 and 14.7 us there, the smallest 4.2e-14 s.
 
 Fix
 ---

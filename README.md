@@ -118,7 +118,7 @@ Both set up the Python environment in `build/venv` first. `bash .ci/run` is what
 
 `make plots` writes the datasheet's plots in `doc/`. It first runs `signoff sim` on the wake testbench at tt to get the netlists (the core extracted from `build/layout`, the other blocks as schematics), then `doc/plots.py`, which trims each corner once and reads gm over code and temperature in both ranges, simulates the wake-up in both ranges, a range change, the output compliance, a supply step and the supply rejection from 10 kHz to 10 MHz in both ranges, and prints every figure it plotted with the commit it ran on. It needs the behavioural model's table `doc/model_temperature.csv` (MODEL sets another) and runs PLOT_JOBS simulations at once (2 by default). With four at once it took 496 s on commit df086cc, beside the mismatch record.
 
-`make layout` builds the core's GDS from its Magic script and then the project's own extraction of it, `build/layout/fosgami_core_extracted.spice`: Magic extracts the GDS with capacitance only, and `layout/merge_fingers.py` merges the fingers that lie exactly in parallel (the same four nets, model, L and finger width) into one device each, which halves the time of every testbench, and writes the wiring capacitors in a fixed order, because Magic's order changes from one extraction to the next and with it where ngspice can stop with 'timestep too small'. Every testbench of `signoff/fosgami.toml` simulates that netlist. The drawn core is signed off alone, with DRC, LVS and the core's loop gain on signoff's own extraction:
+`make layout` builds the core's GDS from its Magic script and then the project's own extraction of it, `build/layout/fosgami_core_extracted.spice`: Magic extracts the GDS with capacitance only, and `layout/merge_fingers.py` merges the fingers that lie exactly in parallel (the same four nets, model, L and finger width) into one device each, which halves the time of every testbench, and writes the wiring capacitors in a fixed order, so that the same layout always gives the same netlist (Core layout document, section Extraction). Every testbench of `signoff/fosgami.toml` simulates that netlist. The drawn core is signed off alone, with DRC, LVS and the core's loop gain on signoff's own extraction:
 
 ```
 make layout
