@@ -80,7 +80,7 @@ The figures below come from `bash .ci/run` on a clean clone of commit d3c3eea wi
 
 The drawn core has no DRC violation in the kit's KLayout deck and matches its schematic in LVS (243 devices, 17 ports). The planted faults were run on the extracted core. In the CI run of d3c3eea, diode_swap, both diode connections of the core swapped, was caught by loop_gain (1.706 to 1.717 at the three corners against 0.8), three_m2, a core with three M2 units instead of four, by model_agreement (19.70 to 19.97 %), ladder_b_reversed, ladder B's trim bits in reverse order, by range_ratio (0.587 to 0.588 against 0.494 to 0.546), rail_filter_shorted, the gate rail's precharge held on so that the rail follows vdd, by lp_supply_ripple_100k (27.1 to 47.0 %/V against 5 %/V), and m2_source_on_vss by LVS.
 
-The CI run of d3c3eea took 1642 s on this machine's 8 cores, under the specification's 30 minutes: some 42 s to build the layout, the extraction and the model, then 1600 s for the macro's sign-off run (1410 s for the rows, 190 s for the four faults), with the tests (182 s) and the core's sign-off run (139 s) beside the macro's rows. The landing of commit 4a98ac0 had taken 2745 s on the CI machine and 2844 s here, so the two machines run at about the same speed. After that run the range_change testbench went back to a step limit of 20 ns from 50 ns, because 50 ns stopped at the pd release at one crossing (see below); one run at that crossing took 161 s at 20 ns, about what a run at 50 ns takes at ss_cold (173 s). A clean-clone CI run of commit 0f538b5, with that limit, took 1547 s (macro's run 1508 s: rows 1338 s, faults 169 s; tests 189 s and the core's run 147 s beside it), both configurations SIGNOFF PASS with every row item met and every fault caught. The clean-clone CI run of commit a9ae969, whose project extraction writes the wiring capacitors in one order, took 992 s on the 8 cores of this session's machine (macro's run 959 s: rows 796 s, faults 162 s; 386 tests in 120 s and the core's run 111 s beside it), both configurations SIGNOFF PASS with all 45 row items met and every fault caught; of the 154 row figures that both runs read, all agree with the table above within 0.03 % of themselves except the output errors read at a bias_ok edge, which moved by at most 0.004 percentage points (pd_toggle_error at ss_cold, 0.0324 to 0.0364 %). The two runs before it, on the same machine, had each stopped one testbench with 'timestep too small' on another order of the same extraction (design failure note "Project extraction of the core changed its order from one build to the next"). The 108 trim searches are most of the rows' time. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail, and the instrument gives each such pulse by its lasting effect, the rail precharged to vdd, instead of simulating the power-down and wake-up. It steps at most 100 ns, with each pin, supply and precharge change landed just past a breakpoint, drives the pins from its own sources, ramps a new supply at 27 C while the die runs, and runs first with looser tolerances. A whole set of 108 searches took 5,364 s of CPU against some 12,500 s before, 46 s on average at the trim's conditions, eight simulations sharing the machine. The line, supply and headroom testbenches step at most 200 ns, the startup testbench's short ramp paces its own steps, and the ripple testbench waits at most 240 us, each with the same figures to four digits or better (doc/failures/extracted-core-run-time.rst has the measurements and the attempts that were not kept).
+The CI run of d3c3eea took 1642 s on this machine's 8 cores, under the specification's 30 minutes: some 42 s to build the layout, the extraction and the model, then 1600 s for the macro's sign-off run (1410 s for the rows, 190 s for the four faults), with the tests (182 s) and the core's sign-off run (139 s) beside the macro's rows. The landing of commit 4a98ac0 had taken 2745 s on the CI machine and 2844 s here, so the two machines run at about the same speed. After that run the range_change testbench went back to a step limit of 20 ns from 50 ns, because 50 ns stopped at the pd release at one crossing (see below); one run at that crossing took 161 s at 20 ns, about what a run at 50 ns takes at ss_cold (173 s). A clean-clone CI run of commit 0f538b5, with that limit, took 1547 s (macro's run 1508 s: rows 1338 s, faults 169 s; tests 189 s and the core's run 147 s beside it), both configurations SIGNOFF PASS with every row item met and every fault caught. The clean-clone CI run of commit a9ae969, whose project extraction writes the wiring capacitors in one order, took 992 s on the 8 cores of this session's machine (macro's run 959 s: rows 796 s, faults 162 s; 386 tests in 120 s and the core's run 111 s beside it), both configurations SIGNOFF PASS with all 45 row items met and every fault caught; of the 154 row figures that both runs read, all agree with the table above within 0.03 % of themselves except the output errors read at a bias_ok edge, which moved by at most 0.004 percentage points (pd_toggle_error at ss_cold, 0.0324 to 0.0364 %). A clean-clone CI run of commit e9b0bf7, from a fresh build of the layout, took 1073 s, ended in SIGNOFF PASS on both configurations, and gave every row the same least and greatest value as the run of a9ae969 to four digits; the twelve figures compared in full (glitch_time, pd_toggle_error, range_change_error and lp_function_corners at each corner) were the same to every digit that signoff wrote. The two runs before it, on the same machine, had each stopped one testbench with 'timestep too small' on another order of the same extraction (design failure note "Project extraction of the core changed its order from one build to the next"). The 108 trim searches are most of the rows' time. A search pulses pd after the power-up and after every code change that closes a ladder switch, because of the gate rail, and the instrument gives each such pulse by its lasting effect, the rail precharged to vdd, instead of simulating the power-down and wake-up. It steps at most 100 ns, with each pin, supply and precharge change landed just past a breakpoint, drives the pins from its own sources, ramps a new supply at 27 C while the die runs, and runs first with looser tolerances. A whole set of 108 searches took 5,364 s of CPU against some 12,500 s before, 46 s on average at the trim's conditions, eight simulations sharing the machine. The line, supply and headroom testbenches step at most 200 ns, the startup testbench's short ramp paces its own steps, and the ripple testbench waits at most 240 us, each with the same figures to four digits or better (doc/failures/extracted-core-run-time.rst has the measurements and the attempts that were not kept).
 
 Three records are kept outside CI on the extracted core, and two from the model. `make crossings` ran the wake, range change, startup, loop, headroom, glitch, ripple and trim testbenches at the five corner crossings in both ranges on commit a6809c1, with the range change testbench run again at all five on commit 47da96d, whose testbenches it names, and met all 169 binding figures it read (doc/crossings.rst). At 50 ns a step, the range change testbench had stopped with 'timestep too small' at the pd release at the crossing of slow devices with low passives (-40 C, 2.7 V), and it steps at most 20 ns since. The loop testbench gave figures at every crossing in both ranges, at most 0.589 (ss with low passives at -40 C) with lp low and 0.567 with lp high. The smallest headroom with lp high was 70.2 mV (ff at 2.7 V and 105 C), the longest return after a pulse 2.03 us with lp high (ff with high passives at 105 C), and the worst supply ripple 2.54 %/V at 100 kHz and 15.1 %/V at 1 MHz, both with lp high at ss with low passives and -40 C. `make montecarlo` trimmed and woke 300 mismatch samples at tt on commit d3c3eea (doc/montecarlo.rst, 3950 s on eight simulations at once, with the crossings run beside it for its last 36 minutes). All 300 trimmed, to 99.23 to 100.76 uS, and their gm with lp high at the trimmed code lay within 50.28 to 54.07 uS, inside G_lp ± 5 %. All 300 woke in 1.63 to 1.94 us with at most 0.057 % error. 8 of the 301 trim searches stopped with 'timestep too small' in their first attempt, with the looser tolerances, and ran through when run again with the testbenches' tolerances. The trim testbench no longer has the on-die pin drivers, which took mismatch draws ahead of the macro's, so each seed draws another die than in the record of commit fbcb6ab, where 296 samples had trimmed to 99.23 to 100.81 uS. `make model-temperature` on commit 2f0475d read the model's gm from -40 to 105 C in 5 C steps at each corner in both ranges, within 0.48 % of the transistors at -40, 27 and 105 C with lp low, and within 0.75 % at 27 and 105 C but 0.9 to 1.4 % low at -40 C with lp high (doc/model_temperature.rst). `make model-yield` was last run on commit 7be6a72, before the gate rail and the balance capacitor, and holds the normal range only (doc/model_yield.rst): it trimmed 1000 virtual dice drawn from the model's fitted spread to 99.19 to 100.80 uS, with a gm error of +0.48 to +3.75 % at -40 C and -5.39 to -1.76 % at 105 C.
 
